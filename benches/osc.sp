@@ -1,0 +1,15 @@
+osc: frequency and duty of clk at mid codes, from a 10 ns supply ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/leaves.spice
+.include clock_bench.spice
+.param vdd=1.8
+
+vsup vs 0 pwl(0 0 10n {vdd})
+xb vs clk clock_bench fc=512 tc=16
+
+.tran 0.1n 2.5u 0 0.1n
+.control
+run
+wrdata osc.txt v(clk)
+.endc
+.end

@@ -1,0 +1,17 @@
+power: supply power while oscillating at mid codes, 50 fF on clk
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/leaves.spice
+.include clock_bench.spice
+.param vdd=1.8
+
+vsup vs 0 pwl(0 0 10n {vdd})
+xb vs clk clock_bench fc=512 tc=16
+
+.tran 0.1n 2.5u 0 0.1n
+.control
+run
+* the current that vsup delivers; a bare -i() would be read as a difference with the vector before it
+let idd = -i(vsup)
+wrdata power.txt v(clk) v(vs) idd
+.endc
+.end

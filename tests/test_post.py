@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from retrim import post
+from retrim.measure import MeasureError
+from tests.test_measure import clock_from_edges
+
+
+def write(path, time, *columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+def resample(time, wave, grid):
+    return np.interp(grid, time, wave)
+
+
+def clock(frequency, stop, start=0.3e-6, duty=0.5, high=1.8):
+    rises = start + np.arange(0.0, stop - start - 2e-9, 1.0 / frequency)
+    return clock_from_edges(rises, rises + duty / frequency, stop, high=high)
+
+
+def on_grid(stop, *clocks):
+    grid = np.unique(np.concatenate([time for time, _ in clocks] + [np.linspace(0, stop, 2001)]))
+    return grid, [resample(time, wave, grid) for time, wave in clocks]
+
+
+def test_osc(tmp_path):
+    grid, (wave,) = on_grid(2.5e-6, clock(32e6, 2.5e-6, duty=0.47))
+    write(tmp_path / "osc.txt", grid, wave)
+    found = post.osc(tmp_path)
+    assert found["f_mhz"] == pytest.approx(32.0, rel=1e-4)
+    assert found["duty_pct"] == pytest.approx(47.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high, expected", [(31.8e6, 32.1e6, 0.625), (32.3e6, 31.9e6, 0.9375)])
+def test_supply_takes_the_larger_deviation_either_side(tmp_path, low, high, expected):
+    grid, waves = on_grid(2.5e-6, clock(low, 2.5e-6, high=1.62), clock(32e6, 2.5e-6), clock(high, 2.5e-6, high=1.98))
+    write(tmp_path / "supply.txt", grid, *waves)
+    found = post.supply(tmp_path)
+    assert found["dev_pct"] == pytest.approx(expected, abs=0.01)
+    assert found["f_mid_mhz"] == pytest.approx(32.0, rel=1e-4)
+
+
+def test_power(tmp_path):
+    grid, (wave,) = on_grid(2.5e-6, clock(32e6, 2.5e-6))
+    write(tmp_path / "power.txt", grid, wave, np.full_like(grid, 1.8), np.full_like(grid, 250e-6))
+    assert post.power(tmp_path)["p_uw"] == pytest.approx(450.0, rel=1e-3)
+
+
+def test_startup_takes_the_worse_of_both_starts(tmp_path):
+    steady = clock(32e6, 4e-6, start=0.5e-6)
+    rises = list(0.4e-6 + np.arange(0, 3.59e-6, 31.25e-9))
+    rises[40] += 1.5e-9
+    late = clock_from_edges(np.array(rises), np.array(rises) + 15e-9, 4e-6)
+    supply = (np.array([0, 10e-9, 4e-6]), np.array([0, 1.8, 1.8]))
+    grid, (first, vdd, second) = on_grid(4e-6, steady, supply, late)
+    write(tmp_path / "startup.txt", grid, first, vdd, second)
+    found = post.startup(tmp_path)
+    assert found["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
+    assert found["err_pct"] == pytest.approx(100 * (31.25 / 29.75 - 1), rel=1e-3)
+    write(tmp_path / "startup.txt", grid, second, vdd, first)
+    assert post.startup(tmp_path)["err_pct"] == pytest.approx(100 * (31.25 / 29.75 - 1), rel=1e-3)
+
+
+def bias_case(path, ramp_end, settle_at):
+    time = np.linspace(0, ramp_end + 2e-6, 4001)
+    vdd = np.clip(time / ramp_end, 0, 1) * 1.8
+    current = np.where(time < settle_at, 20e-6, 50e-6)
+    inject = np.where(time < settle_at, 30e-6, 0.2e-6)
+    write(path, time, vdd, current, inject)
+
+
+def test_bias_reports_the_worst_case(tmp_path):
+    bias_case(tmp_path / "bias_fast.txt", 10e-9, 200e-9)
+    bias_case(tmp_path / "bias_slow.txt", 100e-6, 100.3e-6)
+    bias_case(tmp_path / "bias_pause.txt", 30e-6, 30.1e-6)
+    bias_case(tmp_path / "bias_restart.txt", 10e-9, 50e-9)
+    found = post.bias(tmp_path)
+    assert found["t_start_slow_ns"] == pytest.approx(300 + 5000, abs=30)
+    assert found["t_start_ns"] == found["t_start_slow_ns"]
+    assert found["inject_pct"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        post.osc(tmp_path)
+    (tmp_path / "osc.txt").write_text("0 1\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        post.osc(tmp_path)
+    assert post.main(["osc", str(tmp_path)]) == 1
+    assert post.main(["nobench", str(tmp_path)]) == 2
+    assert post.main(["osc", str(tmp_path / "absent")]) == 2
+
+
+def test_a_dead_clock_fails(tmp_path):
+    grid = np.linspace(0, 2.5e-6, 101)
+    write(tmp_path / "osc.txt", grid, np.zeros_like(grid))
+    with pytest.raises(MeasureError):
+        post.osc(tmp_path)
+
+
+def jitter_files(folder, slope=5e7, gain=100.0, white=1e-12, comparator=1e-6):
+    frequency = np.logspace(3, 13, 2001)
+    write(folder / "jitter_source.txt", frequency, np.full_like(frequency, white))
+    band = np.logspace(3, 9, 601)
+    write(folder / "jitter_comparator.txt", band, np.full_like(band, comparator), np.full_like(band, comparator / gain))
+    time = np.linspace(0, 40e-9, 2001)
+    write(folder / "jitter_ramp.txt", time, slope * time, np.full_like(time, 0.66), np.full_like(time, 50e-6))
+
+
+def test_jitter_of_known_spectra(tmp_path):
+    jitter_files(tmp_path)
+    found = post.jitter(tmp_path, half_period=15.625e-9, kelvin=300.0)
+    source = 1e-12 * np.sqrt(15.625e-9 / 2) / 50e-6
+    comparator = 1e-6 * np.sqrt(1e9 - 1e3) / 100.0 / 5e7
+    reset = np.sqrt(1.380649e-23 * 300.0 / 1e-12) / 5e7
+    assert found["sigma_source_ps"] == pytest.approx(1e12 * source, rel=0.01)
+    assert found["sigma_comparator_ps"] == pytest.approx(1e12 * comparator, rel=0.01)
+    assert found["sigma_reset_ps"] == pytest.approx(1e12 * reset, rel=0.01)
+    total = 1e12 * np.sqrt(2 * (source**2 + comparator**2 + reset**2))
+    assert found["period_ps"] == pytest.approx(total, rel=0.01)
+
+
+def test_jitter_follows_slope_and_gain(tmp_path):
+    jitter_files(tmp_path)
+    base = post.jitter(tmp_path, kelvin=300.0)
+    jitter_files(tmp_path, slope=2.5e7, gain=200.0)
+    changed = post.jitter(tmp_path, kelvin=300.0)
+    assert changed["sigma_comparator_ps"] == pytest.approx(base["sigma_comparator_ps"], rel=0.01)
+    assert changed["slope_v_per_ns"] == pytest.approx(base["slope_v_per_ns"] / 2, rel=1e-6)
+
+
+def test_jitter_needs_a_ramp_that_trips(tmp_path):
+    jitter_files(tmp_path, slope=1e7)
+    with pytest.raises(MeasureError):
+        post.jitter(tmp_path)
+    (tmp_path / "jitter_source.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.jitter(tmp_path)

@@ -1,0 +1,78 @@
+"""Comparators and latch: vint1/vint2 against the detector threshold, set-dominant q/qb, a lock when both trip."""
+from fractions import Fraction
+from pathlib import Path
+
+from schematic import Schematic
+
+UNIT_WIDTH = 40                 # unit copy of i_b in the bias cell
+UNIT_LENGTH = 1
+REFERENCE_SCALE = Fraction(1, 4)  # b: reference current b*i_b into mn3/mn4 and rl
+REFERENCE_FINGERS = 2
+CASCODE_LENGTH = 0.5
+VGS_WIDTH = 4                   # mn3, mn4: same vgs unit as mn1, l 1
+VGS_LENGTH = 1
+CLAMP_WIDTH = 0.35              # rl, res_high_po, um
+CLAMP_LENGTH = 76
+DETECTOR_WIDTH = 2              # md, nfet_01v8_lvt, l 0.15
+DETECTOR_LENGTH = 0.15
+DETECTOR_LOAD_WIDTH = 10        # ml, pfet_01v8_lvt: i_b/4
+DETECTOR_LOAD_LENGTH = 1
+DETECTOR_LOAD_FINGERS = 2
+MINIMUM_WIDTH = 0.42            # logic widths, l 0.15
+MINIMUM_PMOS = 0.84
+LOGIC_NMOS = 0.65
+LOGIC_PMOS = 1.3
+HOLD_PMOS = 0.65                # latch pmos that only hold q
+LENGTH = 0.15
+
+s = Schematic("cmc", columns=6)
+s.ports(("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vbp"), ("ipin", "vbpc"), ("ipin", "vint1"), ("ipin", "vint2"),
+        ("opin", "q"), ("opin", "qb"))
+
+for side, vgs in (("1", "MN3"), ("2", "MN4")):
+    s.row()
+    s.mos("pfet_01v8_lvt", f"MR{side}", f"ra{side}", "vbp", "vdd", "vdd", UNIT_WIDTH * REFERENCE_SCALE, UNIT_LENGTH,
+          REFERENCE_FINGERS, f"b*i_b reference, b = {REFERENCE_SCALE}: w scales with b")
+    s.mos("pfet_01v8_lvt", f"MRC{side}", f"n{side}", "vbpc", f"ra{side}", "vdd", UNIT_WIDTH * REFERENCE_SCALE,
+          CASCODE_LENGTH, REFERENCE_FINGERS, "cascode of the reference, same scale")
+    s.mos("nfet_01v8", vgs, f"n{side}", f"vint{side}", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1, "vgs unit, same as mn1")
+    s.resistor("res_high_po", f"RL{side}", f"n{side}", "vss", "vss",
+               "clamp about 80 k: v_l near 1.0 v, above v_det at every corner", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
+    s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
+          "detector: threshold is its vgs at i_b/4, lvt for 0.6 v")
+    s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
+          DETECTOR_LOAD_FINGERS, "detector load i_b/4: sets threshold and slew of d")
+    s.inverter(f"I{side}", f"d{side}", f"t{side}b", MINIMUM_WIDTH, MINIMUM_WIDTH, "minimum: least load on d")
+    s.wire_load(f"Cwn{side}", f"n{side}", "vss", "1f")
+    s.wire_load(f"Cwd{side}", f"d{side}", "vss", "1f")
+
+s.row()
+s.inverter("I3", "t2b", "t2", LOGIC_NMOS, LOGIC_PMOS, "minimum logic size")
+s.row()
+s.mos("nfet_01v8", "MG1n", "q", "t1b", "ya", "vss", LOGIC_NMOS, LENGTH, 1,
+      "latch, set dominant: q = not(t1b and (lb or t2 and lockb))")
+s.mos("nfet_01v8", "MG2n", "ya", "lb", "vss", "vss", LOGIC_NMOS, LENGTH, 1, "minimum logic size")
+s.mos("nfet_01v8", "MG3n", "ya", "t2", "yb", "vss", LOGIC_NMOS, LENGTH, 1, "minimum logic size")
+s.mos("nfet_01v8", "MG4n", "yb", "lockb", "vss", "vss", LOGIC_NMOS, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MG1p", "q", "t1b", "vdd", "vdd", LOGIC_PMOS, LENGTH, 1, "set edge: one pmos")
+s.mos("pfet_01v8", "MG2p", "za", "lb", "vdd", "vdd", HOLD_PMOS, LENGTH, 1, "hold only")
+s.mos("pfet_01v8", "MG3p", "q", "t2", "za", "vdd", HOLD_PMOS, LENGTH, 1, "hold only")
+s.mos("pfet_01v8", "MG4p", "q", "lockb", "za", "vdd", HOLD_PMOS, LENGTH, 1, "hold only")
+s.inverter("I4", "q", "lb", MINIMUM_WIDTH, MINIMUM_PMOS, "latch feedback")
+s.row()
+s.mos("nfet_01v8", "MK1n", "lock", "t2b", "vss", "vss", MINIMUM_WIDTH, LENGTH, 1,
+      "lock = not(t2b or t1b and lockb): both tripped keeps reset off")
+s.mos("nfet_01v8", "MK2n", "lock", "t1b", "yc", "vss", MINIMUM_WIDTH, LENGTH, 1, "minimum logic size")
+s.mos("nfet_01v8", "MK3n", "yc", "lockb", "vss", "vss", MINIMUM_WIDTH, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MK1p", "zb", "t2b", "vdd", "vdd", MINIMUM_PMOS, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MK2p", "lock", "t1b", "zb", "vdd", MINIMUM_PMOS, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MK3p", "lock", "lockb", "zb", "vdd", MINIMUM_PMOS, LENGTH, 1, "minimum logic size")
+s.inverter("I5", "lock", "lockb", MINIMUM_WIDTH, MINIMUM_PMOS, "minimum logic size")
+s.row()
+s.mos("nfet_01v8", "MQ1n", "qb", "q", "yd", "vss", LOGIC_NMOS, LENGTH, 1, "qb = not(q) or t2")
+s.mos("nfet_01v8", "MQ2n", "yd", "t2b", "vss", "vss", LOGIC_NMOS, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MQ1p", "qb", "q", "vdd", "vdd", LOGIC_PMOS, LENGTH, 1, "minimum logic size")
+s.mos("pfet_01v8", "MQ2p", "qb", "t2b", "vdd", "vdd", LOGIC_PMOS, LENGTH, 1, "minimum logic size")
+s.wire_load("Cwq", "q", "vss", "1f")
+s.wire_load("Cwqb", "qb", "vss", "1f")
+s.write(Path(__file__).resolve().parent.parent / "cmc.sch")
