@@ -1,7 +1,7 @@
 cmc and outbuf: comparator trip, delay, both-tripped start and reset overlap
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.param ib=50u bref=0.25 vnode=0.65
+.param ib=50u bref=0.125 vnode=0.65
 .csparam vdd={vdd} ib={ib} bref={bref}
 .include "../build/xschem/cmc.spice"
 .include "../build/xschem/outbuf.spice"
@@ -37,8 +37,8 @@ vsh sh 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 rsh sh hold 1k
 
 * replicas of one vgs unit for the trip current
-xrep1 rd1 vint1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep2 rd2 vint2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep1 rd1 vint1 0 0 sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep2 rd2 vint2 0 0 sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vrd1 rd1 0 {vnode}
 vrd2 rd2 0 {vnode}
 

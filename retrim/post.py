@@ -53,7 +53,8 @@ def startup(folder):
         error, mean = measure.startup_error(time, clock, final / 2, 1.5e-6, 3.5e-6, 4.0e-6)
         found[f"err{name}_pct"] = error
         found[f"f{name}_mhz"] = mean / 1e6
-    found["t_first_ns"] = 1e9 * (measure.first_edge(time, data["clk"], final / 2) - ramped[0])
+    # clk rises with the supply while q is held, so the first clock edge is the first one after the ramp
+    found["t_first_ns"] = 1e9 * (measure.first_edge(time, data["clk"], final / 2, after=ramped[0]) - ramped[0])
     # the locked figure is the worse of the ramp start and the charged start
     found["err_pct"] = max(found["err_pct"], found.pop("err_ic_pct"))
     return found

@@ -17,6 +17,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else ROOT / "build" / "tcsweep").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    # the same ngspice settings as signoff's runs: hsa changes how the kit's expressions are read
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     header = folder / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n")
     runs = [(f"tc{tc}_t{temp:+g}".replace("+", "p").replace("-", "m"), temp, 1.8, 512, tc) for tc in CODES for temp in TEMPS]

@@ -39,8 +39,8 @@ class Design:
     shift_step: float    # relative change of R per tc step at 27 C
 
 
-# first-cut values from typical simulation of the schematic (see docs/design-notes.md, "Trim constants")
-DESIGN = Design(n0=278.0, tau27=1.5e-9, gamma=1.0e-3, beta=1.0e-6, alpha_step=12.2e-6, shift_step=0.0)
+# first-cut values from typical simulation of the schematic; docs/design-notes.md ("Trim constants") gives the runs
+DESIGN = Design(n0=266.0, tau27=2.4e-9, gamma=1.5e-3, beta=1.6e-6, alpha_step=10.8e-6, shift_step=0.0)
 
 
 @dataclasses.dataclass(frozen=True)

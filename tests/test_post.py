@@ -62,6 +62,17 @@ def test_startup_takes_the_worse_of_both_starts(tmp_path):
     assert post.startup(tmp_path)["err_pct"] == pytest.approx(100 * (31.25 / 29.75 - 1), rel=1e-3)
 
 
+def test_startup_first_edge_skips_the_supply_ramp(tmp_path):
+    # clk held high from power-up, low at 60 ns, first clock edge at 0.5 us
+    rises = np.array([5e-9] + list(0.5e-6 + np.arange(0, 3.4e-6, 31.25e-9)))
+    falls = np.array([60e-9] + list(0.5e-6 + 15e-9 + np.arange(0, 3.4e-6, 31.25e-9)))
+    supply = (np.array([0, 10e-9, 4e-6]), np.array([0, 1.8, 1.8]))
+    held = clock_from_edges(rises, falls, 4e-6)
+    grid, (clock_wave, vdd) = on_grid(4e-6, held, supply)
+    write(tmp_path / "startup.txt", grid, clock_wave, vdd, clock_wave)
+    assert post.startup(tmp_path)["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
+
+
 def bias_case(path, ramp_end, settle_at):
     time = np.linspace(0, ramp_end + 2e-6, 4001)
     vdd = np.clip(time / ramp_end, 0, 1) * 1.8

@@ -82,7 +82,7 @@ def test_tc_code_that_would_saturate_fails(steps):
 
 
 def test_command_line(capsys):
-    f27, f125 = mid_code_frequencies(trim.DESIGN, 512, 0.0)
+    f27, f125 = mid_code_frequencies(trim.DESIGN, 512, -1.5e-4)
     assert trim.main(["--f27", str(f27), "--f125", str(f125)]) == 0
     out = capsys.readouterr().out
     assert "fc_code = " in out and "tc_code = " in out

@@ -106,7 +106,7 @@ device="ceramic capacitor"
 }
 C {devices/lab_pin.sym} 770 240 0 1 {name=l19 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 770 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {diode at unit current: its gm sets the vbp pole; plain diode since its current only sets x} 100 480 0 0 0.2 0.2 {}
+T {diode at the unit current: its gm sets the vbp pole above the loop crossover; plain diode since its current only sets x} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=Mp3
 W=40
 L=1
@@ -125,10 +125,10 @@ C {devices/lab_pin.sym} -20 490 0 0 {name=l21 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l22 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {vgs unit 4/1, same as mn3 and mn4: i_b = vgs1/r} 100 700 0 0 0.2 0.2 {}
+T {vgs unit 3/2, same as mn3 and mn4: i_b = vgs1/r; a high overdrive, so that rho falls with temperature} 100 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MN1
-W=4
-L=1
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} -20 710 0 0 {name=l25 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l26 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 710 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {8/1 with rs2: loop gm i_b/0.33 v, x low enough for mp2c at slow} 542 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 442 710 0 0 {name=Mn2
+T {8/1 with rs2: loop gm i_b/0.33 v, x low enough for mp2c at slow} 866 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 766 710 0 0 {name=Mn2
 W=8
 L=1
 nf=1
@@ -159,20 +159,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 422 710 0 0 {name=l29 sig_type=std_logic lab=xg}
-C {devices/lab_pin.sym} 462 680 0 1 {name=l30 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 462 740 0 1 {name=l31 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 462 710 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {3 kohm: degenerates mn2, lowers loop gm so cx stays near 10 pf} 1110 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 980 710 0 0 {name=Rs2
+C {devices/lab_pin.sym} 746 710 0 0 {name=l29 sig_type=std_logic lab=xg}
+C {devices/lab_pin.sym} 786 680 0 1 {name=l30 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 786 740 0 1 {name=l31 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 786 710 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {3 kohm: degenerates mn2, lowers loop gm so cx stays near 10 pf} 1434 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1304 710 0 0 {name=Rs2
 L=12
 model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 980 680 0 1 {name=l33 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 980 740 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 710 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1304 680 0 1 {name=l33 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 1304 740 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1284 710 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {1.6/1 weak diode: mirror vds - vdsat 0.13-0.16 v at every corner} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 930 0 0 {name=Mbc
 W=1.6

@@ -13,11 +13,11 @@ C {devices/ipin.sym} -600 200 0 0 {name=p5 lab=vint1}
 C {devices/ipin.sym} -600 240 0 0 {name=p6 lab=vint2}
 C {devices/opin.sym} -600 280 0 0 {name=p7 lab=q}
 C {devices/opin.sym} -600 320 0 0 {name=p8 lab=qb}
-T {b*i_b reference, b = 1/4: w scales with b} 100 40 0 0 0.2 0.2 {}
+T {b*i_b reference, b = 1/8: w scales with b} 100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 50 0 0 {name=MR1
-W=10
+W=5
 L=1
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,9 +34,9 @@ C {devices/lab_pin.sym} 20 20 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {cascode of the reference, same scale} 506 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 406 50 0 0 {name=MRC1
-W=10
+W=5
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 426 20 0 1 {name=l7 sig_type=std_logic lab=ra1}
 C {devices/lab_pin.sym} 426 50 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {vgs unit, same as mn1} 882 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 782 50 0 0 {name=MN3
-W=4
-L=1
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,10 +70,10 @@ C {devices/lab_pin.sym} 762 50 0 0 {name=l9 sig_type=std_logic lab=vint1}
 C {devices/lab_pin.sym} 802 20 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 802 80 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 802 50 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {clamp about 80 k: v_l near 1.0 v, above v_det at every corner} 1212 40 0 0 0.2 0.2 {}
+T {clamp about 160 k: v_l near 0.9 v, above v_det at every corner} 1212 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1082 50 0 0 {name=RL1
 W=0.35
-L=76
+L=152
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -81,8 +81,8 @@ mult=1
 C {devices/lab_pin.sym} 1082 20 0 1 {name=l13 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1082 80 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1062 50 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {detector: threshold is its vgs at i_b/4, lvt for 0.6 v} 1738 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1638 50 0 0 {name=MD1
+T {detector: threshold is its vgs at i_b/2, lvt for about 0.6 v} 1744 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1644 50 0 0 {name=MD1
 W=2
 L=0.15
 nf=1
@@ -96,15 +96,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1618 50 0 0 {name=l16 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1658 20 0 1 {name=l17 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1658 80 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1658 50 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {detector load i_b/4: sets threshold and slew of d} 2222 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2122 50 0 0 {name=ML1
-W=10
+C {devices/lab_pin.sym} 1624 50 0 0 {name=l16 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1664 20 0 1 {name=l17 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1664 80 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1664 50 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {detector load i_b/2: a fast detector keeps tau and its temperature share small} 2264 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2164 50 0 0 {name=ML1
+W=20
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,10 +115,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2102 50 0 0 {name=l20 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2142 80 0 1 {name=l21 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2142 20 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2142 50 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2144 50 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2184 80 0 1 {name=l21 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2184 20 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2184 50 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {minimum: least load on d} 100 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 270 0 0 {name=MI1n
 W=0.42
@@ -175,11 +175,11 @@ device="ceramic capacitor"
 }
 C {devices/lab_pin.sym} 908 240 0 1 {name=l34 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 908 300 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {b*i_b reference, b = 1/4: w scales with b} 100 480 0 0 0.2 0.2 {}
+T {b*i_b reference, b = 1/8: w scales with b} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=MR2
-W=10
+W=5
 L=1
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -196,9 +196,9 @@ C {devices/lab_pin.sym} 20 460 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {cascode of the reference, same scale} 506 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 406 490 0 0 {name=MRC2
-W=10
+W=5
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 426 460 0 1 {name=l42 sig_type=std_logic lab=ra2}
 C {devices/lab_pin.sym} 426 490 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {vgs unit, same as mn1} 882 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 782 490 0 0 {name=MN4
-W=4
-L=1
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,10 +232,10 @@ C {devices/lab_pin.sym} 762 490 0 0 {name=l44 sig_type=std_logic lab=vint2}
 C {devices/lab_pin.sym} 802 460 0 1 {name=l45 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 802 520 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 802 490 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {clamp about 80 k: v_l near 1.0 v, above v_det at every corner} 1212 480 0 0 0.2 0.2 {}
+T {clamp about 160 k: v_l near 0.9 v, above v_det at every corner} 1212 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1082 490 0 0 {name=RL2
 W=0.35
-L=76
+L=152
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -243,8 +243,8 @@ mult=1
 C {devices/lab_pin.sym} 1082 460 0 1 {name=l48 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1082 520 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1062 490 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {detector: threshold is its vgs at i_b/4, lvt for 0.6 v} 1738 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1638 490 0 0 {name=MD2
+T {detector: threshold is its vgs at i_b/2, lvt for about 0.6 v} 1744 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1644 490 0 0 {name=MD2
 W=2
 L=0.15
 nf=1
@@ -258,15 +258,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1618 490 0 0 {name=l51 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1658 460 0 1 {name=l52 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1658 520 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1658 490 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {detector load i_b/4: sets threshold and slew of d} 2222 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2122 490 0 0 {name=ML2
-W=10
+C {devices/lab_pin.sym} 1624 490 0 0 {name=l51 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1664 460 0 1 {name=l52 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1664 520 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1664 490 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {detector load i_b/2: a fast detector keeps tau and its temperature share small} 2264 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2164 490 0 0 {name=ML2
+W=20
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,10 +277,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2102 490 0 0 {name=l55 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2142 520 0 1 {name=l56 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 2142 460 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2142 490 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2144 490 0 0 {name=l55 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2184 520 0 1 {name=l56 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 2184 460 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2184 490 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {minimum: least load on d} 100 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MI2n
 W=0.42

@@ -7,8 +7,9 @@ UNIT_WIDTH = 40            # unit copy of i_b, pfet_01v8_lvt, l 1, nf 4
 UNIT_LENGTH = 1
 UNIT_FINGERS = 4
 CASCODE_LENGTH = 0.5
-VGS_WIDTH = 4              # mn1, same unit as mn3 and mn4 in cmc
-VGS_LENGTH = 1
+DIODE_SCALE = 1          # mp3 carries this share of i_b
+VGS_WIDTH = 3              # mn1, same unit as mn3 and mn4 in cmc
+VGS_LENGTH = 2
 LOOP_WIDTH = 8             # mn2
 LOOP_LENGTH = 1
 LOOP_DEGENERATION = 12     # rs2 length, res_high_po_1p41, um
@@ -38,12 +39,12 @@ copy("p1", "vr", "unit copy into r: vsd - vdsat 0.13 v at slow",
      "cascode L 0.5: copy within 1.2 % from 0 v to vdd - 0.5 v")
 copy("p2", "inj", "unit copy loading node x", "cascode: x at 1.0-1.1 v, vds - vdsat 0.13 v at slow")
 s.row()
-s.mos("pfet_01v8_lvt", "Mp3", "vbp", "vbp", "vdd", "vdd", UNIT_WIDTH, UNIT_LENGTH, UNIT_FINGERS,
-      "diode at unit current: its gm sets the vbp pole; plain diode since its current only sets x")
+s.mos("pfet_01v8_lvt", "Mp3", "vbp", "vbp", "vdd", "vdd", UNIT_WIDTH * DIODE_SCALE, UNIT_LENGTH,
+      int(UNIT_FINGERS * DIODE_SCALE), "diode at the unit current: its gm sets the vbp pole above the loop crossover; plain diode since its current only sets x")
 
 s.row()
 s.mos("nfet_01v8", "MN1", "inj", "vr", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1,
-      "vgs unit 4/1, same as mn3 and mn4: i_b = vgs1/r")
+      "vgs unit 3/2, same as mn3 and mn4: i_b = vgs1/r; a high overdrive, so that rho falls with temperature")
 s.mos("nfet_01v8", "Mn2", "vbp", "xg", "sn2", "vss", LOOP_WIDTH, LOOP_LENGTH, 1,
       "8/1 with rs2: loop gm i_b/0.33 v, x low enough for mp2c at slow")
 s.resistor("res_high_po_1p41", "Rs2", "sn2", "vss", "vss",

@@ -6,18 +6,18 @@ from schematic import Schematic
 
 UNIT_WIDTH = 40                 # unit copy of i_b in the bias cell
 UNIT_LENGTH = 1
-REFERENCE_SCALE = Fraction(1, 4)  # b: reference current b*i_b into mn3/mn4 and rl
-REFERENCE_FINGERS = 2
+REFERENCE_SCALE = Fraction(1, 8)  # b: reference current b*i_b into mn3/mn4 and rl
+REFERENCE_FINGERS = 1
 CASCODE_LENGTH = 0.5
-VGS_WIDTH = 4                   # mn3, mn4: same vgs unit as mn1, l 1
-VGS_LENGTH = 1
+VGS_WIDTH = 3                   # mn3, mn4: same vgs unit as mn1
+VGS_LENGTH = 2
 CLAMP_WIDTH = 0.35              # rl, res_high_po, um
-CLAMP_LENGTH = 76
+CLAMP_LENGTH = 152
 DETECTOR_WIDTH = 2              # md, nfet_01v8_lvt, l 0.15
 DETECTOR_LENGTH = 0.15
-DETECTOR_LOAD_WIDTH = 10        # ml, pfet_01v8_lvt: i_b/4
+DETECTOR_LOAD_WIDTH = 20        # ml, pfet_01v8_lvt: i_b/2
 DETECTOR_LOAD_LENGTH = 1
-DETECTOR_LOAD_FINGERS = 2
+DETECTOR_LOAD_FINGERS = 4
 MINIMUM_WIDTH = 0.42            # logic widths, l 0.15
 MINIMUM_PMOS = 0.84
 LOGIC_NMOS = 0.65
@@ -37,11 +37,11 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
           CASCODE_LENGTH, REFERENCE_FINGERS, "cascode of the reference, same scale")
     s.mos("nfet_01v8", vgs, f"n{side}", f"vint{side}", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1, "vgs unit, same as mn1")
     s.resistor("res_high_po", f"RL{side}", f"n{side}", "vss", "vss",
-               "clamp about 80 k: v_l near 1.0 v, above v_det at every corner", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
+               "clamp about 160 k: v_l near 0.9 v, above v_det at every corner", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
-          "detector: threshold is its vgs at i_b/4, lvt for 0.6 v")
+          "detector: threshold is its vgs at i_b/2, lvt for about 0.6 v")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
-          DETECTOR_LOAD_FINGERS, "detector load i_b/4: sets threshold and slew of d")
+          DETECTOR_LOAD_FINGERS, "detector load i_b/2: a fast detector keeps tau and its temperature share small")
     s.inverter(f"I{side}", f"d{side}", f"t{side}b", MINIMUM_WIDTH, MINIMUM_WIDTH, "minimum: least load on d")
     s.wire_load(f"Cwn{side}", f"n{side}", "vss", "1f")
     s.wire_load(f"Cwd{side}", f"d{side}", "vss", "1f")

@@ -3,6 +3,45 @@
 Failures met while designing, each with its cause and fix, and the records that the plan asks to keep. Figures
 name the run that made them.
 
+## Records
+
+**TC sweep.** f at -40, 27 and 125 C for tc = 0, 16 and 31, at typical (tt), fc = 512, 1.8 V, from
+`make tcsweep` (python3 -m retrim.tcsweep, one ngspice process, 2 us a run, f over 1 to 2 us):
+
+| tc | f(-40 C) MHz | f(27 C) MHz | f(125 C) MHz | (f125/f-40 - 1) / 165 K, ppm/K |
+|---|---|---|---|---|
+| 0 | 31.4133 | 32.0289 | 32.1795 | +148 |
+| 16 | 31.7641 | 32.0287 | 31.7159 | -9 |
+| 31 | 32.1108 | 32.0280 | 31.3002 | -153 |
+
+The span brackets zero with about 150 ppm/K to spare on each side. The first sweep of the transistor circuit (VGS
+unit 4/1, reference I_B/4) gave -71 to -345 ppm/K and did not; docs/attempts/tc-bracket-*.md record the four
+rounds of changes (VGS unit 3/2, reference I_B/8 with a 160 kOhm clamp, detector load I_B/2). The curve is an
+inverted parabola: at tc = 16 the frequency is 0.8 % low at -40 C and 1.0 % low at 125 C.
+
+**Frequency trim ratios.** `signoff sim signoff/retrim_clock.toml ctrim --corner typical,slow,fast` (make ctrim
+CORNER=...), the whole integrator node with an MN3 load, every code 0 to 1023:
+
+| corner (cap) | C(512) fF | C(0)/C(512) | C(1023)/C(512) | largest step % | smallest step % |
+|---|---|---|---|---|---|
+| typical (typical) | 939.1 | 0.3420 | 1.6567 | 0.419 | 0.067 |
+| slow (high) | 1196.4 | 0.3131 | 1.6852 | 0.468 | 0.071 |
+| fast (low) | 729.1 | 0.3807 | 1.6185 | 0.468 | 0.058 |
+
+The array is monotonic and its step stays under 0.5 % at all three. The ratios move with the cap corner more than a
+ratiometric array should, because about 45 % of C(0) is not MIM capacitance (switch overlap and junctions, the
+charging cascode, the reset switch, MN3's gate). At fast, C(1023)/C(512) = 1.62 is short of the 1.64 that the range
+budget asks for.
+
+**Run time.** One osc run (2.5 us, 0.1 ns step cap, one thread) takes 51 s of wall time under
+`signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0`, on this machine with other runs going.
+
+**Trim constants.** retrim/trim.py's design constants come from typical runs: n0 = 266 LSBs from the ctrim ratios
+above (n0 / (n0 + 512) = 0.342); alpha_step = 10.8 ppm/K a code from rtrim's TC span (336 ppm/K over 31 codes);
+beta = 1.6e-6 /K^2 from the curvature of the tc = 16 sweep above; tau27 = 2.4 ns from the cmc bench (2.3 ns with an
+ideal 50 uA bias, and I_B is 41 uA in the macro). gamma = 1.5e-3 /K, tau's TC, is an estimate that no bench
+measures yet.
+
 ## Frequency trim and integrator
 
 **Low-bit switches gave uneven off residuals.** Switch width was first scaled with each bit's capacitance, with a
@@ -27,3 +66,68 @@ code 0) take the place of about 60 units. The base is 60 units. C(512) is then 9
 **The ctrim bench fixture found a false operating point.** Its low-voltage cascode diode has a zero-current
 solution (vbp near -1e7 V), and a W = 5 um vbpc diode starved the cascode at slow. The fixture uses a 3/1 vbpc
 diode and a .nodeset on vbp.
+
+## Bias, start-up and resistor trim
+
+**The vbpc sink deadlocked the zero state.** With the vbpc sink (MN5) gated from vr, the zero-current state left
+vbpc near vdd and the cascodes off; the injector pulled vbp down but no current flowed. MN5 is now gated from the
+loop node (xg) with its own degeneration (Rs5, four times Rs2), so the injector turns it on too.
+
+**hold glitched on the 10 ns ramp.** The sense copy conducted while vbp and vbpc still lagged vdd, the sense node
+rose at 20 ns and hold dropped for about 30 ns with the injector off. An 8/8 MOS capacitor on the sense node filters
+the kick.
+
+**The loop had 5 degrees of phase margin.** A quarter-current vbp diode and an undegenerated loop NMOS put the vbp
+pole at 15 to 45 MHz, and 13 pF on X would have been needed for 53 degrees. The diode runs at the unit current and
+Mn2 has 3 kOhm of degeneration, which gives 53 to 66 degrees with about 10 pF of MOS capacitance on X. A half-current
+diode, tried later to save power, gave 33 degrees at slow and was dropped.
+
+**The cascoded vbp diode sat in triode at fast.** Its cascode got only VSG3 - VSD3 of VSD, about 0.09 V. Mp3 is a
+plain diode; its current only sets X, not I_B.
+
+**X sat too high at slow.** With 6 kOhm of degeneration and Mn2 16/1, Mp2's cascode had 14 mV and MN5 50 mV of
+VDS - VDSAT at slow. Rs2 is 3 kOhm and Mn2 8/1.
+
+**A 0.42/20 pull-down broke the operating point at ss.** nfet_01v8 at W = 0.42 um, L = 20 um has no valid model bin
+at vdd = 0 at the ss corner. The pull-downs are 0.5 um wide.
+
+**Bypass switches across each segment had no overdrive.** The upper switch of the MSB pair had its source at up to
+0.8 V. Each segment pair is now two parallel branches (high_po and generic_po) with the switch at the bottom of each
+branch, so that switch sources stay at or below 0.4 V; the switches are 60 to 80 um wide.
+
+## Comparator and output stage
+
+**An I_B/8 reference with a 116 kOhm clamp tripped at 0.17 of the reference.** The trip is b*I_B - V_det/RL, and
+the detector threshold V_det (0.6 to 0.7 V) is close to the clamp level. The reference is I_B/4 with an 80 kOhm
+clamp (clamp level near 1.0 V).
+
+**The comparator node lags the ramp by RL*C_n.** About 10 fF on n1 (reference cascode, MN3's drain, RL, detector)
+gives 0.7 ns, the largest part of tau. Not fixed yet; tau is 1.6 to 1.9 ns against a 1.5 ns budget.
+
+**A set-dominant latch alone followed whichever side released first** after both sides had tripped. A lock flag,
+set when both trip and cleared when side 2 releases, blocks the latch's reset input, so q = 1 after release.
+
+**A DC sweep of the whole comparator found a false trip.** The operating point took the q = 1 state. The static
+trip is taken at the latch inputs (t1b, t2b), which have no memory.
+
+## Whole circuit
+
+**The power bench read 3 uW.** `wrdata power.txt v(clk) v(vs) -i(vsup)` is read by ngspice as the two vectors
+v(clk) and v(vs) - i(vsup). The deck now writes a vector idd = -i(vsup) first.
+
+**The start-up bench gave a negative first-edge time.** clk rises with the supply while q is held high, so the
+first edge crossing half supply was the supply ramp itself. The first edge is now the first one after the supply
+reaches 95 %.
+
+**The TC sweep first ran at 27 C only.** In the trim deck, `set temp` came before `reset`, which forgets it; every
+run was at 27 C. The deck sets `option temp` after `reset`, and the trim bench checks the temperature that each
+analysis reports.
+
+**Decks run outside signoff gave 1.4 % higher frequency.** ngspice's default behaviour reads the kit's expressions
+differently from the hsa setting that signoff's runs use. `make tcsweep` writes the same .spiceinit as signoff.
+
+**The first transistor run came out at 35.7 MHz and 605 uW.** R was raised by 22 % (LSB segment 625 Ohm, base
+2575 Ohm), after the VGS unit change below, which brought mid codes to 31.97 MHz and the power to 599 uW
+(signoff sim signoff/retrim_clock.toml osc power --corner typical --samples 0). Power has no margin against the
+600 uW limit, and is well over the 450 uW budget: the bias cell (3.25 I_B) and the integrators' charging current,
+which flows all the time, take most of it.

@@ -1,0 +1,85 @@
+# retrim-clock
+
+retrim-clock is a 32 MHz on-chip clock hard macro in SKY130 for a power-gated automotive sensor interface. It
+needs no crystal and no settling loop: the clock is usable 1.5 us after supply-on. It is trimmed at two tester
+insertions (27 C and 125 C) to within 1 % at 27 C and 1.5 % of drift over -40 to 125 C, and runs from 1.62 to
+1.98 V in under 600 uW.
+
+The oscillator is the current-mode relaxation oscillator of Asano et al., "A Sub-1-us Start-Up Time,
+Fully-Integrated 32-MHz Relaxation Oscillator for Low-Power Intermittent Systems" (IEICE Trans. Electronics,
+2018). A threshold-referenced loop makes I_B = VGS1/R. Two MIM integrators charge in turn from copies of I_B, and a
+VGS unit equal to the bias transistor turns each ramp back into a current, which a current-mode comparator holds
+against a fraction b of I_B. So the half period is
+
+    t_half = R * C_eff * rho + tau,   rho = VGS3(b*I_B) / VGS1(I_B)
+
+Both poly resistors of the kit have a positive temperature coefficient, so the negative share of the period's TC
+comes from rho (b < 1, a high-overdrive VGS unit). The resistor trim swaps equal segments of res_high_po and
+res_generic_po to set the TC; the capacitor trim is ratiometric, built from one MIM unit cell throughout.
+
+## Block diagram
+
+```
+ vdd -> startup --inj--> bias: MN1 VGS across R, cascoded PMOS copies --> vbp, vbpc
+          | hold            ^ vr
+          |        tc[4:0] -> rtrim (R)
+          |  fc[9:0] -> ctrim -+- integ 1: MIM, reset NMOS, I_B --vint1--> MN3 -+
+          |          -> ctrim -+- integ 2: MIM, reset NMOS, I_B --vint2--> MN4 -+-> cmc: against b*I_B,
+          |                             ^ rst1, rst2                               clamps RL, latch
+          +------------------------> outbuf <----------------- q, qb ------------+
+                                       +--> clk (50 fF)
+```
+
+## Results
+
+Schematic (transistors with junction areas and estimated wire loads; no layout yet). Each figure comes from
+`signoff run signoff/retrim_clock.toml` (as in `make check`) at the corner named; the corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 125 C, R and C low).
+
+RESULTS_TABLE
+
+The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
+
+## Use
+
+    make demo     # typical corner: frequency, power and start-up, and build/demo/startup.png
+    make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
+
+`make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
+bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md.
+CI runs `.ci/run`, which installs the Python packages and runs `make check`.
+
+The tools are ngspice, xschem, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
+$PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of
+`SIGNOFF PASS` from signoff means signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V; the chip gates vdd between bursts |
+| tc0..tc4 | in | temperature-coefficient code (resistor trim), static; mid code 16 |
+| fc0..fc9 | in | frequency code (capacitor trim), static; mid code 512; a higher code lowers f |
+| clk | out | the clock, full swing, free running, rated into 50 fF |
+| rst_n | in | ready counter reset (comes with the ready logic); it must be released within 1.0 us of vdd reaching 1.62 V |
+| ready | out | high once f is within 2 % of its final value, and by 1.5 us after supply-on (comes with the ready logic) |
+
+## Trim
+
+The procedure (`python3 -m retrim.trim --f27 HZ --f125 HZ`) takes the frequencies measured at 27 C and 125 C at mid
+codes and returns fc_code and tc_code. It uses fixed design constants only, chooses fc for 32 MHz first, then the
+tc code of least worst-case drift over -40 to 125 C at that fc, and refuses a missing, non-finite or out-of-range
+input, or a code that would saturate.
+
+## Layout of the sources
+
+| path | contents |
+|---|---|
+| xschem/CELL.sch | the seven leaf cells: bias, startup, rtrim, integ, ctrim, cmc, outbuf |
+| xschem/gen/ | the scripts that typed out those schematics; edit a script and rerun it, not the .sch |
+| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock |
+| benches/ | ngspice decks, one a bench |
+| retrim/ | trim procedure, trim bench, waveform measurements and bench post-processing, plots |
+| signoff/ | the sign-off configuration, its locked limits, and pending |
+| docs/ | design notes, review status, attempts |
+| doc/design_review.rst | the design review of the plan |
