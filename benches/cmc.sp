@@ -8,7 +8,7 @@ cmc and outbuf: comparator trip, delay, both-tripped start and reset overlap
 
 vdd vdd 0 {vdd}
 
-* bench bias fixture: swap for the bias cell later
+* bench bias fixture, in place of the bias cell
 * ideal i_b into a cascoded diode unit copy, vbpc from a weak pmos diode
 ibias vbp 0 {ib}
 xfm xfa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74

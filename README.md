@@ -36,9 +36,34 @@ Schematic (transistors with junction areas and estimated wire loads; no layout y
 `signoff run signoff/retrim_clock.toml` (as in `make check`) at the corner named; the corners are typical (tt,
 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 125 C, R and C low).
 
-RESULTS_TABLE
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 32.03 | | | met |
+| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.36 | 50.35 | 50.44 | met |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.06 | +2.68 | no figure | open |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 0.89 | 1.11 | no figure | open |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.24 | 0.27 | 0.18 | met |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.13 | 0.06 | 0.18 | met |
+| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 1.84 | | | open |
+| power into 50 fF (power.p_uw) | at most 600 uW | 574 | | | met |
+| model against transistors (model.err_pct) | at most 1 % | not built | | | open |
+| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 19.5 | 36.0 | 16.4 | met |
+| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 146 | 168 | 159 | met |
+| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00006 | 0.000002 | 0.073 | met |
+| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 60.3 | 54.3 | 67.3 | met |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.25 | 0.53 | no figure | open |
+| ready_bench, flow_setup, flow_hold, flow_route, ready_time, ready_error | see the limits | not built | | | open |
+
+"no figure" at fast: the procedure refuses a TC code that would saturate (it asks for 33 of 0..31), so the trim
+bench stops there with an error. The start-up bench also gives the first clock edge 91 ns (typical), 146 ns (slow)
+and 68 ns (fast) after the supply reaches 95 %.
 
 The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
+
+![start-up](docs/startup.png)
+
+Start-up at typical after a 10 ns supply ramp, from `make demo` (the plot of build/demo/startup.png). Every cycle
+from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
 
 ## Use
 

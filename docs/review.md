@@ -8,16 +8,16 @@ the current design, and its result. Figures are from the schematic (no layout ye
 |---|---|---|---|
 | DR1 bias fits 1.62 V | signoff sim bias --corner slow (hr_* figures) | least VDS - VDSAT 0.116 V (mp1m) at slow; copy_ratio 1.012 | the fast corner's table in the corners work |
 | DR2 trim range and step | signoff sim ctrim --corner typical | C(0)/C(512) 0.342, C(1023)/C(512) 1.657, largest step 0.419 % | osc at fc = 0 (slow) and 1023 (fast), run outside CI |
-| DR3 R corner against C corner | tests/test_trim.py; the trim bench passes the procedure two frequencies only | pytest passes; TRIM_RESULT | model-made dies with R and C moved apart (with the model) |
-| DR4 start-up over ramps | signoff sim bias (four supply cases); fault dead_injector | BIAS_RESULT | none at typical |
-| DR5 both integrators charging | signoff sim startup (second copy from vint1 = vint2 = 0.9 V, q = qb = 0); signoff sim cmc (both_q, final_q) | STARTUP_RESULT | none at typical |
-| DR6 loop at its conducting point | signoff sim bias_loop | LOOP_RESULT | none |
+| DR3 R corner against C corner | tests/test_trim.py; the trim bench passes the procedure two frequencies only | pytest passes; typical: f error -0.06 %, drift 0.89 %; slow: +2.68 %, missed; fast: the procedure refuses a TC code that would saturate (signoff run) | model-made dies with R and C moved apart (with the model) |
+| DR4 start-up over ramps | signoff sim bias (four supply cases); fault dead_injector | t_start 146, 168 and 159 ns (typical, slow, fast), injector 0.073 % at worst (fast); the planted fault dead_injector fails bias_start (signoff run, faults) | none at typical |
+| DR5 both integrators charging | signoff sim startup (second copy from vint1 = vint2 = 0.9 V, q = qb = 0); signoff sim cmc (both_q, final_q) | both starts oscillate; err_pct at most 0.18 % at all three corners; both_q = both_qb = 1 and final q = 1, qb = 0 in the cmc bench | none at typical |
+| DR6 loop at its conducting point | signoff sim bias_loop | phase margin 60.3, 54.3 and 67.3 deg; ib_op_ua equals ib_tran_ua (45.0, 39.5 and 51.9 uA) at typical, slow and fast | none |
 | DR7 gate charge and tau in the model | signoff sim integ (c_eff_ff); signoff sim cmc (tau_ns) | c_eff 0.4 % from the AC value; tau 2.3 ns with an ideal 50 uA bias | the model row |
-| DR8 supply share of switches and delays | signoff sim supply | SUPPLY_RESULT | trimmed-code supply row at every corner (trim bench, vdd_dev_pct) |
-| DR9 mismatch | mismatch row, 30 samples in signoff run | MISMATCH_RESULT | 200 samples outside CI; extracted core |
+| DR8 supply share of switches and delays | signoff sim supply | 0.24, 0.27 and 0.18 % at typical, slow and fast (27 C) | trimmed-code supply row at every corner (trim bench, vdd_dev_pct) |
+| DR9 mismatch | mismatch row, 30 samples in signoff run | 1.84 % sigma/mean, missed (signoff/pending) | 200 samples outside CI; extracted core |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
 | DR11 READY before the clock settles | ready_time and ready_error rows | not built yet (signoff/pending) | the READY logic |
-| DR12 CI time | .ci/run prints each configuration's run time | CI_RESULT | |
+| DR12 CI time | .ci/run prints each configuration's run time | the whole signoff run took 863 s on 8 cores of this machine | |
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners | not run yet (signoff/pending) | corners work |
-| R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | SUPPLY_TRIMMED_RESULT | |
+| R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.25 % (typical), 0.53 % (slow); no figure at fast, where the TC code would saturate | |
 | R2-3 READY deadline | ready_time, ready_error; rst_n release given in README | not built yet (signoff/pending) | the READY logic |
