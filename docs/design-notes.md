@@ -98,11 +98,14 @@ branch, so that switch sources stay at or below 0.4 V; the switches are 60 to 80
 ## Comparator and output stage
 
 **An I_B/8 reference with a 116 kOhm clamp tripped at 0.17 of the reference.** The trip is b*I_B - V_det/RL, and
-the detector threshold V_det (0.6 to 0.7 V) is close to the clamp level. The reference is I_B/4 with an 80 kOhm
-clamp (clamp level near 1.0 V).
+the detector threshold V_det (0.6 to 0.7 V) is close to the clamp level. The reference went to I_B/4 with an
+80 kOhm clamp (clamp level near 1.0 V); the TC work later set it to I_B/8 with a 160 kOhm clamp, with the VGS unit
+at 3/2, where the smaller reference helps the TC (docs/attempts/tc-bracket-4-signoff-settings.md).
 
 **The comparator node lags the ramp by RL*C_n.** About 10 fF on n1 (reference cascode, MN3's drain, RL, detector)
-gives 0.7 ns, the largest part of tau. Not fixed yet; tau is 1.6 to 1.9 ns against a 1.5 ns budget.
+gives 0.7 ns, the largest part of tau. Not fixed yet: with the I_B/8 reference and 160 kOhm clamp, tau is 2.3 ns
+at typical with an ideal 50 uA bias (signoff sim signoff/retrim_clock.toml cmc --corner typical), against a 1.5 ns
+budget.
 
 **A set-dominant latch alone followed whichever side released first** after both sides had tripped. A lock flag,
 set when both trip and cleared when side 2 releases, blocks the latch's reset input, so q = 1 after release.

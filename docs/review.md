@@ -17,7 +17,7 @@ the current design, and its result. Figures are from the schematic (no layout ye
 | DR9 mismatch | mismatch row, 30 samples in signoff run | 1.84 % sigma/mean, missed (signoff/pending) | 200 samples outside CI; extracted core |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
 | DR11 READY before the clock settles | ready_time and ready_error rows | not built yet (signoff/pending) | the READY logic |
-| DR12 CI time | .ci/run prints each configuration's run time | the whole signoff run took 863 s on 8 cores of this machine | |
+| DR12 CI time | .ci/run prints each configuration's run time | the whole signoff run took 861 s on 8 cores of this machine (.ci/run in a clean clone; the whole of .ci/run 866 s) | |
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners | not run yet (signoff/pending) | corners work |
 | R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.25 % (typical), 0.53 % (slow); no figure at fast, where the TC code would saturate | |
 | R2-3 READY deadline | ready_time, ready_error; rst_n release given in README | not built yet (signoff/pending) | the READY logic |
