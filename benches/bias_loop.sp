@@ -30,21 +30,7 @@ xlx xs inj xs 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps
 xl5 xs inj xs 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vxs xs 0 0.15
 
-* copies of the rest of the macro on vbp and vbpc: two integrators (unit), two comparator references (i_b/8) and
-* two detector loads (i_b/2)
-.subckt copy vdd vbp vbpc out w=40 nf=4
-xm c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W={w} L=1 nf={nf} ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-xc out vbpc c vdd sky130_fd_pr__pfet_01v8_lvt W={w} L=0.5 nf={nf} ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-.ends
-vload load 0 0.6
-xl1 vdd vbp vbpc load copy
-xl2 vdd vbp vbpc load copy
-xl3 vdd vbp vbpc load copy w=5 nf=1
-xl4 vdd vbp vbpc load copy w=5 nf=1
-xl7 vdd vbp vbpc load copy w=20 nf=2
-xl8 vdd vbp vbpc load copy w=20 nf=2
+.include bias_loads.spice
 
 .options method=gear reltol=1e-4
 

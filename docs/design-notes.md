@@ -44,6 +44,9 @@ measures yet.
 
 ## Frequency trim and integrator
 
+The figures in this section come from the ctrim and integ benches (benches/ctrim.sp, benches/integ.sp), run with
+`ngspice -b` at tt, 27 C, 1.8 V on scratch copies of the cells while they were being sized.
+
 **Low-bit switches gave uneven off residuals.** Switch width was first scaled with each bit's capacitance, with a
 longer L on the low bits to keep R_on*C equal. A minimum switch leaves about 0.4 fF of gate overlap that does not
 scale with the bit, so the steps at low codes came out at 0.6 to 0.7 %. Bits 0 to 2 now use minimum switches and
@@ -69,6 +72,10 @@ diode and a .nodeset on vbp.
 
 ## Bias, start-up and resistor trim
 
+The figures in this section come from the bias and bias_loop benches and a resistor-trim deck, run with `ngspice -b`
+at tt 27 C 1.8 V, ss -40 C 1.62 V and ff 125 C 1.98 V (nominal passives) on scratch copies of the cells while they
+were being sized.
+
 **The vbpc sink deadlocked the zero state.** With the vbpc sink (MN5) gated from vr, the zero-current state left
 vbpc near vdd and the cascodes off; the injector pulled vbp down but no current flowed. MN5 is now gated from the
 loop node (xg) with its own degeneration (Rs5, four times Rs2), so the injector turns it on too.
@@ -79,8 +86,9 @@ the kick.
 
 **The loop had 5 degrees of phase margin.** A quarter-current vbp diode and an undegenerated loop NMOS put the vbp
 pole at 15 to 45 MHz, and 13 pF on X would have been needed for 53 degrees. The diode runs at the unit current and
-Mn2 has 3 kOhm of degeneration, which gives 53 to 66 degrees with about 10 pF of MOS capacitance on X. A half-current
-diode, tried later to save power, gave 33 degrees at slow and was dropped.
+Mn2 has 3 kOhm of degeneration, which gives 54 to 67 degrees with about 10 pF of MOS capacitance on X (signoff run,
+the three corners). A half-current diode, tried later to save power, gave 33 degrees at slow (signoff sim
+signoff/retrim_clock.toml bias_loop --corner slow) and was dropped.
 
 **The cascoded vbp diode sat in triode at fast.** Its cascode got only VSG3 - VSD3 of VSD, about 0.09 V. Mp3 is a
 plain diode; its current only sets X, not I_B.
@@ -96,6 +104,9 @@ at vdd = 0 at the ss corner. The pull-downs are 0.5 um wide.
 branch, so that switch sources stay at or below 0.4 V; the switches are 60 to 80 um wide.
 
 ## Comparator and output stage
+
+The figures in this section come from the cmc bench (benches/cmc.sp, ideal 50 uA bias) run with `ngspice -b` at tt,
+27 C, 1.8 V on scratch copies of the cells while they were being sized, except where a command is named.
 
 **An I_B/8 reference with a 116 kOhm clamp tripped at 0.17 of the reference.** The trip is b*I_B - V_det/RL, and
 the detector threshold V_det (0.6 to 0.7 V) is close to the clamp level. The reference went to I_B/4 with an
@@ -134,3 +145,15 @@ differently from the hsa setting that signoff's runs use. `make tcsweep` writes 
 (signoff sim signoff/retrim_clock.toml osc power --corner typical --samples 0). Power has no margin against the
 600 uW limit, and is well over the 450 uW budget: the bias cell (3.25 I_B) and the integrators' charging current,
 which flows all the time, take most of it.
+
+## Open
+
+**Trim misses at slow and stops at fast.** At slow the procedure's codes land 2.68 % high (signoff run, trim bench,
+slow). The trim array's off residuals and the parasitics on vint (about 45 % of C(0)) do not scale with the MIM cap
+corner, so C(0)/C(512) is 0.313 at cap high against the 0.342 that the procedure assumes (ctrim bench, slow and
+typical). At fast the procedure asks for TC code 33 and refuses it as saturating, so the trim, drift and
+supply_trimmed rows have no figure there. Not fixed yet: the residual share needs to come down (larger unit cell or
+smaller switch junctions), and the tc span needs room for the fast die's period TC.
+
+**Mismatch is 1.84 % against 1.5 %** (signoff run, 30 samples at typical, schematic). The VGS unit (6 um^2), the
+charging mirror (40 um^2) and the comparator reference keep their first-cut sizes. Not fixed yet.
