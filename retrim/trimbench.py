@@ -52,6 +52,17 @@ def simulate(folder, name, runs, header=None, netlist=None):
     return found
 
 
+def figures(mid, found, trimmed, drift_runs, supply_runs, reference="tp27"):
+    """The bench's figures from the mid-code and trimmed frequencies (Hz), by run name."""
+    at27 = trimmed[reference]
+    drifts = [trimmed[name] / at27 - 1.0 for name in drift_runs]
+    supplies = [trimmed[name] / at27 - 1.0 for name in supply_runs]
+    table = {"f_mid27_mhz": mid["mid27"] / 1e6, "f_mid125_mhz": mid["mid125"] / 1e6, "fc_code": found.fc,
+             "tc_code": found.tc, "f_trim_mhz": at27 / 1e6, "f_err_pct": 100.0 * (at27 / trim.TARGET_HZ - 1.0),
+             "drift_pct": 100.0 * max(map(abs, drifts)), "vdd_dev_pct": 100.0 * max(map(abs, supplies))}
+    return table | {f"f_{name}_mhz": value / 1e6 for name, value in trimmed.items()}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -64,14 +75,9 @@ def main():
     except (MeasureError, trim.TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
-    at27 = trimmed["tp27"]
-    drifts = [trimmed[name] / at27 - 1.0 for name, *_ in runs[:len(DRIFT_TEMPS)]]
-    supplies = [trimmed[name] / at27 - 1.0 for name, *_ in runs[len(DRIFT_TEMPS):]]
-    figures = {"f_mid27_mhz": mid["mid27"] / 1e6, "f_mid125_mhz": mid["mid125"] / 1e6, "fc_code": found.fc,
-               "tc_code": found.tc, "f_trim_mhz": at27 / 1e6, "f_err_pct": 100.0 * (at27 / trim.TARGET_HZ - 1.0),
-               "drift_pct": 100.0 * max(map(abs, drifts)), "vdd_dev_pct": 100.0 * max(map(abs, supplies))}
-    figures |= {f"f_{name}_mhz": value / 1e6 for name, value in trimmed.items()}
-    for name, value in figures.items():
+    table = figures(mid, found, trimmed, [name for name, *_ in runs[:len(DRIFT_TEMPS)]],
+                    [name for name, *_ in runs[len(DRIFT_TEMPS):]])
+    for name, value in table.items():
         print(f"{name} = {value:.6g}")
     return 0
 
