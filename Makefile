@@ -7,7 +7,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings $(BENCHES)
 
 all: netlist
 
@@ -40,3 +40,7 @@ demo: netlist
 
 tcsweep: netlist
 	$(PYTHON) -m retrim.tcsweep
+
+# once, outside CI: the block benches at the crossing corners, recorded in docs/crossings.md
+crossings: netlist
+	$(PYTHON) -m retrim.crossings

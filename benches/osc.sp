@@ -3,9 +3,11 @@ osc: frequency and duty of clk at mid codes, from a 10 ns supply ramp
 .include ../spice/leaves.spice
 .include clock_bench.spice
 .param vdd=1.8
+* mid codes unless a corner sets the frequency code
+.param fcode=512
 
 vsup vs 0 pwl(0 0 10n {vdd})
-xb vs clk clock_bench fc=512 tc=16
+xb vs clk clock_bench fc={fcode} tc=16
 
 .tran 0.1n 2.5u 0 0.1n
 .control
