@@ -2,12 +2,13 @@ CELLS := bias startup rtrim integ ctrim cmc outbuf
 BENCHES := osc startup supply power bias bias_loop trim jitter ctrim integ cmc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+FIT_CORNERS := tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high
 PYTHON ?= python3
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep $(BENCHES)
+.PHONY: all netlist demo check test tcsweep trimfit $(BENCHES)
 
 all: netlist
 
@@ -40,3 +41,9 @@ demo: netlist
 
 tcsweep: netlist
 	$(PYTHON) -m retrim.tcsweep
+
+# the trim procedure's constants, refitted to the circuit as it stands; writes retrim/constants.py
+trimfit: netlist
+	signoff sim retrim/trimfit.toml ctrim --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit-ctrim
+	signoff sim retrim/trimfit.toml trimfit --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit
+	$(PYTHON) -m retrim.fit $(BUILD)/trimfit/spec $(BUILD)/trimfit-ctrim/spec --corners $(FIT_CORNERS)

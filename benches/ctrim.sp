@@ -71,9 +71,10 @@ setplot const
 let c512_ff = cv[512]*1e15
 let ratio_0 = cv[0]/cv[512]
 let ratio_1023 = cv[1023]/cv[512]
+let n0_lsb = 1023*cv[0]/(cv[1023] - cv[0])
 let st = 100*(cv[1,1023]/cv[0,1022] - 1)
 let max_step_pct = vecmax(st)
 let min_step_pct = vecmin(st)
-print c512_ff ratio_0 ratio_1023 max_step_pct min_step_pct
+print c512_ff ratio_0 ratio_1023 n0_lsb max_step_pct min_step_pct
 .endc
 .end

@@ -52,6 +52,17 @@ def simulate(folder, name, runs, header=None, netlist=None):
     return found
 
 
+def shares(mid, found, design):
+    """The die's own n0 (from fc = 0 and 512 at 27 C, with the design's delay), the procedure's estimate of it, and
+    the share of the trimmed error that the difference makes at the chosen fc, in %"""
+    t27, t0 = 0.5 / mid["mid27"], 0.5 / mid["lo27"]
+    slope = (t27 - t0) / trim.FC_MID
+    estimated = trim.estimate(design, mid["mid27"], mid["mid125"])
+    error = (slope - estimated.k27) * (found.fc - trim.FC_MID) * 2 * trim.TARGET_HZ
+    return {"n0_die_lsb": (t27 - design.tau27) / slope - trim.FC_MID, "n0_est_lsb": estimated.n0,
+            "fc_share_pct": -100.0 * error}
+
+
 def figures(mid, found, trimmed, drift_runs, supply_runs, reference="tp27"):
     """The bench's figures from the mid-code and trimmed frequencies (Hz), by run name."""
     at27 = trimmed[reference]
@@ -67,7 +78,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        mid = simulate(folder, "mid", [("mid27", 27.0, vdd, 512, 16), ("mid125", 125.0, vdd, 512, 16)])
+        mid = simulate(folder, "mid", [("mid27", 27.0, vdd, 512, 16), ("mid125", 125.0, vdd, 512, 16),
+                                       ("lo27", 27.0, vdd, 0, 16)])
         found = trim.codes(mid["mid27"], mid["mid125"])
         runs = [(f"t{temp:+g}".replace("+", "p").replace("-", "m"), temp, vdd, found.fc, found.tc) for temp in DRIFT_TEMPS]
         runs += [(f"v{volts:g}".replace(".", "p"), 27.0, volts, found.fc, found.tc) for volts in SUPPLIES]
@@ -77,6 +89,7 @@ def main():
         return 1
     table = figures(mid, found, trimmed, [name for name, *_ in runs[:len(DRIFT_TEMPS)]],
                     [name for name, *_ in runs[len(DRIFT_TEMPS):]])
+    table |= shares(mid, found, trim.fitted())
     for name, value in table.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -32,3 +32,26 @@ def test_deck_sets_the_temperature_after_reset():
     resets = [index for index, line in enumerate(lines) if line == "reset"]
     assert [lines[index + 1] for index in resets] == ["option temp = -40", "option temp = 125"]
     assert "alterparam fcode = 300" in lines and "alterparam supply = 1.62" in lines
+
+
+def test_fc_share_has_the_sign_of_the_n0_error():
+    # the die holds 22 LSBs more fixed charge than the design estimates, so at a low code it runs slow
+    design = trim.Design(n0=278.0, n0_period=0.0, n0_tc=0.0, alpha_ref=0.0, tau27=1.5e-9, gamma=0.0, beta=0.0,
+                         alpha_step=12e-6, shift_low=0.0, shift_high=0.0, bow_256=0.0, bow_768=0.0, bow_1023=0.0)
+    slope = 20e-12
+    half = lambda fc: slope * (300.0 + fc) + 1.5e-9
+    mid = {"mid27": 0.5 / half(512), "mid125": 0.5 / half(512), "lo27": 0.5 / half(0)}
+    codes = trim.Codes(fc=300, tc=16, worst_drift_pct=0.0, predicted_hz=32e6)
+    found = trimbench.shares(mid, codes, design)
+    assert found["n0_die_lsb"] == pytest.approx(300.0)
+    assert found["n0_est_lsb"] == pytest.approx(278.0)
+    model = (half(512) - 1.5e-9) / 790.0 * (278.0 + 300) + 1.5e-9
+    assert found["fc_share_pct"] == pytest.approx(-100 * (half(300) - model) * 64e6, rel=1e-9)
+    assert found["fc_share_pct"] < 0
+    high = trim.Codes(fc=800, tc=16, worst_drift_pct=0.0, predicted_hz=32e6)
+    assert trimbench.shares(mid, high, design)["fc_share_pct"] > 0
+
+
+def test_shares_need_the_low_code_run():
+    with pytest.raises(KeyError):
+        trimbench.shares(MID, CODES, trim.fitted())
