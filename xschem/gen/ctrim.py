@@ -48,7 +48,7 @@ s.ports(("iopin", "vint"), ("iopin", "vss"), ("iopin", "vdd"), *[("ipin", f"fc{b
 
 s.note("vdd: no connection inside (static fc from outside; nmos bulks on vss)")
 s.note("the off switch's drain (0.81 fF/um) and the bit's plate are charge that does not follow the mim corner; "
-       "switch widths bring it to 5 % of every bit's step, r_on*c 40 to 150 ps at tt (980 ohm um)")
+       "switch widths bring it to 5 % of every bit's step, r_on*c 15 to 100 ps at tt (980 ohm um)")
 s.wire_load("cwv", "vint", "vss", VINT_STRAP, " (met4 trunk to integ)")
 unit = 0
 

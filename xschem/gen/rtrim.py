@@ -6,7 +6,7 @@ from schematic import Schematic
 LSB_RESISTANCE = 757.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this
 BASE_RESISTANCE = 0.0      # ohm at 27 c, high_po; every length below follows from these two
 BITS = 5
-SWITCHES = [(72, 12), (72, 12), (72, 12), (72, 12), (96, 16)]   # switch W um, nf per bit: r_on 0.5 % of r at ss, 125 c, 1.62 v
+SWITCHES = [(72, 12), (72, 12), (72, 12), (72, 12), (96, 16)]   # switch W um, nf per bit: r_on 0.28 % of r at tt, 0.42 % at ss, 125 c, 1.62 v
 SWITCH_LENGTH = 0.15
 INVERTER_PMOS_WIDTH = 1   # code inverters, l 0.15
 INVERTER_NMOS_WIDTH = 0.5
@@ -33,7 +33,7 @@ def generic_length(resistance):
 s = Schematic("rtrim", columns=2, height=240)
 s.ports(("iopin", "vr"), ("iopin", "vss"), ("iopin", "vdd"), *[("ipin", f"tc{bit}") for bit in range(BITS)])
 
-# with no base the whole of r is swapped: the widest tc span that the two resistors give
+# with no base the whole of r is swapped, the widest tc span that the two resistors give (about 380 ppm/K)
 if BASE_RESISTANCE > 0:
     s.resistor("res_high_po_5p73", "Rbase", "vr", f"n{BITS}", "vss",
                f"base {BASE_RESISTANCE:.0f} ohm, high_po for matching; every l follows from the lsb and base "

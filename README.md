@@ -38,10 +38,10 @@ Schematic (transistors with junction areas and estimated wire loads; no layout y
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 32.03 | | | met |
+| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.98 | | | met |
 | osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.36 | 50.35 | 50.44 | met |
-| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.06 | +2.68 | no figure | open |
-| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 0.89 | 1.11 | no figure | open |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.12 | -0.33 | -0.49 | met |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 0.95 | 1.05 | 0.77 | met |
 | supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.24 | 0.27 | 0.18 | met |
 | startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.13 | 0.06 | 0.18 | met |
 | mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 1.84 | | | open |
@@ -51,11 +51,13 @@ Schematic (transistors with junction areas and estimated wire loads; no layout y
 | bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 146 | 168 | 159 | met |
 | bias_injector_off (bias.inject_pct) | at most 1 % | 0.00006 | 0.000002 | 0.073 | met |
 | bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 60.3 | 54.3 | 67.3 | met |
-| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.25 | 0.53 | no figure | open |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.21 | 0.47 | 0.21 | met |
 | ready_bench, flow_setup, flow_hold, flow_route, ready_time, ready_error | see the limits | not built | | | open |
 
-"no figure" at fast: the procedure refuses a TC code that would saturate (it asks for 33 of 0..31), so the trim
-bench stops there with an error. The start-up bench also gives the first clock edge 91 ns (typical), 146 ns (slow)
+The trim rows run at 27 C and 1.8 V with each corner's process and passives. At the four trim crossings of
+signoff/crossings.toml (ss with R and C low, ff with R and C high, tt with R high and C low, tt with R low and C high)
+the trimmed error is +0.48, +0.45, +0.23 and +0.16 %, the drift 0.79, 1.17, 0.98 and 0.74 %, and the trimmed supply
+deviation 0.27, 0.25, 0.35 and 0.14 % (`signoff sim signoff/crossings.toml trim`). The start-up bench also gives the first clock edge 91 ns (typical), 146 ns (slow)
 and 68 ns (fast) after the supply reaches 95 %.
 
 The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
@@ -71,8 +73,8 @@ from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
-bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md.
-CI runs `.ci/run`, which installs the Python packages and runs `make check`.
+bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md, and
+`make trimfit` refits the trim procedure's constants (about 15 minutes on two cores). CI runs `.ci/run`, which installs the Python packages and runs `make check`.
 
 The tools are ngspice, xschem, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of
@@ -94,7 +96,11 @@ $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PAT
 The procedure (`python3 -m retrim.trim --f27 HZ --f125 HZ`) takes the frequencies measured at 27 C and 125 C at mid
 codes and returns fc_code and tc_code. It uses fixed design constants only, chooses fc for 32 MHz first, then the
 tc code of least worst-case drift over -40 to 125 C at that fc, and refuses a missing, non-finite or out-of-range
-input, or a code that would saturate.
+input, or a code that would saturate. The die's n0 (the fixed charge on the integrator node, in LSBs of the
+frequency array) follows its cap corner, so the procedure estimates it from the same two frequencies. The constants
+are fitted to the circuit at corners other than those where the trim rows are judged: `make trimfit` runs the fit
+bench and the ctrim bench there through signoff and writes retrim/constants.py, which is rerun whenever a block of
+the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit and the trim error budget.
 
 ## Layout of the sources
 

@@ -22,25 +22,21 @@ inverted parabola: at tc = 16 the frequency is 0.8 % low at -40 C and 1.0 % low 
 **Frequency trim ratios.** `signoff sim signoff/retrim_clock.toml ctrim --corner typical,slow,fast` (make ctrim
 CORNER=...), the whole integrator node with an MN3 load, every code 0 to 1023:
 
-| corner (cap) | C(512) fF | C(0)/C(512) | C(1023)/C(512) | largest step % | smallest step % |
-|---|---|---|---|---|---|
-| typical (typical) | 939.1 | 0.3420 | 1.6567 | 0.419 | 0.067 |
-| slow (high) | 1196.4 | 0.3131 | 1.6852 | 0.468 | 0.071 |
-| fast (low) | 729.1 | 0.3807 | 1.6185 | 0.468 | 0.058 |
+| corner (cap) | C(512) fF | C(0)/C(512) | C(1023)/C(512) | n0, LSBs | largest step % | smallest step % |
+|---|---|---|---|---|---|---|
+| typical (typical) | 956.7 | 0.3284 | 1.6707 | 250.3 | 0.451 | 0.072 |
+| slow (high) | 1223.6 | 0.3064 | 1.6926 | 226.1 | 0.486 | 0.075 |
+| fast (low) | 739.9 | 0.3580 | 1.6391 | 285.9 | 0.417 | 0.051 |
 
-The array is monotonic and its step stays under 0.5 % at all three. The ratios move with the cap corner more than a
-ratiometric array should, because about 45 % of C(0) is not MIM capacitance (switch overlap and junctions, the
-charging cascode, the reset switch, MN3's gate). At fast, C(1023)/C(512) = 1.62 is short of the 1.64 that the range
-budget asks for.
+The array is monotonic and its step stays under 0.5 % at all three. n0 = 1023 C(0) / (C(1023) - C(0)) is the fixed
+charge on vint in LSBs; it still moves with the cap corner, because about a third of C(0) is not MIM capacitance
+(see "Trim arrays and procedure").
 
 **Run time.** One osc run (2.5 us, 0.1 ns step cap, one thread) takes 51 s of wall time under
 `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0`, on this machine with other runs going.
 
-**Trim constants.** retrim/trim.py's design constants come from typical runs: n0 = 266 LSBs from the ctrim ratios
-above (n0 / (n0 + 512) = 0.342); alpha_step = 10.8 ppm/K a code from rtrim's TC span (336 ppm/K over 31 codes);
-beta = 1.6e-6 /K^2 from the curvature of the tc = 16 sweep above; tau27 = 2.4 ns from the cmc bench (2.3 ns with an
-ideal 50 uA bias, and I_B is 41 uA in the macro). gamma = 1.5e-3 /K, tau's TC, is an estimate that no bench
-measures yet.
+**Trim constants.** retrim/constants.py, written by `make trimfit`; the runs and the fit are in "Trim arrays and
+procedure".
 
 ## Frequency trim and integrator
 
@@ -49,12 +45,13 @@ The figures in this section come from the ctrim and integ benches (benches/ctrim
 
 **Low-bit switches gave uneven off residuals.** Switch width was first scaled with each bit's capacitance, with a
 longer L on the low bits to keep R_on*C equal. A minimum switch leaves about 0.4 fF of gate overlap that does not
-scale with the bit, so the steps at low codes came out at 0.6 to 0.7 %. Bits 0 to 2 now use minimum switches and
-bits 3 to 9 single-finger binary widths from 0.84 um, so that the off residual stays about 9 % of each bit.
+scale with the bit, so the steps at low codes came out at 0.6 to 0.7 %. Bits 0 to 2 then took minimum switches and
+bits 3 to 9 single-finger binary widths from 0.84 um, so that the off residual stayed about 9 % of each bit (the
+first cut; "Trim arrays and procedure" has the array as it stands).
 
 **A series pair for the LSB left a floating node.** With the switch at the bottom of the two series units, their
 middle node had no DC path and the matrix was singular. A leaker on that node added 0.4 fF to the off path and
-made bit 0 worth 0.8 fF instead of 1.2 fF. The switch now shorts the lower unit of the pair, so the step is
+made bit 0 worth 0.8 fF instead of 1.2 fF. The switch shorts the lower unit of the pair, so the step is
 C - C/2 from the same unit cell and the middle node always has a DC path.
 
 **Multi-finger switches changed the residual per bit.** Shared drains (nf of 2 or more) halve the drain area per
@@ -146,14 +143,112 @@ differently from the hsa setting that signoff's runs use. `make tcsweep` writes 
 600 uW limit, and is well over the 450 uW budget: the bias cell (3.25 I_B) and the integrators' charging current,
 which flows all the time, take most of it.
 
-## Open
+## Trim arrays and procedure
 
-**Trim misses at slow and stops at fast.** At slow the procedure's codes land 2.68 % high (signoff run, trim bench,
-slow). The trim array's off residuals and the parasitics on vint (about 45 % of C(0)) do not scale with the MIM cap
-corner, so C(0)/C(512) is 0.313 at cap high against the 0.342 that the procedure assumes (ctrim bench, slow and
-typical). At fast the procedure asks for TC code 33 and refuses it as saturating, so the trim, drift and
-supply_trimmed rows have no figure there. Not fixed yet: the residual share needs to come down (larger unit cell or
-smaller switch junctions), and the tc span needs room for the fast die's period TC.
+The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
+the trim error budget and the failures met on the way. Figures at "judged corners" come from the trim bench at
+typical, slow and fast (`signoff sim signoff/retrim_clock.toml trim --corner typical,slow,fast --samples 0`, which
+runs them at 27 C and 1.8 V) and at the four trim crossings (`signoff sim signoff/crossings.toml trim --corner
+ss_rc_low,ff_rc_high,tt_r_high_c_low,tt_r_low_c_high --samples 0`). Block figures at the same process and passives
+come from a scratch configuration under build/ whose corners are those of the judged ones at 27 C and 1.8 V (slow is
+ss with R and C high, fast is ff with R and C low), named "scratch" below.
+
+**Frequency trim.** Bits 0 to 4 are 2^k series pairs of the 1x1 um unit, whose switch shorts the lower units
+(step C/2 a pair); bits 5 to 9 are 2^(k-1) units in parallel. Each switch is as wide as brings its bit's off residual
+(drain junctions, overlap and the bit's met3 plate) to 5 % of the bit's step, so that every bit weighs alike; that
+puts R_on*C at 15 to 100 ps at tt, and the charge outside the MIM at code 0 at about a third of C(0) (before: 45 %).
+The wire loads are estimated from the unit cell as it would be drawn: units on a 1.84 um pitch (1 um capm plus the
+0.84 um capm.2a spacing) over one met3 bottom plate a bit, enclosed by 0.14 um, at the kit's 12.37 aF/um^2 and
+40.99 aF/um of met3 to substrate, a 3 um strap of 0.15 fF to each switch, and 3 fF of met4 from the array to integ.
+Over the judged corners n0 runs 224 to 289 LSBs (scratch, ctrim bench), against 224 to 328 before; C(512) is
+956.7 fF at typical, 1.9 % more than before, and R is 1.9 % lower to match (31.98 MHz at mid codes, `signoff sim
+signoff/retrim_clock.toml osc --corner typical --samples 0`).
+
+**Resistor trim.** R has no base: the whole of it is swapped between res_high_po and res_generic_po in five binary
+segment pairs of 757 Ohm a step, the widest TC span that the two resistors give. R at mid code is 23.53 kOhm at tt,
+27 C. The switches (72 um, 96 um for bit 4) take 0.28 % of R at tt, 27 C, 1.8 V and 0.42 % at ss, 125 C, 1.62 V. A
+tc step moves R at 27 C by 0.043 % with R high and 0.078 % with R low, and by nothing at typical R (a resistor-trim
+deck with 41 uA into vr, every code). The procedure's codes at the judged corners run from 6 to 29 and at the fit
+corners from 5 to 28, inside 0..31 with two codes to spare at the top.
+
+**The procedure and its fit.** The half period is t = K27 s(tc) (1 + alpha x + beta x^2)(n0 + fc)(1 + bow(fc)) +
+tau27 (1 + gamma x), as in retrim/trim.py. The die's K27 and alpha16 come from its two frequencies; its n0 is
+estimated from the same two figures, as n0 + n0_period ln(2 * 32 MHz * t27) + n0_tc (alpha16 - alpha_ref), since
+the mid-code period carries R*C and alpha16 carries the R corner. `make trimfit` runs the fit bench (retrim/fitbench.py:
+fc = 0, 512 at -40, 27 and 125 C, fc = 256, 768, 1023 at 27 C, tc = 0 and 31 at mid fc at each temperature) and the
+ctrim bench through `signoff sim retrim/trimfit.toml` at the fit corners, tt with R and C high, tt with R and C low,
+ss, ff, ff with R high and C low, and ss with R low and C high, and retrim/fit.py writes retrim/constants.py. The
+judged corners are none of these. At each fit corner fc = 0 and 512 give K and K n0 + tau, and the ctrim bench's n0
+splits them. The constants and what fixes each one:
+
+| constant | value | taken from |
+|---|---|---|
+| tau27, gamma | 1.675 ns, 1.62e-3 /K | mean of the fit corners' tau at 27 C; least-squares slope of tau(T) / tau(27 C) |
+| beta | 1.26e-6 /K^2 | mean curvature of K(T) over the fit corners at tc = 0, 16, 31 |
+| alpha_step | 13.4 ppm/K a code | mean of (alpha(31) - alpha(0)) / 31 |
+| shift_low | 0.034 % a code | K(tc = 0) / K(16) at tt and ff with R high |
+| shift_high | 0.087 % a code | K(tc = 31) / K(16) at tt and ss with R low |
+| bow at fc = 256, 768, 1023 | +0.48, -0.55, -1.05 % | mean departure of t from its chord through fc = 0 and 512 |
+| n0, n0_period, n0_tc, alpha_ref | 250.6, -80.0, 1.23e5 LSB K, -233 ppm/K | least squares of each fit corner's own n0 (the one that puts the procedure's line through its own at fc = 512) |
+
+### Trim error budget
+
+At 27 C the procedure's line t(fc) passes through the die's t(512), so its slope error, which comes from the
+error in n0 (and from tau, since n0 is taken with the design's tau), errs at the chosen code by
+(n0 error) / (n0 + 512) * (t_mid / t_target - 1). The trim bench prints the die's own n0 (from its fc = 0 run),
+the procedure's estimate and that share (fc_share_pct). What is left is the tc code's R shift against the
+procedure's slope, what the bow table misses, and half an fc step. Judged corners, 27 C, 1.8 V (the trim bench
+runs named above):
+
+| corner | t_mid / t_target - 1 | n0: ctrim / die / estimate, LSBs | tau, ns | fc / tc | n0 share % | rest % | trimmed error % |
+|---|---|---|---|---|---|---|---|
+| typical | 0.00 | 250.3 / 250.7 / 253.1 | 1.68 | 513 / 14 | 0.00 | -0.12 | -0.12 |
+| slow | +0.44 | 226.1 / 242.7 / 233.6 | 2.04 | 265 / 8 | -0.53 | +0.20 | -0.33 |
+| fast | -0.32 | 285.9 / 253.7 / 268.6 | 1.37 | 960 / 24 | -0.64 | +0.14 | -0.49 |
+| ss, R and C low | -0.33 | 289.3 / 274.9 / 261.7 | 1.51 | 968 / 29 | +0.56 | -0.08 | +0.48 |
+| ff, R and C high | +0.48 | 224.0 / 229.9 / 235.9 | 1.85 | 251 / 6 | +0.39 | +0.06 | +0.45 |
+| tt, R high, C low | -0.07 | 284.4 / 287.4 / 273.0 | 1.72 | 587 / 6 | +0.14 | +0.09 | +0.23 |
+| tt, R low, C high | +0.05 | 226.7 / 223.2 / 232.4 | 1.61 | 468 / 25 | +0.07 | +0.09 | +0.16 |
+
+The ctrim column is the ctrim bench at the same corners (scratch; the slow and fast ones of the records table are at
+their own temperature and supply), tau is t(0) - K n0 with the ctrim n0. Every judged corner closes within 0.5 %,
+but not in the shares that the architecture sets: the n0 share reaches 0.64 % (fast) against 0.3 % for n0 and 0.15 %
+for tau, while the rest stays within 0.20 % against 0.35 %. The n0 that the procedure needs is the array's own n0
+plus tau / K, and both move with the process as well as with R and C: tau runs 1.37 to 2.04 ns over the judged
+corners (against +-0.1 ns in the budget) and grows with R*C, and the ctrim n0 moves about 7 LSBs between ss and ff.
+Two frequencies cannot tell the process apart from R and C, so the estimate leaves 9 to 15 LSBs at the corners far
+from 32 MHz, about three times the 5 LSBs budgeted. Half an fc step is at most 0.24 %. The tc shift's residue is at
+most about 0.17 % (slow, 8 steps below mid code, where the poly CD adds its share; see below).
+
+**Shrinking the frequency-trim switches broke the binary weights.** Binary switch widths down to 23 um for bit 9
+(R_on*C about 40 ps) cut n0's corner spread from -42/+61 to -24/+36 LSBs, but steps of 0.74 to 0.90 % appeared at
+codes 128, 256 and 512 (scratch, ctrim bench). A bit's plate edge grows as the square root of its units and the
+minimum switch does not shrink, so bits 0 to 6 weighed 1 to 10 % less than bit 9 (against the mean LSB). The widths
+now follow a residual target of 5 % of each bit's step, and the low bits are series pairs, whose residual weighs
+half; the largest step is 0.49 % (slow).
+
+**Series pairs up to bit 5 raised C(512) by 6 %.** A pair bit holds C/2 a pair of MIM at code 0, so pairs for bits 0
+to 5 added 83 fF to C(0) and C(512) rose to 994 fF (ctrim bench, typical), which would cost 6 % of frequency or,
+at the same R*C, about as much more power. Bits 0 to 4 are pairs and bit 5 is 16 units in parallel; C(512) is
+956.7 fF.
+
+**The half period bows away from a straight line in fc.** With codes from a line through fc = 0 and 512, ss with R
+and C low trimmed 1.53 % high (trim bench, scratch). The half period lies 0.33 to 0.56 % above that chord at
+fc = 256 and 1.00 to 1.13 % below it at fc = 1023, alike at every fit corner (fit bench), while the array's C(code)
+is straight to within its steps (ctrim bench). Part of the delay grows with the ramp's length, but less than in
+proportion to it. The procedure carries the bow as a fixed curve from the fit; a block that shortens tau will change
+it, so the fit is rerun with the core.
+
+**A tc step moves R with the FET corner's poly CD.** At ss and ff with typical R, tc = 0 and 31 move K at 27 C by
+-0.33/+0.36 % and +0.43/-0.27 % (fit bench). The kit narrows res_generic_po by four times the poly CD and widens
+res_high_po by twice it, so at ss generic_po rises about 0.5 % and high_po falls about 0.2 %; no width ratio cancels
+opposite signs. A generic_po twice as wide would halve it at four times its area (about 0.03 mm^2 more); not done.
+The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at slow.
+
+**The resistor-trim switches took 0.51 % of R at ss, 125 C, 1.62 V.** The switches are 20 % wider (72 um, bit 4
+96 um): 0.42 %.
+
+## Open
 
 **Mismatch is 1.84 % against 1.5 %** (signoff run, 30 samples at typical, schematic). The VGS unit (6 um^2), the
 charging mirror (40 um^2) and the comparator reference keep their first-cut sizes. Not fixed yet.
