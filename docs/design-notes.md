@@ -10,14 +10,15 @@ name the run that made them.
 
 | tc | f(-40 C) MHz | f(27 C) MHz | f(125 C) MHz | (f125/f-40 - 1) / 165 K, ppm/K |
 |---|---|---|---|---|
-| 0 | 31.4133 | 32.0289 | 32.1795 | +148 |
-| 16 | 31.7641 | 32.0287 | 31.7159 | -9 |
-| 31 | 32.1108 | 32.0280 | 31.3002 | -153 |
+| 0 | 31.3426 | 32.0031 | 32.2167 | +169 |
+| 16 | 31.7494 | 32.0026 | 31.7085 | -8 |
+| 31 | 32.1435 | 32.0023 | 31.2308 | -172 |
 
-The span brackets zero with about 150 ppm/K to spare on each side. The first sweep of the transistor circuit (VGS
-unit 4/1, reference I_B/4) gave -71 to -345 ppm/K and did not; docs/attempts/tc-bracket-*.md record the four
-rounds of changes (VGS unit 3/2, reference I_B/8 with a 160 kOhm clamp, detector load I_B/2). The curve is an
-inverted parabola: at tc = 16 the frequency is 0.8 % low at -40 C and 1.0 % low at 125 C.
+The span brackets zero with about 170 ppm/K to spare on each side, now that the whole of R is swapped (with 88 %
+of R it was 150 ppm/K). The first sweep of the transistor circuit (VGS unit 4/1, reference I_B/4) gave -71 to
+-345 ppm/K and did not; docs/attempts/tc-bracket-*.md record the four rounds of changes (VGS unit 3/2, reference
+I_B/8 with a 160 kOhm clamp, detector load I_B/2). The curve is an inverted parabola: at tc = 16 the frequency is
+0.8 % low at -40 C and 0.9 % low at 125 C.
 
 **Frequency trim ratios.** `signoff sim signoff/retrim_clock.toml ctrim --corner typical,slow,fast` (make ctrim
 CORNER=...), the whole integrator node with an MN3 load, every code 0 to 1023:
