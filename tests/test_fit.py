@@ -145,3 +145,29 @@ def test_reading_bad_bench_output_fails(tmp_path):
         fit.read_n0(tmp_path)
     (tmp_path / "run.log").write_text("n0_lsb = 2.5e+02\n")
     assert fit.read_n0(tmp_path) == 250.0
+
+
+def test_fit_bench_writes_what_it_measured(tmp_path, monkeypatch, capsys):
+    measured = {name: 32e6 + index * 1e5 for index, (name, *_) in enumerate(fitbench.plan(1.8))}
+    monkeypatch.setattr(fitbench.trimbench, "simulate", lambda folder, name, runs: dict(measured))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert fitbench.main() == 0
+    assert fit.read_fit(tmp_path) == measured
+    assert f"{fit.key(1023, 16, 27.0)}_mhz = " in capsys.readouterr().out
+
+
+def test_fit_bench_fails_when_a_simulation_does(tmp_path, monkeypatch):
+    def failing(folder, name, runs):
+        raise fitbench.MeasureError("ngspice failed")
+    monkeypatch.setattr(fitbench.trimbench, "simulate", failing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert fitbench.main() == 1
+    assert not (tmp_path / "fit.json").exists()
+
+
+def test_fit_command_fails_on_a_missing_corner(tmp_path, capsys):
+    out = tmp_path / "constants.py"
+    assert fit.main([str(tmp_path), str(tmp_path), "--corners", "tt_rc_high,nowhere", "--out", str(out)]) == 1
+    assert "fit:" in capsys.readouterr().err
+    assert not out.exists()
