@@ -7,7 +7,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep $(BENCHES)
+.PHONY: all netlist demo check test tcsweep layout layout_png $(BENCHES)
 
 all: netlist
 
@@ -19,6 +19,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(BUILD)/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# rosc_core drawn by layout/rosc_core.tcl from the leaf netlists; the LVS schematic is those leaves
+# and spice/rosc_core.spice, without the estimated wire capacitors (cw*), which a layout has no use for
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := $(BUILD)/xschem/bias.spice $(BUILD)/xschem/integ.spice $(BUILD)/xschem/cmc.spice
+
+layout: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/rosc_core.spice
+
+$(BUILD)/layout/rosc_core.gds: layout/rosc_core.tcl spice/rosc_core.spice $(CORE_LEAVES)
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rosc_core.tcl </dev/null >$(BUILD)/layout.log 2>&1
+	@if grep -q '^Error' $(BUILD)/layout.log || [ ! -s $@ ]; then grep '^Error' $(BUILD)/layout.log; echo "magic drew no rosc_core (see $(BUILD)/layout.log)"; rm -f $@; exit 1; fi
+
+$(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
+	@mkdir -p $(BUILD)/layout
+	sed '/^[cC][wW]/d' $(CORE_LEAVES) spice/rosc_core.spice >$@
+
+layout_png: $(BUILD)/layout/rosc_core.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=docs/rosc_core.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,11 @@
+# layout picture: klayout -zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=docs/rosc_core.png
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 900)
