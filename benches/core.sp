@@ -19,7 +19,7 @@ xc2 vint2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=300
 * 1 while clk is above half the supply
 bhigh hi 0 v = v(clk) > {vdd/2} ? 1 : 0
 
-.tran 0.1n 2u 0 0.1n
+.tran 0.1n 3u 0 0.1n
 .control
 run
 meas tran tr1 when v(clk)=0.9 rise=15

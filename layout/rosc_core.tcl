@@ -170,14 +170,16 @@ proc stub {net x y} {
     lappend stubs [list $net $x $y]
 }
 
-# unit transistors: one finger each, gate contact on top, drain left, source right
-proc mosunit {model w l} {
-    set g [gencell $model w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+# unit transistors: one finger each, gate contact on the side that faces the channel, drain left, source right
+proc mosunit {model w l dir} {
+    if {$dir eq "up"} {set tb {topc 1 botc 0}} else {set tb {topc 0 botc 1}}
+    set g [gencell $model w $w l $l nf 1 m 1 guard 0 {*}$tb]
     if {[dict exists $g unit]} {return $g}
     set cols {}
     set pad {}
+    set sg [expr {$dir eq "up" ? 1 : -1}]
     foreach r [merged [dict get $g metal1]] {
-        if {$pad eq {} || [lindex $r 1] > [lindex $pad 1]} {
+        if {$pad eq {} || $sg * [lindex $r 1] > $sg * [lindex $pad 1]} {
             if {$pad ne {}} {lappend cols $pad}
             set pad $r
         } else {lappend cols $r}
@@ -195,7 +197,7 @@ proc mosunit {model w l} {
         set xg [expr {$xs + 0.44}]
     }
     set right [expr {max($br, $xg + 0.2)}]
-    dict set g unit [dict create xd $xd xs $xs yc $yc xg $xg pad $pad bl $bl bb $bb right $right top $bt]
+    dict set g unit [dict create xd $xd xs $xs yc $yc xg $xg pad $pad bl $bl bb $bb right $right top $bt dir $dir]
     return $g
 }
 proc drawunit {g x y nets} {
@@ -207,7 +209,7 @@ proc drawunit {g x y nets} {
     stub $ns [expr {$x + [dict get $u xs]}] $yc
     lassign [dict get $u pad] pl pb pr pt
     set xg [q [expr {$x + [dict get $u xg]}]]
-    set yv [q [expr {$y + $pb + 0.13}]]
+    if {[dict get $u dir] eq "up"} {set yv [q [expr {$y + $pb + 0.13}]]} else {set yv [q [expr {$y + $pt - 0.13}]]}
     rect m1 [expr {$x + $pl}] [expr {$y + $pb}] [expr {$xg + 0.16}] [expr {$y + $pt}]
     rect via1 [expr {$xg - 0.13}] [expr {$yv - 0.13}] [expr {$xg + 0.13}] [expr {$yv + 0.13}]
     rect m1 [expr {$xg - 0.16}] [expr {$yv - 0.13}] [expr {$xg + 0.16}] [expr {$yv + 0.13}]
@@ -217,8 +219,9 @@ proc drawunit {g x y nets} {
 }
 
 # a row of units inside one guard ring; items are {label model w l {d g s}}; returns the group's box
-proc group {items x0 y0 well body} {
-    set gap 0.5
+set twins {}
+proc group {items x0 y0 well body {dir up}} {
+    set gap [expr {$dir eq "up" ? 0.9 : 0.5}]
     set margin 0.9
     set x [expr {$x0 + 0.6 + $margin}]
     set ybase [expr {$y0 + 0.6 + $margin}]
@@ -226,11 +229,30 @@ proc group {items x0 y0 well body} {
     set placed {}
     foreach it $items {
         lassign $it lab model w l nets
-        set g [mosunit $model $w $l]
+        set g [mosunit $model $w $l $dir]
         set u [dict get $g unit]
         set ox [expr {[q [expr {$x - [dict get $u bl]}]]}]
+        if {$dir eq "dn"} {
+            global twins
+            set k 0
+            foreach t $twins {
+                lassign $t tg tl tx
+                if {$tg eq [lindex $nets 1] && $tl == $l} {
+                    set ox [expr {max($ox, [q [expr {$tx - [dict get $u xd]}]])}]
+                    set twins [lreplace $twins $k $k]
+                    break
+                }
+                incr k
+            }
+            while {![clear [list [expr {$ox + [dict get $u xd]}] [lindex $nets 0] [expr {$ox + [dict get $u xs]}] [lindex $nets 2] \
+                    [expr {$ox + [dict get $u xg]}] [lindex $nets 1]]]} {set ox [q [expr {$ox + 0.05}]]}
+        }
         set oy [expr {[q [expr {$ybase - [dict get $u bb]}]]}]
         drawunit $g $ox $oy $nets
+        if {$dir eq "up" && [string match xcmc/* $lab]} {
+            global twins
+            lappend twins [list [lindex $nets 1] $l [expr {$ox + [dict get $u xd]}]]
+        }
         set x [expr {$ox + [dict get $u right] + $gap}]
         set ytop [expr {max($ytop, $oy + [dict get $u top], $oy + [lindex [dict get $u pad] 3] + 0.3)}]
     }
@@ -255,11 +277,34 @@ proc group {items x0 y0 well body} {
     set rt [expr {$cy + $gy / 2}]
     set rb [expr {$cy - $gy / 2}]
     if {$well eq "n"} {rect nwell [expr {$rl - 0.5}] [expr {$rb - 0.5}] [expr {$rr + 0.5}] [expr {$rt + 0.5}]}
-    foreach xs [list [expr {$rl + 0.5}] [expr {$rr - 0.5}]] {
-        mcon $xs $rt
-        stub $body $xs $rt
+    set ry [expr {$dir eq "up" ? $rt : $rb}]
+    foreach xs [list [expr {$rl + 0.5}] [expr {$rr - 0.5}]] step {0.05 -0.05} {
+        if {$dir eq "dn"} {
+            set k 0
+            while {![clear [list $xs $body]]} {
+                set xs [expr {$xs + $step}]
+                if {[incr k] > 8} {error "no room for the ring's tap at [q $xs]"}
+            }
+        }
+        mcon $xs $ry
+        stub $body $xs $ry
     }
     return [list [expr {$rl - 0.6}] [expr {$rb - 0.6}] [expr {$rr + 0.6}] [expr {$rt + 0.6}]]
+}
+
+set below {}
+set tidx {}
+proc clear {pairs} {
+    global below tidx
+    foreach {x net} $pairs {
+        foreach b $below {
+            lassign $b bx bnet
+            if {abs($bx - $x) >= 0.44} continue
+            if {$bnet eq $net && abs($bx - $x) > 0.001} {return 0}
+            if {$bnet ne $net && [dict get $tidx $bnet] >= [dict get $tidx $net]} {return 0}
+        }
+    }
+    return 1
 }
 
 # units of one device: nf fingers of W/nf
@@ -364,36 +409,60 @@ foreach id [lsort [dict keys $devs]] {
 # rows, bottom to top; each row's terminals go up to its channel
 set rowy 0.0
 set rows {}
-proc row {groups} {
-    global rowy
+proc row {groups {dir up}} {
+    global rowy boxes
+    set boxes {}
     set x 0.0
     set ytop $rowy
     foreach grp $groups {
         lassign $grp items well body
-        set b [group $items $x $rowy $well $body]
+        set b [group $items $x $rowy $well $body $dir]
+        lappend boxes $b
         set x [expr {[lindex $b 2] + 1.5}]
         set ytop [expr {max($ytop, [lindex $b 3])}]
     }
     return [list $x $ytop]
 }
 
+# track order in a channel: supplies between the bias, the integrators' and comparator's, and the logic's nets
+proc trackclass {net} {
+    if {[regexp {^(inj|xg|vr|vbp|vbpc|xbias/.*)$} $net]} {return 0}
+    if {$net eq "vss"} {return 1}
+    if {[regexp {^(vint.|xint./.*|xcmc/(n.|ra.|d.))$} $net]} {return 2}
+    if {$net eq "vdd"} {return 3}
+    return 4
+}
+
 # channels: one m3 track per net, stubs on m2, trunks on m2 at the right
 set chans {}
-proc channel {ybase} {
+proc trackorder {nets} {
+    set order {}
+    foreach net [lsort -unique $nets] {lappend order [list [trackclass $net] $net]}
+    return [lmap o [lsort -index 0 -integer $order] {lindex $o 1}]
+}
+proc channel {ybase {order {}}} {
     global stubs chans
-    set nets [lsort -unique [lmap s $stubs {lindex $s 0}]]
-    set prev {}
-    foreach s [lsort -real -index 1 $stubs] {
-        if {$prev ne {} && [lindex $s 0] ne [lindex $prev 0] && [lindex $s 1] - [lindex $prev 1] < 0.435 && [lindex $s 2] != -1 && [lindex $prev 2] != -1} {
-            error "stubs of [lindex $prev 0] and [lindex $s 0] too close: $prev $s"
-        }
-        set prev $s
-    }
+    if {$order eq {}} {set order [trackorder [lmap s $stubs {lindex $s 0}]]}
     set tracks {}
     set y [expr {$ybase + 0.6}]
-    foreach net $nets {
+    foreach net $order {
         dict set tracks $net [q $y]
         set y [expr {$y + 0.8}]
+    }
+    # stubs that run the same way are apart; stubs that meet from both sides do not pass each other
+    set st [lsort -real -index 1 [lmap s $stubs {if {[lindex $s 2] == -1} continue; set s}]]
+    set n [llength $st]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $st $i] na xa ya
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $st $j] nb xb yb
+            if {$xb - $xa >= 0.435} break
+            if {$na eq $nb} continue
+            set ta [dict get $tracks $na]
+            set tb [dict get $tracks $nb]
+            if {($ya < $ta) == ($yb < $tb)} {error "stubs of $na and $nb too close at x = $xa"}
+            if {$ya < $ta && $ta >= $tb || $yb < $tb && $tb >= $ta} {error "stubs of $na and $nb cross at x = $xa"}
+        }
     }
     lappend chans [list $tracks $stubs]
     set stubs {}
@@ -402,15 +471,41 @@ proc channel {ybase} {
 
 set width 0
 # row 1: nmos
-lassign [row [list [list $vgsu p vss] [list $nmisc p vss] [list $mcap p vss]]] x ytop
+# left to right: bias, mos capacitors, the comparator's logic, its input devices, the VGS group, the reset switches;
+# above them the pmos: bias, the logic over its nmos twins, loads and references, the charging group
+proc sortout {items pats} {
+    set out [lrepeat [llength $pats] {}]
+    foreach it $items {
+        set i 0
+        foreach p $pats {
+            if {[string match $p [lindex $it 0]]} break
+            incr i
+        }
+        if {$i == [llength $pats]} {error "[lindex $it 0] fits no group"}
+        lset out $i [concat [lindex $out $i] [list $it]]
+    }
+    return $out
+}
+lassign [sortout $nmisc {xbias/* xcmc/xmd* xint* xcmc/*}] nbias ninp nint nlogic
+lassign [sortout $pmisc {xbias/* xcmc/xml* xcmc/xmr* xcmc/*}] pbias pload pref plogic
+set ncmp [concat $nlogic $ninp]
+set pcmp [concat $plogic $pload $pref]
+set netsa {vdd vss}
+foreach it [concat $vgsu $nmisc $mcap $pmisc $chgu] {lappend netsa {*}[lindex $it 4]}
+set ordera [trackorder $netsa]
+set i 0
+foreach net $ordera {dict set tidx $net [incr i]}
+lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $ncmp p vss] [list $vgsu p vss] [list $nint p vss]]] x ytop
 set width [expr {max($width, $x)}]
-set rowy [channel [expr {$ytop + 0.6}]]
-set rowy [expr {$rowy + 1.0}]
-# row 2: pmos
-lassign [row [list [list $chgu n vdd] [list $pmisc n vdd]]] x ytop
+set below [lmap s $stubs {list [lindex $s 1] [lindex $s 0]}]
+set chana [expr {$ytop + 0.6}]
+# row 2: pmos, above the same channel, its terminals facing down
+set rowy [expr {$chana + 0.6 + 0.8 * [llength $ordera] + 0.2}]
+lassign [row [list [list $pbias n vdd] [list $pcmp n vdd] [list $chgu n vdd]] dn] x ytop
+set chgbox [lindex $boxes end]
 set width [expr {max($width, $x)}]
-set rowy [channel [expr {$ytop + 0.6}]]
-set rowy [expr {$rowy + 1.0}]
+channel $chana $ordera
+set rowy [expr {$ytop + 1.0}]
 
 # row 3: resistors, straight, turned to lie along x and stacked with their ends staggered
 set rsuffix {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -432,6 +527,10 @@ foreach id $res {
     if {$nbody ne "vss"} {error "$id: body is not vss"}
     set ends [lsort -real -index 1 [merged [dict get $g metal1]]]
     if {[llength $ends] != 2} {error "$id: [llength $ends] ends on metal1"}
+    # the end that is not vss on the side where the rest of its net lies
+    if {$na eq "vss"} {lassign [list $nb $na] na nb}
+    set xs [lmap t [lindex $chans 0 1] {if {[lindex $t 0] ne $na} continue; lindex $t 1}]
+    if {[llength $xs] && [tcl::mathfunc::max {*}$xs] > $ox} {lassign [list $nb $na] na nb}
     foreach e $ends net [list $na $nb] {
         lassign $e a b c d
         set cx [expr {$ox + ($b + $d) / 2}]
@@ -482,7 +581,7 @@ lassign $best ncol nrow
 set ncol [expr {2 * $ncol}]
 set px [expr {$cw + 0.84}]
 set py [expr {$ch + 0.84}]
-set mx0 [q [expr {3.0 + $cw / 2}]]
+set mx0 [q [expr {max(3.0 + $cw / 2, ([lindex $chgbox 0] + [lindex $chgbox 2]) / 2 - ($ncol + 1) * $px / 2)}]]
 set my0 [q [expr {$plate0 + 1.6 + $ch / 2}]]
 proc colx {j} {global mx0 px; return [q [expr {$mx0 + ($j + 1) * $px}]]}
 proc rowyc {i} {global my0 py; return [q [expr {$my0 + ($i + 1) * $py}]]}
@@ -574,23 +673,42 @@ foreach s $mimstubs {lappend stubs [list [lindex $s 0] [lindex $s 1] -1]}
 set top3 [channel [expr {$chan3}]]
 if {$top3 + 1.0 > $yb} {error "channel 3 reaches the MIM plate"}
 
-# trunks and tracks
+# risers: a net in two channels or more rises on m4 near the middle of its terminals
 set labelat {}
-set tys {}
-set tx [expr {$width + 2.0}]
-set count {}
-foreach c $chans {foreach net [dict keys [lindex $c 0]] {dict incr count $net}}
-set trunk {}
-foreach net [lsort [dict keys $count]] {
-    if {[dict get $count $net] > 1} {
-        dict set trunk $net [q $tx]
-        set tx [expr {$tx + 0.8}]
-    }
-}
+set where {}
 set ci 0
 foreach c $chans {
     lassign $c tracks st
-    incr ci
+    foreach s $st {dict lappend where [lindex $s 0] [lindex $s 1]}
+    foreach net [dict keys $tracks] {dict lappend span $net [dict get $tracks $net]}
+}
+set riser {}
+set taken {}
+set exits [lmap m $mimstubs {lindex $m 1}]
+foreach net [lsort [dict keys $span]] {
+    set ys [dict get $span $net]
+    if {[llength $ys] < 2} continue
+    set xs [lsort -real [dict get $where $net]]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    for {set k 0} {1} {incr k} {
+        set x [q [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.8}]]
+        set ok 1
+        foreach t $taken {
+            lassign $t tx t1 t2
+            if {abs($tx - $x) < 0.8 && $t1 <= $y2 + 0.5 && $t2 >= $y1 - 0.5} {set ok 0}
+        }
+        foreach e $exits {if {abs($e - $x) < 0.8} {set ok 0}}
+        foreach sx $xs {if {abs($sx - $x) < 0.5} {set ok 0}}
+        if {$ok} break
+    }
+    dict set riser $net $x
+    lappend taken [list $x $y1 $y2]
+    rect m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+}
+foreach c $chans {
+    lassign $c tracks st
     foreach net [dict keys $tracks] {
         set y [dict get $tracks $net]
         set xs {}
@@ -606,26 +724,21 @@ foreach c $chans {
                 rect m4 [expr {$x - 0.2}] [expr {$y - 0.165}] [expr {$x + 0.2}] $y0
                 via3 $x $y
             } else {
-                rect m2 [expr {$x - 0.14}] $ys [expr {$x + 0.14}] [expr {$y + 0.19}]
+                rect m2 [expr {$x - 0.14}] [expr {min($ys, $y - 0.19)}] [expr {$x + 0.14}] [expr {max($ys, $y + 0.19)}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
                 rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
             }
         }
-        if {[dict exists $trunk $net]} {
-            set t [dict get $trunk $net]
+        if {[dict exists $riser $net]} {
+            set t [dict get $riser $net]
             lappend xs $t
-            rect via2 [expr {$t - 0.14}] [expr {$y - 0.14}] [expr {$t + 0.14}] [expr {$y + 0.14}]
-            dict lappend tys $net $y
+            via3 $t $y
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         if {![dict exists $labelat $net]} {dict set labelat $net [list $x1 $y]}
     }
-}
-dict for {net t} $trunk {
-    set ys [dict get $tys $net]
-    rect m2 [expr {$t - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$t + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # labels: every port, and the inner nets that benches probe
@@ -642,7 +755,7 @@ foreach net [concat $ports $probes] {
 }
 
 select top cell
-puts "rosc_core: [llength [dict keys $devs]] devices, [dict size $trunk] trunks, [llength $chans] channels"
+puts "rosc_core: [llength [dict keys $devs]] devices, [dict size $riser] risers, [llength $chans] channels"
 save $top
 writeall force
 gds write $top.gds
