@@ -440,15 +440,41 @@ proc trackorder {nets} {
     foreach net [lsort -unique $nets] {lappend order [list [trackclass $net] $net]}
     return [lmap o [lsort -index 0 -integer $order] {lindex $o 1}]
 }
-proc channel {ybase {order {}}} {
+# nets whose spans do not overlap share a track; where spans overlap, the order holds
+proc pack {order whole} {
+    global stubs
+    set spans {}
+    set level {}
+    foreach net $order {
+        set xs [lmap s $stubs {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
+        if {$xs eq {}} continue
+        if {[lsearch $whole $net] >= 0} {
+            set a -1e9; set b 1e9
+        } else {
+            set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+            set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        }
+        set t 0
+        foreach sp $spans {
+            lassign $sp sa sb st
+            if {$sa < $b && $sb > $a && $st >= $t} {set t [expr {$st + 1}]}
+        }
+        lappend spans [list $a $b $t]
+        dict set level $net $t
+    }
+    return $level
+}
+proc channel {ybase {order {}} {whole {}}} {
     global stubs chans
     if {$order eq {}} {set order [trackorder [lmap s $stubs {lindex $s 0}]]}
     set tracks {}
-    set y [expr {$ybase + 0.6}]
-    foreach net $order {
-        dict set tracks $net [q $y]
-        set y [expr {$y + 0.8}]
+    set level [pack $order $whole]
+    set top 0
+    dict for {net t} $level {
+        dict set tracks $net [q [expr {$ybase + 0.6 + 0.8 * $t}]]
+        set top [expr {max($top, $t)}]
     }
+    set y [expr {$ybase + 0.6 + 0.8 * ($top + 1)}]
     # stubs that run the same way are apart; stubs that meet from both sides do not pass each other
     set st [lsort -real -index 1 [lmap s $stubs {if {[lindex $s 2] == -1} continue; set s}]]
     set n [llength $st]
@@ -471,8 +497,9 @@ proc channel {ybase {order {}}} {
 
 set width 0
 # row 1: nmos
-# left to right: bias, mos capacitors, the comparator's logic, its input devices, the VGS group, the reset switches;
-# above them the pmos: bias, the logic over its nmos twins, loads and references, the charging group
+# left to right: bias, mos capacitors, the reset switches, the comparator's logic, its input devices, the VGS group;
+# above them the pmos: bias, the charging group, the logic over its nmos twins, loads and references; the comparator
+# thus sits at the right, where the clamp resistors end
 proc sortout {items pats} {
     set out [lrepeat [llength $pats] {}]
     foreach it $items {
@@ -490,21 +517,47 @@ lassign [sortout $nmisc {xbias/* xcmc/xmd* xint* xcmc/*}] nbias ninp nint nlogic
 lassign [sortout $pmisc {xbias/* xcmc/xml* xcmc/xmr* xcmc/*}] pbias pload pref plogic
 set ncmp [concat $nlogic $ninp]
 set pcmp [concat $plogic $pload $pref]
-set netsa {vdd vss}
-foreach it [concat $vgsu $nmisc $mcap $pmisc $chgu] {lappend netsa {*}[lindex $it 4]}
-set ordera [trackorder $netsa]
+# the shared channel: nets that the nmos reach low, those that the pmos reach high, so that few terminals cross
+set side {vss {1 0} vdd {0 1}}
+proc count {n i} {
+    global side
+    if {![dict exists $side $n]} {dict set side $n {0 0}}
+    set v [dict get $side $n]
+    lset v $i [expr {[lindex $v $i] + 1}]
+    dict set side $n $v
+}
+foreach it [concat $vgsu $nmisc $mcap] {foreach n [lindex $it 4] {count $n 0}}
+foreach it [concat $pmisc $chgu] {foreach n [lindex $it 4] {count $n 1}}
+set ordera [lmap o [lsort -real -index 0 [lmap n [trackorder [dict keys $side]] {
+    lassign [dict get $side $n] a b
+    list [expr {double($b) / ($a + $b)}] $n
+}]] {lindex $o 1}]
 set i 0
 foreach net $ordera {dict set tidx $net [incr i]}
-lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $ncmp p vss] [list $vgsu p vss] [list $nint p vss]]] x ytop
+lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $nint p vss] [list $ncmp p vss] [list $vgsu p vss]]] x ytop
 set width [expr {max($width, $x)}]
 set below [lmap s $stubs {list [lindex $s 1] [lindex $s 0]}]
 set chana [expr {$ytop + 0.6}]
 # row 2: pmos, above the same channel, its terminals facing down
 set rowy [expr {$chana + 0.6 + 0.8 * [llength $ordera] + 0.2}]
-lassign [row [list [list $pbias n vdd] [list $pcmp n vdd] [list $chgu n vdd]] dn] x ytop
-set chgbox [lindex $boxes end]
+set row2 $rowy
+lassign [row [list [list $pbias n vdd] [list $chgu n vdd] [list $pcmp n vdd]] dn] x ytop
 set width [expr {max($width, $x)}]
-channel $chana $ordera
+# nets that also reach the resistors or the MIM array keep a whole track; the pmos row then moves down
+set whole {vss vdd}
+foreach id [concat $res $mim] {lappend whole {*}[dict get $devs $id nodes]}
+set level [pack $ordera $whole]
+set ntr [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
+set dy [q [expr {$row2 - ($chana + 0.6 + 0.8 * $ntr + 0.2)}]]
+bx -10 [expr {$row2 - 0.2}] [expr {$width + 10}] [expr {$ytop + 10}]
+select area
+move s ${dy}um
+select clear
+set stubs [lmap st $stubs {lassign $st n sx sy; if {$sy > $chana} {set sy [q [expr {$sy - $dy}]]}; list $n $sx $sy}]
+set ytop [expr {$ytop - $dy}]
+set boxes [lmap b $boxes {lassign $b a b1 c d; list $a [expr {$b1 - $dy}] $c [expr {$d - $dy}]}]
+set chgbox [lindex $boxes 1]
+channel $chana $ordera $whole
 set rowy [expr {$ytop + 1.0}]
 
 # row 3: resistors, straight, turned to lie along x and stacked with their ends staggered
@@ -670,7 +723,7 @@ set topy $yt
 
 # channel 3 holds row 3's stubs and the array's exits
 foreach s $mimstubs {lappend stubs [list [lindex $s 0] [lindex $s 1] -1]}
-set top3 [channel [expr {$chan3}]]
+set top3 [channel $chan3 {} $whole]
 if {$top3 + 1.0 > $yb} {error "channel 3 reaches the MIM plate"}
 
 # risers: a net in two channels or more rises on m4 near the middle of its terminals
@@ -724,7 +777,8 @@ foreach c $chans {
                 rect m4 [expr {$x - 0.2}] [expr {$y - 0.165}] [expr {$x + 0.2}] $y0
                 via3 $x $y
             } else {
-                rect m2 [expr {$x - 0.14}] [expr {min($ys, $y - 0.19)}] [expr {$x + 0.14}] [expr {max($ys, $y + 0.19)}]
+                rect m2 [expr {$x - 0.07}] [expr {min($ys, $y)}] [expr {$x + 0.07}] [expr {max($ys, $y)}]
+                rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
                 rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
             }
@@ -736,7 +790,7 @@ foreach c $chans {
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect m3 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
         if {![dict exists $labelat $net]} {dict set labelat $net [list $x1 $y]}
     }
 }
