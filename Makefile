@@ -31,7 +31,7 @@ $(BUILD)/layout/rosc_core.gds: layout/rosc_core.tcl spice/rosc_core.spice $(CORE
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rosc_core.tcl </dev/null >$(BUILD)/layout.log 2>&1
-	@if grep -q '^Error' $(BUILD)/layout.log || [ ! -s $@ ]; then grep '^Error' $(BUILD)/layout.log; echo "magic drew no rosc_core (see $(BUILD)/layout.log)"; rm -f $@; exit 1; fi
+	@if grep -q '^Error\|illegal' $(BUILD)/layout.log || [ ! -s $@ ]; then grep '^Error\|illegal' $(BUILD)/layout.log; echo "magic drew no rosc_core (see $(BUILD)/layout.log)"; rm -f $@; exit 1; fi
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout

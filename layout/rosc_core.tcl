@@ -802,7 +802,7 @@ foreach net [concat $ports $probes] {
     if {![dict exists $labelat $net]} {error "no track for $net"}
     lassign [dict get $labelat $net] x y
     bx [expr {$x + 0.05}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
-    label $net c metal3
+    label [string map {/ _} $net] c metal3
     if {[lsearch $ports $net] >= 0} {
         port make [incr idx]
     }
