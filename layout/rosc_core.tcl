@@ -534,14 +534,14 @@ set ordera [lmap o [lsort -real -index 0 [lmap n [trackorder [dict keys $side]] 
 }]] {lindex $o 1}]
 set i 0
 foreach net $ordera {dict set tidx $net [incr i]}
-lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $ncmp p vss] [list $vgsu p vss] [list $nint p vss]]] x ytop
+lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $nlogic p vss] [list $nint p vss] [list $ninp p vss] [list $vgsu p vss]]] x ytop
 set width [expr {max($width, $x)}]
 set below [lmap s $stubs {list [lindex $s 1] [lindex $s 0]}]
 set chana [expr {$ytop + 0.6}]
 # row 2: pmos, above the same channel, its terminals facing down
 set rowy [expr {$chana + 0.6 + 0.8 * [llength $ordera] + 0.2}]
 set row2 $rowy
-lassign [row [list [list $pbias n vdd] [list $pcmp n vdd] [list $chgu n vdd]] dn] x ytop
+lassign [row [list [list $pbias n vdd] [list [concat $plogic $pload] n vdd] [list $pref n vdd] [list $chgu n vdd]] dn] x ytop
 set width [expr {max($width, $x)}]
 # nets that also reach the resistors or the MIM array keep a whole track; the pmos row then moves down
 set whole {vss vdd}
@@ -556,7 +556,7 @@ select clear
 set stubs [lmap st $stubs {lassign $st n sx sy; if {$sy > $chana} {set sy [q [expr {$sy - $dy}]]}; list $n $sx $sy}]
 set ytop [expr {$ytop - $dy}]
 set boxes [lmap b $boxes {lassign $b a b1 c d; list $a [expr {$b1 - $dy}] $c [expr {$d - $dy}]}]
-set chgbox [lindex $boxes 2]
+set chgbox [lindex $boxes 3]
 channel $chana $ordera $whole
 set rowy [expr {$ytop + 1.0}]
 
