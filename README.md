@@ -70,6 +70,8 @@ from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
     make demo     # typical corner: frequency, power and start-up, and build/demo/startup.png
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
 
+`make layout` draws rosc_core (build/layout/rosc_core.gds, from layout/rosc_core.tcl) and `make layout_png` pictures
+it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md.
 CI runs `.ci/run`, which installs the Python packages and runs `make check`.

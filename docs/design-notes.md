@@ -146,6 +146,69 @@ differently from the hsa setting that signoff's runs use. `make tcsweep` writes 
 600 uW limit, and is well over the 450 uW budget: the bias cell (3.25 I_B) and the integrators' charging current,
 which flows all the time, take most of it.
 
+## Layout
+
+![rosc_core layout](rosc_core.png)
+
+rosc_core as drawn by `make layout` (magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl) and pictured by `make layout_png` (klayout
+-zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=docs/rosc_core.png). The script reads the devices,
+sizes and connections from build/xschem/{bias,integ,cmc}.spice and spice/rosc_core.spice; the kit's generators draw
+one finger a cell. Bottom to top: the nmos row (bias, MOS capacitors, comparator logic, reset switches, comparator
+inputs, the VGS group MN3 MN1 MN4 between dummies), one shared channel, the pmos row facing down into it (bias,
+logic over its nmos twins, loads and references, the charging group), the four resistors lying along x, a second
+channel, and the 60 + 60 MIM units in columns ABBA... inside a ring of 48 dummies tied to vss. The charging group
+holds Mp1m/Mp1c and both integrators' MP1/MP2 as mirror-cascode unit pairs in the order ABC CBA ABC CBA, the pairs
+of the second half turned round, with a dummy at each end. Each group has its own tap ring. Every net has one m3
+track a channel (nets that do not overlap share a track), m2 stubs from the terminals, and an m4 riser where it
+reaches both channels. The VGS devices have one finger each, so their group is MN3 MN1 MN4: the pair's centroid
+is MN1's, and a linear gradient cancels in the period (one half with MN3, the other with MN4) but not in the duty;
+a full common centroid needs two units of each (nf = 2 in the schematics), which the script then interleaves.
+
+**Records.** `signoff run signoff/rosc_core.toml` (45 s in all, 2 heavy jobs at most on the machine): Magic draws
+it in 1.5 s (`make -B build/layout/rosc_core.gds`), KLayout's deck on one thread 4.8 s and Magic's full rules 2.2 s
+(both clean), LVS 2.1 s (180 devices, 13 ports), extraction 2.0 s; 207.6 x 108.2 um, rosc_core.area_um2 = 22458,
+rosc_core.wiring_fF = 982. The core bench (benches/core.sp: a 22 kOhm res_high_po and 300 MIM units on each vint in
+place of the trim arrays, startup and outbuf from their schematics):
+
+| corner | duty extracted % | f extracted MHz | f schematic MHz (`--schematic`, no cw* loads) |
+|---|---|---|---|
+| typical | 50.91 | 25.26 | 32.19 |
+| slow | 50.93 | 17.93 | 21.75 |
+| fast | 51.03 | 36.16 | 49.39 |
+
+**The first drawing ran 1720 fF of wiring, and its extracted core 21 to 22 MHz with 60.6 % duty at fast** (signoff
+run, core bench). Every net had a track across the whole width and a trunk at the right edge; inj and q lay on
+adjacent tracks for about 150 um (22 fF between them), so each latch edge kicked the bias. Fix: tracks only as long
+as their terminals, risers on m4 near each net's middle, nets ordered in the channel by the row that reaches them,
+the comparator's devices grouped by the VGS group and the clamp resistors' ends: 982 fF, duty 50.9 to 51.0 %. Still
+open: f is 22 % (typical) to 27 % (fast) below the schematic's. Removing the extracted capacitance of one pair of
+nets at a time (typical, ngspice on the extracted netlist of a slightly earlier cut at 24.4 MHz, 2 us) gave +2.1
+MHz for n1/n2 (about 22 fF each; RL is 140 kOhm, so each fF there moves tau), +1.8 MHz for d1/d2 (28 fF), +1.0 MHz
+for t1b/t2b/t2 and about +1.5 MHz for vint1/vint2 (86 and 75 fF, of which 25 to 30 fF is the MIM array's m4 comb
+over the vss bottom plate). The schematic's estimates are 1 fF on n1 and d1 and 5 fF on vint.
+
+**The kit's MIM generator drew 2 x 2 um for a 1 x 1 um unit.** Its lower bound is 2 um although capm.1 allows 1 um.
+Fix: the script draws each unit itself (capm, contact 0.2 inside, m4 over it) on one m3 bottom plate.
+
+**1804 DRC errors at every MIM unit.** The unit's size came from the netlist as the string "1", and Tcl's 1 / 2 is
+0, so every capm had no size. Fix: sizes read as doubles.
+
+**LVS refused the snake resistors' lengths** (148.75 um extracted for RL's 152, 12.27 for 12, 50.38 for 51.5).
+Magic measures the bends otherwise than the generator sizes them. Fix: straight resistors, turned along x and
+stacked with their ends staggered.
+
+**"This layer can't abut or partially overlap between subcells" at the resistors' ends.** The straight generator
+already puts mcon and metal1 on its contacts, and the script added its own mcon over them. Fix: the via lands on
+the generator's metal1.
+
+**Slivers of via and open resistor ends.** Via centres at the middle of a 5 nm step rounded their two edges apart.
+Fix: centres rounded to the grid first.
+
+**Magic refuses "/" in a label,** so the probed nets (xcmc/d1 ...) went unlabelled without an error. Fix: labels
+xcmc_d1, xcmc_lb, xcmc_lock, xcmc_t1b, xcmc_t2b, which the extracted netlist also uses; `make layout` fails if
+Magic refuses a label.
+
 ## Open
 
 **Trim misses at slow and stops at fast.** At slow the procedure's codes land 2.68 % high (signoff run, trim bench,
