@@ -43,7 +43,7 @@ layout_png: $(BUILD)/layout/rosc_core.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; \
