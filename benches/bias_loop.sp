@@ -1,44 +1,34 @@
-* bias reference loop gain: loop broken between x (inj) and the loop device gate (xg)
+* bias reference loop gain in the macro: loop broken between the core's ports inj (node x) and xg
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include "../build/xschem/bias.spice"
-.include "../build/xschem/startup.spice"
-.include "../build/xschem/rtrim.spice"
+.include ../spice/leaves.spice
+.include rosc_bench.spice
 .param vdd=1.8
 
 * loop break: a short and an open for the settling transient, then 1 GH and 1 kF for .op and .ac
 .param lbrk=1p cbrk=1e-18
 * operating point guesses, replaced by the settled transient's node voltages
 .param ns_vr=0.9 ns_vbp=1.1 ns_vbpc=0.8 ns_x=0.9
-.nodeset v(vrb)={ns_vr} v(vbp)={ns_vbp} v(vbpc)={ns_vbpc} v(inj)={ns_x} v(xg)={ns_x}
+.nodeset v(vr)={ns_vr} v(vbp)={ns_vbp} v(vbpc)={ns_vbpc} v(inj)={ns_x} v(xg)={ns_x}
 
 vsup sup 0 dc {vdd} pwl(0 0 10n {vdd})
 rsup sup vdd 1
 
-xbias vdd 0 vrb vbp vbpc inj xg bias
-vir vrb vrt 0
-xrtrim vrt 0 vdd tcl tcl tcl tcl tch rtrim
-rtl tcl 0 1k
-rth tch vdd 1k
-xstart vdd 0 vbp vbpc inj hold startup
-chold hold 0 5f
-
 lbrk inj xg {lbrk}
 cbrk xg ac {cbrk}
 vac ac 0 dc 0 ac 1
-* x keeps the gate load of the loop device and of the vbpc sink it no longer drives
-xlx xs inj xs 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl5 xs inj xs 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vxs xs 0 0.15
 
-.include bias_loads.spice
+* the integrators held near 0 V through 1 kohm: the clock stays still, so that .op has one state
+rv1 vint1 0 1k
+rv2 vint2 0 1k
 
 .options method=gear reltol=1e-4
 
 .control
+save v(vr) v(vbp) v(vbpc) v(inj) v(xg) i(vir)
 tran 0.2n 1.5u
 let n = length(time) - 1
 let ib_tran_ua = i(vir)[n]*1e6
-let a = v(vrb)[n]
+let a = v(vr)[n]
 let b = v(vbp)[n]
 let c = v(vbpc)[n]
 let d = v(inj)[n]

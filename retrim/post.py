@@ -3,6 +3,7 @@
     python3 -m retrim.post BENCH [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -80,6 +81,85 @@ def bias(folder):
     return found
 
 
+STEADY_WINDOW = (0.6e-6, 1.2e-6)
+RAMP_LEVEL = 0.5
+
+
+def static_trip(folder, side):
+    """vint where a side's latch input falls through half supply, and I_B there, from a dc sweep of that side."""
+    data = measure.read_columns(folder / f"cmc_dc{side}.txt", ["vdd", "vint", "tripped_b", "i_r"])
+    sweep = data["time"]
+    edges = measure.crossings(sweep, data["tripped_b"], half(data["vdd"]), "fall")
+    if len(edges) != 1:
+        raise MeasureError(f"side {side}: the latch input falls {len(edges)} times over the sweep, not once")
+    return float(np.interp(edges[0], sweep, data["vint"])), float(np.interp(edges[0], sweep, data["i_r"]))
+
+
+def next_after(edges, after, before=math.inf):
+    later = edges[(edges > after) & (edges < before)]
+    return float(later[0]) if len(later) else None
+
+
+def cmc(folder):
+    trips = [static_trip(folder, side) for side in (1, 2)]
+    data = measure.read_columns(folder / "cmc_tran.txt", ["vdd", "vint1", "vint2", "rst1", "rst2", "q", "clk", "i_r"])
+    time, level = data["time"], half(data["vdd"])
+    q_edges = {1: measure.crossings(time, data["q"], level, "rise"), 2: measure.crossings(time, data["q"], level, "fall")}
+    found = {"vtrip1_v": trips[0][0], "vtrip2_v": trips[1][0], "ib_ua": 1e6 * trips[0][1]}
+    halves, taus, delays = [], [], []
+    for side, other in ((1, 2), (2, 1)):
+        releases = measure.crossings(time, data[f"rst{side}"], level, "fall")
+        trips_at = measure.crossings(time, data[f"vint{side}"], trips[side - 1][0], "rise")
+        ends = measure.crossings(time, data[f"rst{other}"], level, "fall")
+        side_taus = []
+        for release in releases[(releases >= STEADY_WINDOW[0]) & (releases < STEADY_WINDOW[1])]:
+            trip = next_after(trips_at, release)
+            end = None if trip is None else next_after(ends, trip)
+            edge = None if trip is None else next_after(q_edges[side], trip)
+            if end is None or edge is None:
+                continue
+            halves.append(end - release)
+            side_taus.append(end - trip)
+            delays.append(edge - trip)
+        if len(side_taus) < 3:
+            raise MeasureError(f"side {side}: {len(side_taus)} whole half periods in the steady window, at least 3 needed")
+        found[f"tau{side}_ns"] = 1e9 * float(np.mean(side_taus))
+        taus += side_taus
+    found["tau_ns"] = 1e9 * float(np.mean(taus))
+    found["delay_ns"] = 1e9 * float(np.mean(delays))
+    found["t_half_ns"] = 1e9 * float(np.mean(halves))
+    found["tau_share_pct"] = 100.0 * found["tau_ns"] / found["t_half_ns"]
+    return found
+
+
+def integ(folder):
+    """Side 1's ramp in the running macro: C_eff from the ramp to RAMP_LEVEL and I_B, reset time, charge injection."""
+    data = measure.read_columns(folder / "integ.txt", ["vdd", "vint", "rst", "i_r"])
+    time, vint, level = data["time"], data["vint"], half(data["vdd"])
+    releases = measure.crossings(time, data["rst"], level, "fall")
+    resets = measure.crossings(time, data["rst"], level, "rise")
+    reached = measure.crossings(time, vint, RAMP_LEVEL, "rise")
+    cleared = measure.crossings(time, vint, 0.01, "fall")
+    figures = []
+    for release in releases[(releases >= STEADY_WINDOW[0]) & (releases < STEADY_WINDOW[1])]:
+        reset = next_after(resets, release)
+        ramp_end = None if reset is None else next_after(reached, release, reset)
+        done = None if reset is None else next_after(cleared, reset)
+        if ramp_end is None or done is None:
+            continue
+        current = measure.average(time, data["i_r"], release, ramp_end)
+        around = (time >= release) & (time <= release + 1e-9)
+        holding = float(np.interp(release - 0.2e-9, time, vint))
+        peak = float(np.max(vint[(time >= release) & (time <= done)]))
+        figures.append((current * (ramp_end - release) / RAMP_LEVEL, ramp_end - release, current, done - reset,
+                        holding, float(np.min(vint[around])), peak))
+    if len(figures) < 3:
+        raise MeasureError(f"{len(figures)} whole ramps in the steady window, at least 3 needed")
+    mean = np.mean(np.array(figures), axis=0)
+    return {"c_eff_ff": 1e15 * mean[0], "ramp_ns": 1e9 * mean[1], "ib_ua": 1e6 * mean[2], "t_reset_ns": 1e9 * mean[3],
+            "v_hold_mv": 1e3 * mean[4], "v_inj_mv": 1e3 * mean[5], "v_top_v": mean[6]}
+
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -122,7 +202,8 @@ def jitter(folder, half_period=0.5 / 32e6, kelvin=None):
     return found
 
 
-BENCHES = {"osc": osc, "power": power, "supply": supply, "startup": startup, "bias": bias, "jitter": jitter}
+BENCHES = {"osc": osc, "power": power, "supply": supply, "startup": startup, "bias": bias, "jitter": jitter, "cmc": cmc,
+           "integ": integ}
 
 
 def main(argv=None):

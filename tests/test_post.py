@@ -148,3 +148,104 @@ def test_jitter_needs_a_ramp_that_trips(tmp_path):
     (tmp_path / "jitter_source.txt").unlink()
     with pytest.raises(MeasureError):
         post.jitter(tmp_path)
+
+
+def halves(stop=1.2e-6, half=15e-9, step=0.05e-9):
+    """Side 1 charges in [2kT, 2kT + T) and side 2 in [2kT + T, 2kT + 2T); each reset pin is high while its side rests."""
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time, 2 * half)
+    edge = 0.1e-9
+    first = np.clip(np.minimum(phase, 2 * half - phase) / edge, 0.0, 1.0)
+    rst1 = 1.8 * (1.0 - np.clip((half - phase) / edge, 0.0, 1.0) * np.clip(phase / edge, 0.0, 1.0))
+    rst1 = np.where(phase < half, 1.8 * (1.0 - np.clip(np.minimum(phase, half - phase) / edge, 0.0, 1.0)), 1.8)
+    rst2 = np.where(phase >= half, 1.8 * (1.0 - np.clip(np.minimum(phase - half, 2 * half - phase) / edge, 0.0, 1.0)), 1.8)
+    del first
+    return time, phase, rst1, rst2
+
+
+# each reset pin crosses half supply half an edge (0.05 ns) after its phase boundary
+EDGE_MID_NS = 0.05
+
+
+def write_cmc(folder, trip=0.65, tau1=2e-9, tau2=3e-9, delay=1.5e-9, half=15e-9):
+    sweep = np.linspace(0.4, 0.9, 126)
+    tripped_b = np.interp(sweep, [0.4, trip - 0.05, trip + 0.05, 0.9], [1.8, 1.8, 0.0, 0.0])
+    for side in (1, 2):
+        np.savetxt(folder / f"cmc_dc{side}.txt", np.column_stack([sweep, np.full_like(sweep, 1.8), sweep, tripped_b,
+                                                                  np.full_like(sweep, 40e-6)]))
+    time, phase, rst1, rst2 = halves(half=half)
+    vint1 = np.where(phase < half, trip / (half - tau1) * phase, 0.0)
+    vint2 = np.where(phase >= half, trip / (half - tau2) * (phase - half), 0.0)
+    q_up = half - tau1 + delay
+    q = np.where((phase >= q_up) & (phase < half + half - tau2 + delay), 1.8, 0.0)
+    columns = [np.full_like(time, 1.8), vint1, vint2, rst1, rst2, q, q, np.full_like(time, 40e-6)]
+    np.savetxt(folder / "cmc_tran.txt", np.column_stack([time] + columns))
+
+
+def test_cmc_finds_trip_tau_and_half_period_of_each_side(tmp_path):
+    write_cmc(tmp_path)
+    found = post.cmc(tmp_path)
+    assert found["vtrip1_v"] == pytest.approx(0.65, abs=1e-3)
+    assert found["ib_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert found["tau1_ns"] == pytest.approx(2.0 + EDGE_MID_NS, abs=0.02)
+    assert found["tau2_ns"] == pytest.approx(3.0 + EDGE_MID_NS, abs=0.02)
+    assert found["tau_ns"] == pytest.approx(2.5 + EDGE_MID_NS, abs=0.02)
+    assert found["delay_ns"] == pytest.approx(1.5, abs=0.03)
+    assert found["t_half_ns"] == pytest.approx(15.0, abs=0.02)
+
+
+def test_cmc_sides_in_the_other_order(tmp_path):
+    write_cmc(tmp_path, tau1=3e-9, tau2=2e-9)
+    found = post.cmc(tmp_path)
+    assert found["tau1_ns"] == pytest.approx(3.0 + EDGE_MID_NS, abs=0.02)
+    assert found["tau2_ns"] == pytest.approx(2.0 + EDGE_MID_NS, abs=0.02)
+
+
+def test_cmc_refuses_a_sweep_that_never_trips(tmp_path):
+    write_cmc(tmp_path)
+    data = np.loadtxt(tmp_path / "cmc_dc2.txt")
+    data[:, 3] = 1.8
+    np.savetxt(tmp_path / "cmc_dc2.txt", data)
+    with pytest.raises(MeasureError):
+        post.cmc(tmp_path)
+
+
+def test_cmc_refuses_a_missing_file(tmp_path):
+    write_cmc(tmp_path)
+    (tmp_path / "cmc_tran.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.cmc(tmp_path)
+
+
+def write_integ(folder, slope=0.05e9, current=40e-6, half=15e-9, hold=0.005, dip=-0.003):
+    time, phase, rst1, _ = halves(half=half)
+    ramp = hold + slope * phase
+    ramp = np.where(phase < 0.3e-9, dip, ramp)
+    peak = hold + slope * half
+    falling = np.maximum(peak * (1.0 - (phase - half) / 1e-9), hold)
+    vint = np.where(phase < half, ramp, falling)
+    np.savetxt(folder / "integ.txt", np.column_stack([time, np.full_like(time, 1.8), vint, rst1,
+                                                      np.full_like(time, current)]))
+
+
+def test_integ_finds_c_eff_reset_and_hold(tmp_path):
+    write_integ(tmp_path)
+    found = post.integ(tmp_path)
+    # the ramp starts at the 5 mV hold level, so 0.5 V is reached after 0.495 V / 50 mV/ns
+    assert found["ramp_ns"] == pytest.approx(9.9 - EDGE_MID_NS, abs=0.02)
+    assert found["c_eff_ff"] == pytest.approx(40e-6 * 9.85e-9 / 0.5 * 1e15, rel=2e-3)
+    assert found["ib_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert found["v_hold_mv"] == pytest.approx(5.0, abs=0.01)
+    assert found["v_inj_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert found["t_reset_ns"] == pytest.approx((1.0 - 0.01 / (0.005 + 0.05e9 * 15e-9)) + EDGE_MID_NS, abs=0.02)
+
+
+def test_integ_c_eff_follows_the_slope(tmp_path):
+    write_integ(tmp_path, slope=0.025e9, half=30e-9)
+    assert post.integ(tmp_path)["c_eff_ff"] == pytest.approx(40e-6 * 19.75e-9 / 0.5 * 1e15, rel=2e-3)
+
+
+def test_integ_refuses_a_ramp_that_never_reaches_its_level(tmp_path):
+    write_integ(tmp_path, slope=0.02e9)
+    with pytest.raises(MeasureError):
+        post.integ(tmp_path)

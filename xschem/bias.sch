@@ -50,15 +50,6 @@ C {devices/lab_pin.sym} 404 50 0 0 {name=l5 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 444 80 0 1 {name=l6 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 444 20 0 1 {name=l7 sig_type=std_logic lab=cp1}
 C {devices/lab_pin.sym} 444 50 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {estimated wire load} 990 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 920 50 0 0 {name=cwp1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 920 20 0 1 {name=l9 sig_type=std_logic lab=cp1}
-C {devices/lab_pin.sym} 920 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
 T {unit copy loading node x} 100 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 270 0 0 {name=Mp2m
 W=40
@@ -74,10 +65,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 270 0 0 {name=l11 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=cp2}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 270 0 0 {name=l9 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l10 sig_type=std_logic lab=cp2}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {cascode: x at 1.0-1.1 v, vds - vdsat 0.13 v at slow} 404 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 304 270 0 0 {name=Mp2c
 W=40
@@ -93,19 +84,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 284 270 0 0 {name=l15 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 324 300 0 1 {name=l16 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 324 240 0 1 {name=l17 sig_type=std_logic lab=cp2}
-C {devices/lab_pin.sym} 324 270 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {estimated wire load} 840 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 770 270 0 0 {name=cwp2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 770 240 0 1 {name=l19 sig_type=std_logic lab=cp2}
-C {devices/lab_pin.sym} 770 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 284 270 0 0 {name=l13 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 324 300 0 1 {name=l14 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 324 240 0 1 {name=l15 sig_type=std_logic lab=cp2}
+C {devices/lab_pin.sym} 324 270 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {diode at the unit current: its gm sets the vbp pole above the loop crossover; plain diode since its current only sets x} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=Mp3
 W=40
@@ -121,10 +103,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 490 0 0 {name=l21 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l22 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 490 0 0 {name=l17 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l18 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 460 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {vgs unit 3/2, same as mn3 and mn4: i_b = vgs1/r; a high overdrive, so that rho falls with temperature} 100 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MN1
 W=3
@@ -140,10 +122,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 710 0 0 {name=l25 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l26 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 20 740 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 710 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 710 0 0 {name=l21 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l22 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 20 740 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 710 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {8/1 with rs2: loop gm i_b/0.33 v, x low enough for mp2c at slow} 866 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 766 710 0 0 {name=Mn2
 W=8
@@ -159,10 +141,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 746 710 0 0 {name=l29 sig_type=std_logic lab=xg}
-C {devices/lab_pin.sym} 786 680 0 1 {name=l30 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 786 740 0 1 {name=l31 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 786 710 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 746 710 0 0 {name=l25 sig_type=std_logic lab=xg}
+C {devices/lab_pin.sym} 786 680 0 1 {name=l26 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 786 740 0 1 {name=l27 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 786 710 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {3 kohm: degenerates mn2, lowers loop gm so cx stays near 10 pf} 1434 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1304 710 0 0 {name=Rs2
 L=12
@@ -170,9 +152,9 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1304 680 0 1 {name=l33 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 1304 740 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1284 710 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1304 680 0 1 {name=l29 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 1304 740 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1284 710 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {1.6/1 weak diode: mirror vds - vdsat 0.13-0.16 v at every corner} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 930 0 0 {name=Mbc
 W=1.6
@@ -188,10 +170,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 930 0 0 {name=l36 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l37 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 930 0 0 {name=l32 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l33 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {vbpc sink, a quarter of mn2: the injector turns it on too} 644 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 544 930 0 0 {name=MN5
 W=2
@@ -207,10 +189,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 524 930 0 0 {name=l40 sig_type=std_logic lab=xg}
-C {devices/lab_pin.sym} 564 900 0 1 {name=l41 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 564 960 0 1 {name=l42 sig_type=std_logic lab=sn5}
-C {devices/lab_pin.sym} 564 930 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 524 930 0 0 {name=l36 sig_type=std_logic lab=xg}
+C {devices/lab_pin.sym} 564 900 0 1 {name=l37 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 564 960 0 1 {name=l38 sig_type=std_logic lab=sn5}
+C {devices/lab_pin.sym} 564 930 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {four times rs2: i_b/4} 1176 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1046 930 0 0 {name=Rs5
 L=51.5
@@ -218,9 +200,9 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1046 900 0 1 {name=l44 sig_type=std_logic lab=sn5}
-C {devices/lab_pin.sym} 1046 960 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1026 930 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1046 900 0 1 {name=l40 sig_type=std_logic lab=sn5}
+C {devices/lab_pin.sym} 1046 960 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1026 930 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {20/20 mos capacitor, three make about 10 pf on x: pm 58 deg at slow} 100 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=Mcx0
 W=20
@@ -236,10 +218,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1150 0 0 {name=l47 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 20 1120 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1180 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l43 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1180 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {20/20 mos capacitor, three make about 10 pf on x: pm 58 deg at slow} 662 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 562 1150 0 0 {name=Mcx1
 W=20
@@ -255,10 +237,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 542 1150 0 0 {name=l51 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 582 1120 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 582 1180 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 582 1150 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 542 1150 0 0 {name=l47 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 582 1120 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 582 1180 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 582 1150 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {20/20 mos capacitor, three make about 10 pf on x: pm 58 deg at slow} 1224 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1124 1150 0 0 {name=Mcx2
 W=20
@@ -274,34 +256,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1104 1150 0 0 {name=l55 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 1144 1120 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1144 1180 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1144 1150 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {estimated wire load} 70 1360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1370 0 0 {name=cwx
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1340 0 1 {name=l59 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 0 1400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {estimated wire load} 370 1360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1370 0 0 {name=cwb
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 300 1340 0 1 {name=l61 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 300 1400 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {estimated wire load} 670 1360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1370 0 0 {name=cwc
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 600 1340 0 1 {name=l63 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 600 1400 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1104 1150 0 0 {name=l51 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 1144 1120 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1144 1180 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1144 1150 0 1 {name=l54 sig_type=std_logic lab=vss}

@@ -32,7 +32,6 @@ def copy(tag, output, mirror_reason, cascode_reason):
           UNIT_WIDTH, UNIT_LENGTH, UNIT_FINGERS, mirror_reason)
     s.mos("pfet_01v8_lvt", f"M{tag}c", output, "vbpc", f"c{tag}", "vdd",
           UNIT_WIDTH, CASCODE_LENGTH, UNIT_FINGERS, cascode_reason)
-    s.wire_load(f"cw{tag}", f"c{tag}", "vdd", "2f")
 
 
 copy("p1", "vr", "unit copy into r: vsd - vdsat 0.13 v at slow",
@@ -61,7 +60,4 @@ for index in range(COMPENSATION_COUNT):
     s.mos("nfet_01v8", f"Mcx{index}", "vss", "inj", "vss", "vss", COMPENSATION_SIDE, COMPENSATION_SIDE, 1,
           "20/20 mos capacitor, three make about 10 pf on x: pm 58 deg at slow")
 s.row()
-s.wire_load("cwx", "inj", "vss", "5f")
-s.wire_load("cwb", "vbp", "vdd", "10f")
-s.wire_load("cwc", "vbpc", "vdd", "10f")
 s.write(Path(__file__).resolve().parent.parent / "bias.sch")

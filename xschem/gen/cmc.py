@@ -43,8 +43,6 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
           DETECTOR_LOAD_FINGERS, "detector load i_b/2: a fast detector keeps tau and its temperature share small")
     s.inverter(f"I{side}", f"d{side}", f"t{side}b", MINIMUM_WIDTH, MINIMUM_WIDTH, "minimum: least load on d")
-    s.wire_load(f"Cwn{side}", f"n{side}", "vss", "1f")
-    s.wire_load(f"Cwd{side}", f"d{side}", "vss", "1f")
 
 s.row()
 s.inverter("I3", "t2b", "t2", LOGIC_NMOS, LOGIC_PMOS, "minimum logic size")
@@ -73,6 +71,4 @@ s.mos("nfet_01v8", "MQ1n", "qb", "q", "yd", "vss", LOGIC_NMOS, LENGTH, 1, "qb = 
 s.mos("nfet_01v8", "MQ2n", "yd", "t2b", "vss", "vss", LOGIC_NMOS, LENGTH, 1, "minimum logic size")
 s.mos("pfet_01v8", "MQ1p", "qb", "q", "vdd", "vdd", LOGIC_PMOS, LENGTH, 1, "minimum logic size")
 s.mos("pfet_01v8", "MQ2p", "qb", "t2b", "vdd", "vdd", LOGIC_PMOS, LENGTH, 1, "minimum logic size")
-s.wire_load("Cwq", "q", "vss", "1f")
-s.wire_load("Cwqb", "qb", "vss", "1f")
 s.write(Path(__file__).resolve().parent.parent / "cmc.sch")

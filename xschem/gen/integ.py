@@ -24,8 +24,6 @@ s.mos("nfet_01v8", "MN1", "vint", "rst", "vss", "vss", RESET_WIDTH, RESET_LENGTH
       "reset, W/L 10/0.15 nf 2 (shared drain on vint): ~100 ohm, 1 V to 10 mV in 0.6 ns at code 512 "
       "(1.2 ns at 2 pF, slow); holds 5 mV at I_B; injects ~6 fC")
 s.grid(2, 300, 100)
-s.wire_load("cw1", "vc", "vdd", "2f")
-s.wire_load("cw2", "vint", "vss", "5f")
 
 s.note(f"base capacitor: {BASE_UNITS} mim units 1x1 um (top plate c0 on vint), the same unit cell as ctrim (dr2)")
 s.note("60 units: c(0)/c(512) = 0.34 at typical with the off-switch residuals and vint parasitics (120 without them)")
