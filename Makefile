@@ -7,7 +7,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep $(BENCHES)
+.PHONY: all netlist demo check test tcsweep mismatch200 $(BENCHES)
 
 all: netlist
 
@@ -40,3 +40,7 @@ demo: netlist
 
 tcsweep: netlist
 	$(PYTHON) -m retrim.tcsweep
+
+# 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
+mismatch200: netlist
+	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 --out $(BUILD)/mismatch200

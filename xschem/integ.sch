@@ -11,11 +11,11 @@ C {devices/ipin.sym} -600 120 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} -600 160 0 0 {name=p4 lab=vbpc}
 C {devices/ipin.sym} -600 200 0 0 {name=p5 lab=rst}
 C {devices/iopin.sym} -600 240 0 0 {name=p6 lab=vint}
-T {unit copy mirror, W/L 40/1 nf 4: same device as the bias cell copies, a = 1} 100 40 0 0 0.2 0.2 {}
+T {unit copy mirror, 30/3 nf 2: same device as the copy into r, a = 1} 100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 50 0 0 {name=MP1
-W=40
-L=1
-nf=4
+W=30
+L=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,11 +30,11 @@ C {devices/lab_pin.sym} -20 50 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l2 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {unit copy cascode, W/L 40/0.5 nf 4: holds I_B for vint 0 .. vdd-0.5 V} 100 260 0 0 0.2 0.2 {}
+T {unit copy cascode, 30/0.5 nf 2} 100 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 270 0 0 {name=MP2
-W=40
+W=30
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,9 +13,9 @@ C {devices/ipin.sym} -600 200 0 0 {name=p5 lab=tc1}
 C {devices/ipin.sym} -600 240 0 0 {name=p6 lab=tc2}
 C {devices/ipin.sym} -600 280 0 0 {name=p7 lab=tc3}
 C {devices/ipin.sym} -600 320 0 0 {name=p8 lab=tc4}
-T {base 2807 ohm, high_po for matching; every l follows from the lsb and base resistances (high_po on l+0.247 um)} 130 40 0 0 0.2 0.2 {}
+T {base 2498 ohm, high_po for matching; every l follows from the lsb and base resistances (high_po on l+0.247 um)} 130 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 50 0 0 {name=Rbase
-L=48.27
+L=42.82
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -41,9 +41,9 @@ device="ceramic capacitor"
 }
 C {devices/lab_pin.sym} 300 260 0 1 {name=l6 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 300 320 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {681 ohm at 27 c, 5.73 um wide: short head share} 130 520 0 0 0.2 0.2 {}
+T {607 ohm at 27 c, 5.73 um wide: short head share} 130 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 530 0 0 {name=Rh0
-L=10.74
+L=9.43
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -51,10 +51,10 @@ mult=1
 C {devices/lab_pin.sym} 0 500 0 1 {name=l8 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 560 0 1 {name=l9 sig_type=std_logic lab=h0}
 C {devices/lab_pin.sym} -20 530 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {681 ohm, w*l >= 200 um2 for matching} 602 520 0 0 0.2 0.2 {}
+T {607 ohm, w*l >= 200 um2 for matching} 602 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 472 530 0 0 {name=Rg0
 W=4.5
-L=62.8
+L=56
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -137,9 +137,9 @@ C {devices/lab_pin.sym} 280 1010 0 0 {name=l25 sig_type=std_logic lab=tc0}
 C {devices/lab_pin.sym} 320 980 0 1 {name=l26 sig_type=std_logic lab=tcb0}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1010 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {1362 ohm at 27 c, 5.73 um wide: short head share} 130 1240 0 0 0.2 0.2 {}
+T {1214 ohm at 27 c, 5.73 um wide: short head share} 130 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1250 0 0 {name=Rh1
-L=22.76
+L=20.15
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -147,10 +147,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1220 0 1 {name=l29 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 1280 0 1 {name=l30 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {1362 ohm, w*l >= 200 um2 for matching} 608 1240 0 0 0.2 0.2 {}
+T {1214 ohm, w*l >= 200 um2 for matching} 608 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 1250 0 0 {name=Rg1
 W=4.5
-L=125.6
+L=111.9
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -233,9 +233,9 @@ C {devices/lab_pin.sym} 280 1730 0 0 {name=l46 sig_type=std_logic lab=tc1}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l47 sig_type=std_logic lab=tcb1}
 C {devices/lab_pin.sym} 320 1760 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {2724 ohm at 27 c, 5.73 um wide: short head share} 130 1960 0 0 0.2 0.2 {}
+T {2428 ohm at 27 c, 5.73 um wide: short head share} 130 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1970 0 0 {name=Rh2
-L=46.81
+L=41.58
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -243,10 +243,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1940 0 1 {name=l50 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 0 2000 0 1 {name=l51 sig_type=std_logic lab=h2}
 C {devices/lab_pin.sym} -20 1970 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {2724 ohm, w*l >= 200 um2 for matching} 608 1960 0 0 0.2 0.2 {}
+T {2428 ohm, w*l >= 200 um2 for matching} 608 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 1970 0 0 {name=Rg2
 W=4.5
-L=251.2
+L=223.9
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -329,9 +329,9 @@ C {devices/lab_pin.sym} 280 2450 0 0 {name=l67 sig_type=std_logic lab=tc2}
 C {devices/lab_pin.sym} 320 2420 0 1 {name=l68 sig_type=std_logic lab=tcb2}
 C {devices/lab_pin.sym} 320 2480 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 2450 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {5448 ohm at 27 c, 5.73 um wide: short head share} 130 2680 0 0 0.2 0.2 {}
+T {4856 ohm at 27 c, 5.73 um wide: short head share} 130 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 2690 0 0 {name=Rh3
-L=94.9
+L=84.45
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -339,10 +339,10 @@ mult=1
 C {devices/lab_pin.sym} 0 2660 0 1 {name=l71 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 0 2720 0 1 {name=l72 sig_type=std_logic lab=h3}
 C {devices/lab_pin.sym} -20 2690 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {5448 ohm, w*l >= 200 um2 for matching} 608 2680 0 0 0.2 0.2 {}
+T {4856 ohm, w*l >= 200 um2 for matching} 608 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 2690 0 0 {name=Rg3
 W=4.5
-L=502.3
+L=447.7
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -425,9 +425,9 @@ C {devices/lab_pin.sym} 280 3170 0 0 {name=l88 sig_type=std_logic lab=tc3}
 C {devices/lab_pin.sym} 320 3140 0 1 {name=l89 sig_type=std_logic lab=tcb3}
 C {devices/lab_pin.sym} 320 3200 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 3170 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {10896 ohm at 27 c, 5.73 um wide: short head share} 130 3400 0 0 0.2 0.2 {}
+T {9712 ohm at 27 c, 5.73 um wide: short head share} 130 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 3410 0 0 {name=Rh4
-L=191.08
+L=170.18
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -435,16 +435,16 @@ mult=1
 C {devices/lab_pin.sym} 0 3380 0 1 {name=l92 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 0 3440 0 1 {name=l93 sig_type=std_logic lab=h4}
 C {devices/lab_pin.sym} -20 3410 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {10896 ohm, w*l >= 200 um2 for matching} 614 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 484 3410 0 0 {name=Rg4
+T {9712 ohm, w*l >= 200 um2 for matching} 608 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 478 3410 0 0 {name=Rg4
 W=4.5
-L=1004.6
+L=895.4
 model=res_generic_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 484 3380 0 1 {name=l95 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 484 3440 0 1 {name=l96 sig_type=std_logic lab=g4}
+C {devices/lab_pin.sym} 478 3380 0 1 {name=l95 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 478 3440 0 1 {name=l96 sig_type=std_logic lab=g4}
 T {W/L 80/0.15: on-r small, source at n4} 100 3640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3650 0 0 {name=Mh4
 W=80

@@ -13,8 +13,8 @@ C {devices/iopin.sym} -600 200 0 0 {name=p5 lab=inj}
 C {devices/opin.sym} -600 240 0 0 {name=p6 lab=hold}
 T {i_b/8 copy: senses current, not vbp alone} 100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 50 0 0 {name=Msm
-W=5
-L=1
+W=3.75
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 20 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {cascode: no current until vbpc is up too} 506 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 406 50 0 0 {name=Msc
-W=5
+W=3.75
 L=0.5
 nf=1
 mult=1

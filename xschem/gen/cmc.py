@@ -1,23 +1,23 @@
-"""Comparators and latch: vint1/vint2 against the detector threshold, set-dominant q/qb, a lock when both trip."""
+"""Comparators and latch: MN3/MN4 against b*i_b, clamps to a replica of the detector threshold, set-dominant q/qb."""
 from fractions import Fraction
 from pathlib import Path
 
 from schematic import Schematic
 
-UNIT_WIDTH = 40                 # unit copy of i_b in the bias cell
-UNIT_LENGTH = 1
-REFERENCE_SCALE = Fraction(1, 8)  # b: reference current b*i_b into mn3/mn4 and rl
+UNIT_WIDTH = 30                 # unit copy of i_b in the bias cell
+UNIT_LENGTH = 3
+REFERENCE_SCALE = Fraction(1, 24)  # b: reference current b*i_b into mn3/mn4 and rl
 REFERENCE_FINGERS = 1
 CASCODE_LENGTH = 0.5
 VGS_WIDTH = 3                   # mn3, mn4: same vgs unit as mn1
-VGS_LENGTH = 2
+VGS_LENGTH = 1
 CLAMP_WIDTH = 0.35              # rl, res_high_po, um
-CLAMP_LENGTH = 152
+CLAMP_LENGTH = 200
 DETECTOR_WIDTH = 2              # md, nfet_01v8_lvt, l 0.15
 DETECTOR_LENGTH = 0.15
-DETECTOR_LOAD_WIDTH = 20        # ml, pfet_01v8_lvt: i_b/2
-DETECTOR_LOAD_LENGTH = 1
-DETECTOR_LOAD_FINGERS = 4
+DETECTOR_LOAD_WIDTH = 7.5       # ml and its replica, pfet_01v8_lvt: i_b/4
+DETECTOR_LOAD_LENGTH = 3
+DETECTOR_LOAD_FINGERS = 1
 MINIMUM_WIDTH = 0.42            # logic widths, l 0.15
 MINIMUM_PMOS = 0.84
 LOGIC_NMOS = 0.65
@@ -36,12 +36,16 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
     s.mos("pfet_01v8_lvt", f"MRC{side}", f"n{side}", "vbpc", f"ra{side}", "vdd", UNIT_WIDTH * REFERENCE_SCALE,
           CASCODE_LENGTH, REFERENCE_FINGERS, "cascode of the reference, same scale")
     s.mos("nfet_01v8", vgs, f"n{side}", f"vint{side}", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1, "vgs unit, same as mn1")
-    s.resistor("res_high_po", f"RL{side}", f"n{side}", "vss", "vss",
-               "clamp about 160 k: v_l near 0.9 v, above v_det at every corner", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
+    s.resistor("res_high_po", f"RL{side}", f"n{side}", f"vdet{side}", "vss",
+               "clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
-          "detector: threshold is its vgs at i_b/2, lvt for about 0.6 v")
+          "detector: flips where its current equals ml's")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
-          DETECTOR_LOAD_FINGERS, "detector load i_b/2: a fast detector keeps tau and its temperature share small")
+          DETECTOR_LOAD_FINGERS, "detector load i_b/4")
+    s.mos("nfet_01v8_lvt", f"MDR{side}", f"vdet{side}", f"vdet{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
+          "replica of md as a diode: v_det, the clamp's foot")
+    s.mos("pfet_01v8_lvt", f"MLR{side}", f"vdet{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
+          DETECTOR_LOAD_FINGERS, "replica load, same as ml")
     s.inverter(f"I{side}", f"d{side}", f"t{side}b", MINIMUM_WIDTH, MINIMUM_WIDTH, "minimum: least load on d")
 
 s.row()

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from schematic import Schematic
 
-LSB_RESISTANCE = 681.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this
-BASE_RESISTANCE = 2807.0   # ohm at 27 c; every length below follows from these two
+LSB_RESISTANCE = 607.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this
+BASE_RESISTANCE = 2498.0   # ohm at 27 c; every length below follows from these two
 BITS = 5
 SWITCHES = [(60, 12), (60, 12), (60, 12), (60, 12), (80, 16)]   # switch W um, nf per bit
 SWITCH_LENGTH = 0.15

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from schematic import Schematic
 
-SENSE_WIDTH = 5            # msm, msc: i_b/8 of the 40/1 unit copy
-SENSE_LENGTH = 1
+SENSE_WIDTH = 3.75         # msm, msc: i_b/8 of the 30/3 unit copy
+SENSE_LENGTH = 3
 SENSE_CASCODE_LENGTH = 0.5
 PULLDOWN_WIDTH = 0.5       # mpd chain, gates on vdd
 PULLDOWN_LENGTH = 20
