@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 284 270 0 0 {name=l13 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 324 300 0 1 {name=l14 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 324 240 0 1 {name=l15 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 324 270 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {diode at the unit current: its gm sets the vbp pole above the loop crossover; plain diode since its current only sets x} 100 480 0 0 0.2 0.2 {}
+T {diode at i_b/2: rz keeps 74 deg at slow; plain diode since its current only sets x} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=Mp3
-W=30
+W=15
 L=3
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -100,9 +100,9 @@ C {devices/lab_pin.sym} 1732 50 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1772 20 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1772 80 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 50 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {detector load i_b/4} 2282 40 0 0 0.2 0.2 {}
+T {detector load i_b/8} 2282 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 50 0 0 {name=ML1
-W=7.5
+W=3.75
 L=3
 nf=1
 mult=1
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {replica load, same as ml} 554 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 454 270 0 0 {name=MLR1
-W=7.5
+W=3.75
 L=3
 nf=1
 mult=1
@@ -282,9 +282,9 @@ C {devices/lab_pin.sym} 1732 490 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1772 460 0 1 {name=l56 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1772 520 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 490 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {detector load i_b/4} 2282 480 0 0 0.2 0.2 {}
+T {detector load i_b/8} 2282 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 490 0 0 {name=ML2
-W=7.5
+W=3.75
 L=3
 nf=1
 mult=1
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 20 740 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 710 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {replica load, same as ml} 554 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 454 710 0 0 {name=MLR2
-W=7.5
+W=3.75
 L=3
 nf=1
 mult=1

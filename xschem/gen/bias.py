@@ -7,7 +7,7 @@ UNIT_WIDTH = 30            # unit copy of i_b, pfet_01v8_lvt, l 3, nf 2
 UNIT_LENGTH = 3
 UNIT_FINGERS = 2
 CASCODE_LENGTH = 0.5
-DIODE_SCALE = 1          # mp3 carries this share of i_b
+DIODE_SCALE = 0.5        # mp3 carries this share of i_b
 VGS_WIDTH = 3              # mn1, same unit as mn3 and mn4 in cmc
 VGS_LENGTH = 1
 LOOP_WIDTH = 8             # mn2
@@ -40,7 +40,7 @@ copy("p1", "vr", "unit copy into r, 30/3: about 0.6 % sigma of current against e
 copy("p2", "inj", "unit copy loading node x", "cascode: x at 1.0-1.1 v, vds - vdsat 0.13 v at slow")
 s.row()
 s.mos("pfet_01v8_lvt", "Mp3", "vbp", "vbp", "vdd", "vdd", UNIT_WIDTH * DIODE_SCALE, UNIT_LENGTH,
-      int(UNIT_FINGERS * DIODE_SCALE), "diode at the unit current: its gm sets the vbp pole above the loop crossover; plain diode since its current only sets x")
+      int(UNIT_FINGERS * DIODE_SCALE), "diode at i_b/2: rz keeps 74 deg at slow; plain diode since its current only sets x")
 
 s.row()
 s.mos("nfet_01v8", "MN1", "inj", "vr", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1,

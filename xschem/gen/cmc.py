@@ -15,7 +15,7 @@ CLAMP_WIDTH = 0.35              # rl, res_high_po, um
 CLAMP_LENGTH = 200
 DETECTOR_WIDTH = 2              # md, nfet_01v8_lvt, l 0.15
 DETECTOR_LENGTH = 0.15
-DETECTOR_LOAD_WIDTH = 7.5       # ml and its replica, pfet_01v8_lvt: i_b/4
+DETECTOR_LOAD_WIDTH = 3.75      # ml and its replica, pfet_01v8_lvt: i_b/8
 DETECTOR_LOAD_LENGTH = 3
 DETECTOR_LOAD_FINGERS = 1
 MINIMUM_WIDTH = 0.42            # logic widths, l 0.15
@@ -41,7 +41,7 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
           "detector: flips where its current equals ml's")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
-          DETECTOR_LOAD_FINGERS, "detector load i_b/4")
+          DETECTOR_LOAD_FINGERS, "detector load i_b/8")
     s.mos("nfet_01v8_lvt", f"MDR{side}", f"vdet{side}", f"vdet{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
           "replica of md as a diode: v_det, the clamp's foot")
     s.mos("pfet_01v8_lvt", f"MLR{side}", f"vdet{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,

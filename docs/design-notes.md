@@ -146,6 +146,68 @@ differently from the hsa setting that signoff's runs use. `make tcsweep` writes 
 600 uW limit, and is well over the 450 uW budget: the bias cell (3.25 I_B) and the integrators' charging current,
 which flows all the time, take most of it.
 
+## Core, second cut
+
+The core (bias, integ, cmc) was resized for headroom at ff, 125 C, 1.62 V, for mismatch and for the R-corner
+spread of the period's TC; docs/attempts/core-*.md record the three rounds. Sizes now, against the first cut:
+
+| part | first cut | now | why |
+|---|---|---|---|
+| VGS unit MN1, MN3, MN4 | 3/2 | 3/1 | VGS1 0.94 V at ff, 125 C, 1.62 V (1.17 V before); less R-corner spread of the TC |
+| I_B copies (copy into R, into x, vbp diode, integrator sources) | 40/1 nf 4 | 30/3 nf 2, cascodes 30/0.5 | 0.4 % of period sigma from the copy into R (about 1.7 % before) |
+| vbp diode Mp3 | unit | half a unit (I_B/2) | power |
+| vbpc diode Mbc | 1.6/1 | 1.6/1.5 | copies' VSD about VDSAT + 0.07 V |
+| compensation on x | 3 x 20/20 MOS | Rz 2 kOhm in series with 6 x 20/20 MOS | the 30/3 copies lower the vbp pole |
+| comparator reference b | 1/8, 5/1 | 1/24, 1.25/3 | TC centred at tc = 16 with the 3/1 unit |
+| clamp RL | 160 kOhm to vss | about 200 kOhm to a replica of the detector threshold | trip at b*I_B, not at b*I_B - V_det/RL |
+| detector load | I_B/2 | I_B/8, and an I_B/8 replica (MDR, MLR) a side | power |
+| start-up sense copy | 5/1 | 3.75/3 | follows the unit copy |
+| R | LSB 681, base 2807 Ohm | LSB 607, base 2498 Ohm (x 0.891) | 32 MHz at mid codes |
+
+The estimated wire loads of bias, integ and cmc are gone: the drawn core's extraction carries their wiring.
+
+**The reference stuck near 64 uA at ff, 125 C, 1.62 V.** On the 100 us ramp the copy into R ran out of VSD (Mp1c in
+triode), the copy ratio fell, and the loop settled at a higher current until the supply stopped rising
+(bias_start 5444 ns). VGS1 was 1.17 V there, which left 0.45 V for the copy and its cascode. No vbpc diode fixes
+it: with Mbc 1.6/1, 3/1 and 4.5/1, VDS - VDSAT of Mp1m and Mp1c was +0.081/-0.169, 0.000/-0.051 and -0.047/-0.002 V
+(scratch transient at ff, 125 C, 1.62 V, device operating points). The 3/1 unit gives VGS1 0.94 V and 0.68 V
+across the copy: bias_start 150 ns there (`signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply`).
+
+**The period's TC followed the R corner through MN1's density.** MN1 ran in strong inversion, where VGS's
+temperature slope grows with the current, and I_B moves +-15 % with the R corner; MN3 trips near weak inversion and
+does not follow. With the 3/1 unit and a trip at b*I_B, the procedure's tc codes span 3 to 27 over the four trim
+crossings, against 3 to 37 before (table below).
+
+**The long-channel copies cost the loop its phase margin** (23 degrees at slow with 20 pF on x): the vbp pole fell
+to about 7 MHz. Rz puts a zero below it.
+
+**The clamp's offset stopped the comparator at ss with R and C high** in attempt 2: V_det/RL exceeded b*I_B once
+I_B fell. With RL's foot on a replica of the detector threshold, the offset is zero by construction, and the
+clamp's mismatch and TC no longer enter through a difference of two currents.
+
+**A whole-macro DC sweep ran gmin stepping at every point.** The cmc bench sweeps 0.4 to 0.9 V in 4 mV steps.
+
+**A 100 us ramp of the whole macro would run 3000 clock cycles.** The bias and bias_loop benches hold vint1 and
+vint2 near 0 V through 1 kOhm, so the clock stays still; the loads on vbp and vbpc are the real ones.
+
+### Block benches
+
+The bias, bias_loop, cmc and integ benches instantiate rosc_core with its real neighbours (startup, rtrim, two
+ctrim at code 512, outbuf, 50 fF on clk) from benches/rosc_bench.spice, wired as in spice/rosc.spice, with 0 V
+sources that read the current in R (vir) and the injector's current (vii). bias_loop breaks the loop between the
+ports inj and xg. The only inner nets that a block bench probes are the latch inputs xcore.xcmc.t1b and t2b (the
+cmc bench's static trip); everything else is a port of rosc_core. The cmc bench reports tau as the time from vint
+crossing its static trip to the other side's release, over the half periods after 0.6 us; the integ bench reports
+C_eff as I_B times the ramp time from release to 0.5 V, over 0.5 V.
+
+FIGURES_TAU
+
+FIGURES_MISMATCH
+
+FIGURES_POWER
+
+FIGURES_CHARGE
+
 ## Open
 
 **Trim misses at slow and stops at fast.** At slow the procedure's codes land 2.68 % high (signoff run, trim bench,
@@ -155,5 +217,4 @@ typical). At fast the procedure asks for TC code 33 and refuses it as saturating
 supply_trimmed rows have no figure there. Not fixed yet: the residual share needs to come down (larger unit cell or
 smaller switch junctions), and the tc span needs room for the fast die's period TC.
 
-**Mismatch is 1.84 % against 1.5 %** (signoff run, 30 samples at typical, schematic). The VGS unit (6 um^2), the
-charging mirror (40 um^2) and the comparator reference keep their first-cut sizes. Not fixed yet.
+OPEN_TAU
