@@ -8,7 +8,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit layout layout_png $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 layout layout_png $(BENCHES)
 
 all: netlist
 
@@ -71,3 +71,7 @@ trimfit: netlist
 	signoff sim retrim/trimfit.toml ctrim --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit-ctrim
 	signoff sim retrim/trimfit.toml trimfit --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit
 	$(PYTHON) -m retrim.fit $(BUILD)/trimfit/spec $(BUILD)/trimfit-ctrim/spec --corners $(FIT_CORNERS)
+
+# 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
+mismatch200: netlist
+	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 --out $(BUILD)/mismatch200
