@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BUILD)/layout/rosc_core.spice
 
 # xschem wants a writable ~/.xschem; give it one of its own so that an empty HOME works
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -21,8 +21,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(BUILD)/xschem/$*.log)"; rm -f $@; exit 1; }
 
-# rosc_core drawn by layout/rosc_core.tcl from the leaf netlists; the LVS schematic is those leaves
-# and spice/rosc_core.spice, without the estimated wire capacitors (cw*), which a layout has no use for
+# rosc_core drawn by layout/rosc_core.tcl from the leaf netlists; its schematic (for LVS, and for every deck
+# through spice/leaves.spice) is those leaves and spice/rosc_core.spice in one file
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := $(BUILD)/xschem/bias.spice $(BUILD)/xschem/integ.spice $(BUILD)/xschem/cmc.spice
 
@@ -36,7 +36,7 @@ $(BUILD)/layout/rosc_core.gds: layout/rosc_core.tcl spice/rosc_core.spice $(CORE
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
-	sed '/^[cC][wW]/d' $(CORE_LEAVES) spice/rosc_core.spice >$@
+	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
 
 layout_png: $(BUILD)/layout/rosc_core.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=docs/rosc_core.png

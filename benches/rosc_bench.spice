@@ -1,7 +1,5 @@
 * the blocks of rosc wired as in spice/rosc.spice, for the block benches: 0 V sources read the current in R (vir)
 * and the injector's current (vii); the bench joins inj and xg or breaks the loop there; mid codes through 1 kohm
-.include ../spice/rosc_core.spice
-
 xcore vdd 0 vr vbp vbpc inj xg rst1 rst2 vint1 vint2 q qb rosc_core
 vir vr vrt 0
 xr vrt 0 vdd tcl tcl tcl tcl tch rtrim

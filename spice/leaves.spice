@@ -1,8 +1,6 @@
-* the leaf cells, as the Makefile netlists them from xschem
-.include ../build/xschem/bias.spice
+* the cells, as the Makefile netlists them: four leaves from xschem, and rosc_core with its three leaves
 .include ../build/xschem/startup.spice
 .include ../build/xschem/rtrim.spice
-.include ../build/xschem/integ.spice
 .include ../build/xschem/ctrim.spice
-.include ../build/xschem/cmc.spice
 .include ../build/xschem/outbuf.spice
+.include ../build/layout/rosc_core.spice
