@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 808 50 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det} 1218 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1088 50 0 0 {name=RL1
 W=0.35
-L=200
+L=30
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1088 80 0 1 {name=l14 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 1068 50 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {detector: flips where its current equals ml's} 1852 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1752 50 0 0 {name=MD1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -100,9 +100,9 @@ C {devices/lab_pin.sym} 1732 50 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1772 20 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1772 80 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 50 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {detector load i_b/8} 2282 40 0 0 0.2 0.2 {}
+T {detector load i_b/4: d charges its wiring in about 2 ns} 2282 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 50 0 0 {name=ML1
-W=3.75
+W=7.5
 L=3
 nf=1
 mult=1
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} -20 270 0 0 {name=l24 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l25 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {replica load, same as ml} 554 260 0 0 0.2 0.2 {}
+T {replica load, half of ml: saves i_b/8 a side} 554 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 454 270 0 0 {name=MLR1
 W=3.75
 L=3
@@ -157,9 +157,9 @@ C {devices/lab_pin.sym} 434 270 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 474 300 0 1 {name=l29 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 474 240 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 474 270 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {minimum: least load on d} 858 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 758 270 0 0 {name=MI1n
-W=0.42
+T {drives t*b wiring (about 25 ff) into the latch} 978 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 878 270 0 0 {name=MI1n
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -172,13 +172,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 738 270 0 0 {name=l32 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 778 240 0 1 {name=l33 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 778 300 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 778 270 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {minimum: least load on d} 1162 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1062 270 0 0 {name=MI1p
-W=0.42
+C {devices/lab_pin.sym} 858 270 0 0 {name=l32 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 898 240 0 1 {name=l33 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 898 300 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 898 270 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {drives t*b wiring (about 25 ff) into the latch} 1414 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1314 270 0 0 {name=MI1p
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -191,10 +191,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1042 270 0 0 {name=l36 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1082 300 0 1 {name=l37 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 1082 240 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1082 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1294 270 0 0 {name=l36 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1334 300 0 1 {name=l37 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1334 240 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1334 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {b*i_b reference, b = 1/24: w scales with b} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=MR2
 W=1.25
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 808 490 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det} 1218 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1088 490 0 0 {name=RL2
 W=0.35
-L=200
+L=30
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1088 520 0 1 {name=l53 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 1068 490 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {detector: flips where its current equals ml's} 1852 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1752 490 0 0 {name=MD2
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -282,9 +282,9 @@ C {devices/lab_pin.sym} 1732 490 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1772 460 0 1 {name=l56 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1772 520 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 490 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {detector load i_b/8} 2282 480 0 0 0.2 0.2 {}
+T {detector load i_b/4: d charges its wiring in about 2 ns} 2282 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 490 0 0 {name=ML2
-W=3.75
+W=7.5
 L=3
 nf=1
 mult=1
@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} -20 710 0 0 {name=l63 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l64 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 20 740 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 710 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {replica load, same as ml} 554 700 0 0 0.2 0.2 {}
+T {replica load, half of ml: saves i_b/8 a side} 554 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 454 710 0 0 {name=MLR2
 W=3.75
 L=3
@@ -339,9 +339,9 @@ C {devices/lab_pin.sym} 434 710 0 0 {name=l67 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 474 740 0 1 {name=l68 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 474 680 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 474 710 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {minimum: least load on d} 858 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 758 710 0 0 {name=MI2n
-W=0.42
+T {drives t*b wiring (about 25 ff) into the latch} 978 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 878 710 0 0 {name=MI2n
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -354,13 +354,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 738 710 0 0 {name=l71 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 778 680 0 1 {name=l72 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 778 740 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 778 710 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {minimum: least load on d} 1162 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1062 710 0 0 {name=MI2p
-W=0.42
+C {devices/lab_pin.sym} 858 710 0 0 {name=l71 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 898 680 0 1 {name=l72 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 898 740 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 898 710 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {drives t*b wiring (about 25 ff) into the latch} 1414 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1314 710 0 0 {name=MI2p
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -373,10 +373,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1042 710 0 0 {name=l75 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1082 740 0 1 {name=l76 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1082 680 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1082 710 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1294 710 0 0 {name=l75 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1334 740 0 1 {name=l76 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1334 680 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1334 710 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {minimum logic size} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 930 0 0 {name=MI3n
 W=0.65

@@ -12,10 +12,11 @@ CASCODE_LENGTH = 0.5
 VGS_WIDTH = 3                   # mn3, mn4: same vgs unit as mn1
 VGS_LENGTH = 1
 CLAMP_WIDTH = 0.35              # rl, res_high_po, um
-CLAMP_LENGTH = 200
-DETECTOR_WIDTH = 2              # md, nfet_01v8_lvt, l 0.15
+CLAMP_LENGTH = 30
+DETECTOR_WIDTH = 4              # md, nfet_01v8_lvt, l 0.15
 DETECTOR_LENGTH = 0.15
-DETECTOR_LOAD_WIDTH = 3.75      # ml and its replica, pfet_01v8_lvt: i_b/8
+DETECTOR_LOAD_WIDTH = 7.5       # ml, pfet_01v8_lvt: i_b/4
+REPLICA_SCALE = 2               # replica md and ml at half the detector's width: same density, i_b/8
 DETECTOR_LOAD_LENGTH = 3
 DETECTOR_LOAD_FINGERS = 1
 MINIMUM_WIDTH = 0.42            # logic widths, l 0.15
@@ -41,12 +42,12 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
           "detector: flips where its current equals ml's")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
-          DETECTOR_LOAD_FINGERS, "detector load i_b/8")
-    s.mos("nfet_01v8_lvt", f"MDR{side}", f"vdet{side}", f"vdet{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
+          DETECTOR_LOAD_FINGERS, "detector load i_b/4: d charges its wiring in about 2 ns")
+    s.mos("nfet_01v8_lvt", f"MDR{side}", f"vdet{side}", f"vdet{side}", "vss", "vss", DETECTOR_WIDTH / REPLICA_SCALE, DETECTOR_LENGTH, 1,
           "replica of md as a diode: v_det, the clamp's foot")
-    s.mos("pfet_01v8_lvt", f"MLR{side}", f"vdet{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
-          DETECTOR_LOAD_FINGERS, "replica load, same as ml")
-    s.inverter(f"I{side}", f"d{side}", f"t{side}b", MINIMUM_WIDTH, MINIMUM_WIDTH, "minimum: least load on d")
+    s.mos("pfet_01v8_lvt", f"MLR{side}", f"vdet{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH / REPLICA_SCALE,
+          DETECTOR_LOAD_LENGTH, DETECTOR_LOAD_FINGERS, "replica load, half of ml: saves i_b/8 a side")
+    s.inverter(f"I{side}", f"d{side}", f"t{side}b", LOGIC_NMOS, LOGIC_PMOS, "drives t*b wiring (about 25 ff) into the latch")
 
 s.row()
 s.inverter("I3", "t2b", "t2", LOGIC_NMOS, LOGIC_PMOS, "minimum logic size")
