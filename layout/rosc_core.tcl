@@ -536,6 +536,22 @@ set i 0
 foreach net $ordera {dict set tidx $net [incr i]}
 lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $nlogic p vss] [list $nint p vss] [list $ninp p vss] [list $vgsu p vss]]] x ytop
 set width [expr {max($width, $x)}]
+# groups lower than the row rise to its top, so that their stubs to the channel stay short
+# (the first group, the bias, stays: moved, its units stayed behind their wiring)
+foreach b [lrange $boxes 1 end] {
+    lassign $b a b1 c d
+    set dy [q [expr {$ytop - $d}]]
+    if {$dy < 0.005} continue
+    bx [expr {$a - 0.7}] [expr {$b1 - 0.7}] [expr {$c + 0.7}] [expr {$d + 0.7}]
+    select area
+    move n ${dy}um
+    select clear
+    set stubs [lmap st $stubs {
+        lassign $st n sx sy
+        if {$sx > $a && $sx < $c && $sy > $b1 && $sy < $d} {set sy [q [expr {$sy + $dy}]]}
+        list $n $sx $sy
+    }]
+}
 set below [lmap s $stubs {list [lindex $s 1] [lindex $s 0]}]
 set chana [expr {$ytop + 0.6}]
 # row 2: pmos, above the same channel, its terminals facing down
@@ -560,6 +576,18 @@ set chgbox [lindex $boxes 3]
 channel $chana $ordera $whole
 set rowy [expr {$ytop + 1.0}]
 
+# impedance class of a net: 2 a supply, 1 a diode's node, 0 the rest
+proc lowz {net} {
+    global devs
+    if {$net in {vss vdd}} {return 2}
+    dict for {id d} $devs {
+        if {[dict get $d kind] ne "mos"} continue
+        lassign [dict get $d nodes] nd ng
+        if {$nd eq $net && $ng eq $net} {return 1}
+    }
+    return 0
+}
+
 # row 3: resistors, straight, turned to lie along x and stacked with their ends staggered
 set rsuffix {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 set k 0
@@ -580,8 +608,8 @@ foreach id $res {
     if {$nbody ne "vss"} {error "$id: body is not vss"}
     set ends [lsort -real -index 1 [merged [dict get $g metal1]]]
     if {[llength $ends] != 2} {error "$id: [llength $ends] ends on metal1"}
-    # the end that is not vss on the side where the rest of its net lies
-    if {$na eq "vss"} {lassign [list $nb $na] na nb}
+    # the end of higher impedance on the side where the rest of its net lies; vss or a diode's node takes the far end
+    if {[lowz $na] > [lowz $nb]} {lassign [list $nb $na] na nb}
     set xs [lmap t [lindex $chans 0 1] {if {[lindex $t 0] ne $na} continue; lindex $t 1}]
     if {[llength $xs] && [tcl::mathfunc::max {*}$xs] > $ox} {lassign [list $nb $na] na nb}
     foreach e $ends net [list $na $nb] {

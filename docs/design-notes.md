@@ -237,6 +237,32 @@ place of the trim arrays, startup and outbuf from their schematics):
 | slow | 50.93 | 17.93 | 21.75 |
 | fast | 51.03 | 36.16 | 49.39 |
 
+**Third cut: the comparator's nodes.** The nmos groups rise to the top of their row (the bias group excepted, see
+below), so their m2 stubs to the channel lose up to 19 um each; each clamp resistor RL turns its n end (higher
+impedance) to the comparator and lets vdet (a diode's node) take the 196 um return in the second channel, where n
+ran before with n1 and n2 on adjacent tracks (19.8 fF between them). Extracted capacitance by net, fF (cells.spice of
+`signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0`, before and after):
+
+| net | n1 | n2 | d1 | d2 | vdet1 | vdet2 | t1b | t2b | q | lockb | vint1 | vint2 | vbp | vbpc | inj | cx |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | 46.4 | 47.8 | 20.9 | 21 | 24.0 | 23.5 | 24.3 | 31 | 30 | 24 | 84.4 | 69.9 | 100 | 72 | 44 | 80 |
+| after | 17.2 | 17.5 | 15.5 | 15.4 | 40.3 | 41.1 | 16.6 | 20.5 | 21.6 | 16.3 | 77.8 | 63.6 | 100.1 | 71.9 | 41.8 | 80.2 |
+
+The same run gives 23.95 MHz (duty 50.57 %) on the extraction against 21.93 MHz before and 32.30 MHz on the
+schematic. `signoff run signoff/rosc_core.toml` passes (40 s wall, two heavy jobs on the machine; DRC 5 s, LVS 2 s,
+extraction 2 s, core bench 36 s; Magic draws it in 1.0 to 1.5 s); rosc_core.area_um2 = 32245, rosc_core.wiring_fF =
+992; core_duty 50.52 / 50.44 / 50.51 % at typical / slow / fast. Still open: vint carries about 64 to 78 fF of
+wiring against a budget of 20, unequal on the two sides; vdet runs 185 um back on adjacent tracks; the comparator
+is not yet one local cluster per side (its devices still reach each other through the shared channel); f is 26 %
+below the schematic's.
+
+**Moved up with the rest, the bias group's units stayed behind their wiring** (LVS: sn2, sn5 and xg open). The
+group's select-and-move took its paint but not its generator cells. Fix for now: the first group of the nmos row
+keeps its place; its nets are static.
+
+**Slots in the MIM bottom plate under vint's m4 strips broke capm.2b and capm.11** (217 and 664 errors: bottom
+plates 1.2 um apart, MIM to other metal3 1.34 um) and saved only 3 fF on each vint. Removed; the plate stays whole.
+
 **The first drawing ran 1720 fF of wiring, and its extracted core 21 to 22 MHz with 60.6 % duty at fast** (signoff
 run, core bench). Every net had a track across the whole width and a trunk at the right edge; inj and q lay on
 adjacent tracks for about 150 um (22 fF between them), so each latch edge kicked the bias. Fix: tracks only as long
