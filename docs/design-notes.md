@@ -250,8 +250,8 @@ ran before with n1 and n2 on adjacent tracks (19.8 fF between them). Extracted c
 
 The same run gives 23.95 MHz (duty 50.57 %) on the extraction against 21.93 MHz before and 32.30 MHz on the
 schematic. `signoff run signoff/rosc_core.toml` passes (40 s wall, two heavy jobs on the machine; DRC 5 s, LVS 2 s,
-extraction 2 s, core bench 36 s; Magic draws it in 1.0 to 1.5 s); rosc_core.area_um2 = 32245, rosc_core.wiring_fF =
-992; core_duty 50.52 / 50.44 / 50.51 % at typical / slow / fast. Still open: vint carries about 64 to 78 fF of
+extraction 2 s, core bench 36 s; Magic draws it in 1.0 to 1.5 s); rosc_core.area_um2 = 32245 (the same before
+this cut: 262.8 x 122.7 um), rosc_core.wiring_fF = 992; core_duty 50.52 / 50.44 / 50.51 % at typical / slow / fast. Still open: vint carries about 64 to 78 fF of
 wiring against a budget of 20, unequal on the two sides; vdet runs 185 um back on adjacent tracks; the comparator
 is not yet one local cluster per side (its devices still reach each other through the shared channel); f is 26 %
 below the schematic's.
