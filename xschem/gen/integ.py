@@ -3,7 +3,7 @@ from pathlib import Path
 
 from schematic import Schematic
 
-BASE_UNITS = 6             # mim units 1x1 um, the unit cell of ctrim
+BASE_UNITS = 24            # mim units 1x1 um, the unit cell of ctrim
 UNIT_SIDE = 1
 COPY_WIDTH = 30            # mp1, mp2: unit copy of the bias cell, nf 2
 COPY_LENGTH = 3
@@ -26,7 +26,7 @@ s.mos("nfet_01v8", "MN1", "vint", "rst", "vss", "vss", RESET_WIDTH, RESET_LENGTH
 s.grid(2, 300, 100)
 
 s.note(f"base capacitor: {BASE_UNITS} mim units 1x1 um (top plate c0 on vint), the same unit cell as ctrim (dr2)")
-s.note("6 units: with the extracted wiring on vint, 32 mhz at mid codes with i_b near 45 ua")
+s.note("24 units: with the extracted wiring on vint, 32 mhz at mid codes with i_b near 49 ua")
 s.grid(20, 60, 100)
 for unit in range(BASE_UNITS):
     s.mim(f"C{unit + 1}", "vint", "vss", UNIT_SIDE, UNIT_SIDE)
