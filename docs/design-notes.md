@@ -147,7 +147,8 @@ which flows all the time, take most of it.
 ## Core, second cut
 
 The core (bias, integ, cmc) was resized for headroom at ff, 125 C, 1.62 V, for mismatch and for the R-corner
-spread of the period's TC; docs/attempts/core-*.md record the three rounds. Sizes now, against the first cut:
+spread of the period's TC, then again on its extraction; docs/attempts/core-*.md record the rounds. Sizes now,
+against the first cut:
 
 | part | first cut | now | why |
 |---|---|---|---|
@@ -157,10 +158,12 @@ spread of the period's TC; docs/attempts/core-*.md record the three rounds. Size
 | vbpc diode Mbc | 1.6/1 | 1.6/1.5 | copies' VSD about VDSAT + 0.07 V |
 | compensation on x | 3 x 20/20 MOS | Rz 2 kOhm in series with 6 x 20/20 MOS | the 30/3 copies lower the vbp pole |
 | comparator reference b | 1/8, 5/1 | 1/24, 1.25/3 | TC centred at tc = 16 with the 3/1 unit |
-| clamp RL | 160 kOhm to vss | about 200 kOhm to a replica of the detector threshold | trip at b*I_B, not at b*I_B - V_det/RL |
-| detector load | I_B/2 | I_B/8, and an I_B/8 replica (MDR, MLR) a side | power |
+| clamp RL | 160 kOhm to vss | about 28 kOhm (0.35 x 30 um) to a replica of the detector threshold | trip at b*I_B, not at b*I_B - V_det/RL; RL*C_n on the extraction |
+| detector MD and load ML | 2/0.15, I_B/2 | 4/0.15, I_B/4; replica MDR 2/0.15 and MLR 3.75/3 (I_B/8) a side | d slews on its extracted wiring; power |
+| first inverter I1, I2 | 0.42/0.42 | 0.65/1.3 | t1b and t2b carry 17 to 21 fF of wiring |
+| integrator base | 60 units | 24 units | 32 MHz at mid codes on the extraction without raising I_B |
 | start-up sense copy | 5/1 | 3.75/3 | follows the unit copy |
-| R | LSB 681, base 2807 Ohm | LSB 607, base 2498 Ohm (x 0.891) | 32 MHz at mid codes |
+| R | LSB 681, base 2807 Ohm | LSB 622 Ohm, no base (the whole of R swapped) | 32 MHz at mid codes with I_B 49 uA |
 
 The estimated wire loads of bias, integ and cmc are gone: the drawn core's extraction carries their wiring.
 
@@ -198,13 +201,49 @@ cmc bench's static trip); everything else is a port of rosc_core. The cmc bench 
 crossing its static trip to the other side's release, over the half periods after 0.6 us; the integ bench reports
 C_eff as I_B times the ramp time from release to 0.5 V, over 0.5 V.
 
-FIGURES_TAU
+**tau on the extraction.** The cmc bench on the extracted core at mid codes, each corner at its own temperature
+and supply, is in the table of signoff run below (Whole-run figures). Its history at typical (`signoff sim
+signoff/retrim_clock.toml cmc --corner typical --samples 0`): 2.35 ns on the schematic, 8.38 ns on the second cut's
+extraction, 3.85 ns now (docs/attempts/core-4 and core-5). After the static trip, n1 crosses the replica's threshold
+in about 1.1 ns, d1 reaches half supply about 1.3 ns later, and t1b, q and the other side's reset take about 1.2 ns
+more: the comparator's high-impedance nodes charge their extracted wiring (n1 38, n2 46, d1 and d2 17, t1b 17,
+t2b 21 fF after the layout's third cut).
 
-FIGURES_MISMATCH
+**Mismatch.** 0.98 % sigma/mean of f over 30 samples at typical on the extracted core (`signoff sim
+signoff/retrim_clock.toml osc --corner typical --samples 30`), against 0.69 % on the second cut's schematic. The
+contribution table by device group was not made: no run with the kit's mismatch on one group at a time was done,
+and the 200-sample run (`make mismatch200`) was not run.
 
-FIGURES_POWER
+**Power.** 538 uW at typical on the extracted core (`signoff sim signoff/retrim_clock.toml power --corner typical
+--samples 0`), against the 540 uW aim and the 450 uW budget. Supply current by branch was not simulated one branch
+at a time; by design ratio, in units of I_B (49.3 uA at typical): copy into R 1, copy into x 1, vbp diode 1/2,
+vbpc sink 1/4, start-up sense 1/8, two integrator sources 2, two references 1/12, two detector loads 1/2, two
+replicas 1/4, about 5.7 I_B (about 510 uW); the logic, the reset of the integrators and clk into 50 fF take the rest.
+The integrators' sources run through their reset, which is the largest saving left.
 
-FIGURES_CHARGE
+**Charge on vint.** The integ bench on the extracted core (`signoff sim signoff/retrim_clock.toml integ --corner
+typical --samples 0`) gives C_eff 888 fF at code 512 (ramp 9.00 ns to 0.5 V at 49.3 uA). The MIM directly on vint at
+code 512 is 24 base units, 256 units of bit 9 and 15.5 units of the off pair bits, 295.5 units of 2.645 fF, 782 fF;
+about 107 fF (12 %) of C_eff is not MIM (MN3's gate and drain, the reset switch, the off residuals, and 38 to 46 fF of
+extracted wiring on vint).
+
+**The base of 24 units raised the array's step near code 0.** The ctrim bench, which runs the schematic integrator
+and array without the extracted wiring, gives a largest step of 0.73 % (tt with R low and C high, `make trimfit`'s
+ctrim run); the extracted vint's wiring adds about 40 LSBs to n0 and brings it to about 0.53 %, still over the
+specification's 0.5 % step. Not fixed: the base was cut to recentre 32 MHz without raising I_B, and a faster
+comparator (shorter tau) gives the room to restore it.
+
+### Extraction against schematic
+
+| figure (typical) | schematic | extracted, second cut | extracted, now |
+|---|---|---|---|
+| f at mid codes, MHz (osc) | 32.30 (second cut) | 21.93 | 31.98 |
+| tau, ns (cmc) | 2.35 (second cut) | 8.38 | 3.85 |
+| power, uW | | | 538 |
+| mismatch, sigma/mean over 30 samples | 0.69 % | | 0.98 % |
+
+One extracted osc run (2.5 us, 0.1 ns step cap) takes about 30 s of wall time (`signoff sim
+signoff/retrim_clock.toml osc --corner typical --samples 0`, with other runs going).
 
 ## Layout
 
@@ -298,7 +337,9 @@ Magic refuses a label.
 ## Trim arrays and procedure
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
-the trim error budget and the failures met on the way. Figures at "judged corners" come from the trim bench at
+the trim error budget and the failures met on the way. Every figure of this section was taken on the schematic
+of the core's second cut, before the core was drawn; on the extracted core the procedure refuses the typical die
+(docs/attempts/trim-3). Figures at "judged corners" come from the trim bench at
 typical, slow and fast (`signoff sim signoff/retrim_clock.toml trim --corner typical,slow,fast --samples 0`, which
 runs them at 27 C and 1.8 V) and at the four trim crossings (`signoff sim signoff/crossings.toml trim --corner
 ss_rc_low,ff_rc_high,tt_r_high_c_low,tt_r_low_c_high --samples 0`). Block figures at the same process and passives
@@ -402,4 +443,16 @@ The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at 
 
 ## Open
 
-OPEN_TAU
+**tau on the extracted core is 3.9 ns, against 1.5 ns** (cmc bench, typical). It shifts the period's TC by about
++300 ppm/K, past what the resistor trim can take back, so the trim procedure refuses the typical die (docs/attempts/
+trim-3), and the trim, drift and supply_trimmed rows have no figure there on the extraction. Not fixed yet: the
+comparator's high-impedance nodes n, d and t*b still carry 17 to 46 fF of channel wiring each.
+
+**At the low frequency codes the half period stops shortening, and at ss, -40 C, fc = 0 the clock stops** (make
+trimfit, fit bench), and `make crossings` finds the same at the code's ends: at fc = 0 no clock at slow and
+29.57 MHz with 76 % duty at ff with R and C high, where 32 MHz must still be reached (docs/crossings.md). With the
+24-unit base, C(0) is about a fifth of C(512), and during tau the ramp runs far past
+the trip. The fc transfer is then not monotonic at the low codes (f(0) below f(512) at tt with R and C low), and the
+array's step near code 0 is about 0.53 % on the extraction, over the specification's 0.5 %. Not fixed yet: the base
+was cut to recentre 32 MHz within the power budget while tau is long; a shorter tau lets it return to about 60
+units.

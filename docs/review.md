@@ -1,7 +1,8 @@
 # Review status
 
 Each finding of the design review of the plan (doc/design_review.rst) with the bench, test or run that shows it in
-the current design, and its result. Figures are from the schematic (no layout yet). "signoff sim X" stands for
+the current design, and its result. Figures of the DR rows are from the schematic of the first cut unless they say
+otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 `signoff sim signoff/retrim_clock.toml X`.
 
 | finding | shown by | result | still owed |
@@ -21,3 +22,15 @@ the current design, and its result. Figures are from the schematic (no layout ye
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners (signoff sim signoff/crossings.toml trim) | +0.48, +0.45, +0.23, +0.16 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high | tau's process spread (1.37 to 2.04 ns) still takes most of the budget |
 | R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.21, 0.47, 0.21 % (typical, slow, fast); at most 0.35 % at the trim crossings | |
 | R2-3 READY deadline | ready_time, ready_error; rst_n release given in README | not built yet (signoff/pending) | the READY logic |
+| R3-1 tc span holds every die | trim rows at typical, slow, fast (signoff/retrim_clock.toml) and the trim crossings (signoff/crossings.toml) | second cut's schematic: codes 6 to 29 at the seven judged corners, every row met; extracted core: the typical die's least drift lies at tc = -3 and the procedure refuses it (docs/attempts/trim-3) | a shorter tau on the extraction |
+| R3-2 non-MIM charge at vint | signoff sim ctrim; trim bench's fc_share_pct; signoff sim integ | second cut's schematic: n0 224 to 289 LSBs over the corners (224 to 328 before), fc share at most 0.64 %; extracted core: 107 fF of 888 fF not MIM at code 512 | the n0 budget's 5 LSBs |
+| R3-3 tc step's R shift | the procedure's shift slopes (make trimfit); trim rows at tt with R and C apart | second cut's schematic: +0.23 and +0.16 % trimmed error at tt with R high and C low and with R low and C high | residue about 0.17 % at slow from the poly CD |
+| R3-4 tau and its spread | signoff sim cmc (tau_ns) at each corner | schematic 2.35 ns; extracted core 3.85 ns at typical (8.38 ns before the comparator's changes, docs/attempts/core-4) | tau within 1.5 ns and +-0.1 ns of spread (listed: tau) |
+| R3-5 reference at ff, 125 C, 1.62 V | signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml | bias_start 5450 ns before; 126 to 153 ns with the 3/1 VGS unit (second cut's schematic and extracted core) | |
+| R3-6 mismatch | mismatch row, 30 samples on the extracted core | 0.98 % sigma/mean (1.84 % before) | contribution table and 200 samples (listed: mismatch-table) |
+| R3-7 leaves as label grids | | owed by the next piece of work (listed: leaf-schematics) | the redrawn leaves |
+| R3-8 power | signoff sim power on the extracted core | 538 uW at typical (574 uW on the first cut's schematic), under 540 uW and over the 450 uW budget | a table by branch from runs |
+| R4-1 tc span with two resistors | rtrim with the whole of R swapped (span about 380 ppm/K); trim rows | second cut's schematic: codes 6 to 29 fit the span; extracted core: the TC moves past the span (see R3-1) | a shorter tau |
+| R4-2 n0's spread | the procedure's n0 estimate from the two frequencies (make trimfit) | second cut's schematic: every judged corner within 0.5 %, the estimate leaves 9 to 15 LSBs | refit on the extracted core (listed: trim-fit) |
+| R4-3 drawn core and its benches | rosc_core's ports inj and xg joined in spice/rosc.spice; bias, bias_loop, cmc and integ benches on benches/rosc_bench.spice; every row of signoff/retrim_clock.toml on the extraction | bias_loop pm 66 to 87 deg on the extracted core (signoff sim bias_loop --corner typical,slow,fast); benches/bias_loads.spice deleted | the model's block runs (with the model) |
+| R4-4 CI time | signoff/retrim_clock.toml keeps three corners; crossings in signoff/crossings.toml | see DR12 | |
