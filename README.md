@@ -32,40 +32,55 @@ res_generic_po to set the TC; the capacitor trim is ratiometric, built from one 
 
 ## Results
 
-Schematic (transistors with junction areas and estimated wire loads; no layout yet). Each figure comes from
-`signoff run signoff/retrim_clock.toml` (as in `make check`) at the corner named; the corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 125 C, R and C low).
+rosc_core (bias, comparator, both integrators) is drawn (layout/rosc_core.tcl) and every row below simulates its
+extraction (capacitance only); the trim arrays, start-up and output stage are schematics with junction areas and
+estimated wire loads. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
+clone) at the corner named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and
+fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.98 | | | met |
-| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.36 | 50.35 | 50.44 | met |
-| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.12 | -0.33 | -0.49 | met |
-| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 0.95 | 1.05 | 0.77 | met |
-| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.24 | 0.27 | 0.18 | met |
-| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.13 | 0.06 | 0.18 | met |
-| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 1.84 | | | open |
-| power into 50 fF (power.p_uw) | at most 600 uW | 574 | | | met |
+| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.86 | 50.84 | 50.97 | met |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | refused | refused | +1.71 | open |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | no figure | no figure | 1.54 | open |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.20 | 0.24 | 0.30 | met |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.11 | met |
+| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 | | | met |
+| power into 50 fF (power.p_uw) | at most 600 uW | 538 | | | met |
 | model against transistors (model.err_pct) | at most 1 % | not built | | | open |
-| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 19.5 | 36.0 | 16.4 | met |
-| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 146 | 168 | 159 | met |
-| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00006 | 0.000002 | 0.073 | met |
-| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 60.3 | 54.3 | 67.3 | met |
-| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.21 | 0.47 | 0.21 | met |
+| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.1 | 14.1 | 13.1 | met |
+| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 160 | 109 | met |
+| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00008 | 0.000002 | 0.090 | met |
+| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 78.5 | 66.7 | 87.4 | met |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | no figure | no figure | 0.31 | open |
 | ready_bench, flow_setup, flow_hold, flow_route, ready_time, ready_error | see the limits | not built | | | open |
 
-The trim rows run at 27 C and 1.8 V with each corner's process and passives. At the four trim crossings of
-signoff/crossings.toml (ss with R and C low, ff with R and C high, tt with R high and C low, tt with R low and C high)
-the trimmed error is +0.48, +0.45, +0.23 and +0.16 %, the drift 0.79, 1.17, 0.98 and 0.74 %, and the trimmed supply
-deviation 0.27, 0.25, 0.35 and 0.14 % (`signoff sim signoff/crossings.toml trim`). The start-up bench also gives the first clock edge 91 ns (typical), 146 ns (slow)
-and 68 ns (fast) after the supply reaches 95 %.
+"refused": the trim procedure finds the least-drift tc code outside 0..31 (at -2 at typical and -4 at slow) and
+returns no codes, so the bench has no figure. The comparator, latch and reset delay (tau) is 3.9 ns on the extracted
+core against 1.5 ns on the plan, and its temperature slope moves the period's TC past the resistor trim's span;
+signoff/pending and docs/design-notes.md ("Open") give the state. On the second cut's schematic, before the core was
+drawn, every trim row was met at every judged corner (docs/design-notes.md, "Trim arrays and procedure").
+
+`signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
+and C apart: +3.79 % and +0.74 % trimmed error at ss with R and C low and tt with R low and C high, refused at the
+other two; bias_start at ff, 125 C, 1.62 V is 151 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
+its core row (duty 50.7 to 50.9 %), SIGNOFF PASS. docs/crossings.md records the block benches at the crossing
+corners (`make crossings`). The start-up bench gives the first clock edge 122 ns (typical) and 86 ns (fast) after
+the supply reaches 95 %.
 
 The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ![start-up](docs/startup.png)
 
-Start-up at typical after a 10 ns supply ramp, from `make demo` (the plot of build/demo/startup.png). Every cycle
-from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
+Start-up at typical after a 10 ns supply ramp on the extracted core, from the startup bench of `make check`
+(`python3 -m retrim.plots startup build/signoff/retrim_clock/spec/startup/typical docs/startup.png`; `make demo` makes
+the same plot in build/demo). Every cycle from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
+
+![rosc_core layout](docs/rosc_core.png)
+
+rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^2 and 1070 fF of extracted wiring
+(signoff run signoff/rosc_core.toml).
 
 ## Use
 
@@ -76,9 +91,13 @@ from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md, and
-`make trimfit` refits the trim procedure's constants (about 15 minutes on two cores). CI runs `.ci/run`, which installs the Python packages and runs `make check`.
+`make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
+see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
+docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.
+The whole `make check` took 12 minutes on 8 cores of this machine (.ci/run on a clean clone). CI runs `.ci/run`,
+which installs the Python packages and runs `make check`.
 
-The tools are ngspice, xschem, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
+The tools are ngspice, xschem, Magic, KLayout, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of
 `SIGNOFF PASS` from signoff means signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -110,9 +129,11 @@ the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit
 |---|---|
 | xschem/CELL.sch | the seven leaf cells: bias, startup, rtrim, integ, ctrim, cmc, outbuf |
 | xschem/gen/ | the scripts that typed out those schematics; edit a script and rerun it, not the .sch |
-| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock |
+| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
+| layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; png.py for its picture |
 | benches/ | ngspice decks, one a bench |
-| retrim/ | trim procedure, trim bench, waveform measurements and bench post-processing, plots |
-| signoff/ | the sign-off configuration, its locked limits, and pending |
-| docs/ | design notes, review status, attempts |
+| retrim/ | trim procedure, its fit and fitted constants, trim bench, waveform measurements and bench post-processing, plots, the crossing-corner record |
+| signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core) and pending |
+| records/ | the configuration of the crossing-corner record (make crossings), outside CI |
+| docs/ | design notes, review status, attempts, the crossing-corner record |
 | doc/design_review.rst | the design review of the plan |

@@ -202,7 +202,8 @@ crossing its static trip to the other side's release, over the half periods afte
 C_eff as I_B times the ramp time from release to 0.5 V, over 0.5 V.
 
 **tau on the extraction.** The cmc bench on the extracted core at mid codes, each corner at its own temperature
-and supply, is in the table of signoff run below (Whole-run figures). Its history at typical (`signoff sim
+and supply (`signoff sim signoff/retrim_clock.toml cmc --corner typical,slow,fast --samples 0`, before the layout's
+third cut): 4.53, 5.45 and 4.07 ns; over the crossing corners 2.8 to 5.5 ns (docs/crossings.md). Its history at typical (`signoff sim
 signoff/retrim_clock.toml cmc --corner typical --samples 0`): 2.35 ns on the schematic, 8.38 ns on the second cut's
 extraction, 3.85 ns now (docs/attempts/core-4 and core-5). After the static trip, n1 crosses the replica's threshold
 in about 1.1 ns, d1 reaches half supply about 1.3 ns later, and t1b, q and the other side's reset take about 1.2 ns
@@ -334,12 +335,17 @@ Fix: centres rounded to the grid first.
 xcmc_d1, xcmc_lb, xcmc_lock, xcmc_t1b, xcmc_t2b, which the extracted netlist also uses; `make layout` fails if
 Magic refuses a label.
 
+With the comparator of docs/attempts/core-4 and the 24-unit integrator base, the drawn core is 30311 um^2 with
+1070 fF of extracted wiring and core_duty 50.7 to 50.9 % (signoff run signoff/rosc_core.toml, .ci/run on a clean
+clone, SIGNOFF PASS); n1 and n2 carry 38 and 46 fF, vint1 and vint2 46 and 37 fF (`signoff extract
+signoff/rosc_core.toml`, build/extracted/rosc_core.spice).
+
 ## Trim arrays and procedure
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
 the trim error budget and the failures met on the way. Every figure of this section was taken on the schematic
-of the core's second cut, before the core was drawn; on the extracted core the procedure refuses the typical die
-(docs/attempts/trim-3). Figures at "judged corners" come from the trim bench at
+of the core's second cut, before the core was drawn; on the extracted core the procedure refuses the typical and
+slow dies (docs/attempts/trim-3). Figures at "judged corners" come from the trim bench at
 typical, slow and fast (`signoff sim signoff/retrim_clock.toml trim --corner typical,slow,fast --samples 0`, which
 runs them at 27 C and 1.8 V) and at the four trim crossings (`signoff sim signoff/crossings.toml trim --corner
 ss_rc_low,ff_rc_high,tt_r_high_c_low,tt_r_low_c_high --samples 0`). Block figures at the same process and passives
@@ -444,8 +450,9 @@ The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at 
 ## Open
 
 **tau on the extracted core is 3.9 ns, against 1.5 ns** (cmc bench, typical). It shifts the period's TC by about
-+300 ppm/K, past what the resistor trim can take back, so the trim procedure refuses the typical die (docs/attempts/
-trim-3), and the trim, drift and supply_trimmed rows have no figure there on the extraction. Not fixed yet: the
++300 ppm/K, past what the resistor trim can take back, so the trim procedure refuses the typical and slow dies (least drift at tc = -2 and -4) and two of the four trim
+crossings (signoff run, .ci/run on a clean clone; docs/attempts/trim-3). Where it gives codes the trimmed error is
++1.71 % (fast), +3.79 % (ss with R and C low) and +0.74 % (tt with R low and C high). Not fixed yet: the
 comparator's high-impedance nodes n, d and t*b still carry 17 to 46 fF of channel wiring each.
 
 **At the low frequency codes the half period stops shortening, and at ss, -40 C, fc = 0 the clock stops** (make

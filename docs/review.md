@@ -18,15 +18,15 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | DR9 mismatch | mismatch row, 30 samples in signoff run | 1.84 % sigma/mean, missed (signoff/pending) | 200 samples outside CI; extracted core |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
 | DR11 READY before the clock settles | ready_time and ready_error rows | not built yet (signoff/pending) | the READY logic |
-| DR12 CI time | .ci/run prints each configuration's run time | the whole signoff run took 861 s on 8 cores of this machine (.ci/run in a clean clone; the whole of .ci/run 866 s) | |
+| DR12 CI time | .ci/run prints each configuration's run time | .ci/run on a clean clone, 8 cores of this machine: 12 min in all (crossings 219 s, retrim_clock 466 s, rosc_core 36 s) | |
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners (signoff sim signoff/crossings.toml trim) | +0.48, +0.45, +0.23, +0.16 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high | tau's process spread (1.37 to 2.04 ns) still takes most of the budget |
 | R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.21, 0.47, 0.21 % (typical, slow, fast); at most 0.35 % at the trim crossings | |
 | R2-3 READY deadline | ready_time, ready_error; rst_n release given in README | not built yet (signoff/pending) | the READY logic |
-| R3-1 tc span holds every die | trim rows at typical, slow, fast (signoff/retrim_clock.toml) and the trim crossings (signoff/crossings.toml) | second cut's schematic: codes 6 to 29 at the seven judged corners, every row met; extracted core: the typical die's least drift lies at tc = -3 and the procedure refuses it (docs/attempts/trim-3) | a shorter tau on the extraction |
+| R3-1 tc span holds every die | trim rows at typical, slow, fast (signoff/retrim_clock.toml) and the trim crossings (signoff/crossings.toml) | second cut's schematic: codes 6 to 29 at the seven judged corners, every row met; extracted core: least drift at tc = -2 (typical) and -4 (slow, and two crossings), refused; fast +1.71 % (signoff run; docs/attempts/trim-3) | a shorter tau on the extraction |
 | R3-2 non-MIM charge at vint | signoff sim ctrim; trim bench's fc_share_pct; signoff sim integ | second cut's schematic: n0 224 to 289 LSBs over the corners (224 to 328 before), fc share at most 0.64 %; extracted core: 107 fF of 888 fF not MIM at code 512 | the n0 budget's 5 LSBs |
 | R3-3 tc step's R shift | the procedure's shift slopes (make trimfit); trim rows at tt with R and C apart | second cut's schematic: +0.23 and +0.16 % trimmed error at tt with R high and C low and with R low and C high | residue about 0.17 % at slow from the poly CD |
 | R3-4 tau and its spread | signoff sim cmc (tau_ns) at each corner | schematic 2.35 ns; extracted core 3.85 ns at typical (8.38 ns before the comparator's changes, docs/attempts/core-4) | tau within 1.5 ns and +-0.1 ns of spread (listed: tau) |
-| R3-5 reference at ff, 125 C, 1.62 V | signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml | bias_start 5450 ns before; 126 to 153 ns with the 3/1 VGS unit (second cut's schematic and extracted core) | |
+| R3-5 reference at ff, 125 C, 1.62 V | signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml | bias_start 5450 ns before; 151 ns on the extracted core (signoff run, .ci/run on a clean clone) | |
 | R3-6 mismatch | mismatch row, 30 samples on the extracted core | 0.98 % sigma/mean (1.84 % before) | contribution table and 200 samples (listed: mismatch-table) |
 | R3-7 leaves as label grids | | owed by the next piece of work (listed: leaf-schematics) | the redrawn leaves |
 | R3-8 power | signoff sim power on the extracted core | 538 uW at typical (574 uW on the first cut's schematic), under 540 uW and over the 450 uW budget | a table by branch from runs |
