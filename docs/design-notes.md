@@ -225,7 +225,7 @@ The integrators' sources run through their reset, which is the largest saving le
 **Charge on vint.** The integ bench on the extracted core (`signoff sim signoff/retrim_clock.toml integ --corner
 typical --samples 0`) gives C_eff 888 fF at code 512 (ramp 9.00 ns to 0.5 V at 49.3 uA). The MIM directly on vint at
 code 512 is 24 base units, 256 units of bit 9 and 15.5 units of the off pair bits, 295.5 units of 2.645 fF, 782 fF;
-about 107 fF (12 %) of C_eff is not MIM (MN3's gate and drain, the reset switch, the off residuals, and 38 to 46 fF of
+about 107 fF (12 %) of C_eff is not MIM (MN3's gate and drain, the reset switch, the off residuals, and 46 to 57 fF of
 extracted wiring on vint).
 
 **The base of 24 units raised the array's step near code 0.** The ctrim bench, which runs the schematic integrator
@@ -337,7 +337,7 @@ Magic refuses a label.
 
 With the comparator of docs/attempts/core-4 and the 24-unit integrator base, the drawn core is 30311 um^2 with
 1070 fF of extracted wiring and core_duty 50.7 to 50.9 % (signoff run signoff/rosc_core.toml, .ci/run on a clean
-clone, SIGNOFF PASS); n1 and n2 carry 38 and 46 fF, vint1 and vint2 46 and 37 fF (`signoff extract
+clone, SIGNOFF PASS); n1 and n2 carry 38 and 46 fF, vint1 and vint2 57 and 46 fF (`signoff extract
 signoff/rosc_core.toml`, build/extracted/rosc_core.spice).
 
 ## Trim arrays and procedure
