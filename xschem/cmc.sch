@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 768 50 0 0 {name=l9 sig_type=std_logic lab=vint1}
 C {devices/lab_pin.sym} 808 20 0 1 {name=l10 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 808 80 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 808 50 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det} 1218 40 0 0 0.2 0.2 {}
+T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 60 mv) above v_det} 1218 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1088 50 0 0 {name=RL1
 W=0.35
 L=30
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 768 490 0 0 {name=l48 sig_type=std_logic lab=vint2}
 C {devices/lab_pin.sym} 808 460 0 1 {name=l49 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 808 520 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 808 490 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det} 1218 480 0 0 0.2 0.2 {}
+T {clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 60 mv) above v_det} 1218 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1088 490 0 0 {name=RL2
 W=0.35
 L=30

@@ -12,7 +12,7 @@ CASCODE_LENGTH = 0.5
 VGS_WIDTH = 3                   # mn3, mn4: same vgs unit as mn1
 VGS_LENGTH = 1
 CLAMP_WIDTH = 0.35              # rl, res_high_po, um
-CLAMP_LENGTH = 30
+CLAMP_LENGTH = 30              # about 28 kohm: rl*c_n near 1 ns on the extracted wiring
 DETECTOR_WIDTH = 4              # md, nfet_01v8_lvt, l 0.15
 DETECTOR_LENGTH = 0.15
 DETECTOR_LOAD_WIDTH = 7.5       # ml, pfet_01v8_lvt: i_b/4
@@ -38,7 +38,7 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
           CASCODE_LENGTH, REFERENCE_FINGERS, "cascode of the reference, same scale")
     s.mos("nfet_01v8", vgs, f"n{side}", f"vint{side}", "vss", "vss", VGS_WIDTH, VGS_LENGTH, 1, "vgs unit, same as mn1")
     s.resistor("res_high_po", f"RL{side}", f"n{side}", f"vdet{side}", "vss",
-               "clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 0.4 v) above v_det", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
+               "clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 60 mv) above v_det", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
           "detector: flips where its current equals ml's")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
