@@ -81,7 +81,7 @@ mult=1
 C {devices/lab_pin.sym} 1088 20 0 1 {name=l13 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1088 80 0 1 {name=l14 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 1068 50 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {detector: flips where its current equals ml's} 1852 40 0 0 0.2 0.2 {}
+T {detector 4/0.15, twice its replica at the same density: flips where its current equals ml's} 1852 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1752 50 0 0 {name=MD1
 W=4
 L=0.15
@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 1732 50 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1772 20 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1772 80 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 50 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {detector load i_b/4: d charges its wiring in about 2 ns} 2282 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 50 0 0 {name=ML1
+T {detector load i_b/4: d charges its wiring in about 2 ns} 2558 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2458 50 0 0 {name=ML1
 W=7.5
 L=3
 nf=1
@@ -115,10 +115,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2162 50 0 0 {name=l20 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2202 80 0 1 {name=l21 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2202 20 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2202 50 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2438 50 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2478 80 0 1 {name=l21 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2478 20 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2478 50 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {replica of md as a diode: v_det, the clamp's foot} 100 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 270 0 0 {name=MDR1
 W=2
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 434 270 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 474 300 0 1 {name=l29 sig_type=std_logic lab=vdet1}
 C {devices/lab_pin.sym} 474 240 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 474 270 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {drives t*b wiring (about 25 ff) into the latch} 978 260 0 0 0.2 0.2 {}
+T {drives t*b wiring (17 to 21 ff extracted) into the latch} 978 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 878 270 0 0 {name=MI1n
 W=0.65
 L=0.15
@@ -176,8 +176,8 @@ C {devices/lab_pin.sym} 858 270 0 0 {name=l32 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 898 240 0 1 {name=l33 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 898 300 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 898 270 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {drives t*b wiring (about 25 ff) into the latch} 1414 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1314 270 0 0 {name=MI1p
+T {drives t*b wiring (17 to 21 ff extracted) into the latch} 1474 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1374 270 0 0 {name=MI1p
 W=1.3
 L=0.15
 nf=1
@@ -191,10 +191,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1294 270 0 0 {name=l36 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1334 300 0 1 {name=l37 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 1334 240 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1334 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1354 270 0 0 {name=l36 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1394 300 0 1 {name=l37 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1394 240 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1394 270 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {b*i_b reference, b = 1/24: w scales with b} 100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=MR2
 W=1.25
@@ -263,7 +263,7 @@ mult=1
 C {devices/lab_pin.sym} 1088 460 0 1 {name=l52 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1088 520 0 1 {name=l53 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 1068 490 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {detector: flips where its current equals ml's} 1852 480 0 0 0.2 0.2 {}
+T {detector 4/0.15, twice its replica at the same density: flips where its current equals ml's} 1852 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1752 490 0 0 {name=MD2
 W=4
 L=0.15
@@ -282,8 +282,8 @@ C {devices/lab_pin.sym} 1732 490 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1772 460 0 1 {name=l56 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1772 520 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1772 490 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {detector load i_b/4: d charges its wiring in about 2 ns} 2282 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2182 490 0 0 {name=ML2
+T {detector load i_b/4: d charges its wiring in about 2 ns} 2558 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2458 490 0 0 {name=ML2
 W=7.5
 L=3
 nf=1
@@ -297,10 +297,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2162 490 0 0 {name=l59 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2202 520 0 1 {name=l60 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 2202 460 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2202 490 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2438 490 0 0 {name=l59 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2478 520 0 1 {name=l60 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 2478 460 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2478 490 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {replica of md as a diode: v_det, the clamp's foot} 100 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 710 0 0 {name=MDR2
 W=2
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 434 710 0 0 {name=l67 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 474 740 0 1 {name=l68 sig_type=std_logic lab=vdet2}
 C {devices/lab_pin.sym} 474 680 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 474 710 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {drives t*b wiring (about 25 ff) into the latch} 978 700 0 0 0.2 0.2 {}
+T {drives t*b wiring (17 to 21 ff extracted) into the latch} 978 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 878 710 0 0 {name=MI2n
 W=0.65
 L=0.15
@@ -358,8 +358,8 @@ C {devices/lab_pin.sym} 858 710 0 0 {name=l71 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 898 680 0 1 {name=l72 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 898 740 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 898 710 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {drives t*b wiring (about 25 ff) into the latch} 1414 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1314 710 0 0 {name=MI2p
+T {drives t*b wiring (17 to 21 ff extracted) into the latch} 1474 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1374 710 0 0 {name=MI2p
 W=1.3
 L=0.15
 nf=1
@@ -373,10 +373,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1294 710 0 0 {name=l75 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1334 740 0 1 {name=l76 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1334 680 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1334 710 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1354 710 0 0 {name=l75 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1394 740 0 1 {name=l76 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1394 680 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1394 710 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {minimum logic size} 100 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 930 0 0 {name=MI3n
 W=0.65

@@ -40,14 +40,14 @@ for side, vgs in (("1", "MN3"), ("2", "MN4")):
     s.resistor("res_high_po", f"RL{side}", f"n{side}", f"vdet{side}", "vss",
                "clamp to the replica: trip at b*i_b, n rests b*i_b*rl (about 60 mv) above v_det", W=CLAMP_WIDTH, L=CLAMP_LENGTH)
     s.mos("nfet_01v8_lvt", f"MD{side}", f"d{side}", f"n{side}", "vss", "vss", DETECTOR_WIDTH, DETECTOR_LENGTH, 1,
-          "detector: flips where its current equals ml's")
+          "detector 4/0.15, twice its replica at the same density: flips where its current equals ml's")
     s.mos("pfet_01v8_lvt", f"ML{side}", f"d{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH, DETECTOR_LOAD_LENGTH,
           DETECTOR_LOAD_FINGERS, "detector load i_b/4: d charges its wiring in about 2 ns")
     s.mos("nfet_01v8_lvt", f"MDR{side}", f"vdet{side}", f"vdet{side}", "vss", "vss", DETECTOR_WIDTH / REPLICA_SCALE, DETECTOR_LENGTH, 1,
           "replica of md as a diode: v_det, the clamp's foot")
     s.mos("pfet_01v8_lvt", f"MLR{side}", f"vdet{side}", "vbp", "vdd", "vdd", DETECTOR_LOAD_WIDTH / REPLICA_SCALE,
           DETECTOR_LOAD_LENGTH, DETECTOR_LOAD_FINGERS, "replica load, half of ml: saves i_b/8 a side")
-    s.inverter(f"I{side}", f"d{side}", f"t{side}b", LOGIC_NMOS, LOGIC_PMOS, "drives t*b wiring (about 25 ff) into the latch")
+    s.inverter(f"I{side}", f"d{side}", f"t{side}b", LOGIC_NMOS, LOGIC_PMOS, "drives t*b wiring (17 to 21 ff extracted) into the latch")
 
 s.row()
 s.inverter("I3", "t2b", "t2", LOGIC_NMOS, LOGIC_PMOS, "minimum logic size")

@@ -3,8 +3,7 @@ from pathlib import Path
 
 from schematic import Schematic
 
-LSB_RESISTANCE = 622.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this
-BASE_RESISTANCE = 0.0      # ohm at 27 c, high_po; every length below follows from these two
+LSB_RESISTANCE = 622.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
 BITS = 5
 SWITCHES = [(72, 12), (72, 12), (72, 12), (72, 12), (96, 16)]   # switch W um, nf per bit: r_on 0.28 % of r at tt, 0.42 % at ss, 125 c, 1.62 v
 SWITCH_LENGTH = 0.15
@@ -33,19 +32,13 @@ def generic_length(resistance):
 s = Schematic("rtrim", columns=2, height=240)
 s.ports(("iopin", "vr"), ("iopin", "vss"), ("iopin", "vdd"), *[("ipin", f"tc{bit}") for bit in range(BITS)])
 
-# with no base the whole of r is swapped, the widest tc span that the two resistors give (about 380 ppm/K)
-if BASE_RESISTANCE > 0:
-    s.resistor("res_high_po_5p73", "Rbase", "vr", f"n{BITS}", "vss",
-               f"base {BASE_RESISTANCE:.0f} ohm, high_po for matching; every l follows from the lsb and base "
-               "resistances (high_po on l+0.247 um)", L=high_po_length(BASE_RESISTANCE))
-    s.row()
-    s.wire_load(f"cw{BITS}", f"n{BITS}", "vss", "4f")
+# no base: the whole of r is swapped, the widest tc span that the two resistors give (about 380 ppm/K)
 s.wire_load("cwr", "vr", "vss", "4f")
 
 for bit in range(BITS):
     resistance = LSB_RESISTANCE * 2 ** bit
     low = "vss" if bit == 0 else f"n{bit}"
-    high = "vr" if bit == BITS - 1 and BASE_RESISTANCE <= 0 else f"n{bit + 1}"
+    high = "vr" if bit == BITS - 1 else f"n{bit + 1}"
     width, fingers = SWITCHES[bit]
     s.row()
     s.resistor("res_high_po_5p73", f"Rh{bit}", high, f"h{bit}", "vss",

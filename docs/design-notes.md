@@ -340,6 +340,14 @@ With the comparator of docs/attempts/core-4 and the 24-unit integrator base, the
 clone, SIGNOFF PASS); n1 and n2 carry 38 and 46 fF, vint1 and vint2 57 and 46 fF (`signoff extract
 signoff/rosc_core.toml`, build/extracted/rosc_core.spice).
 
+**The drawing refused two of the core's sizes.** A 20 um clamp resistor stopped layout/rosc_core.tcl (stubs of
+xcmc/vdet2 and vss too close), and a 23-unit integrator base stopped it too (23 MIM units do not fill an ABBA
+array). Both are the script's own checks, so nothing wrong was drawn. The clamp is 30 um and the base 24 units.
+
+**The ctrim bench's copy of MN3 was stale.** benches/ctrim.sp types one MN3 on vint, and it kept W/L 3/2 after the
+unit became 3/1, which overstates the gate charge by about one unit's gate. It is 3/1 now. The ctrim tables of
+docs/crossings.md and the ctrim runs of make trimfit named above were taken with the 3/2 copy.
+
 ## Trim arrays and procedure
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
