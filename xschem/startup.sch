@@ -4,15 +4,88 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/startup.py: edit the script, not this file} -600 -100 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -600 40 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -600 80 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -600 120 0 0 {name=p3 lab=vbp}
-C {devices/ipin.sym} -600 160 0 0 {name=p4 lab=vbpc}
-C {devices/iopin.sym} -600 200 0 0 {name=p5 lab=inj}
-C {devices/opin.sym} -600 240 0 0 {name=p6 lab=hold}
-T {i_b/8 copy: senses current, not vbp alone} 100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 50 0 0 {name=Msm
+T {startup: senses current in a cascoded i_b/8 copy, injects into node x until it flows, then releases hold} -60 -560 0 0 0.3 0.3 {}
+T {i_b/8 copy: senses
+current, not vbp alone} 210 -390 0 0 0.2 0.2 {}
+T {cascode: no current
+until vbpc is up too} 210 -290 0 0 0.2 0.2 {}
+T {estimated wire load} 460 -380 0 0 0.2 0.2 {}
+T {mpd0, mpd1: long-l weak pull-down:
+about i_b/40, below the copy
+at every corner} 210 -60 0 0 0.2 0.2 {}
+T {mos capacitor 0.5 pf: filters ramp kicks,
+delays hold past the loop settling} 400 60 0 0 0.2 0.2 {}
+T {estimated wire load} 580 -60 0 0 0.2 0.2 {}
+T {logic inverter} 840 -270 0 0 0.2 0.2 {}
+T {minimum nmos, static load} 730 -30 0 0 0.2 0.2 {}
+T {estimated wire load} 890 -60 0 0 0.2 0.2 {}
+T {logic inverter} 1140 -270 0 0 0.2 0.2 {}
+T {minimum nmos, static load} 1030 -30 0 0 0.2 0.2 {}
+T {estimated wire load} 1130 -60 0 0 0.2 0.2 {}
+T {injector: about 3x i_b when on;
+regular vt keeps its leakage
+off at ff 125 c} 1370 -410 0 0 0.2 0.2 {}
+T {hold driver} 1600 -270 0 0 0.2 0.2 {}
+T {minimum nmos, static load} 1490 -30 0 0 0.2 0.2 {}
+N -60 -460 1480 -460 {lab=vdd}
+N -60 160 1480 160 {lab=vss}
+N 120 -460 120 -390 {lab=vdd}
+N 40 -360 80 -360 {lab=vbp}
+N 40 -260 80 -260 {lab=vbpc}
+N 120 -330 120 -290 {lab=cs}
+N 120 -310 440 -310 {lab=cs}
+N 440 -330 440 -310 {lab=cs}
+N 440 -460 440 -390 {lab=vdd}
+N 120 -230 120 -130 {lab=sn}
+N 80 -100 60 -100 {lab=vdd}
+N 60 -100 60 0 {lab=vdd}
+N 60 0 80 0 {lab=vdd}
+N 40 -50 60 -50 {lab=vdd}
+N 120 -70 120 -30 {lab=pd1}
+N 120 30 120 160 {lab=vss}
+N 120 -180 660 -180 {lab=sn}
+N 430 -180 430 -120 {lab=sn}
+N 400 -80 460 -80 {lab=vss}
+N 430 -80 430 160 {lab=vss}
+N 570 -180 570 -140 {lab=sn}
+N 570 -80 570 160 {lab=vss}
+N 720 -460 720 -290 {lab=vdd}
+N 680 -260 660 -260 {lab=sn}
+N 660 -260 660 -100 {lab=sn}
+N 660 -100 680 -100 {lab=sn}
+N 720 -230 720 -130 {lab=on}
+N 720 -70 720 160 {lab=vss}
+N 720 -180 960 -180 {lab=on}
+N 880 -180 880 -140 {lab=on}
+N 880 -80 880 160 {lab=vss}
+N 1020 -460 1020 -290 {lab=vdd}
+N 980 -260 960 -260 {lab=on}
+N 960 -260 960 -100 {lab=on}
+N 960 -100 980 -100 {lab=on}
+N 1020 -230 1020 -130 {lab=en_n}
+N 1020 -70 1020 160 {lab=vss}
+N 1020 -180 1420 -180 {lab=en_n}
+N 1120 -180 1120 -140 {lab=en_n}
+N 1120 -80 1120 160 {lab=vss}
+N 1280 -460 1280 -410 {lab=vdd}
+N 1240 -380 1220 -380 {lab=en_n}
+N 1220 -380 1220 -180 {lab=en_n}
+N 1280 -350 1280 -330 {lab=inj}
+N 1280 -330 1320 -330 {lab=inj}
+N 1480 -460 1480 -290 {lab=vdd}
+N 1440 -260 1420 -260 {lab=en_n}
+N 1420 -260 1420 -100 {lab=en_n}
+N 1420 -100 1440 -100 {lab=en_n}
+N 1480 -230 1480 -130 {lab=hold}
+N 1480 -70 1480 160 {lab=vss}
+N 1480 -180 1580 -180 {lab=hold}
+C {devices/iopin.sym} -60 -460 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -60 160 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 -360 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} 40 -260 0 0 {name=p4 lab=vbpc}
+C {devices/iopin.sym} 1320 -330 0 0 {name=p5 lab=inj}
+C {devices/opin.sym} 1580 -180 0 0 {name=p6 lab=hold}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -360 0 0 {name=Msm
 W=3.75
 L=3
 nf=1
@@ -26,12 +99,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 50 0 0 {name=l1 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l2 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 20 20 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {cascode: no current until vbpc is up too} 506 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 406 50 0 0 {name=Msc
+C {devices/lab_pin.sym} 120 -360 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 250 -310 0 0 {name=l2 sig_type=std_logic lab=cs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -260 0 0 {name=Msc
 W=3.75
 L=0.5
 nf=1
@@ -45,21 +115,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 386 50 0 0 {name=l5 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 426 80 0 1 {name=l6 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 426 20 0 1 {name=l7 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 426 50 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {estimated wire load} 876 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 806 50 0 0 {name=cws
+C {devices/lab_pin.sym} 120 -260 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 440 -360 2 0 {name=cws
 m=1
 value=2f
 footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 806 20 0 1 {name=l9 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 806 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
-T {long-l weak pull-down: about i_b/40, below the copy at every corner} 100 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 270 0 0 {name=Mpd0
+device="ceramic capacitor"}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=Mpd0
 W=0.5
 L=20
 nf=1
@@ -73,12 +135,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 270 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l12 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {long-l weak pull-down: about i_b/40, below the copy at every corner} 662 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 562 270 0 0 {name=Mpd1
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 -50 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 120 -50 0 0 {name=l6 sig_type=std_logic lab=pd1}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Mpd1
 W=0.5
 L=20
 nf=1
@@ -92,21 +152,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 542 270 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 582 240 0 1 {name=l16 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 582 300 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 582 270 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {estimated wire load} 1194 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1124 270 0 0 {name=cwn
+C {devices/lab_pin.sym} 120 0 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 300 -180 0 0 {name=l8 sig_type=std_logic lab=sn}
+C {devices/capa.sym} 570 -110 0 0 {name=cwn
 m=1
 value=3f
 footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 1124 240 0 1 {name=l19 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1124 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {mos capacitor 0.5 pf: filters ramp kicks, delays hold past the loop settling} 100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 490 0 0 {name=Mcs
+device="ceramic capacitor"}
+C {sky130_fd_pr/nfet_01v8.sym} 430 -100 1 0 {name=Mcs
 W=8
 L=8
 nf=1
@@ -120,12 +173,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 490 0 0 {name=l21 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {logic inverter} 100 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 710 0 0 {name=Mip1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=Mip1
 W=1
 L=0.15
 nf=1
@@ -139,12 +187,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 710 0 0 {name=l25 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 20 740 0 1 {name=l26 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 710 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {minimum nmos, static load} 400 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 710 0 0 {name=Min1
+C {devices/lab_pin.sym} 720 -260 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=Min1
 W=0.5
 L=0.15
 nf=1
@@ -158,12 +202,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 710 0 0 {name=l29 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 320 680 0 1 {name=l30 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 320 740 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 710 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {logic inverter} 100 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 930 0 0 {name=Mip2
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 800 -180 0 0 {name=l11 sig_type=std_logic lab=on}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -260 0 0 {name=Mip2
 W=1
 L=0.15
 nf=1
@@ -177,12 +218,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 930 0 0 {name=l33 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l34 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {minimum nmos, static load} 400 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 930 0 0 {name=Min2
+C {devices/lab_pin.sym} 1020 -260 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=Min2
 W=0.5
 L=0.15
 nf=1
@@ -196,12 +233,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 930 0 0 {name=l37 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 320 900 0 1 {name=l38 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 320 960 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 930 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {hold driver} 100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=Mip3
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1320 -180 0 0 {name=l14 sig_type=std_logic lab=en_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -260 0 0 {name=Mip3
 W=1
 L=0.15
 nf=1
@@ -215,12 +249,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1150 0 0 {name=l41 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 20 1180 0 1 {name=l42 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 20 1120 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {minimum nmos, static load} 400 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1150 0 0 {name=Min3
+C {devices/lab_pin.sym} 1480 -260 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -100 0 0 {name=Min3
 W=0.5
 L=0.15
 nf=1
@@ -234,30 +264,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 1150 0 0 {name=l45 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 320 1120 0 1 {name=l46 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 320 1180 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1150 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {estimated wire load} 70 1360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1370 0 0 {name=cwo
+C {devices/lab_pin.sym} 1480 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 880 -110 0 0 {name=cwo
 m=1
 value=2f
 footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1340 0 1 {name=l49 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 0 1400 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {estimated wire load} 370 1360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1370 0 0 {name=cwe
+device="ceramic capacitor"}
+C {devices/capa.sym} 1120 -110 0 0 {name=cwe
 m=1
 value=2f
 footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 300 1340 0 1 {name=l51 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 300 1400 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {injector: about 3x i_b when on; regular vt keeps its leakage off at ff 125 c} 100 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1590 0 0 {name=Minj
+device="ceramic capacitor"}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -380 0 0 {name=Minj
 W=1
 L=0.15
 nf=1
@@ -271,7 +289,4 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1590 0 0 {name=l53 sig_type=std_logic lab=en_n}
-C {devices/lab_pin.sym} 20 1620 0 1 {name=l54 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1590 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -380 0 1 {name=l17 sig_type=std_logic lab=vdd}
