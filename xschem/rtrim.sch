@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/rtrim.py: edit the script, not this file} -600 -100 0 0 0.2 0.2 {}
+T {typed out by xschem/rtrim.py: edit the script, not this file} -600 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 40 0 0 {name=p1 lab=vr}
 C {devices/iopin.sym} -600 80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 120 0 0 {name=p3 lab=vdd}

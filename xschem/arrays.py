@@ -1,4 +1,5 @@
-"""Writes xschem schematic text: ports, kit devices on a grid with labels on their pins, a reason beside each."""
+"""Writes the schematic text of the regular trim arrays (ctrim, rtrim): ports, kit devices on a grid with labels on
+their pins, a reason beside each."""
 
 HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
@@ -28,7 +29,7 @@ class Schematic:
         self.lines = list(HEADER)
         self.label_count = 0
         self.port_count = 0
-        self.text(f"typed out by xschem/gen/{cell}.py: edit the script, not this file", -600, -100)
+        self.text(f"typed out by xschem/{cell}.py: edit the script, not this file", -600, -100)
         self.y = 0
         self.x = 0
         self.column = 0
@@ -103,11 +104,6 @@ class Schematic:
         self.label(minus, x, y + 30)
         if body is not None:
             self.label(body, x - 20, y, right=False)
-
-    def inverter(self, name, gate, output, nmos_width, pmos_width, reason):
-        """static cmos inverter Mnamen/Mnamep at l 0.15, bodies on vss and vdd"""
-        self.mos("nfet_01v8", f"M{name}n", output, gate, "vss", "vss", nmos_width, 0.15, 1, reason)
-        self.mos("pfet_01v8", f"M{name}p", output, gate, "vdd", "vdd", pmos_width, 0.15, 1, reason)
 
     def mim(self, name, top, bottom, width=1, length=1, reason=""):
         x, y = self.place(reason, 70)

@@ -1,7 +1,7 @@
 """Trimmed resistor r: base plus five binary segments, each high_po or generic_po chosen by tc, at the vss end."""
 from pathlib import Path
 
-from schematic import Schematic
+from arrays import Schematic
 
 LSB_RESISTANCE = 622.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
 BITS = 5
@@ -53,4 +53,4 @@ for bit in range(BITS):
           "static code inverter")
     s.mos("nfet_01v8", f"Min{bit}", f"tcb{bit}", f"tc{bit}", "vss", "vss", INVERTER_NMOS_WIDTH, 0.15, 1,
           "minimum nmos, static")
-s.write(Path(__file__).resolve().parent.parent / "rtrim.sch")
+s.write(Path(__file__).resolve().parent / "rtrim.sch")

@@ -2,7 +2,7 @@
 import math
 from pathlib import Path
 
-from schematic import Schematic
+from arrays import Schematic
 
 BITS = 10
 PAIR_BITS = 5              # bits 0 .. 4: 2**k series pairs; bits 5 .. 9: 2**(k-1) units in parallel
@@ -78,4 +78,4 @@ for bit in range(BITS):
         for _ in range(units):
             unit += 1
             s.mim(f"C{unit}", "vint", f"b{bit}", UNIT_SIDE, UNIT_SIDE)
-s.write(Path(__file__).resolve().parent.parent / "ctrim.sch")
+s.write(Path(__file__).resolve().parent / "ctrim.sch")
