@@ -127,13 +127,12 @@ the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit
 
 | path | contents |
 |---|---|
-| xschem/CELL.sch | the seven leaf cells: bias, startup, rtrim, integ, ctrim, cmc, outbuf |
-| xschem/gen/ | the scripts that typed out those schematics; edit a script and rerun it, not the .sch |
+| xschem/CELL.sch | the seven leaf cells: bias, startup, integ, cmc and outbuf drawn with wires; rtrim and ctrim, the regular arrays, typed out |
+| xschem/rtrim.py, ctrim.py | the scripts that type out the two arrays, with their writer arrays.py; edit a script and rerun it, not its .sch |
 | spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
 | layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; png.py for its picture |
 | benches/ | ngspice decks, one a bench |
 | retrim/ | trim procedure, its fit and fitted constants, trim bench, waveform measurements and bench post-processing, plots, the crossing-corner record |
 | signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core) and pending |
 | records/ | the configuration of the crossing-corner record (make crossings), outside CI |
-| docs/ | design notes, review status, attempts, the crossing-corner record |
-| doc/design_review.rst | the design review of the plan |
+| docs/ | design notes, the design review of the plan (design-review.md), review status, attempts, the crossing-corner record |

@@ -1,6 +1,6 @@
 # Review status
 
-Each finding of the design review of the plan (doc/design_review.rst) with the bench, test or run that shows it in
+Each finding of the design review of the plan (docs/design-review.md) with the bench, test or run that shows it in
 the current design, and its result. Figures of the DR rows are from the schematic of the first cut unless they say
 otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 `signoff sim signoff/retrim_clock.toml X`.
@@ -28,7 +28,7 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | R3-4 tau and its spread | signoff sim cmc (tau_ns) at each corner | schematic 2.35 ns; extracted core 3.85 ns at typical (8.38 ns before the comparator's changes, docs/attempts/core-4) | tau within 1.5 ns and +-0.1 ns of spread (listed: tau) |
 | R3-5 reference at ff, 125 C, 1.62 V | signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml | bias_start 5450 ns before; 151 ns on the extracted core (signoff run, .ci/run on a clean clone) | |
 | R3-6 mismatch | mismatch row, 30 samples on the extracted core | 0.98 % sigma/mean (1.84 % before) | contribution table and 200 samples (listed: mismatch-table) |
-| R3-7 leaves as label grids | | owed by the next piece of work (listed: leaf-schematics) | the redrawn leaves |
+| R3-7 leaves as label grids | bias, startup, cmc, outbuf and integ redrawn with wires; each netlist compared, sorted, with the one before (docs/design-notes.md, Leaf schematics); signoff run signoff/rosc_core.toml | all five identical after sorting; rosc_core SIGNOFF PASS, 30311 um^2 | |
 | R3-8 power | signoff sim power on the extracted core | 538 uW at typical (574 uW on the first cut's schematic), under 540 uW and over the 450 uW budget | a table by branch from runs |
 | R4-1 tc span with two resistors | rtrim with the whole of R swapped (span about 380 ppm/K); trim rows | second cut's schematic: codes 6 to 29 fit the span; extracted core: the TC moves past the span (see R3-1) | a shorter tau |
 | R4-2 n0's spread | the procedure's n0 estimate from the two frequencies (make trimfit) | second cut's schematic: every judged corner within 0.5 %, the estimate leaves 9 to 15 LSBs | refit on the extracted core (listed: trim-fit) |
