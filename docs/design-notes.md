@@ -455,6 +455,41 @@ The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at 
 **The resistor-trim switches took 0.51 % of R at ss, 125 C, 1.62 V.** The switches are 20 % wider (72 um, bit 4
 96 um): 0.42 %.
 
+## Leaf schematics
+
+bias, startup, cmc, outbuf and integ are wired xschem schematics, written by hand in xschem's file format with the
+kit's sky130_fd_pr symbols: vdd on a rail at the top, vss at the bottom, signal flow left to right, a wire for each
+local connection. Labels stand only on ports, supplies and bodies, and on the lines that cross the drawing (vbp and
+vbpc at the copies' gates, xg; t1b, t2b, t2, lb, lockb and q in cmc's logic; holdn, rst1, rst2 and q in outbuf).
+Every internal net keeps its name through a lab_wire tag on its wire (cp1, sn, n1, vdet1, d1, ya, ...), since the
+benches probe such nets and layout/rosc_core.tcl reads the netlists by device and net name. integ's 24 MIM units
+are drawn in two rows of 12 under their own names C1 to C24; an instance vector would have renamed them. The reason
+for each size stands beside its device; the logic gates of cmc carry one text a gate. ctrim and rtrim, the
+regular arrays, stay typed out by xschem/ctrim.py and xschem/rtrim.py through their writer xschem/arrays.py.
+
+**Comparison with the netlists before the redraw.** `make netlist` was run before any change and
+build/xschem/*.spice copied outside the repository. After the redraw each leaf's netlist was compared with its
+copy once, with continuation lines joined, the sch_path comment dropped and the lines sorted:
+
+    norm() { sed -e ':a;N;$!ba;s/\n+/ /g' "$1" | grep -v '^\*\* sch_path' | tr -s ' ' | sed 's/ *$//' | sort; }
+    diff <(norm saved/CELL.spice) <(norm build/xschem/CELL.spice)
+
+bias, startup, cmc, outbuf and integ: identical after sorting (and line for line, since the instances stand in
+the old order); ctrim and rtrim: identical after sorting once their scripts had moved. xschem's netlister logs
+(build/xschem/*.log) are empty. `signoff run signoff/rosc_core.toml` on the redrawn leaves: SIGNOFF PASS
+rosc_core: 6 passed (lock, pex, lvs, drc, spec, faults), rosc_core.area_um2=30311.
+
+**The planted fault dead_injector** now patches xschem/startup.sch: it takes out the wire from Minj's gate to en_n
+and labels the gate's stub hold. On a copy of the worktree with the patch applied, `make netlist` changes one line
+of build/xschem/startup.spice, `XMinj inj en_n vdd vdd` to `XMinj inj hold vdd vdd`, and
+`signoff sim signoff/retrim_clock.toml bias --corner typical --samples 0` there gives bias.t_start_ns = 6707.5
+(limit 500) with i_b at 0.24 nA: the reference never starts. tests/faults/vgs_length.patch still applies to
+layout/rosc_core.tcl (`patch -p1 --dry-run`).
+
+**outbuf's reason for rst2 named the wrong input.** The text that the script wrote beside MR2n1 read "rst2 =
+not(not q and not hold and rst1)": one text served both sides. rst2's own input is qbn, so the drawing reads "not
+qb"; the netlist was right.
+
 ## Open
 
 **tau on the extracted core is 3.9 ns, against 1.5 ns** (cmc bench, typical). It shifts the period's TC by about
