@@ -1,5 +1,5 @@
 CELLS := bias startup rtrim integ ctrim cmc outbuf
-BENCHES := osc startup supply power bias bias_loop trim jitter ctrim integ cmc
+BENCHES := osc startup supply power bias bias_loop trim model jitter ctrim integ cmc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 FIT_CORNERS := tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high
@@ -8,7 +8,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 layout layout_png $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 model-records layout layout_png $(BENCHES)
 
 all: netlist
 
@@ -71,6 +71,11 @@ trimfit: netlist
 	signoff sim retrim/trimfit.toml ctrim --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit-ctrim
 	signoff sim retrim/trimfit.toml trimfit --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit
 	$(PYTHON) -m retrim.fit $(BUILD)/trimfit/spec $(BUILD)/trimfit-ctrim/spec --corners $(FIT_CORNERS)
+
+# the period model at each corner's process and passives at 1.8 V, and its long records in records/model
+model-records: netlist layout
+	signoff sim records/model.toml model_ends --corner typical,slow,fast --samples 0 --at vdd=1.8 -j 3 --out $(BUILD)/model-records
+	$(PYTHON) -m retrim.records $(BUILD)/model-records/spec/model_ends records/model
 
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
 mismatch200: netlist

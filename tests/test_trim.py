@@ -1,10 +1,11 @@
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from retrim import trim
+from retrim import model, records, trim
 from retrim.trim import Design, Die, TrimError
 
 # a die with no curvature, a fixed delay, a fixed n0 and no R shift, so that codes follow by hand
@@ -14,6 +15,7 @@ CURVED = Design(n0=250.0, n0_period=60.0, n0_tc=2.0e5, alpha_ref=-20e-6, tau27=1
                 alpha_step=12.2e-6, shift_low=4.0e-4, shift_high=8.0e-4, bow_256=0.005, bow_768=-0.006,
                 bow_1023=-0.01)
 TARGET = 0.5 / 32e6
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def made_die(design, t27, alpha16):
@@ -202,3 +204,81 @@ def test_stale_constants_fail(monkeypatch):
     monkeypatch.setitem(sys.modules, "retrim.constants", Stale)
     with pytest.raises(TrimError):
         trim.fitted()
+
+
+# model-made dies: the period model of each corner (records/model, make model-records), and dies with R and C moved
+# apart, which keep one corner's comparator and integrator and take the resistor (every segment and switch) from
+# another corner's record and the frequency array from a third; their codes are known by exhaustive search in the
+# model
+RECORDS = ROOT / "records" / "model"
+MISSES = ROOT / "tests" / "cases" / "trim_model_misses.txt"
+MOVES = {"typical": ("typical", "typical", "typical"), "slow": ("slow", "slow", "slow"), "fast": ("fast", "fast", "fast"),
+         "typical_r_high_c_low": ("typical", "slow", "fast"), "typical_r_low_c_high": ("typical", "fast", "slow"),
+         "slow_rc_low": ("slow", "fast", "fast"), "fast_rc_high": ("fast", "slow", "slow")}
+DIES = list(MOVES)
+
+
+def moved(built, resistor_from, array_from):
+    """built with another record's resistor and frequency array; the array's change of charge at fc = 512 moves
+    each side's charge per volt with it"""
+    sides = tuple(model.Side(tuple(k + (array_from.array[512] - built.array[512]) / side.a for k in side.kappa),
+                             side.rho, side.tau, side.vtrip, side.a, side.sigma) for side in built.sides)
+    return model.Model(built.corner, built.vdd, built.temps, resistor_from.resistor, sides, array_from.array)
+
+
+def made(name):
+    base, resistor_from, array_from = (model.load(RECORDS / f"{corner}.json") for corner in MOVES[name])
+    return moved(base, resistor_from, array_from)
+
+
+def listed_misses():
+    """die name: the figure written beside it, from the expected-miss list"""
+    found = {}
+    for line in MISSES.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, figure = line.split(None, 1)
+            found[name] = figure
+    return found
+
+
+def trimmed(die):
+    codes, reason = records.procedure(die)
+    if codes is None:
+        return None, reason
+    return records.outcome(die, codes), ""
+
+
+@pytest.mark.parametrize("name", DIES)
+def test_model_made_die(name):
+    die = made(name)
+    best = records.outcome(die, records.best_codes(die))
+    assert 0 <= best["fc"] <= 1023 and 0 <= best["tc"] <= 31
+    result, reason = trimmed(die)
+    met = result is not None and abs(result["f_err_pct"]) <= 1.0 and result["drift_pct"] <= 1.5
+    if name in listed_misses():
+        assert not met, f"{name} now meets the limits: remove it from {MISSES.name}"
+    else:
+        assert met, f"{name}: {reason or result} against best codes {best}"
+
+
+def test_miss_list_names_only_known_dies():
+    assert set(listed_misses()) <= set(DIES)
+
+
+def test_moved_die_takes_its_parts():
+    typical, slow, fast = (made(name) for name in ("typical", "slow", "fast"))
+    die = made("typical_r_high_c_low")
+    assert die.resistor.value(16, 27.0) == pytest.approx(slow.resistor.value(16, 27.0))
+    assert die.resistor.value(16, 27.0) > typical.resistor.value(16, 27.0)
+    assert die.array == fast.array and die.sides[0].tau == typical.sides[0].tau
+    shift = (fast.array[512] - typical.array[512]) / typical.sides[1].a
+    assert die.kappa(die.sides[1], 512, 27.0) == pytest.approx(typical.kappa(typical.sides[1], 512, 27.0) + shift)
+
+
+def test_missing_or_garbled_model_record_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load(tmp_path / "typical.json")
+    text = (RECORDS / "fast.json").read_text().replace('"tau"', '"delay"', 1)
+    (tmp_path / "fast.json").write_text(text)
+    with pytest.raises(model.ModelError):
+        model.load(tmp_path / "fast.json")

@@ -48,7 +48,7 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 | startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.11 | met |
 | mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 | | | met |
 | power into 50 fF (power.p_uw) | at most 600 uW | 538 | | | met |
-| model against transistors (model.err_pct) | at most 1 % | not built | | | open |
+| model against transistors (model.err_pct) | at most 1 % | 0.052 | 0.051 | 0.117 | met |
 | jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.1 | 14.1 | 13.1 | met |
 | bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 160 | 109 | met |
 | bias_injector_off (bias.inject_pct) | at most 1 % | 0.00008 | 0.000002 | 0.090 | met |
@@ -69,7 +69,9 @@ its core row (duty 50.7 to 50.9 %), SIGNOFF PASS. docs/crossings.md records the 
 corners (`make crossings`). The start-up bench gives the first clock edge 122 ns (typical) and 86 ns (fast) after
 the supply reaches 95 %.
 
-The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
+The model row comes from `signoff sim signoff/retrim_clock.toml model --corner X --samples 0` at each corner
+(docs/design-notes.md, Model), not yet from a whole signoff run. The rows still open, with their reasons, are listed
+in signoff/pending, which `make check` prints.
 
 ![start-up](docs/startup.png)
 
@@ -90,7 +92,8 @@ rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^
 `make layout` draws rosc_core (build/layout/rosc_core.gds, from layout/rosc_core.tcl) and `make layout_png` pictures
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
-bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md, and
+bias, bias_loop, trim, model, jitter, ctrim, integ and cmc. `make model-records` runs the period model at each corner
+at 1.8 V and writes its long records to records/model (about 7 minutes on three cores). `make tcsweep` runs the TC sweep of docs/design-notes.md, and
 `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
 docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.
@@ -132,8 +135,8 @@ the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit
 | spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
 | layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; png.py for its picture |
 | benches/ | ngspice decks, one a bench |
-| retrim/ | trim procedure, its fit and fitted constants, trim bench, waveform measurements and bench post-processing, plots, the crossing-corner record |
+| retrim/ | trim procedure, its fit and fitted constants, trim bench, period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record |
 | signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core) and pending |
-| records/ | the configuration of the crossing-corner record (make crossings), outside CI |
+| records/ | the configurations of the crossing-corner record (make crossings) and of the model's records (make model-records), outside CI; records/model holds the model's parameters and tables at each corner |
 | docs/ | design notes, review status, attempts, the crossing-corner record |
 | doc/design_review.rst | the design review of the plan |

@@ -471,3 +471,62 @@ the trip. The fc transfer is then not monotonic at the low codes (f(0) below f(5
 array's step near code 0 is about 0.53 % on the extraction, over the specification's 0.5 %. Not fixed yet: the base
 was cut to recentre 32 MHz within the power budget while tau is long; a shorter tau lets it return to about 60
 units.
+
+## Model
+
+The period model (retrim/model.py) gives each half period as R(tc, T) * (C_eff(fc, T) / a) * rho(T) + tau(T, S)
+and the period as the sum of both sides' halves. Its parameters come from block runs that the model bench
+(retrim/modelbench.py, bench model) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on the
+extracted core with its real neighbours from benches/rosc_bench.spice, so that the bench's block runs never go
+through the instance lines of spice/rosc.spice. The whole macro runs only once, at mid codes and the corner's own
+temperature, through benches/clock_bench.spice as in the trim bench, and err_pct is the model's period against it.
+
+| parameter | block run | taken as |
+|---|---|---|
+| R(tc, T) | rtrim alone fed with the macro's own I_B (from the ramp runs, on a parabola in T), at -40, -5, 27, 75 and 125 C, tc = 0 (every segment high_po) and 31 (every one generic_po), every node of the chain printed | each segment's and each switch's R27, tc1 and tc2 by least squares; R(tc, T) is the sum of the selected ones. It is checked against V(vr) / I at tc = 8, 16 and 24 (r_fit_pct) |
+| C_eff / a, each side | the running macro's blocks at fc = 512 at -40, 27 and 125 C (1.2 us, ramps released from 0.6 us on) | I_B over the ramp times the time from release to the static trip, over the trip voltage |
+| a, each side | the same at fc = 1023, 27 C, and the array alone (ac at vint = 0.35 V, every code, 27 C) | the array's C(1023) - C(512) over the change of C_eff / a |
+| rho, each side | static trip: each side swept with vint forced through 1 ohm and the other side at 0 V, at -40, 27 and 125 C | V_trip over I_B at the trip times R(16, T) |
+| tau, sigma, each side | the ramp runs | trip to the other side's release; sigma from tau at fc = 1023 against 512, tau ~ S^-sigma with S = V_trip / t_ramp |
+| C(fc) | the array run | C_eff / a moves by (C(fc) - C(512)) / a |
+| jitter | the jitter bench's circuit and .noise analyses (benches/jitter.sp, on the schematic leaves, as the jitter row) at the corner | its noise charge over a ramp and the comparator's noise referred to vint, on the model's own C_eff, charging current and slope |
+
+Between -40, 27 and 125 C, C_eff / a, rho and tau follow the parabola through the three runs. The model takes rho
+and tau at tc = 16 for every tc code, so a tc code's change of I_B reaches the period through R alone.
+
+Model against transistors at mid codes (`signoff sim signoff/retrim_clock.toml model --corner typical`, then
+`--corner slow` and `--corner fast`, `--samples 0`, each corner at its own temperature and supply; about 5.5 min of
+wall time a corner with three running at once):
+
+| corner | f transistors MHz | f model MHz | err_pct | R kohm | C_eff fF (side 1 / 2) | a | rho | V_trip V | tau ns (side 1 / 2) | sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 31.976 | 31.960 | 0.052 | 19.35 | 910.2 / 907.8 | 1.023 / 1.027 | 0.687 | 0.655 | 3.72 / 3.99 | 0.13 / 0.14 |
+| slow | 22.527 | 22.516 | 0.051 | 21.27 | 1150.0 / 1147.1 | 1.030 / 1.033 | 0.741 | 0.703 | 4.50 / 4.80 | 0.16 / 0.16 |
+| fast | 44.673 | 44.621 | 0.117 | 18.00 | 712.5 / 709.7 | 1.017 / 1.021 | 0.616 | 0.600 | 3.35 / 3.57 | 0.09 / 0.10 |
+
+The model reads slow of the transistors at every corner. The resistor's segment model meets V(vr) / I within 0.002,
+0.006 and 0.017 % (r_fit_pct). With the jitter run, the model's period jitter is 13.7, 15.5 and 13.1 ps at typical,
+slow and fast at 1.8 V (make model-records).
+
+The planted fault tests/faults/fc_bus_swap.patch swaps fc8 and fc9 at the second array's instance in
+spice/rosc.spice. Applied by hand to a copy of the project, `signoff sim signoff/retrim_clock.toml model --corner
+typical --samples 0` gave err_pct 16.3 % (transistors 37.17 MHz, model 31.96 MHz); `signoff run --only faults`
+was not used, as it runs every fault of the configuration at every corner.
+
+**Long records.** `make model-records` runs the model bench at typical, slow and fast with vdd at 1.8 V (records/model.toml,
+which adds the whole macro at fc = 0 and 1023 at 27 C) and writes records/model: each corner's parameters
+(CORNER.json) and the tables trim.csv, f_temp.csv, fc_transfer.csv, tc_span.csv and fc_ends.csv, all of the model
+but fc_ends.csv. The trim procedure refuses the typical and slow dies of the model as it does the transistors'
+(least drift at tc = -2 and -4), and gives the fast die fc 953, tc 5, +1.59 % at 27 C and 1.36 % of drift (the
+trim bench on the transistors gave +1.71 % and 1.54 %). The best codes by exhaustive search in the model, fc nearest
+32 MHz for each tc and then the tc of least drift, reach 1.52 % of drift at typical and 2.61 % at slow, both at
+tc = 0: the period's TC lies outside the resistor trim's span there. The tc span at fc = 512 runs from -34 to
+-317 ppm/K at typical (tc 0 to 31), so the least drift wants a code below 0.
+
+**The array's capacitance table came back as one row.** wrdata of a vector in the const plot wrote a single line.
+The deck echoes each code's capacitance and the bench reads them from the log, refusing a table with a code
+missing.
+
+**At fast a printed line of the resistor run was broken by a note of ngspice.** "Starting dynamic gmin stepping"
+arrived on stderr in the middle of a line on stdout, which were one file. stdout and stderr go to files of their
+own, and a garbled line is refused.

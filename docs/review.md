@@ -9,11 +9,11 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 |---|---|---|---|
 | DR1 bias fits 1.62 V | signoff sim bias --corner slow (hr_* figures) | least VDS - VDSAT 0.116 V (mp1m) at slow; copy_ratio 1.012 | the fast corner's table in the corners work |
 | DR2 trim range and step | signoff sim ctrim --corner typical,slow,fast; fc = 0 and 1023 with the trim bench's deck writer at 27 C, 1.8 V | largest step 0.486 % (slow), monotonic; fc = 1023 reaches 31.33 MHz at ss with R and C low, fc = 0 59.8 MHz at slow's process and passives | the 5 % spare at the top of the range (2.1 % today) |
-| DR3 R corner against C corner | tests/test_trim.py, tests/test_fit.py; the trim bench passes the procedure two frequencies only; constants fitted at corners other than the judged ones (make trimfit) | f error -0.12, -0.33, -0.49 % at typical, slow, fast (signoff sim trim) | model-made dies with R and C moved apart (with the model) |
+| DR3 R corner against C corner | tests/test_trim.py, tests/test_fit.py; the trim bench passes the procedure two frequencies only; constants fitted at corners other than the judged ones (make trimfit) | f error -0.12, -0.33, -0.49 % at typical, slow, fast (signoff sim trim); model-made dies (tests/test_trim.py, seven dies from records/model with R and C moved apart): refused at five, +1.59 and +1.77 % at the two fast ones, all listed misses (tests/cases/trim_model_misses.txt) | a procedure that trims the extracted core's dies |
 | DR4 start-up over ramps | signoff sim bias (four supply cases); fault dead_injector | t_start 146, 168 and 159 ns (typical, slow, fast), injector 0.073 % at worst (fast); the planted fault dead_injector fails bias_start (signoff run, faults) | none at typical |
 | DR5 both integrators charging | signoff sim startup (second copy from vint1 = vint2 = 0.9 V, q = qb = 0); signoff sim cmc (both_q, final_q) | both starts oscillate; err_pct at most 0.18 % at all three corners; both_q = both_qb = 1 and final q = 1, qb = 0 in the cmc bench | none at typical |
 | DR6 loop at its conducting point | signoff sim bias_loop | phase margin 60.3, 54.3 and 67.3 deg; ib_op_ua equals ib_tran_ua (45.0, 39.5 and 51.9 uA) at typical, slow and fast | none |
-| DR7 gate charge and tau in the model | signoff sim integ (c_eff_ff); signoff sim cmc (tau_ns) | c_eff 933 fF, 0.6 % from the AC value (939 fF); tau 2.3 ns with an ideal 50 uA bias | the model row |
+| DR7 gate charge and tau in the model | signoff sim integ (c_eff_ff); signoff sim cmc (tau_ns) | c_eff 933 fF, 0.6 % from the AC value (939 fF); tau 2.3 ns with an ideal 50 uA bias; model row on the extracted core: C_eff from the ramp to the trip in the running macro, tau measured, err_pct 0.052, 0.051, 0.117 % (signoff sim model, each corner) | |
 | DR8 supply share of switches and delays | signoff sim supply | 0.24, 0.27 and 0.18 % at typical, slow and fast (27 C) | trimmed-code supply row at every corner (trim bench, vdd_dev_pct) |
 | DR9 mismatch | mismatch row, 30 samples in signoff run | 1.84 % sigma/mean, missed (signoff/pending) | 200 samples outside CI; extracted core |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
@@ -32,5 +32,5 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | R3-8 power | signoff sim power on the extracted core | 538 uW at typical (574 uW on the first cut's schematic), under 540 uW and over the 450 uW budget | a table by branch from runs |
 | R4-1 tc span with two resistors | rtrim with the whole of R swapped (span about 380 ppm/K); trim rows | second cut's schematic: codes 6 to 29 fit the span; extracted core: the TC moves past the span (see R3-1) | a shorter tau |
 | R4-2 n0's spread | the procedure's n0 estimate from the two frequencies (make trimfit) | second cut's schematic: every judged corner within 0.5 %, the estimate leaves 9 to 15 LSBs | refit on the extracted core (listed: trim-fit) |
-| R4-3 drawn core and its benches | rosc_core's ports inj and xg joined in spice/rosc.spice; bias, bias_loop, cmc and integ benches on benches/rosc_bench.spice; every row of signoff/retrim_clock.toml on the extraction | bias_loop pm 66 to 87 deg on the extracted core (signoff sim bias_loop --corner typical,slow,fast); benches/bias_loads.spice deleted | the model's block runs (with the model) |
+| R4-3 drawn core and its benches | rosc_core's ports inj and xg joined in spice/rosc.spice; bias, bias_loop, cmc and integ benches on benches/rosc_bench.spice; every row of signoff/retrim_clock.toml on the extraction | bias_loop pm 66 to 87 deg on the extracted core (signoff sim bias_loop --corner typical,slow,fast); benches/bias_loads.spice deleted; the model's block runs instantiate the extracted core from benches/rosc_bench.spice, and the fault fc_bus_swap at rosc.spice's instance moves err_pct to 16.3 % at typical (by hand on a copy) | |
 | R4-4 CI time | signoff/retrim_clock.toml keeps three corners; crossings in signoff/crossings.toml | see DR12 | |
