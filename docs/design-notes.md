@@ -513,10 +513,33 @@ spice/rosc.spice. Applied by hand to a copy of the project, `signoff sim signoff
 typical --samples 0` gave err_pct 16.3 % (transistors 37.17 MHz, model 31.96 MHz); `signoff run --only faults`
 was not used, as it runs every fault of the configuration at every corner.
 
-**Long records.** `make model-records` runs the model bench at typical, slow and fast with vdd at 1.8 V (records/model.toml,
-which adds the whole macro at fc = 0 and 1023 at 27 C) and writes records/model: each corner's parameters
-(CORNER.json) and the tables trim.csv, f_temp.csv, fc_transfer.csv, tc_span.csv and fc_ends.csv, all of the model
-but fc_ends.csv. The trim procedure refuses the typical and slow dies of the model as it does the transistors'
+At mid codes and the block runs' temperatures, the model's ramp and delay are those of the block runs, so err_pct
+there checks the wiring of the whole macro against the blocks' and I_B of the running ramp against the static trip's.
+Away from those points the model predicts: R(tc, T) from the segments, the parabola in T, and the array with a and
+sigma in fc. For the fast die the procedure gives fc 953, tc 5 from the model's two frequencies, and the model
+gives +1.59 % at 27 C and 1.36 % of drift there at 1.8 V (records/model/trim.csv); from the transistors' two
+frequencies it gives fc 954, tc 5, where the trim bench's transistors gave +1.71 % and 1.54 % (signoff run, README).
+
+**Long records.** `make model-records` runs the model bench at typical, slow and fast with vdd at 1.8 V
+(records/model.toml, whose bench model_ends adds the whole macro at fc = 0, 64, 128, 256, 384 and 1023 at 27 C and
+tc 16; about 11 minutes on three cores) and writes records/model: each corner's parameters (CORNER.json) and the
+tables trim.csv, f_temp.csv, fc_transfer.csv, tc_span.csv, all of the model, and fc_transistors.csv, the
+transistors at those codes against the model:
+
+| fc | typical: transistors / model MHz | slow | fast |
+|---|---|---|---|
+| 0 | 33.07 / 74.50 | 26.28 / 59.23 | 42.39 / 94.60 |
+| 64 | 30.28 / 63.49 | 23.59 / 48.84 | 39.44 / 83.30 |
+| 128 | 49.57 / 55.46 | 37.96 / 41.69 | 36.84 / 74.54 |
+| 256 | 44.31 / 44.43 | 32.31 / 32.39 | 57.02 / 61.73 |
+| 384 | 37.136 / 37.140 | 26.550 / 26.543 | 52.806 / 52.794 |
+| 1023 | 20.614 / 20.611 | 14.099 / 14.098 | 30.883 / 30.883 |
+
+From fc = 384 up the model holds within 0.03 % at every corner. Below it the transistors fall to about half the
+model's frequency (fc 0 and 64 everywhere, 128 at fast), as if every other half period were lost, and the fc
+transfer of the transistors is not monotonic (f at 64 below f at 0): this is the failure of the low codes listed as
+fc-low-codes in signoff/pending, and the model's fc_transfer.csv does not hold there. The model's own transfer is
+monotonic with steps of 0.06 to 0.31 % (typical), 0.07 to 0.37 % (slow) and 0.06 to 0.25 % (fast). The trim procedure refuses the typical and slow dies of the model as it does the transistors'
 (least drift at tc = -2 and -4), and gives the fast die fc 953, tc 5, +1.59 % at 27 C and 1.36 % of drift (the
 trim bench on the transistors gave +1.71 % and 1.54 %). The best codes by exhaustive search in the model, fc nearest
 32 MHz for each tc and then the tc of least drift, reach 1.52 % of drift at typical and 2.61 % at slow, both at
