@@ -93,7 +93,8 @@ rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, model, jitter, ctrim, integ and cmc. `make model-records` runs the period model at each corner
-at 1.8 V and writes its long records to records/model (about 7 minutes on three cores). `make tcsweep` runs the TC sweep of docs/design-notes.md, and
+at 1.8 V and writes its long records to records/model (about 11 minutes on three cores). `make tcsweep` runs the TC
+sweep of docs/design-notes.md, and
 `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
 docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.

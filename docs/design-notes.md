@@ -495,8 +495,7 @@ Between -40, 27 and 125 C, C_eff / a, rho and tau follow the parabola through th
 and tau at tc = 16 for every tc code, so a tc code's change of I_B reaches the period through R alone.
 
 Model against transistors at mid codes (`signoff sim signoff/retrim_clock.toml model --corner typical`, then
-`--corner slow` and `--corner fast`, `--samples 0`, each corner at its own temperature and supply; about 5.5 min of
-wall time a corner with three running at once):
+`--corner slow` and `--corner fast`, `--samples 0`, each corner at its own temperature and supply):
 
 | corner | f transistors MHz | f model MHz | err_pct | R kohm | C_eff fF (side 1 / 2) | a | rho | V_trip V | tau ns (side 1 / 2) | sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -505,8 +504,12 @@ wall time a corner with three running at once):
 | fast | 44.673 | 44.621 | 0.117 | 18.00 | 712.5 / 709.7 | 1.017 / 1.021 | 0.616 | 0.600 | 3.35 / 3.57 | 0.09 / 0.10 |
 
 The model reads slow of the transistors at every corner. The resistor's segment model meets V(vr) / I within 0.002,
-0.006 and 0.017 % (r_fit_pct). With the jitter run, the model's period jitter is 13.7, 15.5 and 13.1 ps at typical,
-slow and fast at 1.8 V (make model-records).
+0.006 and 0.017 % (r_fit_pct). The model's period jitter is 13.7, 15.7 and 12.9 ps at typical, slow and fast (the
+same runs), against 13.1, 14.1 and 13.1 ps of the jitter row, whose slope and capacitance are the schematic's.
+
+A run takes about 6.5 minutes of one core a corner (three corners at once on this machine): 2.3 minutes for the four
+ramp runs, 2.6 for the six static-trip sweeps, half a minute for the whole macro and 1.3 for the jitter deck, whose
+trip sweep steps gmin at each of its 701 points; the resistor and array runs take seconds.
 
 The planted fault tests/faults/fc_bus_swap.patch swaps fc8 and fc9 at the second array's instance in
 spice/rosc.spice. Applied by hand to a copy of the project, `signoff sim signoff/retrim_clock.toml model --corner
