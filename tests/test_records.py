@@ -94,3 +94,26 @@ def test_missing_corner_fails(tmp_path):
     with pytest.raises(ModelError):
         records.load_corners(tmp_path)
     assert records.main([str(tmp_path), str(tmp_path / "out")]) == 1
+
+
+class Stub:
+    def __init__(self, table):
+        self.table = table
+
+    def frequency(self, fc, tc, temp):
+        return self.table[temp]
+
+
+@pytest.mark.parametrize("cold, hot", [(32.32e6, 31.84e6), (31.84e6, 32.32e6), (31.68e6, 32.16e6)])
+def test_drift_takes_the_worse_end_either_way(cold, hot):
+    stub = Stub({-40.0: cold, 27.0: 32e6, 125.0: hot})
+    assert records.drift(stub, 512, 16, (-40.0, 27.0, 125.0)) == pytest.approx(1.0)
+
+
+def test_peak_takes_the_higher_side_in_either_order():
+    low, high = plain_side(vtrip=0.60), plain_side(vtrip=0.70)
+    first = records.transfer(plain_model(low, high))[512][3]
+    second = records.transfer(plain_model(high, low))[512][3]
+    assert first == pytest.approx(second)
+    built = plain_model(low, high)
+    assert first == pytest.approx(0.70 * (1 + 3e-9 / built.ramp(high, 512, 16, 27.0)))
