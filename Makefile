@@ -1,5 +1,5 @@
 CELLS := bias startup rtrim integ ctrim cmc outbuf
-BENCHES := osc startup supply power bias bias_loop trim jitter ctrim integ cmc
+BENCHES := osc startup supply power bias bias_loop trim jitter ctrim integ cmc ready_tb flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 FIT_CORNERS := tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high
@@ -7,12 +7,15 @@ PYTHON ?= python3
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ready_logic/base
+READY_GATES := $(BUILD)/ready/ready_logic.spice
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 layout layout_png $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 layout layout_png flow_results $(BENCHES)
 
 all: netlist
 
-netlist: $(NETLISTS) $(BUILD)/layout/rosc_core.spice
+netlist: $(NETLISTS) $(BUILD)/layout/rosc_core.spice $(READY_GATES)
 
 # xschem wants a writable ~/.xschem; give it one of its own so that an empty HOME works
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -25,6 +28,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # through spice/leaves.spice) is those leaves and spice/rosc_core.spice in one file
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := $(BUILD)/xschem/bias.spice $(BUILD)/xschem/integ.spice $(BUILD)/xschem/cmc.spice
+
+# the ready logic: the stock ORFS flow (flow/run.sh, work folder build/flow), then its final gate netlist as SPICE
+# with the kit's cell netlists
+
+flow_results: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/ready.sv flow/config.mk flow/ready.sdc flow/run.sh
+	rm -rf $(BUILD)/flow
+	@mkdir -p $(BUILD)
+	flow/run.sh >$(BUILD)/flow.log 2>&1 || { tail -20 $(BUILD)/flow.log; echo "the flow failed (see $(BUILD)/flow.log)"; exit 1; }
+	@test -s $@ -a -s $(FLOW_RESULTS)/6_final.odb || { echo "the flow wrote no final netlist (see $(BUILD)/flow.log)"; exit 1; }
+
+$(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
+	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 layout: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/rosc_core.spice
 
@@ -54,9 +71,8 @@ check: netlist layout test
 $(BENCHES): netlist
 	signoff sim signoff/retrim_clock.toml $@ --corner $(CORNER) --samples 0
 
-# the rows that the ready logic owes make signoff sim exit 1, so the demo goes on to its plot
 demo: netlist
-	-signoff sim signoff/retrim_clock.toml osc power startup --corner typical --samples 0
+	signoff sim signoff/retrim_clock.toml osc power startup --corner typical --samples 0
 	$(PYTHON) -m retrim.plots startup $(BUILD)/signoff/retrim_clock.sim.osc+power+startup/spec/startup/typical $(BUILD)/demo/startup.png
 
 tcsweep: netlist

@@ -1,11 +1,28 @@
-* the macro as a bench sees it: supply resistance, code pins through 1 kohm from the supply or ground, 50 fF on clk
+* the macro as a bench sees it: supply resistance, code pins through 1 kohm from the supply or ground, 50 fF on clk,
+* rst_n through 1 kohm, 20 fF on ready
 .include ../spice/retrim_clock.spice
 
+* rst_n released with the supply
 .subckt clock_bench vsupply clk fc=512 tc=16
 rsupply vsupply vdd 0.5
-xdut vdd 0 tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk retrim_clock
+xdut vdd 0 tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rst_n ready retrim_clock
 cload clk 0 50f
+rrst rst_n vsupply 1k
+cready ready 0 20f
+xpins vsupply tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 code_pins fc={fc} tc={tc}
+.ends clock_bench
 
+* rst_n from its own source
+.subckt clock_bench_reset vsupply clk rst_source ready fc=512 tc=16
+rsupply vsupply vdd 0.5
+xdut vdd 0 tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rst_n ready retrim_clock
+cload clk 0 50f
+rrst rst_n rst_source 1k
+cready ready 0 20f
+xpins vsupply tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 code_pins fc={fc} tc={tc}
+.ends clock_bench_reset
+
+.subckt code_pins vsupply tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 fc=512 tc=16
 * code pins: bit k of a code is floor(code/2^k) - 2*floor(code/2^(k+1))
 rt0h tc0 vsupply {1k + 1e12*(1 - (floor(tc/1) - 2*floor(tc/2)))}
 rt0l tc0 0 {1k + 1e12*(floor(tc/1) - 2*floor(tc/2))}
@@ -37,4 +54,4 @@ rf8h fc8 vsupply {1k + 1e12*(1 - (floor(fc/256) - 2*floor(fc/512)))}
 rf8l fc8 0 {1k + 1e12*(floor(fc/256) - 2*floor(fc/512))}
 rf9h fc9 vsupply {1k + 1e12*(1 - (floor(fc/512) - 2*floor(fc/1024)))}
 rf9l fc9 0 {1k + 1e12*(floor(fc/512) - 2*floor(fc/1024))}
-.ends clock_bench
+.ends code_pins

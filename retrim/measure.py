@@ -104,6 +104,18 @@ def first_edge(time, clock, level, after=0.0):
     return float(edges[0])
 
 
+def last_rise(time, value, level):
+    """Time of the last rising crossing of level, for a signal that ends above it (a rise that does not last is no
+    rise)."""
+    value = np.asarray(value, float)
+    if value[-1] < level:
+        raise MeasureError(f"the signal ends at {value[-1]:g}, below {level:g}, so it never stays high")
+    edges = crossings(time, value, level, "rise")
+    if len(edges) == 0:
+        raise MeasureError(f"the signal is above {level:g} from the start, so it has no rising edge")
+    return float(edges[-1])
+
+
 def settle_time(time, value, since, band, final=None):
     """Time from since until value stays within a relative band of its final value (the last sample's, by default).
 

@@ -43,21 +43,38 @@ def supply(folder):
     return found
 
 
+STARTUP_COLUMNS = ["clk", "vdd", "ready", "rst_n", "clk_early", "ready_early", "rst_n_early", "clk_ic"]
+
+
 def startup(folder):
-    data = measure.read_columns(folder / "startup.txt", ["clk", "vdd", "clk_ic"])
+    """Start-up of three copies: rst_n released late (clk, ready) and early (clk_early, ready_early) after a 10 ns
+    ramp, and a start from charged integrators (clk_ic). Supply-on, from which t_ready_ns counts, is the start of
+    the ramp (time 0), the earliest instant that could be called so."""
+    data = measure.read_columns(folder / "startup.txt", STARTUP_COLUMNS)
     time, final = data["time"], float(data["vdd"][-1])
+    level = final / 2
     ramped = measure.crossings(time, data["vdd"], 0.95 * final, "rise")
     if len(ramped) == 0:
         raise MeasureError("the supply never reaches 95 % of its final value")
     found = {}
-    for name, clock in (("", data["clk"]), ("_ic", data["clk_ic"])):
-        error, mean = measure.startup_error(time, clock, final / 2, 1.5e-6, 3.5e-6, 4.0e-6)
+    for name in ("", "_early", "_ic"):
+        error, mean = measure.startup_error(time, data[f"clk{name}"], level, 1.5e-6, 3.5e-6, 4.0e-6)
         found[f"err{name}_pct"] = error
         found[f"f{name}_mhz"] = mean / 1e6
     # clk rises with the supply while q is held, so the first clock edge is the first one after the ramp
-    found["t_first_ns"] = 1e9 * (measure.first_edge(time, data["clk"], final / 2, after=ramped[0]) - ramped[0])
-    # the locked figure is the worse of the ramp start and the charged start
-    found["err_pct"] = max(found["err_pct"], found.pop("err_ic_pct"))
+    found["t_first_ns"] = 1e9 * (measure.first_edge(time, data["clk"], level, after=ramped[0]) - ramped[0])
+    # the locked figure is the worst of the three starts
+    found["err_pct"] = max(found["err_pct"], found.pop("err_early_pct"), found.pop("err_ic_pct"))
+    for name in ("", "_early"):
+        release = measure.last_rise(time, data[f"rst_n{name}"], level)
+        ready = measure.last_rise(time, data[f"ready{name}"], level)
+        if ready <= release:
+            raise MeasureError(f"ready{name} rises at {ready:g} s, before rst_n{name} is released at {release:g} s")
+        after, _ = measure.startup_error(time, data[f"clk{name}"], level, ready, 3.5e-6, 4.0e-6)
+        found[f"t_release{name}_ns"] = 1e9 * release
+        found[f"t_ready{name}_ns"] = 1e9 * ready
+        found[f"err_after_ready{name or '_late'}_pct"] = after
+    found["err_after_ready_pct"] = max(found["err_after_ready_late_pct"], found["err_after_ready_early_pct"])
     return found
 
 

@@ -141,3 +141,17 @@ def test_read_columns(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError):
         measure.read_columns(path, ["a", "b"])
+
+
+def test_last_rise_is_the_rise_that_lasts():
+    time = np.array([0, 1e-6, 1.001e-6, 1.2e-6, 1.201e-6, 2e-6, 2.001e-6, 3e-6])
+    value = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert measure.last_rise(time, value, 0.9) == pytest.approx(2.0005e-6, abs=1e-12)
+
+
+def test_last_rise_of_a_signal_that_ends_low_or_starts_high_fails():
+    time = np.array([0, 1e-6, 1.001e-6, 3e-6])
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, np.array([0, 0, 1.8, 0.2]), 0.9)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, np.array([1.8, 1.8, 1.8, 1.8]), 0.9)

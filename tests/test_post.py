@@ -47,30 +47,89 @@ def test_power(tmp_path):
     assert post.power(tmp_path)["p_uw"] == pytest.approx(450.0, rel=1e-3)
 
 
-def test_startup_takes_the_worse_of_both_starts(tmp_path):
+SUPPLY = (np.array([0, 10e-9, 4e-6]), np.array([0, 1.8, 1.8]))
+
+
+def step(at, stop=4e-6, high=1.8):
+    return np.array([0, at - 0.5e-9, at + 0.5e-9, stop]), np.array([0, 0, high, high])
+
+
+def startup_case(path, late=None, early=None, charged=None, ready=(1.3e-6, 0.4e-6), release=(1.009e-6, 9e-9)):
     steady = clock(32e6, 4e-6, start=0.5e-6)
-    rises = list(0.4e-6 + np.arange(0, 3.59e-6, 31.25e-9))
-    rises[40] += 1.5e-9
-    late = clock_from_edges(np.array(rises), np.array(rises) + 15e-9, 4e-6)
-    supply = (np.array([0, 10e-9, 4e-6]), np.array([0, 1.8, 1.8]))
-    grid, (first, vdd, second) = on_grid(4e-6, steady, supply, late)
-    write(tmp_path / "startup.txt", grid, first, vdd, second)
-    found = post.startup(tmp_path)
-    assert found["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
+    waves = [late or steady, SUPPLY, step(ready[0]), step(release[0]), early or steady, step(ready[1]),
+             step(release[1]), charged or steady]
+    grid, columns = on_grid(4e-6, *waves)
+    write(path / "startup.txt", grid, *columns)
+    return post.startup(path)
+
+
+def perturbed(index, shift=1.5e-9, start=0.4e-6):
+    rises = list(start + np.arange(0, 3.59e-6, 31.25e-9))
+    rises[index] += shift
+    return clock_from_edges(np.array(rises), np.array(rises) + 15e-9, 4e-6)
+
+
+@pytest.mark.parametrize("where", ["late", "early", "charged"])
+def test_startup_err_pct_is_the_worst_of_three_starts(tmp_path, where):
+    # cycle 40 starts at 1.65 us, after 1.5 us: 31.25 ns shortened to 29.75 ns
+    found = startup_case(tmp_path, **{where: perturbed(40)})
     assert found["err_pct"] == pytest.approx(100 * (31.25 / 29.75 - 1), rel=1e-3)
-    write(tmp_path / "startup.txt", grid, second, vdd, first)
-    assert post.startup(tmp_path)["err_pct"] == pytest.approx(100 * (31.25 / 29.75 - 1), rel=1e-3)
+
+
+def test_startup_first_edge_and_ready_time(tmp_path):
+    found = startup_case(tmp_path)
+    assert found["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
+    assert found["t_ready_ns"] == pytest.approx(1300, abs=0.1)
+    assert found["t_ready_early_ns"] == pytest.approx(400, abs=0.1)
+    assert found["t_release_ns"] == pytest.approx(1009, abs=0.1)
+    assert found["err_after_ready_pct"] < 0.01
+
+
+@pytest.mark.parametrize("where, expected", [("late", 1.1e-6), ("early", 0.35e-6)])
+def test_startup_error_after_ready_is_the_worse_copy(tmp_path, where, expected):
+    # one edge 2 ns late just after ready, in one copy only: cycles of 33.25 and 29.25 ns
+    index = int(round((expected + 0.1e-6 - 0.4e-6) / 31.25e-9))
+    ready = (expected, 0.4e-6) if where == "late" else (1.3e-6, expected)
+    found = startup_case(tmp_path, **{where: perturbed(index, shift=2e-9)}, ready=ready)
+    assert found["err_after_ready_pct"] == pytest.approx(100 * (31.25 / 29.25 - 1), rel=1e-3)
+    other = "early" if where == "late" else "late"
+    assert found[f"err_after_ready_{where}_pct"] == pytest.approx(100 * (31.25 / 29.25 - 1), rel=1e-3)
+    assert found[f"err_after_ready_{other}_pct"] < 0.01
+
+
+def test_startup_error_after_ready_skips_cycles_before_ready(tmp_path):
+    # the late edge is at 0.9 us, before ready rises at 1.3 us (late) and after it rises at 0.4 us (early)
+    late = perturbed(16, shift=2e-9)
+    found = startup_case(tmp_path, late=late, early=late)
+    assert found["err_after_ready_early_pct"] == pytest.approx(100 * (31.25 / 29.25 - 1), rel=1e-3)
+    assert found["err_after_ready_late_pct"] < 0.01
+    found = startup_case(tmp_path, late=late)
+    assert found["err_after_ready_pct"] < 0.01
+
+
+def test_startup_ready_that_never_rises_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        startup_case(tmp_path, ready=(4.5e-6, 0.4e-6))
+
+
+def test_startup_ready_before_the_release_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        startup_case(tmp_path, ready=(0.9e-6, 0.4e-6))
+
+
+def test_startup_with_a_missing_column_fails(tmp_path):
+    grid, (wave, vdd) = on_grid(4e-6, clock(32e6, 4e-6), SUPPLY)
+    write(tmp_path / "startup.txt", grid, wave, vdd, wave)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
 
 
 def test_startup_first_edge_skips_the_supply_ramp(tmp_path):
     # clk held high from power-up, low at 60 ns, first clock edge at 0.5 us
     rises = np.array([5e-9] + list(0.5e-6 + np.arange(0, 3.4e-6, 31.25e-9)))
     falls = np.array([60e-9] + list(0.5e-6 + 15e-9 + np.arange(0, 3.4e-6, 31.25e-9)))
-    supply = (np.array([0, 10e-9, 4e-6]), np.array([0, 1.8, 1.8]))
     held = clock_from_edges(rises, falls, 4e-6)
-    grid, (clock_wave, vdd) = on_grid(4e-6, held, supply)
-    write(tmp_path / "startup.txt", grid, clock_wave, vdd, clock_wave)
-    assert post.startup(tmp_path)["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
+    assert startup_case(tmp_path, late=held)["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
 
 
 def bias_case(path, ramp_end, settle_at):

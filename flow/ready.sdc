@@ -1,0 +1,17 @@
+current_design ready_logic
+
+# 10 ns: twice the fastest clock of the macro (fast corner, fc = 0)
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_transition 0.3 [get_clocks clk]
+
+# the specification's 5 % derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# rst_n is asynchronous and only reaches the synchroniser's reset pins
+set_false_path -from [get_ports rst_n]
+
+set_output_delay 2.0 -clock clk [get_ports ready]
+set_load 0.05 [get_ports ready]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports rst_n]

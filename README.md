@@ -54,7 +54,16 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 | bias_injector_off (bias.inject_pct) | at most 1 % | 0.00008 | 0.000002 | 0.090 | met |
 | bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 78.5 | 66.7 | 87.4 | met |
 | supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | no figure | no figure | 0.31 | open |
-| ready_bench, flow_setup, flow_hold, flow_route, ready_time, ready_error | see the limits | not built | | | open |
+| ready_bench: failed checks of the READY bench (ready_tb.failures) | 0 | 0 | | | met |
+| flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 5.24 | | | met |
+| flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.056 | | | met |
+| flow_route: routing DRC and antenna (flow.violations) | 0 | 0 | | | met |
+| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1257.7 | 1352.8 | 1167.8 | met |
+| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.077 | 0.030 | 0.197 | met |
+
+The six ready rows come from `signoff sim signoff/retrim_clock.toml B --corner C --samples 0` (B ready_tb, flow and
+startup) with the ready logic simulated as the flow's gate netlist of the kit's cells (docs/design-notes.md, READY
+logic), not yet from a whole signoff run.
 
 "refused": the trim procedure finds the least-drift tc code outside 0..31 (at -2 at typical and -4 at slow) and
 returns no codes, so the bench has no figure. The comparator, latch and reset delay (tau) is 3.9 ns on the extracted
@@ -73,9 +82,10 @@ The rows still open, with their reasons, are listed in signoff/pending, which `m
 
 ![start-up](docs/startup.png)
 
-Start-up at typical after a 10 ns supply ramp on the extracted core, from the startup bench of `make check`
-(`python3 -m retrim.plots startup build/signoff/retrim_clock/spec/startup/typical docs/startup.png`; `make demo` makes
-the same plot in build/demo). Every cycle from 0.2 us on is within 2 % of the 3.5 to 4 us mean.
+Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n released at its latest allowed time
+(`signoff sim signoff/retrim_clock.toml startup --corner typical --samples 0`, then `python3 -m retrim.plots startup
+RUN_FOLDER docs/startup.png`; `make demo` makes the same plot in build/demo). Every cycle from 0.2 us on is within 2 %
+of the 3.5 to 4 us mean, and ready rises at 1.26 us.
 
 ![rosc_core layout](docs/rosc_core.png)
 
@@ -90,7 +100,8 @@ rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^
 `make layout` draws rosc_core (build/layout/rosc_core.gds, from layout/rosc_core.tcl) and `make layout_png` pictures
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
-bias, bias_loop, trim, jitter, ctrim, integ and cmc. `make tcsweep` runs the TC sweep of docs/design-notes.md, and
+bias, bias_loop, trim, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and flow (the
+ready logic through the stock ORFS flow, rerun by `make flow_results` when rtl/ or flow/ changed). `make tcsweep` runs the TC sweep of docs/design-notes.md, and
 `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
 docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.
@@ -109,8 +120,8 @@ $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PAT
 | tc0..tc4 | in | temperature-coefficient code (resistor trim), static; mid code 16 |
 | fc0..fc9 | in | frequency code (capacitor trim), static; mid code 512; a higher code lowers f |
 | clk | out | the clock, full swing, free running, rated into 50 fF |
-| rst_n | in | ready counter reset (comes with the ready logic); it must be released within 1.0 us of vdd reaching 1.62 V |
-| ready | out | high once f is within 2 % of its final value, and by 1.5 us after supply-on (comes with the ready logic) |
+| rst_n | in | ready logic reset, active low, asynchronous assert and release synchronised to clk; it must be released within 1.0 us of vdd reaching 1.62 V |
+| ready | out | rises on the eighth rising clk edge after rst_n is released and stays high until rst_n falls; high once f is within 2 % of its final value, and by 1.5 us after supply-on |
 
 ## Trim
 
@@ -132,7 +143,9 @@ the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit
 | spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
 | layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; png.py for its picture |
 | benches/ | ngspice decks, one a bench |
-| retrim/ | trim procedure, its fit and fitted constants, trim bench, waveform measurements and bench post-processing, plots, the crossing-corner record |
+| rtl/ | ready.sv, the ready logic |
+| flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |
+| retrim/ | trim procedure, its fit and fitted constants, trim bench, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
 | signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core) and pending |
 | records/ | the configuration of the crossing-corner record (make crossings), outside CI |
 | docs/ | design notes, review status, attempts, the crossing-corner record |

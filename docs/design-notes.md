@@ -455,6 +455,89 @@ The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at 
 **The resistor-trim switches took 0.51 % of R at ss, 125 C, 1.62 V.** The switches are 20 % wider (72 um, bit 4
 96 um): 0.42 %.
 
+## READY logic
+
+rtl/ready.sv holds a two-flop synchroniser on rst_n (asserted asynchronously, released on the second clk edge) and a
+3-bit counter that it resets. ready rises on the eighth rising clk edge after rst_n is released (two synchroniser
+edges and six counted) and stays high until rst_n falls, which clears it at once. The count was chosen from the
+startup bench at mid codes (`signoff sim signoff/retrim_clock.toml startup --corner C --samples 0`, C typical, slow
+and fast, before the logic was added):
+
+| corner | settled f, MHz | first clock edge after the ramp | cycles outside 2 % |
+|---|---|---|---|
+| typical | 31.98 | 131 ns | none after the first |
+| slow | 22.53 | 197 ns | none after the first |
+| fast | 44.66 | 95 ns | the first two (+7.1 %, +3.5 %) |
+
+The late release (1.0 us after the ramp reaches 1.62 V, 1.01 us at slow) leaves 490 ns before the 1.5 us deadline,
+11 periods of the slow clock, which bounds the count from above: eight edges take at most 355 ns there, and nine
+(a metastable first stage) 400 ns. The early release (as the ramp reaches 1.62 V) at fast bounds it from below: the
+clock is within 2 % from its third edge, and within 0.5 % from its sixth. Six counted edges sit between the two
+with about two periods to spare at each end. Mid codes at slow give the slowest of the three clocks, so the latest
+ready; the trim procedure's codes cannot be used at typical and slow on the extracted core (signoff/pending).
+
+**Flow.** flow/run.sh runs the kit's stock ORFS flow (platform sky130hd) on rtl/ready.sv in build/flow, with the
+slow and fast Liberty corners (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the fastest cells the kit has, for hold), a
+5 % derate in flow/ready.sdc, a 10 ns clock (twice the macro's fastest clock at fast, fc = 0), NUM_CORES 2 and
+OR_SEED 1. rst_n is a false path: it only reaches the synchroniser's reset pins. The flow's final netlist
+(6_final.v) is the one the benches simulate: retrim/gates.py turns it into build/ready/ready_logic.spice with the
+kit's transistor netlists of the cells it uses, junction areas added (the kit's cell netlists have none) and tap
+cells left out. The whole-circuit benches simulate it without the routing's parasitics. `signoff sim
+signoff/retrim_clock.toml flow --corner typical --samples 0` (OpenROAD on the routed database with its extracted
+parasitics, one Liberty at a time):
+
+| figure | value |
+|---|---|
+| setup slack at slow | 5.24 ns |
+| hold slack at fast | 0.056 ns |
+| setup slack at fast, hold slack at slow | 6.93 ns, 0.66 ns |
+| routing DRC, antenna violations | 0, 0 |
+| cells (tap and fill cells left out) | 29, of which 6 dfrtp_1 |
+
+**Bench.** benches/ready_tb.sv drives the logic with the recorded clock of each corner (the first ten edges of the
+runs in the table above, then the settled period), rst_n released early and late, each with and without a 0.4 ns
+runt in the first low phase after the release. It checks that ready rises in the cycle of exactly the eighth edge
+after the release (the runt counts as an edge), by 1.5 us for the late release, that every whole cycle after ready
+is within 2 % of the settled frequency, that ready never shows X or Z from 20 ns after power-up (every clk edge,
+every change and every 1 ns), and that a reset at 2.6 us clears ready within 10 ns and a second release counts
+eight edges again. retrim/readytb.py runs the twelve cases on the RTL and on the flow's gate netlist (the kit's
+functional cell models, unit delay) in Icarus: `signoff sim signoff/retrim_clock.toml ready_tb --corner typical
+--samples 0` gives 45924 checks on each and failures = 0. With tests/faults/ready_sync_bypass.patch applied to a
+copy of the tree (`make netlist` rebuilt the flow there), `python3 -m retrim.readytb` gave failures = 48: ready one
+edge early in every case, on both netlists.
+
+**Start-up with the logic** (`signoff sim signoff/retrim_clock.toml startup --corner C --samples 0`, mid codes;
+supply-on is the start of the 10 ns ramp; rst_n through 1 kohm with a 1 ns edge):
+
+| corner | t_ready_ns, late release | err_after_ready_pct, late / early | ready after early release | err_pct | run time |
+|---|---|---|---|---|---|
+| typical | 1257.7 | 0.054 / 0.077 | 350.7 ns | 0.063 | 1113 s |
+| slow | 1352.8 | 0.027 / 0.030 | 465.0 ns | 0.029 | 1086 s |
+| fast | 1167.8 | 0.129 / 0.197 | 249.5 ns | 0.129 | 1222 s |
+
+**The startup deck runs 10 times longer with the logic** (105 s before, 1086 to 1113 s after, one thread at
+typical and slow). The kit's cell netlists bring about 300 transistors a copy against about 150 in the analog macro,
+and each BSIM4 instance adds its body and contact nodes (879 to 2891 circuit equations for one copy), while the
+time points stay the same (3043 over 0.3 us, ngspice rusage). The flow was then set for area (ABC_AREA, a clkbuf_2
+tree, a hold margin of 0.02 ns): 382 transistors down to about 300 a copy. The other decks that use clock_bench
+(osc, power, supply, the trim bench) carry the same logic, so their run times grow alike: `signoff sim signoff/retrim_clock.toml osc power --corner typical
+--samples 0` took 115 s (about 1 min for an osc run before). The same run gives 31.975 MHz, 50.86 % duty and 545 uW
+(538 uW without the logic), so the logic draws about 7 uW while it clocks.
+
+**The RTL bench left ready unknown at slow with the early release.** rst_n started at 0, so Icarus saw no falling
+edge, and the first clk edge (13.6 ns) came after the release (10.0 ns): the flops were never reset. rst_n now
+starts unknown and falls at 1 ps, as a supply ramp with rst_n held low does to level-sensitive resets.
+
+**Icarus hung on a variable declared inside a loop body of an automatic task** (version 13.0); the declarations
+moved to the top of the task.
+
+**OpenROAD's STA reports slack in seconds and has no -corner on report_worst_slack**, so flow/report.tcl loads one
+Liberty at a time and prints through sta::format_time. The flow's own finish metrics (worst over both corners) agree
+within 7 ps: setup 5.134 ns and hold 0.098 ns on the first flow run, 5.134 and 0.105 ns from flow/report.tcl.
+
+**The flow writes the module's ports in an order of its own** (clk, ready, rst_n), so retrim/gates.py takes the
+subcircuit's port order from the Makefile and checks it against the module's.
+
 ## Open
 
 **tau on the extracted core is 3.9 ns, against 1.5 ns** (cmc bench, typical). It shifts the period's TC by about

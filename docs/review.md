@@ -17,11 +17,11 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | DR8 supply share of switches and delays | signoff sim supply | 0.24, 0.27 and 0.18 % at typical, slow and fast (27 C) | trimmed-code supply row at every corner (trim bench, vdd_dev_pct) |
 | DR9 mismatch | mismatch row, 30 samples in signoff run | 1.84 % sigma/mean, missed (signoff/pending) | 200 samples outside CI; extracted core |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
-| DR11 READY before the clock settles | ready_time and ready_error rows | not built yet (signoff/pending) | the READY logic |
+| DR11 READY before the clock settles | ready_time and ready_error rows (startup bench, rst_n released late and early); ready_tb (exact edge from a runt first edge, settled check) | t_ready 1257.7, 1352.8, 1167.8 ns and err_after_ready 0.077, 0.030, 0.197 % at typical, slow, fast (signoff sim startup); ready_tb 0 failures on RTL and gates (signoff sim ready_tb) | |
 | DR12 CI time | .ci/run prints each configuration's run time | .ci/run on a clean clone, 8 cores of this machine: 12 min in all (crossings 219 s, retrim_clock 466 s, rosc_core 36 s) | |
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners (signoff sim signoff/crossings.toml trim) | +0.48, +0.45, +0.23, +0.16 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high | tau's process spread (1.37 to 2.04 ns) still takes most of the budget |
 | R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.21, 0.47, 0.21 % (typical, slow, fast); at most 0.35 % at the trim crossings | |
-| R2-3 READY deadline | ready_time, ready_error; rst_n release given in README | not built yet (signoff/pending) | the READY logic |
+| R2-3 READY deadline | ready_time, ready_error; rst_n released in the startup bench at the README's latest time (1.0 us after the ramp reaches 1.62 V) | ready by 1352.8 ns at slow, the latest of the three corners (signoff sim startup) | |
 | R3-1 tc span holds every die | trim rows at typical, slow, fast (signoff/retrim_clock.toml) and the trim crossings (signoff/crossings.toml) | second cut's schematic: codes 6 to 29 at the seven judged corners, every row met; extracted core: least drift at tc = -2 (typical) and -4 (slow, and two crossings), refused; fast +1.71 % (signoff run; docs/attempts/trim-3) | a shorter tau on the extraction |
 | R3-2 non-MIM charge at vint | signoff sim ctrim; trim bench's fc_share_pct; signoff sim integ | second cut's schematic: n0 224 to 289 LSBs over the corners (224 to 328 before), fc share at most 0.64 %; extracted core: 107 fF of 888 fF not MIM at code 512 | the n0 budget's 5 LSBs |
 | R3-3 tc step's R shift | the procedure's shift slopes (make trimfit); trim rows at tt with R and C apart | second cut's schematic: +0.23 and +0.16 % trimmed error at tt with R high and C low and with R low and C high | residue about 0.17 % at slow from the poly CD |
@@ -34,3 +34,4 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | R4-2 n0's spread | the procedure's n0 estimate from the two frequencies (make trimfit) | second cut's schematic: every judged corner within 0.5 %, the estimate leaves 9 to 15 LSBs | refit on the extracted core (listed: trim-fit) |
 | R4-3 drawn core and its benches | rosc_core's ports inj and xg joined in spice/rosc.spice; bias, bias_loop, cmc and integ benches on benches/rosc_bench.spice; every row of signoff/retrim_clock.toml on the extraction | bias_loop pm 66 to 87 deg on the extracted core (signoff sim bias_loop --corner typical,slow,fast); benches/bias_loads.spice deleted | the model's block runs (with the model) |
 | R4-4 CI time | signoff/retrim_clock.toml keeps three corners; crossings in signoff/crossings.toml | see DR12 | |
+| R4-5 early rst_n release | second startup copy with rst_n released as the ramp reaches 1.62 V; err_after_ready_pct the worse of both copies; the count chosen from both | err_after_ready after the early release 0.077, 0.030, 0.197 % at typical, slow, fast; ready at 351, 465, 250 ns (signoff sim startup) | |
