@@ -1,6 +1,6 @@
 current_design ready_logic
 
-# 10 ns: twice the fastest clock of the macro (fast corner, fc = 0)
+# 10 ns: over 1.6 times the fastest clock the trim range can make (about 60 MHz)
 create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.3 [get_clocks clk]

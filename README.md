@@ -27,8 +27,13 @@ res_generic_po to set the TC; the capacitor trim is ratiometric, built from one 
           |          -> ctrim -+- integ 2: MIM, reset NMOS, I_B --vint2--> MN4 -+-> cmc: against b*I_B,
           |                             ^ rst1, rst2                               clamps RL, latch
           +------------------------> outbuf <----------------- q, qb ------------+
-                                       +--> clk (50 fF)
+                                       +--> clk (50 fF) --> ready logic <-- rst_n
+                                                                 +--> ready
 ```
+
+The ready logic (rtl/ready.sv) synchronises the release of rst_n to clk and raises ready on the eighth clk edge
+after it; it is routed by the stock ORFS flow on sky130hd, and every whole-circuit bench simulates its gate netlist
+as the kit's cell transistor netlists.
 
 ## Results
 
@@ -101,8 +106,8 @@ rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and flow (the
-ready logic through the stock ORFS flow, rerun by `make flow_results` when rtl/ or flow/ changed). `make tcsweep` runs the TC sweep of docs/design-notes.md, and
-`make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
+ready logic through the stock ORFS flow, which `make flow_results` and `make netlist` rerun when rtl/ or flow/
+changed). `make tcsweep` runs the TC sweep of docs/design-notes.md, and `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
 docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.
 The whole `make check` took 12 minutes on 8 cores of this machine (.ci/run on a clean clone). CI runs `.ci/run`,

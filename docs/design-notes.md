@@ -478,11 +478,14 @@ ready; the trim procedure's codes cannot be used at typical and slow on the extr
 
 **Flow.** flow/run.sh runs the kit's stock ORFS flow (platform sky130hd) on rtl/ready.sv in build/flow, with the
 slow and fast Liberty corners (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the fastest cells the kit has, for hold), a
-5 % derate in flow/ready.sdc, a 10 ns clock (twice the macro's fastest clock at fast, fc = 0), NUM_CORES 2 and
-OR_SEED 1. rst_n is a false path: it only reaches the synchroniser's reset pins. The flow's final netlist
+5 % derate in flow/ready.sdc, a 10 ns clock, NUM_CORES 2 and OR_SEED 1. The fastest clock seen is 44.64 MHz (fast,
+mid codes, startup bench); at fast and fc = 0 the clock runs at 40.51 MHz with 77 % duty (`signoff sim
+signoff/retrim_clock.toml osc --corner fast --samples 0 --at fcode=0`, the low codes' fault in Open), and the
+array's design range reaches about 60 MHz, so 100 MHz leaves more than 1.6 times. The logic uses rising edges only. rst_n is a false path: it only reaches the synchroniser's reset pins. The flow's final netlist
 (6_final.v) is the one the benches simulate: retrim/gates.py turns it into build/ready/ready_logic.spice with the
-kit's transistor netlists of the cells it uses, junction areas added (the kit's cell netlists have none) and tap
-cells left out. The whole-circuit benches simulate it without the routing's parasitics. `signoff sim
+kit's transistor netlists of the cells it uses, junction areas added (the kit's cell netlists have none; 0.29 um of
+diffusion either side, as the kit's xschem symbols give). The flow already writes 6_final.v without its tap and fill
+cells; the converter would leave out, and list in the file, any cell whose kit netlist holds no device. The whole-circuit benches simulate it without the routing's parasitics. `signoff sim
 signoff/retrim_clock.toml flow --corner typical --samples 0` (OpenROAD on the routed database with its extracted
 parasitics, one Liberty at a time):
 
