@@ -525,7 +525,10 @@ time points stay the same (3043 over 0.3 us, ngspice rusage). The flow was then 
 tree, a hold margin of 0.02 ns): 382 transistors down to about 300 a copy. The other decks that use clock_bench
 (osc, power, supply, the trim bench) carry the same logic, so their run times grow alike: `signoff sim signoff/retrim_clock.toml osc power --corner typical
 --samples 0` took 115 s (about 1 min for an osc run before). The same run gives 31.975 MHz, 50.86 % duty and 545 uW
-(538 uW without the logic), so the logic draws about 7 uW while it clocks.
+(538 uW without the logic), so the logic draws about 7 uW while it clocks. `signoff sim signoff/retrim_clock.toml
+trim --corner fast --samples 0` took 778 s (about 150 s before) and gave f_err_pct +1.73, drift_pct 1.56 and
+vdd_dev_pct 0.39 (+1.71, 1.54 and 0.31 in the last whole run without the logic); `signoff sim
+signoff/retrim_clock.toml supply --corner typical --samples 0` took 853 s and gave 0.19 %.
 
 **The RTL bench left ready unknown at slow with the early release.** rst_n started at 0, so Icarus saw no falling
 edge, and the first clk edge (13.6 ns) came after the release (10.0 ns): the flops were never reset. rst_n now
