@@ -528,7 +528,8 @@ tree, a hold margin of 0.02 ns): 382 transistors down to about 300 a copy. The o
 (538 uW without the logic), so the logic draws about 7 uW while it clocks. `signoff sim signoff/retrim_clock.toml
 trim --corner fast --samples 0` took 778 s (about 150 s before) and gave f_err_pct +1.73, drift_pct 1.56 and
 vdd_dev_pct 0.39 (+1.71, 1.54 and 0.31 in the last whole run without the logic); `signoff sim
-signoff/retrim_clock.toml supply --corner typical --samples 0` took 853 s and gave 0.19 %.
+signoff/retrim_clock.toml supply --corner typical --samples 0` took 853 s and gave 0.19 %. `make demo` (osc, power and
+startup at typical) now takes 20 min and exits 0, with the same figures as the runs above.
 
 **The RTL bench left ready unknown at slow with the early release.** rst_n started at 0, so Icarus saw no falling
 edge, and the first clk edge (13.6 ns) came after the release (10.0 ns): the flops were never reset. rst_n now
