@@ -11,7 +11,7 @@ FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ready_logic/base
 READY_GATES := $(BUILD)/ready/ready_logic.spice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 model-records layout layout_png flow_results $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 model-records datasheet layout layout_png flow_results $(BENCHES)
 
 all: netlist
 
@@ -96,3 +96,13 @@ model-records: netlist layout
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
 mismatch200: netlist
 	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 --out $(BUILD)/mismatch200
+
+# the datasheet's table and curves from the last make check (build/signoff) and the model's records
+SIGNED := $(BUILD)/signoff
+datasheet:
+	$(PYTHON) -m retrim.datasheet docs/datasheet.md signoff/retrim_clock.toml:$(SIGNED)/retrim_clock \
+	  signoff/crossings.toml:$(SIGNED)/crossings signoff/rosc_core.toml:$(SIGNED)/rosc_core
+	$(PYTHON) -m retrim.plots startup $(SIGNED)/retrim_clock/spec/startup/typical docs/startup.png
+	$(PYTHON) -m retrim.plots supply $(sort $(wildcard $(SIGNED)/retrim_clock/spec/supply/*)) docs/supply.png
+	$(PYTHON) -m retrim.plots temperature records/model/f_temp.csv docs/f_temperature.png
+	$(PYTHON) -m retrim.plots transfer records/model/fc_transfer.csv docs/fc_transfer.png
