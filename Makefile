@@ -8,7 +8,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 model-records layout layout_png $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 mismatch_table model-records layout layout_png $(BENCHES)
 
 all: netlist
 
@@ -79,4 +79,9 @@ model-records: netlist layout
 
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
 mismatch200: netlist
-	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 --out $(BUILD)/mismatch200
+	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2 --out $(BUILD)/mismatch200
+
+# the mismatch contribution table by device group at typical, mid codes, outside CI (about 140 osc runs of 1 us)
+mismatch_table: netlist layout
+	signoff sim records/mismatch.toml mismatch_table --corner typical --samples 0 --out $(BUILD)/mismatch-table
+	cat $(BUILD)/mismatch-table/spec/mismatch_table/typical/table.md

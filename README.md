@@ -46,7 +46,7 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 | drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | no figure | no figure | 1.54 | open |
 | supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.20 | 0.24 | 0.30 | met |
 | startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.11 | met |
-| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 | | | met |
+| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 (0.79 over 200 samples, make mismatch200) | | | met |
 | power into 50 fF (power.p_uw) | at most 600 uW | 538 | | | met |
 | model against transistors (model.err_pct) | at most 1 % | 0.052 | 0.051 | 0.117 | met |
 | jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.1 | 14.1 | 13.1 | met |
@@ -97,7 +97,8 @@ at 1.8 V and writes its long records to records/model (about 11 minutes on three
 sweep of docs/design-notes.md, and
 `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
-docs/crossings.md (about 15 minutes on 8 cores), and `make mismatch200` runs 200 mismatch samples of the osc bench.
+docs/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mismatch samples of the osc bench, and `make mismatch_table` the mismatch contribution
+table by device group (docs/design-notes.md, Mismatch).
 The whole `make check` took 12 minutes on 8 cores of this machine (.ci/run on a clean clone). CI runs `.ci/run`,
 which installs the Python packages and runs `make check`.
 
