@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench (records/mismatch.toml, `make mismatch_table`): it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (the extracted rosc_core and the schematic leaves) and works in $SIGNOFF_DIR. For each device it
-adds one perturbation to a copy of the netlist: a DC source of one sigma of VT in series with a MOSFET's gate, one
+adds one perturbation to a copy of the netlist: one sigma of VT added to a MOSFET's delvto, where the kit draws it, one
 sigma of R (in ohms) in series with a resistor, one sigma of the integrator's MIM charge on vint. One ngspice process
 steps them in turn with alterparam (benches/mismatch.spice is the fixed part) and the table is
 
@@ -333,8 +333,24 @@ def ctrim_units(netlist):
     return bits, direct
 
 
+def shifted_models(text, models):
+    """copies of the kit's MOSFET subcircuits, named MODEL_mm, whose delvto adds the instance parameter dvt: the
+    term where the kit draws its mismatch"""
+    out = []
+    for model in models:
+        found = re.search(rf"^\.subckt\s+{model}\s+(d g s b\s+mult=1)\s*$(.*?)^\.ends {model}\s*$", text, re.M | re.S)
+        if not found:
+            raise MismatchError(f"no subcircuit {model} in the kit's models")
+        body, count = re.subn(r"^(\+ delvto = \{.*)\}\s*$", r"\1 + dvt}", found.group(2), flags=re.M)
+        if count != 1:
+            raise MismatchError(f"{model}: {count} delvto lines, expected one")
+        out += [f".subckt {model}_mm d g s b mult=1 dvt=0", body.strip("\n"), f".ends {model}_mm"]
+    return "\n".join(out) + "\n"
+
+
 def perturbed(netlist, units):
-    """the netlist with a source (param mmK, zero by default) at each unit: in series with a gate, or a resistor"""
+    """the netlist with a shift (param mmK, zero by default) at each unit: a MOSFET's delvto (through the MODEL_mm
+    copy of its subcircuit), or a resistance in series with a resistor"""
     cells = subckts(netlist)
     extra = {name: [] for name in cells}
     edits = {}
@@ -343,23 +359,23 @@ def perturbed(netlist, units):
         for line in unit.lines:
             nets = list(line.nets)
             if unit.kind == "vt":
-                nets[1] = f"mmg{number_}"
+                edits[(line.cell, line.index)] = (line.nets, nets, f"dvt={{{param}}}")
             else:
                 nets[1] = f"mmr{number_}"
-            edits[(line.cell, line.index)] = (line.nets, nets)
-        gate = unit.lines[0].nets[1]
-        if unit.kind == "vt":
-            extra[unit.lines[0].cell].append(f"vmm{number_} mmg{number_} {gate} dc {{{param}}}")
-        else:
-            extra[unit.lines[0].cell].append(f"rmm{number_} mmr{number_} {gate} {{1e-3 + {param}}}")
+                edits[(line.cell, line.index)] = (line.nets, nets, "")
+        if unit.kind != "vt":
+            extra[unit.lines[0].cell].append(f"rmm{number_} mmr{number_} {unit.lines[0].nets[1]} {{1e-3 + {param}}}")
     out = []
     for name, (ports, lines) in cells.items():
         out.append(f".subckt {name} {' '.join(ports)}")
         for index, text in enumerate(lines):
             if (name, index) in edits:
-                old, new = edits[(name, index)]
+                old, new, shift = edits[(name, index)]
                 words = text.split()
                 words[1:1 + len(old)] = new
+                if shift:
+                    words[1 + len(old)] += "_mm"
+                    words.append(shift)
                 text = " ".join(words)
             out.append(text)
         if name == "rosc_core":
@@ -371,7 +387,8 @@ def perturbed(netlist, units):
 
 def deck(header, netlist, cases, vdd, params):
     """one ngspice process: the nominal run and each case (name, param, value) in turn, each writing NAME.txt"""
-    lines = ["* mismatch sensitivity", f".include {header}", f".include {netlist}",
+    lines = ["* mismatch sensitivity", f".include {header}", f".include {netlist.parent / 'shifted_models.spice'}",
+             f".include {netlist}",
              f".include {ROOT / 'benches' / 'mismatch.spice'}",
              ".param " + " ".join(f"{name}=0" for name in params), f".param vdd_mm={vdd:g}", ".control"]
     for name, param, value in cases:
@@ -438,6 +455,9 @@ def main():
         sigma_c = {side: unit_sigma * math.sqrt(mim_units_on(bits, FC, direct[side] + ctrim_direct))
                    for side in (1, 2)}
         (folder / "mismatch_netlist.spice").write_text(perturbed(text, units))
+        (folder / "shifted_models.spice").write_text(
+            shifted_models((KIT / "models_fet.spice").read_text(), sorted({unit.model for unit in units
+                                                                           if unit.kind == "vt"})))
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         cases = [(f"u{k}", f"mm{k}", args.scale * unit.sigma) for k, unit in enumerate(units)]
         cases += [("c1", "mmc1", args.scale * sigma_c[1]), ("c2", "mmc2", args.scale * sigma_c[2])]

@@ -139,7 +139,7 @@ def test_core_units_refuse_a_width_that_differs():
         mismatch.core_units(extracted(lines), SCHEMATIC)
 
 
-def test_perturbed_puts_a_source_at_the_gate_and_in_series_with_the_resistor():
+def test_perturbed_shifts_delvto_and_puts_a_resistance_in_series():
     netlist = (".subckt rosc_core vdd vss p q vint1 vint2\n"
                "X0 vss q p vss sky130_fd_pr__nfet_01v8 w=4 l=1\n"
                "X3 p vdd vss sky130_fd_pr__res_high_po_0p35 l=30\n.ends rosc_core\n")
@@ -148,10 +148,34 @@ def test_perturbed_puts_a_source_at_the_gate_and_in_series_with_the_resistor():
     units = [mismatch.Unit("leaf", "l.XM1", "sky130_fd_pr__nfet_01v8", 4, 1, [lines[0]]),
              mismatch.Unit("leaf", "l.XR1", "sky130_fd_pr__res_high_po", 0.35, 30, [lines[1]], kind="r")]
     text = mismatch.perturbed(netlist, units)
-    assert "X0 vss mmg0 p vss sky130_fd_pr__nfet_01v8 w=4 l=1" in text
-    assert "vmm0 mmg0 q dc {mm0}" in text
+    assert "X0 vss q p vss sky130_fd_pr__nfet_01v8_mm w=4 l=1 dvt={mm0}" in text
     assert "X3 p mmr1 vss sky130_fd_pr__res_high_po_0p35 l=30" in text
     assert "rmm1 mmr1 vdd {1e-3 + mm1}" in text
+
+
+MODELS = """.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1
++ swx_vth = {sw_vth0+sw_mm*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}
+* + deltox = 0.3*(sw_tox_lv_corner)
++ delvto = {swx_vth*(0.008*8/l+0.992)}
+.model nshort_model.1 nmos
+.ends sky130_fd_pr__nfet_01v8
+"""
+
+
+def test_shifted_models_add_dvt_to_delvto():
+    text = mismatch.shifted_models(MODELS, ["sky130_fd_pr__nfet_01v8"])
+    assert text.startswith(".subckt sky130_fd_pr__nfet_01v8_mm d g s b mult=1 dvt=0\n")
+    assert "+ delvto = {swx_vth*(0.008*8/l+0.992) + dvt}" in text
+    assert text.rstrip().endswith(".ends sky130_fd_pr__nfet_01v8_mm")
+
+
+def test_shifted_models_refuse_a_missing_model_or_delvto():
+    with pytest.raises(MismatchError):
+        mismatch.shifted_models(MODELS, ["sky130_fd_pr__pfet_01v8"])
+    with pytest.raises(MismatchError):
+        mismatch.shifted_models(MODELS.replace("+ delvto", "* + delvto"), ["sky130_fd_pr__nfet_01v8"])
 
 
 def test_group_of_unknown_device_fails():

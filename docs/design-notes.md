@@ -212,7 +212,8 @@ t2b 21 fF after the layout's third cut).
 
 **Mismatch.** 0.98 % sigma/mean of f over 30 samples at typical on the extracted core (`signoff sim
 signoff/retrim_clock.toml osc --corner typical --samples 30`), against 0.69 % on the second cut's schematic; 0.79 %
-over 200 samples. The section Mismatch below has the 200-sample run and the contribution table.
+over 200 samples. The section Mismatch below has the 200-sample run and the contribution table (0.85 % in
+quadrature).
 
 **Power.** 538 uW at typical on the extracted core (`signoff sim signoff/retrim_clock.toml power --corner typical
 --samples 0`), against the 540 uW aim and the 450 uW budget. Supply current by branch was not simulated one branch
@@ -601,14 +602,16 @@ and sigma/mean 0.790 % (0.72 to 0.88 % at 95 % confidence, from the chi-square o
 ranges from 50.01 to 51.73 %.
 
 **Contribution table.** `make mismatch_table` (`signoff sim records/mismatch.toml mismatch_table --corner typical
---samples 0 --out build/mismatch-table`, 139 runs of 1 us on one core, about 34 minutes) runs retrim/mismatch.py on the
-netlist that signoff hands to a command bench: the extracted rosc_core and the schematic leaves. For each device it
-steps one perturbation on a copy of that netlist (benches/mismatch.spice is the fixed part: the macro at fc 512,
-tc 16, from a 10 ns supply ramp) and takes f over 0.5 to 1.0 us against the unperturbed run (31.977 MHz):
+--samples 0 --out build/mismatch-table`, 139 runs of 1 us on three cores, about 14 minutes with other runs going)
+runs retrim/mismatch.py on the netlist that signoff hands to a command bench: the extracted rosc_core and the
+schematic leaves. For each device it steps one perturbation on a copy of that netlist (benches/mismatch.spice is the
+fixed part: the macro at fc 512, tc 16, from a 10 ns supply ramp) and takes f over 0.5 to 1.0 us against the
+unperturbed run (31.977 MHz):
 
-- a MOSFET: a DC source of one sigma of VT in series with its gate; sigma is the kit's sw_mm_vth0 of the model over
-  sqrt(w l) (for nfet_01v8 times its geometry factor, as models_fet.spice draws it), and the extraction's fingers of
-  one device move together, with the sigma of their width-weighted mean;
+- a MOSFET: one sigma of VT added to delvto, the term where the kit draws its mismatch, through a copy of the kit's
+  subcircuit (MODEL_mm, with an instance parameter dvt); sigma is the kit's sw_mm_vth0 of the model over sqrt(w l)
+  (for nfet_01v8 times its geometry factor, as models_fet.spice draws it), and the extraction's fingers of one
+  device move together, with the sigma of their width-weighted mean;
 - a poly resistor: one sigma of R in ohms in series (res_high_po: its head and body drawn apart; res_generic_po:
   0.12 over sqrt(w l));
 - the MIM units: one sigma of the charge on vint added as a capacitor (a 1 x 1 um unit is 2.645 fF with 0.41 %
@@ -620,45 +623,45 @@ table adds the groups in quadrature (tests/test_mismatch.py checks the sums, sig
 
 | group | devices | sigma/mean of f, % | share of variance | largest device, % |
 |---|---|---|---|---|
-| clamps RL and their replicas MDR, MLR | 6 | 0.460 | 23.3 % | cmc.XMDR1 +0.337 |
-| copy into R, Mp1m | 1 | 0.435 | 20.9 % | bias.XMp1m +0.435 |
-| detectors MD and loads ML | 4 | 0.383 | 16.2 % | cmc.XMD2 -0.263 |
-| copy into R, cascode Mp1c | 1 | 0.296 | 9.7 % | bias.XMp1c +0.296 |
-| VGS unit MN1 (bias) | 1 | 0.263 | 7.6 % | bias.XMN1 -0.263 |
-| integrator sources MP1 (I_B copies) | 2 | 0.260 | 7.4 % | int1.XMP1 -0.186 |
-| first inverters and latch | 28 | 0.211 | 4.9 % | cmc.XMI2n +0.150 |
-| bias mirror: copy into x, vbp and vbpc diodes, loop devices | 10 | 0.196 | 4.3 % | bias.XMbc -0.150 |
-| VGS units MN3, MN4 | 2 | 0.153 | 2.6 % | cmc.XMN4 +0.110 |
-| integrator cascodes MP2 | 2 | 0.121 | 1.6 % | int2.XMP2 -0.091 |
-| resistor segments (rtrim) | 10 | 0.094 | 1.0 % | rtrim.XRg4 -0.090 |
-| comparator references b*I_B (MR, MRC) | 4 | 0.066 | 0.5 % | cmc.XMR2 +0.046 |
-| output stage and reset logic | 22 | 0.014 | 0.0 % | outbuf.XMR1p1 -0.009 |
+| clamps RL and their replicas MDR, MLR | 6 | 0.455 | 28.7 % | cmc.XMDR1 -0.324 |
+| detectors MD and loads ML | 4 | 0.358 | 17.8 % | cmc.XMD1 +0.262 |
+| copy into R, Mp1m | 1 | 0.304 | 12.9 % | bias.XMp1m -0.304 |
+| copy into R, cascode Mp1c | 1 | 0.264 | 9.7 % | bias.XMp1c -0.264 |
+| first inverters and latch | 28 | 0.261 | 9.5 % | cmc.XMI1n -0.184 |
+| VGS unit MN1 (bias) | 1 | 0.249 | 8.6 % | bias.XMN1 +0.249 |
+| VGS units MN3, MN4 | 2 | 0.190 | 5.0 % | cmc.XMN3 -0.140 |
+| integrator sources MP1 (I_B copies) | 2 | 0.145 | 2.9 % | int1.XMP1 +0.105 |
+| bias mirror: copy into x, vbp and vbpc diodes, loop devices | 10 | 0.127 | 2.3 % | bias.XMbc +0.089 |
+| resistor segments (rtrim) | 10 | 0.094 | 1.2 % | rtrim.XRg4 -0.090 |
+| integrator cascodes MP2 | 2 | 0.080 | 0.9 % | int2.XMP2 +0.058 |
+| comparator references b*I_B (MR, MRC) | 4 | 0.059 | 0.5 % | cmc.XMR2 -0.041 |
+| output stage and reset logic | 22 | 0.016 | 0.0 % | outbuf.XMAn -0.011 |
 | integrator MIM (base and ctrim units) | 2 | 0.008 | 0.0 % | vint2 MIM -0.006 |
-| integrator reset switches, rtrim switches and inverters, ctrim switches, start-up | 44 | under 0.001 | 0.0 % | |
-| all, in quadrature | 139 | 0.952 | 100 % | |
+| integrator reset switches, start-up, rtrim switches and inverters, ctrim switches | 44 | 0.001 or less | 0.0 % | |
+| all, in quadrature | 139 | 0.848 | 100 % | |
 
-It assumes that f moves linearly with each device's mismatch, that the devices draw apart (no gradients), one sigma
-per device from the kit's coefficients, and mid codes at typical only. Four dummy transistors of the extraction
-(every terminal on one net) are left out. The compensation MOS Mcx0 to Mcx5 share one line (all terminals alike).
-Linearity: the same bench at minus one sigma (`--only` the six largest devices, `--scale -1`, from a scratch
-configuration) gives Mp1m 0.460, Mp1c 0.297, MN1 0.233, int1 MP1 0.154, MDR1 0.337 and MD2 0.246 %, against 0.435,
-0.296, 0.263, 0.186, 0.337 and 0.263 % at plus one sigma.
-
-**The table reads 0.95 % where 200 samples give 0.79 %.** The kit draws VT as delvto, and in its models a shift of
-delvto moves the drain current less than a gate shift of the same size. 300 samples of single devices with the kit's
-tt_mm library (scratch deck in build/, op at two gate voltages 1 mV apart, gate-referred shift = current shift over
-gm) gave a gate-referred sigma of 1.22, 1.36 and 1.44 mV for pfet_01v8_lvt 15/3 at VSG 0.9, 0.7 and 0.6 V against
-1.62 mV from the coefficient (0.75 to 0.89 of it; the copies run at 0.9 V's density), 8.97 mV against 9.96 mV for
-nfet_01v8_lvt 2/0.15 (0.90) and 2.16 mV against 2.18 mV for nfet_01v8 3/1 at 0.75 V. Scaling each device's line by
-0.75 (pfet_01v8_lvt), 0.90 (nfet_01v8_lvt) and 0.99 (nfet_01v8) brings the sum to 0.81 %, inside the 200-sample
-interval; this scaling is an estimate from one operating point a model, not a run. A gate-referred sigma taken at
-each device's own operating point would make the table exact; it was not done.
+The sum, 0.85 %, lies inside the 200 samples' 95 % interval (0.72 to 0.88 %), 7 % above their 0.79 %. It assumes
+that f moves linearly with each device's mismatch, that the devices draw apart (no gradients), one sigma per device
+from the kit's coefficients, and mid codes at typical only. Four dummy transistors of the extraction (every
+terminal on one net) are left out, and the compensation MOS Mcx0 to Mcx5 share one line (all terminals alike).
+Linearity was checked with the first bench below only: at minus one sigma of gate voltage (`--only` the six largest
+devices, `--scale -1`, from a scratch configuration) the shifts were Mp1m 0.460, Mp1c 0.297, MN1 0.233, int1 MP1
+0.154, MDR1 0.337 and MD2 0.246 %, against 0.435, 0.296, 0.263, 0.186, 0.337 and 0.263 % at plus one sigma.
 
 What the table says of the design: the comparator's front end (the clamps' replicas MDR against the detectors MD,
-lvt devices of 2/0.15 and 4/0.15, and the first inverters) makes 44 % of the variance; the copy into R 31 % (Mp1m,
-and its cascode Mp1c, probably through Mp1m's VSD, which sits about 0.07 V above VDSAT); the VGS units 10 %; the
-integrator sources and cascodes 9 %; the rest of the bias mirror 4 %. The resistor segments, MIM units, switches
-and logic make about 1 %. Larger MD and MDR are the first lever; the circuit was not changed here.
+lvt devices of 2/0.15 and 4/0.15, and the first inverters and latch) makes 56 % of the variance; the copy into R
+23 % (Mp1m, and its cascode Mp1c, probably through Mp1m's VSD, which sits about 0.07 V above VDSAT); the VGS units
+14 %; the integrator sources and cascodes 4 %; the rest of the bias mirror 2 %; the resistor segments 1 %; MIM
+units, switches and logic almost nothing. Larger MD and MDR are the first lever; the circuit was not changed here.
+
+**A DC source in series with the gate overstated the lvt devices.** The table's first bench shifted each MOSFET by a
+source of one sigma in series with its gate, and summed to 0.95 %, above the 200 samples' interval (same command,
+at commit d7d5fc6). In the kit's models a shift of delvto moves the drain current less than a gate shift of the same
+size for the lvt devices: 300 samples of single devices with the kit's tt_mm library (scratch deck in build/, op at
+two gate voltages 1 mV apart, gate-referred shift = current shift over gm) gave 1.22, 1.36 and 1.44 mV for
+pfet_01v8_lvt 15/3 at VSG 0.9, 0.7 and 0.6 V against 1.62 mV from the coefficient, 8.97 mV against 9.96 mV for
+nfet_01v8_lvt 2/0.15 and 2.16 mV against 2.18 mV for nfet_01v8 3/1 at 0.75 V. The bench now adds the shift to
+delvto itself: Mp1m moved from 0.435 to 0.304 %, MDR1 from 0.337 to 0.324 %, MN1 from 0.263 to 0.249 %.
 
 **The table's CSV split its group names.** Group titles hold commas, and devices.csv was written by joining fields
 with commas; it is written with Python's csv module now.

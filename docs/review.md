@@ -15,7 +15,7 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | DR6 loop at its conducting point | signoff sim bias_loop | phase margin 60.3, 54.3 and 67.3 deg; ib_op_ua equals ib_tran_ua (45.0, 39.5 and 51.9 uA) at typical, slow and fast | none |
 | DR7 gate charge and tau in the model | signoff sim integ (c_eff_ff); signoff sim cmc (tau_ns) | c_eff 933 fF, 0.6 % from the AC value (939 fF); tau 2.3 ns with an ideal 50 uA bias; model row on the extracted core: C_eff from the ramp to the trip in the running macro, tau measured, err_pct 0.052, 0.051, 0.117 % (signoff sim model, each corner) | |
 | DR8 supply share of switches and delays | signoff sim supply | 0.24, 0.27 and 0.18 % at typical, slow and fast (27 C) | trimmed-code supply row at every corner (trim bench, vdd_dev_pct) |
-| DR9 mismatch | mismatch row, 30 samples in signoff run; make mismatch200; make mismatch_table | extracted core at typical: 0.98 % over 30 samples, 0.790 % over 200 (mean 31.964, 31.369 to 32.869 MHz; `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200`); resistor segments 0.094 % and MIM units 0.008 % of f in the contribution table (docs/design-notes.md, Mismatch) | |
+| DR9 mismatch | mismatch row, 30 samples in signoff run; make mismatch200; make mismatch_table | extracted core at typical: 0.98 % over 30 samples, 0.790 % over 200 (mean 31.964, 31.369 to 32.869 MHz; `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200`); resistor segments 0.094 % and MIM units 0.008 % of f in the contribution table (0.85 % in all) (docs/design-notes.md, Mismatch) | |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
 | DR11 READY before the clock settles | ready_time and ready_error rows | not built yet (signoff/pending) | the READY logic |
 | DR12 CI time | .ci/run prints each configuration's run time | .ci/run on a clean clone, 8 cores of this machine: 12 min in all (crossings 219 s, retrim_clock 466 s, rosc_core 36 s) | |
@@ -27,7 +27,7 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | R3-3 tc step's R shift | the procedure's shift slopes (make trimfit); trim rows at tt with R and C apart | second cut's schematic: +0.23 and +0.16 % trimmed error at tt with R high and C low and with R low and C high | residue about 0.17 % at slow from the poly CD |
 | R3-4 tau and its spread | signoff sim cmc (tau_ns) at each corner | schematic 2.35 ns; extracted core 3.85 ns at typical (8.38 ns before the comparator's changes, docs/attempts/core-4) | tau within 1.5 ns and +-0.1 ns of spread (listed: tau) |
 | R3-5 reference at ff, 125 C, 1.62 V | signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml | bias_start 5450 ns before; 151 ns on the extracted core (signoff run, .ci/run on a clean clone) | |
-| R3-6 mismatch | mismatch row, 30 samples on the extracted core; make mismatch200; make mismatch_table | 0.98 % sigma/mean over 30 samples (1.84 % before), 0.790 % over 200; the contribution table sums to 0.95 % (0.81 % with the kit's gate-referred sigma of the lvt devices): clamp replicas and detectors 40 %, copy into R 31 % of the variance, the charging sources against the copy into R 9 % (docs/design-notes.md, Mismatch) | a gate-referred sigma at each device's operating point |
+| R3-6 mismatch | mismatch row, 30 samples on the extracted core; make mismatch200; make mismatch_table | 0.98 % sigma/mean over 30 samples (1.84 % before), 0.790 % over 200; the contribution table sums to 0.85 %: clamp replicas and detectors 47 %, copy into R 23 %, VGS units 14 %, the charging sources against the copy into R 4 % of the variance (docs/design-notes.md, Mismatch) | larger MD and MDR if the margin is wanted |
 | R3-7 leaves as label grids | bias, startup, cmc, outbuf and integ redrawn with wires; each netlist compared, sorted, with the one before (docs/design-notes.md, Leaf schematics); signoff run signoff/rosc_core.toml | all five identical after sorting; rosc_core SIGNOFF PASS, 30311 um^2 | |
 | R3-8 power | signoff sim power on the extracted core | 538 uW at typical (574 uW on the first cut's schematic), under 540 uW and over the 450 uW budget | a table by branch from runs |
 | R4-1 tc span with two resistors | rtrim with the whole of R swapped (span about 380 ppm/K); trim rows | second cut's schematic: codes 6 to 29 fit the span; extracted core: the TC moves past the span (see R3-1) | a shorter tau |
