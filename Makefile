@@ -11,7 +11,7 @@ FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ready_logic/base
 READY_GATES := $(BUILD)/ready/ready_logic.spice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 model-records datasheet layout layout_png flow_results $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 mismatch_table model-records datasheet layout layout_png flow_results $(BENCHES)
 
 all: netlist
 
@@ -95,7 +95,12 @@ model-records: netlist layout
 
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
 mismatch200: netlist
-	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 --out $(BUILD)/mismatch200
+	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2 --out $(BUILD)/mismatch200
+
+# the mismatch contribution table by device group at typical, mid codes, outside CI (139 runs of 1 us on three cores)
+mismatch_table: netlist layout
+	signoff sim records/mismatch.toml mismatch_table --corner typical --samples 0 --out $(BUILD)/mismatch-table
+	cat $(BUILD)/mismatch-table/spec/mismatch_table/typical/table.md
 
 # the datasheet's table and curves from the last make check (build/signoff) and the model's records
 SIGNED := $(BUILD)/signoff
