@@ -38,8 +38,9 @@ def rows_of(config):
     for spec in data.get("spec", []):
         limit = " and ".join(text for text in (f"at least {spec['min']:g}" if "min" in spec else "",
                                                f"at most {spec['max']:g}" if "max" in spec else "") if text)
-        specs.append((spec["name"], spec.get("about", spec["name"]), limit, spec.get("unit", ""),
-                      spec.get("corners"), spec.get("stretch", False)))
+        only = spec.get("corners") or (["typical"] if "samples" in spec else None)
+        specs.append((spec["name"], spec.get("about", spec["name"]), limit, spec.get("unit", ""), only,
+                      spec.get("stretch", False), spec["figure"]))
     return specs, corners
 
 
@@ -76,19 +77,41 @@ def values(path):
     return found
 
 
+def printed(folder, figure, corner):
+    """A figure as its bench printed it in the corner's run folder (post.log or command.log), or None."""
+    bench, name = figure.split(".", 1)
+    runs = [run for run in sorted((Path(folder) / "spec" / bench).glob(f"{corner}*"))
+            if run.name == corner or run.name.startswith(f"{corner}_temp") or run.name.startswith(f"{corner}_vdd")]
+    for run in runs:
+        for log in ("post.log", "command.log"):
+            if not (run / log).exists():
+                continue
+            for line in (run / log).read_text(errors="replace").splitlines():
+                key, equals, value = line.partition(" = ")
+                if equals and key.strip() == name:
+                    try:
+                        return float(value)
+                    except ValueError:
+                        raise DatasheetError(f"{run / log}: {name} is not a number: {value!r}") from None
+    return None
+
+
 def table(config, folder):
     specs, corners = rows_of(config)
     status = statuses(Path(folder) / "spec" / "table.md")
     figures = values(Path(folder) / "spec" / "values.csv")
     lines = [f"| row | limit | unit | {' | '.join(corners)} | simulated on | status |",
              "|" + "---|" * (len(corners) + 5)]
-    for name, about, limit, unit, only, stretch in specs:
+    for name, about, limit, unit, only, stretch, figure in specs:
         cells = []
         for corner in corners:
+            bench_figure = None if (name, corner) in figures else printed(folder, figure, corner)
             if only and corner not in only:
                 cells.append("")
             elif (name, corner) in figures:
                 cells.append(f"{figures[(name, corner)]:.4g}")
+            elif bench_figure is not None:
+                cells.append(f"{bench_figure:.4g} *")
             else:
                 cells.append("no figure")
         if about not in status:
@@ -105,8 +128,9 @@ def write(datasheet, pairs):
         raise DatasheetError(f"{datasheet}: the two markers are missing or out of order")
     block = [BEGIN]
     for config, folder in pairs:
-        block += ["", f"`signoff run {config}` ({folder}):", ""] + table(config, folder)
-    block += ["", END]
+        block += ["", f"`signoff run {config}`:", ""] + table(config, folder)
+    block += ["", "\\* printed by the bench at that corner; signoff tabulates no figure for a row where the run of "
+              "another corner gave none.", "", END]
     head, rest = text.split(BEGIN)
     tail = rest.split(END)[1]
     Path(datasheet).write_text(head + "\n".join(block) + tail)

@@ -25,6 +25,20 @@ def test_rows_by_corner_with_signoffs_status():
     assert noise.startswith("| noise (stretch) |") and noise.split(" | ")[3:5] == ["no figure", "no figure"]
 
 
+def test_bench_figure_where_signoff_has_none(tmp_path):
+    case = copy(tmp_path)
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("duty,slow")))
+    log = case / "run" / "spec" / "osc" / "slow_temp_27" / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("duty_pct = 49.5\nf_mhz = 22.5\n")
+    duty = datasheet.table(case / "config.toml", case / "run")[3]
+    assert duty.split(" | ")[3:5] == ["50.1", "49.5 *"]
+    log.write_text("duty_pct = half\n")
+    with pytest.raises(DatasheetError):
+        datasheet.table(case / "config.toml", case / "run")
+
+
 def test_block_replaced_between_markers(tmp_path):
     case = copy(tmp_path)
     sheet = tmp_path / "sheet.md"

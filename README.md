@@ -45,30 +45,30 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.98 | | | met |
-| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.86 | 50.84 | 50.97 | met |
-| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | refused | refused | +1.71 | open |
-| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | no figure | no figure | 1.54 | open |
-| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.20 | 0.24 | 0.30 | met |
-| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.11 | met |
+| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.97 | | | met |
+| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.86 | 50.83 | 51.00 | met |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | refused | refused | +1.73 | open |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | no figure | no figure | 1.56 | open |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.19 | 0.24 | 0.29 | met |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.13 | met |
 | mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 (0.79 over 200 samples, make mismatch200) | | | met |
-| power into 50 fF (power.p_uw) | at most 600 uW | 538 | | | met |
-| model against transistors (model.err_pct) | at most 1 % | 0.052 | 0.051 | 0.117 | met |
+| power into 50 fF (power.p_uw) | at most 600 uW | 545 | | | met |
+| model against transistors (model.err_pct) | at most 1 % | 0.047 | 0.055 | 0.048 | met |
 | jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.1 | 14.1 | 13.1 | met |
 | bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 160 | 109 | met |
 | bias_injector_off (bias.inject_pct) | at most 1 % | 0.00008 | 0.000002 | 0.090 | met |
 | bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 78.5 | 66.7 | 87.4 | met |
-| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | no figure | no figure | 0.31 | open |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | no figure | no figure | 0.39 | open |
 | ready_bench: failed checks of the READY bench (ready_tb.failures) | 0 | 0 | | | met |
 | flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 5.24 | | | met |
 | flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.056 | | | met |
 | flow_route: routing DRC and antenna (flow.violations) | 0 | 0 | | | met |
-| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1257.7 | 1352.8 | 1167.8 | met |
+| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1258 | 1353 | 1168 | met |
 | ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.077 | 0.030 | 0.197 | met |
 
-The six ready rows come from `signoff sim signoff/retrim_clock.toml B --corner C --samples 0` (B ready_tb, flow and
-startup) with the ready logic simulated as the flow's gate netlist of the kit's cells (docs/design-notes.md, READY
-logic), not yet from a whole signoff run.
+The READY logic is simulated in every whole-circuit bench as the flow's gate netlist of the kit's cells
+(docs/design-notes.md, READY logic). docs/datasheet.md holds the same figures with the crossing corners, made from
+the same run by `make datasheet`.
 
 "refused": the trim procedure finds the least-drift tc code outside 0..31 (at -2 at typical and -4 at slow) and
 returns no codes, so the bench has no figure. The comparator, latch and reset delay (tau) is 3.9 ns on the extracted
@@ -77,21 +77,18 @@ signoff/pending and docs/design-notes.md ("Open") give the state. On the second 
 drawn, every trim row was met at every judged corner (docs/design-notes.md, "Trim arrays and procedure").
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
-and C apart: +3.79 % and +0.74 % trimmed error at ss with R and C low and tt with R low and C high, refused at the
+and C apart: +3.71 % and +0.75 % trimmed error at ss with R and C low and tt with R low and C high, refused at the
 other two; bias_start at ff, 125 C, 1.62 V is 151 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
 its core row (duty 50.7 to 50.9 %), SIGNOFF PASS. docs/crossings.md records the block benches at the crossing
 corners (`make crossings`). The start-up bench gives the first clock edge 122 ns (typical) and 86 ns (fast) after
 the supply reaches 95 %.
 
-The model row comes from `signoff sim signoff/retrim_clock.toml model --corner X --samples 0` at each corner
-(docs/design-notes.md, Model), not yet from a whole signoff run. The rows still open, with their reasons, are listed
-in signoff/pending, which `make check` prints.
+The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ![start-up](docs/startup.png)
 
 Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n released at its latest allowed time
-(`signoff sim signoff/retrim_clock.toml startup --corner typical --samples 0`, then `python3 -m retrim.plots startup
-RUN_FOLDER docs/startup.png`; `make demo` makes the same plot in build/demo). Every cycle from 0.2 us on is within 2 %
+(the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle from 0.2 us on is within 2 %
 of the 3.5 to 4 us mean, and ready rises at 1.26 us.
 
 ![rosc_core layout](docs/rosc_core.png)
@@ -103,6 +100,7 @@ rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^
 
     make demo     # typical corner: frequency, power and start-up, and build/demo/startup.png
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
+    make datasheet  # docs/datasheet.md's table and curves from the last make check
 
 `make layout` draws rosc_core (build/layout/rosc_core.gds, from layout/rosc_core.tcl) and `make layout_png` pictures
 it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
@@ -115,10 +113,13 @@ to records/model (about 11 minutes on three cores). `make tcsweep` runs the TC s
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
 docs/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mismatch samples of the osc bench, and `make mismatch_table` the mismatch contribution
 table by device group (docs/design-notes.md, Mismatch).
-The whole `make check` took 12 minutes on 8 cores of this machine (.ci/run on a clean clone). CI runs `.ci/run`,
+The whole `make check` took 70 minutes on 8 cores of this machine (.ci/run on a clean clone: crossings 798 s,
+retrim_clock 3284 s, rosc_core 38 s), over the 30 minutes that CI aims at, because every whole-circuit deck carries
+the READY logic's kit transistors (signoff/pending, ready-sim-time). `make datasheet` then writes the datasheet's
+table and curves from that run (build/signoff) and the model's records. CI runs `.ci/run`,
 which installs the Python packages and runs `make check`.
 
-The tools are ngspice, xschem, Magic, KLayout, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
+The tools are ngspice, xschem, Magic, KLayout, Yosys, OpenROAD with ORFS ($FLOW_HOME), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of
 `SIGNOFF PASS` from signoff means signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 

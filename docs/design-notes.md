@@ -755,3 +755,9 @@ delvto itself: Mp1m moved from 0.435 to 0.304 %, MDR1 from 0.337 to 0.324 %, MN1
 
 **The table's CSV split its group names.** Group titles hold commas, and devices.csv was written by joining fields
 with commas; it is written with Python's csv module now.
+
+**The whole CI run takes 70 minutes with the READY logic in every whole-circuit deck** (.ci/run on a clean clone,
+8 cores of this machine: crossings 798 s, retrim_clock 3284 s, rosc_core 38 s; 12 minutes before the logic was
+added). The startup deck, three whole-circuit copies each with the logic's kit transistors, is the longest run
+(about 20 minutes a corner under the run's load), and the trim bench at the crossings and the 30 mismatch samples
+of the osc bench follow. Not fixed yet: the logic keeps six reset flops, and the startup deck its three copies.

@@ -18,7 +18,7 @@ otherwise; the R3 and R4 rows name their netlist. "signoff sim X" stands for
 | DR9 mismatch | mismatch row, 30 samples in signoff run; make mismatch200; make mismatch_table | extracted core at typical: 0.98 % over 30 samples, 0.790 % over 200 (mean 31.964, 31.369 to 32.869 MHz; `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200`); resistor segments 0.094 % and MIM units 0.008 % of f in the contribution table (0.85 % in all) (docs/design-notes.md, Mismatch) | |
 | DR10 comparator delay and trip | signoff sim cmc | trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns, over the 1.5 ns budget | a faster comparator |
 | DR11 READY before the clock settles | ready_time and ready_error rows (startup bench, rst_n released late and early); ready_tb (exact edge from a runt first edge, settled check) | t_ready 1257.7, 1352.8, 1167.8 ns and err_after_ready 0.077, 0.030, 0.197 % at typical, slow, fast (signoff sim startup); ready_tb 0 failures on RTL and gates (signoff sim ready_tb) | |
-| DR12 CI time | .ci/run prints each configuration's run time | .ci/run on a clean clone, 8 cores of this machine: 12 min in all (crossings 219 s, retrim_clock 466 s, rosc_core 36 s) | |
+| DR12 CI time | .ci/run prints each configuration's run time | .ci/run on a clean clone, 8 cores of this machine, with the READY logic's gate netlist in every whole-circuit deck: 70 min in all (crossings 798 s, retrim_clock 3284 s, rosc_core 38 s); 12 min before the logic was added | the 30-minute aim (listed: ready-sim-time) |
 | R2-1 tau unknown to the procedure | trim rows at the crossing corners (signoff sim signoff/crossings.toml trim) | +0.48, +0.45, +0.23, +0.16 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high | tau's process spread (1.37 to 2.04 ns) still takes most of the budget |
 | R2-2 trimmed supply sensitivity | supply_trimmed row (trim bench) | 0.21, 0.47, 0.21 % (typical, slow, fast); at most 0.35 % at the trim crossings | |
 | R2-3 READY deadline | ready_time, ready_error; rst_n released in the startup bench at the README's latest time (1.0 us after the ramp reaches 1.62 V) | ready by 1352.8 ns at slow, the latest of the three corners (signoff sim startup) | |
