@@ -219,7 +219,6 @@ proc drawunit {g x y nets} {
 }
 
 # a row of units inside one guard ring; items are {label model w l {d g s}}; returns the group's box
-set twins {}
 proc group {items x0 y0 well body {dir up}} {
     set gap [expr {$dir eq "up" ? 0.9 : 0.5}]
     set margin 0.9
@@ -233,26 +232,11 @@ proc group {items x0 y0 well body {dir up}} {
         set u [dict get $g unit]
         set ox [expr {[q [expr {$x - [dict get $u bl]}]]}]
         if {$dir eq "dn"} {
-            global twins
-            set k 0
-            foreach t $twins {
-                lassign $t tg tl tx
-                if {$tg eq [lindex $nets 1] && $tl == $l} {
-                    set ox [expr {max($ox, [q [expr {$tx - [dict get $u xd]}]])}]
-                    set twins [lreplace $twins $k $k]
-                    break
-                }
-                incr k
-            }
             while {![clear [list [expr {$ox + [dict get $u xd]}] [lindex $nets 0] [expr {$ox + [dict get $u xs]}] [lindex $nets 2] \
                     [expr {$ox + [dict get $u xg]}] [lindex $nets 1]]]} {set ox [q [expr {$ox + 0.05}]]}
         }
         set oy [expr {[q [expr {$ybase - [dict get $u bb]}]]}]
         drawunit $g $ox $oy $nets
-        if {$dir eq "up" && [string match xcmc/* $lab]} {
-            global twins
-            lappend twins [list [lindex $nets 1] $l [expr {$ox + [dict get $u xd]}]]
-        }
         set x [expr {$ox + [dict get $u right] + $gap}]
         set ytop [expr {max($ytop, $oy + [dict get $u top], $oy + [lindex [dict get $u pad] 3] + 0.3)}]
     }
@@ -415,7 +399,8 @@ proc row {groups {dir up}} {
     set x 0.0
     set ytop $rowy
     foreach grp $groups {
-        lassign $grp items well body
+        lassign $grp items well body xmin
+        if {$xmin ne {}} {set x [expr {max($x, $xmin)}]}
         set b [group $items $x $rowy $well $body $dir]
         lappend boxes $b
         set x [expr {[lindex $b 2] + 1.5}]
@@ -440,19 +425,24 @@ proc trackorder {nets} {
     foreach net [lsort -unique $nets] {lappend order [list [trackclass $net] $net]}
     return [lmap o [lsort -index 0 -integer $order] {lindex $o 1}]
 }
-# nets whose spans do not overlap share a track; where spans overlap, the order holds
-proc pack {order whole} {
+# nets whose spans do not overlap share a track; where spans overlap, the order holds. A net in whole reaches
+# beyond its stubs to its riser: the supplies over the whole width, the rest by reach either side (whole width
+# where reach is 0)
+proc pack {order whole {reach 0}} {
     global stubs
     set spans {}
     set level {}
     foreach net $order {
         set xs [lmap s $stubs {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
         if {$xs eq {}} continue
+        set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
         if {[lsearch $whole $net] >= 0} {
-            set a -1e9; set b 1e9
-        } else {
-            set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-            set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+            if {$reach == 0 || $net in {vss vdd}} {
+                set a -1e9; set b 1e9
+            } else {
+                set a [expr {$a - $reach}]; set b [expr {$b + $reach}]
+            }
         }
         set t 0
         foreach sp $spans {
@@ -464,11 +454,11 @@ proc pack {order whole} {
     }
     return $level
 }
-proc channel {ybase {order {}} {whole {}}} {
+proc channel {ybase {order {}} {whole {}} {reach 0}} {
     global stubs chans
     if {$order eq {}} {set order [trackorder [lmap s $stubs {lindex $s 0}]]}
     set tracks {}
-    set level [pack $order $whole]
+    set level [pack $order $whole $reach]
     set top 0
     dict for {net t} $level {
         dict set tracks $net [q [expr {$ybase + 0.6 + 0.8 * $t}]]
@@ -496,10 +486,10 @@ proc channel {ybase {order {}} {whole {}}} {
 }
 
 set width 0
-# row 1: nmos
-# left to right: bias, mos capacitors, the reset switches, the comparator's logic, its input devices, the VGS group;
-# above them the pmos: bias, the charging group, the logic over its nmos twins, loads and references; the comparator
-# thus sits at the right, where the clamp resistors end
+# row 1, left to right: bias, mos capacitors, then the comparator as one cluster (its logic's pmos and nmos, the
+# detectors' pmos loads with the first inverters' pmos, the detectors with the first inverters' nmos, the clamps'
+# references), the VGS group and the reset switches; so the comparator's high-impedance nodes never cross the
+# channel. Row 2, above the channel: the bias pmos, and the charging group over the VGS group
 proc sortout {items pats} {
     set out [lrepeat [llength $pats] {}]
     foreach it $items {
@@ -513,11 +503,13 @@ proc sortout {items pats} {
     }
     return $out
 }
-lassign [sortout $nmisc {xbias/* xcmc/xmd* xint* xcmc/*}] nbias ninp nint nlogic
-lassign [sortout $pmisc {xbias/* xcmc/xml* xcmc/xmr* xcmc/*}] pbias pload pref plogic
-set ncmp [concat $nlogic $ninp]
-set pcmp [concat $plogic $pload $pref]
-# the shared channel: nets that the nmos reach low, those that the pmos reach high, so that few terminals cross
+lassign [sortout $nmisc {xbias/* xcmc/xmd1 xcmc/xmd2 xcmc/xmi1n xcmc/xmi2n xcmc/xmd* xint* xcmc/*}] nbias nd1 nd2 ni1 ni2 ndr nint nlogic
+lassign [sortout $pmisc {xbias/* xcmc/xmlr* xcmc/xmi1p xcmc/xmi2p xcmc/xml* xcmc/xmr* xcmc/*}] pbias plr pi1 pi2 pl pref plogic
+set ninp [concat $nd1 $nd2 $ni1 $ni2 $ndr]
+set pload [concat $plr $pi1 $pi2 $pl]
+set row1 [list [list $nbias p vss] [list $mcap p vss] [list $plogic n vdd] [list $nlogic p vss] \
+    [list $pload n vdd] [list $ninp p vss] [list $pref n vdd] [list $vgsu p vss] [list $nint p vss]]
+# the shared channel: nets that row 1 reaches low, those that row 2 reaches high, so that few terminals cross
 set side {vss {1 0} vdd {0 1}}
 proc count {n i} {
     global side
@@ -526,15 +518,18 @@ proc count {n i} {
     lset v $i [expr {[lindex $v $i] + 1}]
     dict set side $n $v
 }
-foreach it [concat $vgsu $nmisc $mcap] {foreach n [lindex $it 4] {count $n 0}}
-foreach it [concat $pmisc $chgu] {foreach n [lindex $it 4] {count $n 1}}
+foreach g $row1 {foreach it [lindex $g 0] {foreach n [lindex $it 4] {count $n 0}}}
+foreach it [concat $pbias $chgu] {foreach n [lindex $it 4] {count $n 1}}
+# among the nets of row 1 alone, the comparator's high-impedance nodes take the lowest tracks
+proc slow {net} {return [regexp {^xcmc/(d.|n.|t.b)$} $net]}
 set ordera [lmap o [lsort -real -index 0 [lmap n [trackorder [dict keys $side]] {
     lassign [dict get $side $n] a b
-    list [expr {double($b) / ($a + $b)}] $n
+    list [expr {double($b) / ($a + $b) - 0.001 * [slow $n]}] $n
 }]] {lindex $o 1}]
 set i 0
 foreach net $ordera {dict set tidx $net [incr i]}
-lassign [row [list [list $nbias p vss] [list $mcap p vss] [list $nlogic p vss] [list $nint p vss] [list $ninp p vss] [list $vgsu p vss]]] x ytop
+lassign [row $row1] x ytop
+set vgsbox [lindex $boxes end-1]
 set width [expr {max($width, $x)}]
 # groups lower than the row rise to its top, so that their stubs to the channel stay short
 # (the first group, the bias, stays: moved, its units stayed behind their wiring)
@@ -557,12 +552,14 @@ set chana [expr {$ytop + 0.6}]
 # row 2: pmos, above the same channel, its terminals facing down
 set rowy [expr {$chana + 0.6 + 0.8 * [llength $ordera] + 0.2}]
 set row2 $rowy
-lassign [row [list [list $pbias n vdd] [list [concat $plogic $pload] n vdd] [list $pref n vdd] [list $chgu n vdd]] dn] x ytop
+lassign [row [list [list $pbias n vdd] [list $chgu n vdd [expr {[lindex $vgsbox 0] + 12.0}]]] dn] x ytop
 set width [expr {max($width, $x)}]
-# nets that also reach the resistors or the MIM array keep a whole track; the pmos row then moves down
+# nets that also reach the resistors or the MIM array keep their track for reach either side of their stubs,
+# where their riser lands; the pmos row then moves down
 set whole {vss vdd}
 foreach id [concat $res $mim] {lappend whole {*}[dict get $devs $id nodes]}
-set level [pack $ordera $whole]
+set reach 12.0
+set level [pack $ordera $whole $reach]
 set ntr [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
 set dy [q [expr {$row2 - ($chana + 0.6 + 0.8 * $ntr + 0.2)}]]
 bx -10 [expr {$row2 - 0.2}] [expr {$width + 10}] [expr {$ytop + 10}]
@@ -572,8 +569,8 @@ select clear
 set stubs [lmap st $stubs {lassign $st n sx sy; if {$sy > $chana} {set sy [q [expr {$sy - $dy}]]}; list $n $sx $sy}]
 set ytop [expr {$ytop - $dy}]
 set boxes [lmap b $boxes {lassign $b a b1 c d; list $a [expr {$b1 - $dy}] $c [expr {$d - $dy}]}]
-set chgbox [lindex $boxes 3]
-channel $chana $ordera $whole
+set chgbox [lindex $boxes 1]
+channel $chana $ordera $whole $reach
 set rowy [expr {$ytop + 1.0}]
 
 # impedance class of a net: 2 a supply, 1 a diode's node, 0 the rest
@@ -600,7 +597,18 @@ foreach id $res {
     if {$w eq {}} {regexp {_(\d)p(\d+)$} $model -> a b; set w $a.$b}
     set g [gencell res_high_po_[dict get $rsuffix [format %.2f $w]] w $w l [dict get $d l] nx 1 m 1 guard 1]
     lassign [dict get $g bbox] bl bb br bt
-    set ox [q [expr {1.0 + 1.5 * $k + $bt}]]
+    # centred over the rest of its nets, so that a comparator's clamp sits beside the comparator
+    set xs {}
+    foreach net [lrange [dict get $devs $id nodes] 0 1] {
+        if {$net in {vss vdd}} continue
+        foreach t [lindex $chans 0 1] {if {[lindex $t 0] eq $net} {lappend xs [lindex $t 1]}}
+    }
+    set x0 [expr {1.0 + 1.5 * $k}]
+    if {[llength $xs]} {
+        set xs [lsort -real $xs]
+        set x0 [expr {max($x0, [lindex $xs [expr {[llength $xs] / 2}]] - ($bt - $bb) / 2)}]
+    }
+    set ox [q [expr {$x0 + $bt}]]
     set oy [q [expr {$y + 0.6 + $br}]]
     bx $ox $oy $ox $oy
     getcell [dict get $g cell] 90 child 0 0
@@ -773,19 +781,25 @@ foreach net [lsort [dict keys $span]] {
     set want [lindex $xs [expr {[llength $xs] / 2}]]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
+    # a comparator node's riser keeps 3 um from its neighbours
+    set gap [expr {[slow $net] ? 3.0 : 0.8}]
     for {set k 0} {1} {incr k} {
         set x [q [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.8}]]
         set ok 1
         foreach t $taken {
-            lassign $t tx t1 t2
-            if {abs($tx - $x) < 0.8 && $t1 <= $y2 + 0.5 && $t2 >= $y1 - 0.5} {set ok 0}
+            lassign $t tx t1 t2 tg
+            if {abs($tx - $x) < max($gap, $tg) && $t1 <= $y2 + 0.5 && $t2 >= $y1 - 0.5} {set ok 0}
         }
         foreach e $exits {if {abs($e - $x) < 0.8} {set ok 0}}
         foreach sx $xs {if {abs($sx - $x) < 0.5} {set ok 0}}
         if {$ok} break
     }
     dict set riser $net $x
-    lappend taken [list $x $y1 $y2]
+    set xa [lmap s [lindex $chans 0 1] {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
+    if {[llength $xa] && $net ni {vss vdd} && ($x < [tcl::mathfunc::min {*}$xa] - $reach || $x > [tcl::mathfunc::max {*}$xa] + $reach)} {
+        error "the riser of $net at $x lies beyond its track's reach"
+    }
+    lappend taken [list $x $y1 $y2 $gap]
     rect m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
 }
 foreach c $chans {

@@ -21,13 +21,14 @@ saves i_b/8 a side} 710 -335 0 0 0.2 0.2 {}
 T {replica of md as a diode:
 v_det, the clamp's foot} 710 50 0 0 0.2 0.2 {}
 T {detector load i_b/4: d charges
-its wiring in about 2 ns} 1010 -335 0 0 0.2 0.2 {}
+its 11 ff in about 1 ns} 1010 -335 0 0 0.2 0.2 {}
 T {detector 4/0.15, twice its
 replica at the same density:
 flips where its current
 equals ml's} 940 -60 0 0 0.2 0.2 {}
-T {drives t*b wiring (17 to 21 ff
-extracted) into the latch} 1240 -40 0 0 0.2 0.2 {}
+T {threshold skewed low (2 / 0.42):
+d rises only to about 0.6 v,
+same gate area as before} 1240 -40 0 0 0.2 0.2 {}
 T {b*i_b reference, b = 1/24:
 w scales with b} 1710 -335 0 0 0.2 0.2 {}
 T {cascode of the reference,
@@ -42,16 +43,18 @@ saves i_b/8 a side} 2210 -335 0 0 0.2 0.2 {}
 T {replica of md as a diode:
 v_det, the clamp's foot} 2210 50 0 0 0.2 0.2 {}
 T {detector load i_b/4: d charges
-its wiring in about 2 ns} 2510 -335 0 0 0.2 0.2 {}
+its 11 ff in about 1 ns} 2510 -335 0 0 0.2 0.2 {}
 T {detector 4/0.15, twice its
 replica at the same density:
 flips where its current
 equals ml's} 2440 -60 0 0 0.2 0.2 {}
-T {drives t*b wiring (17 to 21 ff
-extracted) into the latch} 2740 -40 0 0 0.2 0.2 {}
+T {threshold skewed low (2 / 0.42):
+d rises only to about 0.6 v,
+same gate area as before} 2740 -40 0 0 0.2 0.2 {}
 T {minimum logic size} 2930 -335 0 0 0.2 0.2 {}
 T {latch, set dominant: q = not(t1b and (lb or t2 and lockb))
-mg1p: set edge, one pmos; mg2p, mg3p, mg4p: hold only; nmos: minimum logic size} 200 310 0 0 0.2 0.2 {}
+mg1p: set edge, twice logic size; mg1n, mg3n, mg4n: the clear edge's stack, twice;
+mg2n, mg2p, mg3p, mg4p: hold only, minimum logic size} 200 310 0 0 0.2 0.2 {}
 T {latch feedback} 1230 450 0 0 0.2 0.2 {}
 T {qb = not(q) or t2
 minimum logic size} 1420 310 0 0 0.2 0.2 {}
@@ -306,7 +309,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MI1n
-W=0.65
+W=2
 L=0.15
 nf=1
 mult=1
@@ -321,7 +324,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -260 0 0 {name=MI1p
-W=1.3
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -458,7 +461,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=MI2n
-W=0.65
+W=2
 L=0.15
 nf=1
 mult=1
@@ -473,7 +476,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -100 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -260 0 0 {name=MI2p
-W=1.3
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -523,7 +526,7 @@ C {devices/lab_pin.sym} -60 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 1060 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 640 0 0 {name=l42 sig_type=std_logic lab=t1b}
 C {sky130_fd_pr/nfet_01v8.sym} 300 770 0 0 {name=MG1n
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -555,7 +558,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 280 870 0 0 {name=l45 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 550 870 0 0 {name=MG3n
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -572,7 +575,7 @@ C {devices/lab_pin.sym} 530 870 0 0 {name=l47 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 570 870 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 570 920 0 0 {name=l49 sig_type=std_logic lab=yb}
 C {sky130_fd_pr/nfet_01v8.sym} 550 970 0 0 {name=MG4n
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -588,7 +591,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 530 970 0 0 {name=l50 sig_type=std_logic lab=lockb}
 C {devices/lab_pin.sym} 570 970 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MG1p
-W=1.3
+W=2.6
 L=0.15
 nf=1
 mult=1

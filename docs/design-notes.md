@@ -254,10 +254,13 @@ rosc_core as drawn by `make layout` (magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl) and pictured by `make layout_png` (klayout
 -zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=docs/rosc_core.png). The script reads the devices,
 sizes and connections from build/xschem/{bias,integ,cmc}.spice and spice/rosc_core.spice; the kit's generators draw
-one finger a cell. Bottom to top: the nmos row (bias, MOS capacitors, comparator logic, reset switches, comparator
-inputs, the VGS group MN3 MN1 MN4 between dummies), one shared channel, the pmos row facing down into it (bias,
-logic over its nmos twins, loads and references, the charging group), the four resistors lying along x, a second
-channel, and the 60 + 60 MIM units in columns ABBA... inside a ring of 48 dummies tied to vss. The charging group
+one finger a cell. Bottom to top: the device row (bias nmos, MOS capacitors, then the comparator as one cluster of
+its own pmos and nmos groups: logic pmos, logic nmos, detector loads with the first inverters' pmos, detectors
+with the first inverters' nmos, the references; then the VGS group MN3 MN1 MN4 between dummies and the reset
+switches), one shared channel, the pmos row facing down into it (bias, the charging group over the VGS group), the
+four resistors lying along x, each centred over the rest of its nets (the clamps over the comparator), a second
+channel, and the 48 + 48 MIM units in columns ABBA... inside a ring of dummies tied to vss. The comparator's nets
+thus reach the channel from one side only, on its lowest tracks, and never cross it (docs/attempts/core-6). The charging group
 holds Mp1m/Mp1c and both integrators' MP1/MP2 as mirror-cascode unit pairs in the order ABC CBA ABC CBA, the pairs
 of the second half turned round, with a dummy at each end. Each group has its own tap ring. Every net has one m3
 track a channel (nets that do not overlap share a track), m2 stubs from the terminals, and an m4 riser where it
