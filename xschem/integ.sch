@@ -8,8 +8,9 @@ T {integ: a unit copy of i_b charges vint into the base capacitor, rst discharge
 T {unit copy mirror, 30/3 nf 2:
 same device as the copy into r, a = 1} 210 -330 0 0 0.2 0.2 {}
 T {unit copy cascode, 30/0.5 nf 2} 210 -230 0 0 0.2 0.2 {}
-T {base capacitor: 48 mim units 1x1 um (top plate c0 on vint), the same unit cell as ctrim (dr2)
-48 units: with the extracted wiring on vint and tau near 2.9 ns, 32 mhz at mid codes with i_b near 49 ua} 300 -180 0 0 0.2 0.2 {}
+T {base capacitor: 24 mim units 1x1 um (top plate c0 on vint), the same unit cell as ctrim (dr2)
+24 units: with the extracted wiring on vint and r's lsb 670 ohm, 31.9 mhz at mid codes with i_b near 45 ua;
+a larger base narrows the array's reach at the fast die} 300 -180 0 0 0.2 0.2 {}
 T {reset, W/L 10/0.15 nf 2 (shared drain on vint): ~100 ohm,
 1 V to 10 mV in 0.6 ns at code 512 (1.2 ns at 2 pF, slow);
 holds 5 mV at I_B; injects ~6 fC} 210 205 0 0 0.2 0.2 {}
@@ -22,7 +23,7 @@ N 40 -200 80 -200 {lab=vbpc}
 N 120 -170 120 200 {lab=vint}
 N 40 230 80 230 {lab=rst}
 N 120 260 120 320 {lab=vss}
-N 120 -120 3600 -120 {lab=vint}
+N 120 -120 1900 -120 {lab=vint}
 N 240 -120 240 40 {lab=vint}
 N 240 40 1840 40 {lab=vint}
 N 300 0 1880 0 {lab=vss}
@@ -76,63 +77,12 @@ N 1700 40 1700 70 {lab=vint}
 N 1700 130 1700 160 {lab=vss}
 N 1840 40 1840 70 {lab=vint}
 N 1840 130 1840 160 {lab=vss}
-N 1880 0 3520 0 {lab=vss}
-N 1880 160 3520 160 {lab=vss}
-N 1840 40 3520 40 {lab=vint}
-N 1980 -120 1980 -90 {lab=vint}
-N 1980 -30 1980 0 {lab=vss}
-N 2120 -120 2120 -90 {lab=vint}
-N 2120 -30 2120 0 {lab=vss}
-N 2260 -120 2260 -90 {lab=vint}
-N 2260 -30 2260 0 {lab=vss}
-N 2400 -120 2400 -90 {lab=vint}
-N 2400 -30 2400 0 {lab=vss}
-N 2540 -120 2540 -90 {lab=vint}
-N 2540 -30 2540 0 {lab=vss}
-N 2680 -120 2680 -90 {lab=vint}
-N 2680 -30 2680 0 {lab=vss}
-N 2820 -120 2820 -90 {lab=vint}
-N 2820 -30 2820 0 {lab=vss}
-N 2960 -120 2960 -90 {lab=vint}
-N 2960 -30 2960 0 {lab=vss}
-N 3100 -120 3100 -90 {lab=vint}
-N 3100 -30 3100 0 {lab=vss}
-N 3240 -120 3240 -90 {lab=vint}
-N 3240 -30 3240 0 {lab=vss}
-N 3380 -120 3380 -90 {lab=vint}
-N 3380 -30 3380 0 {lab=vss}
-N 3520 -120 3520 -90 {lab=vint}
-N 3520 -30 3520 0 {lab=vss}
-N 1980 40 1980 70 {lab=vint}
-N 1980 130 1980 160 {lab=vss}
-N 2120 40 2120 70 {lab=vint}
-N 2120 130 2120 160 {lab=vss}
-N 2260 40 2260 70 {lab=vint}
-N 2260 130 2260 160 {lab=vss}
-N 2400 40 2400 70 {lab=vint}
-N 2400 130 2400 160 {lab=vss}
-N 2540 40 2540 70 {lab=vint}
-N 2540 130 2540 160 {lab=vss}
-N 2680 40 2680 70 {lab=vint}
-N 2680 130 2680 160 {lab=vss}
-N 2820 40 2820 70 {lab=vint}
-N 2820 130 2820 160 {lab=vss}
-N 2960 40 2960 70 {lab=vint}
-N 2960 130 2960 160 {lab=vss}
-N 3100 40 3100 70 {lab=vint}
-N 3100 130 3100 160 {lab=vss}
-N 3240 40 3240 70 {lab=vint}
-N 3240 130 3240 160 {lab=vss}
-N 3380 40 3380 70 {lab=vint}
-N 3380 130 3380 160 {lab=vss}
-N 3520 40 3520 70 {lab=vint}
-N 3520 130 3520 160 {lab=vss}
 C {devices/iopin.sym} -60 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -60 320 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -300 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} 40 -200 0 0 {name=p4 lab=vbpc}
 C {devices/ipin.sym} 40 230 0 0 {name=p5 lab=rst}
-C {devices/iopin.sym} 3600 -120 0 0 {name=p6 lab=vint}
+C {devices/iopin.sym} 1900 -120 0 0 {name=p6 lab=vint}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MP1
 W=30
 L=3
@@ -203,27 +153,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 100 0 0 {name=C21 W=1 L=1 MF=1 model=cap_
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 100 0 0 {name=C22 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C23 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 100 0 0 {name=C24 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -60 0 0 {name=C25 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -60 0 0 {name=C26 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -60 0 0 {name=C27 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -60 0 0 {name=C28 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 -60 0 0 {name=C29 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -60 0 0 {name=C30 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -60 0 0 {name=C31 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -60 0 0 {name=C32 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -60 0 0 {name=C33 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3240 -60 0 0 {name=C34 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 -60 0 0 {name=C35 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 -60 0 0 {name=C36 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 100 0 0 {name=C37 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 100 0 0 {name=C38 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 100 0 0 {name=C39 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=C40 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 100 0 0 {name=C41 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 100 0 0 {name=C42 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 100 0 0 {name=C43 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 100 0 0 {name=C44 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 100 0 0 {name=C45 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3240 100 0 0 {name=C46 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 100 0 0 {name=C47 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 100 0 0 {name=C48 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from arrays import Schematic
 
-LSB_RESISTANCE = 622.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
+LSB_RESISTANCE = 670.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
 BITS = 5
 SWITCHES = [(72, 12), (72, 12), (72, 12), (72, 12), (96, 16)]   # switch W um, nf per bit: r_on 0.28 % of r at tt, 0.42 % at ss, 125 c, 1.62 v
 SWITCH_LENGTH = 0.15

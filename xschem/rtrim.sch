@@ -22,9 +22,9 @@ device="ceramic capacitor"
 }
 C {devices/lab_pin.sym} 0 20 0 1 {name=l1 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 0 80 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {622 ohm at 27 c, 5.73 um wide: short head share} 130 280 0 0 0.2 0.2 {}
+T {670 ohm at 27 c, 5.73 um wide: short head share} 130 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 290 0 0 {name=Rh0
-L=9.7
+L=10.54
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -32,10 +32,10 @@ mult=1
 C {devices/lab_pin.sym} 0 260 0 1 {name=l3 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 320 0 1 {name=l4 sig_type=std_logic lab=h0}
 C {devices/lab_pin.sym} -20 290 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {622 ohm, w*l >= 200 um2 for matching} 602 280 0 0 0.2 0.2 {}
+T {670 ohm, w*l >= 200 um2 for matching} 602 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 472 290 0 0 {name=Rg0
 W=4.5
-L=57.3
+L=61.8
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -118,9 +118,9 @@ C {devices/lab_pin.sym} 280 770 0 0 {name=l20 sig_type=std_logic lab=tc0}
 C {devices/lab_pin.sym} 320 740 0 1 {name=l21 sig_type=std_logic lab=tcb0}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {1244 ohm at 27 c, 5.73 um wide: short head share} 130 1000 0 0 0.2 0.2 {}
+T {1340 ohm at 27 c, 5.73 um wide: short head share} 130 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1010 0 0 {name=Rh1
-L=20.68
+L=22.37
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -128,10 +128,10 @@ mult=1
 C {devices/lab_pin.sym} 0 980 0 1 {name=l24 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 1040 0 1 {name=l25 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} -20 1010 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {1244 ohm, w*l >= 200 um2 for matching} 608 1000 0 0 0.2 0.2 {}
+T {1340 ohm, w*l >= 200 um2 for matching} 608 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 1010 0 0 {name=Rg1
 W=4.5
-L=114.7
+L=123.5
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -214,9 +214,9 @@ C {devices/lab_pin.sym} 280 1490 0 0 {name=l41 sig_type=std_logic lab=tc1}
 C {devices/lab_pin.sym} 320 1460 0 1 {name=l42 sig_type=std_logic lab=tcb1}
 C {devices/lab_pin.sym} 320 1520 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1490 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {2488 ohm at 27 c, 5.73 um wide: short head share} 130 1720 0 0 0.2 0.2 {}
+T {2680 ohm at 27 c, 5.73 um wide: short head share} 130 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1730 0 0 {name=Rh2
-L=42.64
+L=46.03
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -224,10 +224,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1700 0 1 {name=l45 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 0 1760 0 1 {name=l46 sig_type=std_logic lab=h2}
 C {devices/lab_pin.sym} -20 1730 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {2488 ohm, w*l >= 200 um2 for matching} 608 1720 0 0 0.2 0.2 {}
+T {2680 ohm, w*l >= 200 um2 for matching} 608 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 1730 0 0 {name=Rg2
 W=4.5
-L=229.4
+L=247.1
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -310,9 +310,9 @@ C {devices/lab_pin.sym} 280 2210 0 0 {name=l62 sig_type=std_logic lab=tc2}
 C {devices/lab_pin.sym} 320 2180 0 1 {name=l63 sig_type=std_logic lab=tcb2}
 C {devices/lab_pin.sym} 320 2240 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 2210 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {4976 ohm at 27 c, 5.73 um wide: short head share} 130 2440 0 0 0.2 0.2 {}
+T {5360 ohm at 27 c, 5.73 um wide: short head share} 130 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 2450 0 0 {name=Rh3
-L=86.57
+L=93.34
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -320,10 +320,10 @@ mult=1
 C {devices/lab_pin.sym} 0 2420 0 1 {name=l66 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 0 2480 0 1 {name=l67 sig_type=std_logic lab=h3}
 C {devices/lab_pin.sym} -20 2450 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {4976 ohm, w*l >= 200 um2 for matching} 608 2440 0 0 0.2 0.2 {}
+T {5360 ohm, w*l >= 200 um2 for matching} 608 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 478 2450 0 0 {name=Rg3
 W=4.5
-L=458.8
+L=494.2
 model=res_generic_po
 spiceprefix=X
 mult=1
@@ -406,9 +406,9 @@ C {devices/lab_pin.sym} 280 2930 0 0 {name=l83 sig_type=std_logic lab=tc3}
 C {devices/lab_pin.sym} 320 2900 0 1 {name=l84 sig_type=std_logic lab=tcb3}
 C {devices/lab_pin.sym} 320 2960 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 2930 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {9952 ohm at 27 c, 5.73 um wide: short head share} 130 3160 0 0 0.2 0.2 {}
+T {10720 ohm at 27 c, 5.73 um wide: short head share} 130 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 3170 0 0 {name=Rh4
-L=174.42
+L=187.97
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -416,16 +416,16 @@ mult=1
 C {devices/lab_pin.sym} 0 3140 0 1 {name=l87 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 0 3200 0 1 {name=l88 sig_type=std_logic lab=h4}
 C {devices/lab_pin.sym} -20 3170 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {9952 ohm, w*l >= 200 um2 for matching} 608 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 478 3170 0 0 {name=Rg4
+T {10720 ohm, w*l >= 200 um2 for matching} 614 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 484 3170 0 0 {name=Rg4
 W=4.5
-L=917.6
+L=988.4
 model=res_generic_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 478 3140 0 1 {name=l90 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 478 3200 0 1 {name=l91 sig_type=std_logic lab=g4}
+C {devices/lab_pin.sym} 484 3140 0 1 {name=l90 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 484 3200 0 1 {name=l91 sig_type=std_logic lab=g4}
 T {W/L 96/0.15: on-r small, source at n4} 100 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3410 0 0 {name=Mh4
 W=96

@@ -36,7 +36,23 @@ trim-2): the procedure gives codes at typical and slow again. Typical fc 587, tc
 1.08 %, supply 0.22 %. Slow fc 308, tc 2: trimmed +2.17 %, drift 1.17 %, supply 0.44 %; the procedure's constants
 were fitted on the second cut's schematic.
 
-Why it still falls short of the budget: tau is 2.85 ns at typical, about twice 1.5 ns. What is left is the front
-end's low gain at the trip (n1 falls at the ramp's slope, and MD needs about 100 mV to turn off) and the d nodes'
-11 fF at I_B/4; a faster front end needs more current (power is 545 uW of the specification's 600) or a reference
-above I_B/24, which moves the TC that b = 1/24 was chosen for (core-3).
+With 48 units and the constants refitted (`make trimfit`, which now runs at every fit corner, fc = 0 at ss and
+-40 C included), the trim bench gave typical fc 524, tc 9 (f at 27 C -0.17 % from 32 MHz) and slow fc 263, tc 5
+(-0.20 %), and refused the fast die: its code would be 1027. `make model-records` on that step put the fast die's
+best code at 1000 and the transistors within 2 % of the model down to fc = 0 at every corner. A larger base
+narrows the array's reach (C(1023)/C(512) falls as the base grows), so the base went back to 24 units and R's LSB
+from 622 to 670 Ohm, which moves every die's code down and keeps mid codes inside the osc row's window:
+
+| run (`signoff sim signoff/retrim_clock.toml ...`) | figure |
+|---|---|
+| osc --corner typical | 31.94 MHz, duty 50.59 % |
+| osc --corner fast --at temp=27 --at vdd=1.8 --at fcode=1023 | 30.39 MHz, so the fast die's code lies near 950 |
+| cmc --corner typical | tau 3.00 ns, I_B 44.9 uA, t_half 15.64 ns |
+| power --corner typical | 506.6 uW (552 uW with 48 units and 622 Ohm) |
+
+Why it still falls short of the budget: tau is 3.0 ns at typical (2.85 ns before R was raised), twice 1.5 ns.
+What is left is the front end's low gain at the trip (n1 falls at the ramp's slope, and MD needs about 100 mV to
+turn off) and the d nodes' 11 fF at I_B/4. A faster front end needs more current (the detector and load twice cost
+about 44 uW for 0.21 ns; power is now 507 uW of the specification's 600) or a reference above I_B/24, which moves
+the TC that b = 1/24 was chosen for (core-3). Each change of the core also needs the procedure's constants refitted
+(make trimfit, about 45 minutes on six cores).
