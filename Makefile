@@ -61,11 +61,20 @@ layout_png: $(BUILD)/layout/rosc_core.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run at once: retrim_clock on JOBS cores, the smaller ones on two each, so that the trim
+# crossings use the cores that retrim_clock's last long runs leave idle; each prints its log when all are done
+JOBS ?= $(shell nproc)
 check: netlist layout test
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); signoff run $$config || status=1; \
-	  echo "$$config: signoff run took $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p $(BUILD)/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=2; [ $$name = retrim_clock ] && cores=$(JOBS); \
+	  ( start=$$(date +%s); signoff run -j $$cores $$config >$(BUILD)/check/$$name.log 2>&1; code=$$?; \
+	    echo "$$config: signoff run on $$cores cores took $$(( $$(date +%s) - start )) s, exit $$code" \
+	      | tee -a $(BUILD)/check/$$name.log; exit $$code ) & \
+	  pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 $(BENCHES): netlist

@@ -9,7 +9,11 @@ osc: frequency and duty of clk at mid codes, from a 10 ns supply ramp
 vsup vs 0 pwl(0 0 10n {vdd})
 xb vs clk clock_bench fc={fcode} tc=16
 
-.tran 0.1n 2.5u 0 0.1n
+* klu solver: same time points, faster
+.options klu
+* only the nodes written
+.save v(clk)
+.tran 0.1n 2u 0 0.1n
 .control
 run
 wrdata osc.txt v(clk)

@@ -7,7 +7,11 @@ power: supply power while oscillating at mid codes, 50 fF on clk
 vsup vs 0 pwl(0 0 10n {vdd})
 xb vs clk clock_bench fc=512 tc=16
 
-.tran 0.1n 2.5u 0 0.1n
+* klu solver: same time points, faster
+.options klu
+* only the nodes written
+.save v(clk) v(vs) i(vsup)
+.tran 0.1n 2u 0 0.1n
 .control
 run
 * the current that vsup delivers; a bare -i() would be read as a difference with the vector before it

@@ -22,6 +22,10 @@ vhot vh 0 {vdd}
 xh vh clkh clock_bench fc=512 tc=16
 .ic v(xh.xdut.xrosc.vint1)=0.9 v(xh.xdut.xrosc.vint2)=0.9 v(xh.xdut.xrosc.q)=0 v(xh.xdut.xrosc.qb)=0
 
+* klu solver: same time points, faster
+.options klu
+* only the nodes written
+.save v(clk) v(vsl) v(ready) v(xl.rst_n) v(clke) v(readye) v(xe.rst_n) v(clkh)
 .tran 0.1n 4u 0 0.1n
 .control
 run

@@ -13,7 +13,8 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 
-MEAN_WINDOW = (1.0e-6, 2.5e-6)
+# 48 periods at 32 MHz, settled to 10 ppm by 0.5 us
+MEAN_WINDOW = (0.5e-6, 2.0e-6)
 
 
 def half(supply):

@@ -25,7 +25,8 @@ def deck(header, netlist, runs):
              f".include {ROOT / 'spice' / 'retrim_clock.spice'}", f".include {ROOT / 'benches' / 'clock_bench.spice'}",
              ".param supply=1.8 fcode=512 tcode=16",
              "vsup vs 0 pwl(0 0 10n {supply})", "xb vs clk clock_bench fc={fcode} tc={tcode}",
-             ".control"]
+             # klu gives sparse's time points, faster; only clk is written
+             ".options klu", ".save v(clk)", ".control"]
     for name, temp, vdd, fc, tc in runs:
         # reset forgets a temperature set before it
         lines += [f"alterparam supply = {vdd:g}", f"alterparam fcode = {fc:d}", f"alterparam tcode = {tc:d}", "reset",

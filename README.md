@@ -115,9 +115,11 @@ docs/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mis
 table by device group (docs/design-notes.md, Mismatch).
 The whole `make check` took 70 minutes on 8 cores of this machine (.ci/run on a clean clone: crossings 798 s,
 retrim_clock 3284 s, rosc_core 38 s), over the 30 minutes that CI aims at, because every whole-circuit deck carries
-the READY logic's kit transistors (signoff/pending, ready-sim-time). `make datasheet` then writes the datasheet's
-table and curves from that run (build/signoff) and the model's records. CI runs `.ci/run`,
-which installs the Python packages and runs `make check`.
+the READY logic's kit transistors (signoff/pending, ready-sim-time). `make check` now starts the three
+configurations at once (retrim_clock on `JOBS` cores, default nproc), and the decks use the KLU solver and save
+lists; the estimate from measured runs is about 50 minutes, not yet shown by a whole run (docs/design-notes.md, Run
+time). `make datasheet` then writes the datasheet's table and curves from that run (build/signoff) and the model's
+records. CI runs `.ci/run`, which installs the Python packages and runs `make check`.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, OpenROAD with ORFS ($FLOW_HOME), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of

@@ -761,3 +761,57 @@ with commas; it is written with Python's csv module now.
 added). The startup deck, three whole-circuit copies each with the logic's kit transistors, is the longest run
 (about 20 minutes a corner under the run's load), and the trim bench at the crossings and the 30 mismatch samples
 of the osc bench follow. Not fixed yet: the logic keeps six reset flops, and the startup deck its three copies.
+
+## Run time
+
+**Where the time goes.** Each whole-circuit deck simulates the macro with the READY logic's kit transistors, and
+the 0.1 ns step cap sets almost all of its time points; the devices' evaluation is about 70 % of a run. Runs of
+`signoff sim signoff/retrim_clock.toml BENCH --corner typical --samples 0` (one thread each, with 3 to 9 other
+simulations on the 8 cores; the trim bench refuses the typical die after its three mid-code runs):
+
+| bench | copies and length | runs in the retrim_clock configuration | before | after | peak memory, before / after |
+|---|---|---|---|---|---|
+| startup | 3 x 4 us | 3 corners | 1366 s | 1182 s | 2.44 / 0.90 GB |
+| supply | 3 x 2.5 us, now 2.0 us | 3 corners | 925 s | 532 s | 1.87 / 0.89 GB |
+| osc | 1 x 2.5 us, now 2.0 us | 3 corners and 30 mismatch samples | about 200 s | about 132 s | 0.63 / 0.31 GB |
+| power | 1 x 2.5 us, now 2.0 us | typical | about 200 s | about 132 s | |
+| trim | 3 x 2 us (typical, slow), 9 x 2 us (fast) | 3 corners | 278 s (typical) | 281 s (typical), 866 s (fast) | |
+| model | blocks, 1 x 2 us whole macro | 3 corners, and 3 more for the fc_bus_swap fault | 509 s | 537 s | 0.31 GB |
+| bias, bias_loop, jitter, ctrim, integ, cmc, ready_tb, flow | | 3 corners (ready_tb, flow once) | 310 s of CPU together | | |
+
+osc and power were run together (`osc power`, both at once: 203 s, user 399 s before; 144 s, user 264 s after);
+the small benches together with `-j 2` (182 s). The trim and model reruns after the change ran under twice the
+load of the runs before it; side by side, at the same time, the trim bench's mid deck took 283 s before and 234 s
+after, and the osc deck 206 s and 173 s (docs/attempts/speed-1).
+
+**What signoff runs in parallel.** `signoff run` and `signoff sim` take `-j CORES`; `signoff help` gives no default,
+and `signoff sim ... osc power` without it ran both at once. A run is one ngspice process on one thread (signoff's
+.spiceinit sets num_threads=1); a deck's copies share that process, and the 30 mismatch samples are 30 runs. Summed
+over the retrim_clock configuration, the runs above come to about 20000 CPU seconds before (startup 4100, supply
+2800, osc 6600 of which mismatch 6000, model 3100 with the fault's, trim 1600, the rest 1800), against 26300
+core-seconds in the 3284 s that .ci/run took on 8 cores: three quarters of the cores busy. crossings adds about 2700
+(four trim runs, one bias run) and ran after it.
+
+**Changes, each measured at typical with figures before and after** (docs/attempts/speed-1 to speed-4):
+- `.options klu` and a save list in the osc, power, supply and startup decks and in the trim bench's deck (which the
+  model bench's whole-macro run shares). KLU is not ngspice's default here (the logs said "Using SPARSE 1.3").
+  With one copy the time points and clk are the same to 5 nV; in the three-copy decks the solvers part at round-off
+  and f moves by up to 0.01 % (supply dev_pct 0.18619 to 0.19454, startup err_pct 0.063412 to 0.063393), which is
+  how far these decks agree with themselves. 13 to 27 % of run time, and 1.0 to 1.5 GB of memory a three-copy run.
+- osc, power and supply run 2.0 us and measure over 0.5 to 2.0 us, the same 48 periods as over 1.0 to 2.5 us: at
+  typical, slow and fast the clock is settled to 9 ppm by 0.5 us. osc 31.974654 to 31.974656 MHz, duty 50.862778 to
+  50.862781 %, power 545.2819 to 545.2825 uW, supply dev_pct 0.18619 to 0.18813 (0.19454 with klu alone).
+- `make check` starts the three configurations at once (retrim_clock on nproc cores, crossings and rosc_core on
+  two each), so the crossings runs use cores that would otherwise idle.
+
+Not taken: a longer step (0.2 ns moves f by -0.044 %), bypass (-0.018 %, no faster), and a shorter lead-in in the
+trim bench (its fc = 0 run moves by 372 ppm). The 0.1 ns cap itself leaves f about 0.08 % below the converged value
+(0.039 % below a 0.05 ns run); trtol = 1 with a 0.5 ns cap lands within 0.01 % of it with 28 % fewer iterations,
+but raises every frequency figure by about 0.07 % and needs the trim constants refitted (docs/attempts/speed-2).
+
+**Estimate.** The same sum after the changes is about 15400 CPU seconds for retrim_clock (startup 3500, supply 1600,
+osc 4400, model 2900, trim 1300, the rest 1700) and 2300 for crossings. At the three quarters of 8 cores that the
+last CI run kept busy that is about 50 minutes for the whole `make check` with its build and tests, and 38 minutes
+if every core were busy throughout: over the 30 minutes that CI aims at, down from 70. Not measured: no whole `make
+check` was run. The mismatch row's 30 osc runs (4000 CPU seconds) and the three startup runs (3500) remain the
+largest parts.

@@ -1,0 +1,30 @@
+# Run time, attempt 2: a longer time step, tighter truncation control, bypass
+
+Every whole-circuit deck caps the step at 0.1 ns (`.tran 0.1n STOP 0 0.1n`), which sets almost all of its time
+points: 25416 over 2.5 us for one copy, of which the truncation control adds about 400. The matrix load (the
+devices' evaluation) takes about 70 % of a run and grows with the time points. The osc bench's circuit (one
+clock_bench copy, mid codes, typical) was run by ngspice directly, in a deck made of the header and cells that
+`signoff sim signoff/retrim_clock.toml startup --corner typical --samples 0` wrote and the osc deck's lines, with
+klu and `.save v(clk)`, 2.5 us (`.tran CAP 2.5u 0 CAP`; `.tran 0.1n 2.5u 0 CAP` with trtol and reltol), f and duty
+over 1.0 to 2.5 us by retrim.measure, as the osc bench takes them:
+
+| step cap, options | time points | Newton iterations | f, MHz | duty, % |
+|---|---|---|---|---|
+| 0.05 ns | 50126 | 155168 | 31.986994 | 50.8615 |
+| 0.1 ns (the decks) | 25416 | 83352 | 31.974654 | 50.8628 |
+| 0.2 ns | 13382 | 49555 | 31.960537 | 50.8141 |
+| 0.5 ns | 6220 | 27615 | 32.148998 | 50.2936 |
+| 1 ns | 4213 | 24850 | 32.648339 | 49.8307 |
+| 0.5 ns, trtol = 1 | 14783 | 60363 | 31.997001 | 50.8533 |
+| 0.5 ns, reltol = 1e-4 | 17655 | 72980 | 31.992383 | 50.8561 |
+| 0.1 ns, bypass = 1 | 25389 | 83332 | 31.968856 | 50.8326 |
+
+A 0.2 ns cap halves the time points but moves f by -0.044 % and duty by -0.05 points; 0.5 ns and more move f by
++0.5 to +2 %. Bypass moves f by -0.018 % and was no faster. None of them was taken.
+
+What the table also shows: the decks' 0.1 ns cap leaves f 0.039 % below the 0.05 ns run, and f moves about linearly
+with the cap (-0.083 % at 0.2 ns), so the 0.1 ns decks sit about 0.08 % below the converged value. trtol = 1 with a
+0.5 ns cap lands within about 0.01 % of that extrapolated value with 28 % fewer iterations (42 % fewer time
+points). It is faster and more accurate, but it raises every frequency figure by about 0.07 %, beyond the 0.01 % to
+which the benches agree with themselves (attempt 1), and the trim procedure's constants were fitted with the
+0.1 ns decks; so it was not taken here. It would need the constants refitted and every bench rerun.
