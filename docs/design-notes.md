@@ -785,12 +785,14 @@ load of the runs before it; side by side, at the same time, the trim bench's mid
 after, and the osc deck 206 s and 173 s (docs/attempts/speed-1).
 
 **What signoff runs in parallel.** `signoff run` and `signoff sim` take `-j CORES`; `signoff help` gives no default,
-and `signoff sim ... osc power` without it ran both at once. A run is one ngspice process on one thread (signoff's
-.spiceinit sets num_threads=1); a deck's copies share that process, and the 30 mismatch samples are 30 runs. Summed
-over the retrim_clock configuration, the runs above come to about 20000 CPU seconds before (startup 4100, supply
-2800, osc 6600 of which mismatch 6000, model 3100 with the fault's, trim 1600, the rest 1800), against 26300
-core-seconds in the 3284 s that .ci/run took on 8 cores: three quarters of the cores busy. crossings adds about 2700
-(four trim runs, one bias run) and ran after it.
+and `signoff sim ... osc power` without it ran both at once. The configuration holds no setting for it: a deck bench
+runs once a corner (and once a sample for the mismatch row), a command bench once a corner, and each [[fault]]
+rebuilds a patched copy and reruns its row at every corner; a bench's `minutes` is only its time-out. A run is one
+ngspice process on one thread (signoff's .spiceinit sets num_threads=1); a deck's copies share that process, and the
+30 mismatch samples are 30 runs. Summed over the retrim_clock configuration, the runs above come to about 20000 CPU
+seconds before (startup 4100, supply 2800, osc 6600 of which mismatch 6000, model 3100 with the fault's, trim 1600,
+the rest 1800), against 26300 core-seconds in the 3284 s that .ci/run took on 8 cores: three quarters of the cores
+busy, if its runs took as long as these. crossings adds about 2700 (four trim runs, one bias run) and ran after it.
 
 **Changes, each measured at typical with figures before and after** (docs/attempts/speed-1 to speed-4):
 - `.options klu` and a save list in the osc, power, supply and startup decks and in the trim bench's deck (which the
@@ -816,4 +818,6 @@ osc 4400, model 2900, trim 1300, the rest 1700) and 2300 for crossings. At the t
 last CI run kept busy that is about 50 minutes for the whole `make check` with its build and tests, and 38 minutes
 if every core were busy throughout: over the 30 minutes that CI aims at, down from 70. Not measured: no whole `make
 check` was run. The mismatch row's 30 osc runs (4000 CPU seconds) and the three startup runs (3500) remain the
-largest parts.
+largest parts. The run times move with the machine's load (one osc run took 78 s to 132 s after the change; `signoff
+sim signoff/retrim_clock.toml osc --corner typical --samples 2 -j 1` made three runs in 235 s), so the estimate is
+good to about a third.

@@ -17,14 +17,18 @@ over 1.0 to 2.5 us by retrim.measure, as the osc bench takes them:
 | 1 ns | 4213 | 24850 | 32.648339 | 49.8307 |
 | 0.5 ns, trtol = 1 | 14783 | 60363 | 31.997001 | 50.8533 |
 | 0.5 ns, reltol = 1e-4 | 17655 | 72980 | 31.992383 | 50.8561 |
+| 0.3 ns, trtol = 1 | 16463 | 63794 | 32.000367 | 50.8513 |
+| 1 ns, trtol = 1, reltol = 1e-4 | 35480 | 127878 | 31.999760 | 50.8625 |
 | 0.1 ns, bypass = 1 | 25389 | 83332 | 31.968856 | 50.8326 |
 
 A 0.2 ns cap halves the time points but moves f by -0.044 % and duty by -0.05 points; 0.5 ns and more move f by
 +0.5 to +2 %. Bypass moves f by -0.018 % and was no faster. None of them was taken.
 
 What the table also shows: the decks' 0.1 ns cap leaves f 0.039 % below the 0.05 ns run, and f moves about linearly
-with the cap (-0.083 % at 0.2 ns), so the 0.1 ns decks sit about 0.08 % below the converged value. trtol = 1 with a
-0.5 ns cap lands within about 0.01 % of that extrapolated value with 28 % fewer iterations (42 % fewer time
-points). It is faster and more accurate, but it raises every frequency figure by about 0.07 %, beyond the 0.01 % to
-which the benches agree with themselves (attempt 1), and the trim procedure's constants were fitted with the
-0.1 ns decks; so it was not taken here. It would need the constants refitted and every bench rerun.
+with the cap (-0.083 % at 0.2 ns), so the 0.1 ns decks sit about 0.08 % below the value extrapolated to zero step
+(31.9993 MHz); the runs with tighter truncation control, whatever their cap, land near it (31.9997 and 32.0004 MHz).
+trtol = 1 with a 0.5 ns cap lands within 0.01 % of it with 28 % fewer iterations (42 % fewer time points than the
+0.1 ns cap; its wall time was not compared side by side). It needs less work and is more accurate, but it raises every
+frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves (attempt 1), and the
+trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It would need the constants
+refitted and every bench rerun.
