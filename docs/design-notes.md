@@ -776,7 +776,7 @@ simulations on the 8 cores; the trim bench refuses the typical die after its thr
 | osc | 1 x 2.5 us, now 2.0 us | 3 corners and 30 mismatch samples | about 200 s | about 132 s | 0.63 / 0.31 GB |
 | power | 1 x 2.5 us, now 2.0 us | typical | about 200 s | about 132 s | |
 | trim | 3 x 2 us (typical, slow), 9 x 2 us (fast) | 3 corners | 278 s (typical) | 281 s (typical), 866 s (fast) | |
-| model | blocks, 1 x 2 us whole macro | 3 corners, and 3 more for the fc_bus_swap fault | 509 s | 537 s | 0.31 GB |
+| model | blocks, 1 x 2 us whole macro | 3 corners, and 3 more for the fc_bus_swap fault | 509 s | 537 s | 0.31 / 0.31 GB |
 | bias, bias_loop, jitter, ctrim, integ, cmc, ready_tb, flow | | 3 corners (ready_tb, flow once) | 310 s of CPU together | | |
 
 osc and power were run together (`osc power`, both at once: 203 s, user 399 s before; 144 s, user 264 s after);

@@ -28,7 +28,7 @@ What the table also shows: the decks' 0.1 ns cap leaves f 0.039 % below the 0.05
 with the cap (-0.083 % at 0.2 ns), so the 0.1 ns decks sit about 0.08 % below the value extrapolated to zero step
 (31.9993 MHz); the runs with tighter truncation control, whatever their cap, land near it (31.9997 and 32.0004 MHz).
 trtol = 1 with a 0.5 ns cap lands within 0.01 % of it with 28 % fewer iterations (42 % fewer time points than the
-0.1 ns cap; its wall time was not compared side by side). It needs less work and is more accurate, but it raises every
-frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves (attempt 1), and the
-trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It would need the constants
-refitted and every bench rerun.
+0.1 ns cap; its wall time was not compared side by side). It needs less work and is more accurate, but it raises
+every frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves (attempt 1),
+and the trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It would need the
+constants refitted and every bench rerun.
