@@ -10,6 +10,7 @@ over 1.0 to 2.5 us by retrim.measure, as the osc bench takes them:
 
 | step cap, options | time points | Newton iterations | f, MHz | duty, % |
 |---|---|---|---|---|
+| 0.025 ns | 100011 | 272254 | 31.989820 | 50.8648 |
 | 0.05 ns | 50126 | 155168 | 31.986994 | 50.8615 |
 | 0.1 ns (the decks) | 25416 | 83352 | 31.974654 | 50.8628 |
 | 0.2 ns | 13382 | 49555 | 31.960537 | 50.8141 |
@@ -24,11 +25,11 @@ over 1.0 to 2.5 us by retrim.measure, as the osc bench takes them:
 A 0.2 ns cap halves the time points but moves f by -0.044 % and duty by -0.05 points; 0.5 ns and more move f by
 +0.5 to +2 %. Bypass moves f by -0.018 % and was no faster. None of them was taken.
 
-What the table also shows: the decks' 0.1 ns cap leaves f 0.039 % below the 0.05 ns run, and f moves about linearly
-with the cap (-0.083 % at 0.2 ns), so the 0.1 ns decks sit about 0.08 % below the value extrapolated to zero step
-(31.9993 MHz); the runs with tighter truncation control, whatever their cap, land near it (31.9997 and 32.0004 MHz).
-trtol = 1 with a 0.5 ns cap lands within 0.01 % of it with 28 % fewer iterations (42 % fewer time points than the
-0.1 ns cap; its wall time was not compared side by side). It needs less work and is more accurate, but it raises
-every frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves (attempt 1),
-and the trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It would need the
-constants refitted and every bench rerun.
+What the table also shows: f rises as the cap shrinks, by 0.044 % from 0.2 to 0.1 ns, 0.039 % from 0.1 to 0.05 ns
+and 0.009 % from 0.05 to 0.025 ns, so the decks' 0.1 ns cap leaves f about 0.05 % below the 0.025 ns run. Tighter
+truncation control with a longer cap lands above it: trtol = 1 with a 0.5 ns cap by 0.02 % (28 % fewer iterations
+and 42 % fewer time points than the 0.1 ns cap; its wall time was not compared side by side), trtol = 1 and reltol =
+1e-4 with a 1 ns cap by 0.03 %. trtol = 1 with a 0.5 ns cap needs less work and errs less than the 0.1 ns cap, but
+it raises every frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves
+(attempt 1), and the trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It
+would need the constants refitted and every bench rerun.
