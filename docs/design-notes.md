@@ -797,9 +797,9 @@ busy, if its runs took as long as these. crossings adds about 2700 (four trim ru
 **Changes, each measured at typical with figures before and after** (docs/attempts/speed-1 to speed-4):
 - `.options klu` and a save list in the osc, power, supply and startup decks and in the trim bench's deck (which the
   model bench's whole-macro run shares). KLU is not ngspice's default here (the logs said "Using SPARSE 1.3").
-  With one copy the time points and clk are the same to 5 nV; in the three-copy decks the solvers part at round-off
-  and f moves by up to 0.01 % (supply dev_pct 0.18619 to 0.19454, startup err_pct 0.063412 to 0.063393), which is
-  how far these decks agree with themselves. 13 to 27 % of run time, and 1.0 to 1.5 GB of memory a three-copy run.
+  In the osc deck and the trim bench's mid-code runs the time points and clk are the same to 5 nV; elsewhere the
+  solvers part at round-off and f moves by up to 0.01 % (supply dev_pct 0.18619 to 0.19454, startup err_pct
+  0.063412 to 0.063393, the trim bench's fc = 0 run 71 ppm), which is how far these decks agree with themselves. 13 to 27 % of run time, and 1.0 to 1.5 GB of memory a three-copy run.
 - osc, power and supply run 2.0 us and measure over 0.5 to 2.0 us, the same 48 periods as over 1.0 to 2.5 us: at
   typical, slow and fast the clock is settled to 9 ppm by 0.5 us. osc 31.974654 to 31.974656 MHz, duty 50.862778 to
   50.862781 %, power 545.2819 to 545.2825 uW, supply dev_pct 0.18619 to 0.18813 (0.19454 with klu alone).

@@ -6,10 +6,10 @@ circuit at every time point (2.4 GB for the startup deck). The osc, power, suppl
 bench's deck (retrim/trimbench.py, which the model bench's whole-macro run also uses) now set `.options klu` and
 save only what they write.
 
-For one clock_bench copy KLU takes the same time points as Sparse, and the written clk agreed to 5 nV (osc circuit,
-0.5 us and 2.5 us, ngspice directly). In the decks with three copies (startup, supply) the two solvers part at
-round-off (1 uV by 0.54 us), the time points then differ, and f moves by up to 0.01 %: that is how far these decks
-agree with themselves. Measured at typical (`signoff sim signoff/retrim_clock.toml BENCH --corner typical --samples
+In the osc deck (one clock_bench copy, 0.5 us and 2.5 us, ngspice directly) and in the trim bench's mid-code runs
+KLU takes the same time points as Sparse, and the written clk agreed to 5 nV. In the decks with three copies
+(startup, supply) the two solvers part at round-off (1 uV by 0.54 us), the time points then differ, and f moves by
+up to 0.01 %; the trim bench's run at fc = 0 moved by 71 ppm. That is how far these decks agree with themselves. Measured at typical (`signoff sim signoff/retrim_clock.toml BENCH --corner typical --samples
 0`, one thread, with 3 to 9 other simulations on the machine's 8 cores):
 
 | bench | before: wall, peak memory | after | figures before / after |
