@@ -810,7 +810,8 @@ Not taken: a longer step (0.2 ns moves f by -0.044 %), bypass (-0.018 %, no fast
 bench (its fc = 0 run moves by 372 ppm), and KLU in the model bench's block deck, the core alone, where it was
 slower (316 s against 284 s side by side). The 0.1 ns cap itself leaves f about 0.05 % below a 0.025 ns run; trtol =
 1 with a 0.5 ns cap lands 0.02 % above it with 28 % fewer iterations, but raises every frequency figure by about
-0.07 % and needs the trim constants refitted (docs/attempts/speed-2).
+0.07 % and needs the trim constants refitted; on the startup deck it was no faster (915 s against 858 s side by
+side) (docs/attempts/speed-2).
 
 **Estimate.** The same sum after the changes is about 15400 CPU seconds for retrim_clock (startup 3500, supply 1600,
 osc 4400, model 2900, trim 1300, the rest 1700) and 2300 for crossings. At the three quarters of 8 cores that the

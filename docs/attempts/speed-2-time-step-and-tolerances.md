@@ -33,3 +33,9 @@ and 42 % fewer time points than the 0.1 ns cap; its wall time was not compared s
 it raises every frequency figure by about 0.07 %, beyond the 0.01 % to which the benches agree with themselves
 (attempt 1), and the trim procedure's constants were fitted with the 0.1 ns decks; so it was not taken here. It
 would need the constants refitted and every bench rerun.
+
+On the startup deck (three copies, 4 us) trtol = 1 with a 0.5 ns cap did not pay: `signoff sim
+signoff/retrim_clock.toml startup --corner typical --samples 0` with the deck so changed (not committed) wrote 27639
+time points against 40592 and took 915 s, against 858 s for the committed deck run by ngspice beside it at the same
+time; err_pct 0.066559 against 0.063393, t_ready_ns 1256.7 against 1257.7, err_after_ready_pct 0.065105 against
+0.077093, f_mhz 31.995 against 31.976.
