@@ -4,27 +4,27 @@
 #   signoff sim retrim/trimfit.toml trimfit --corner tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high --samples 0
 #   signoff sim retrim/trimfit.toml ctrim --corner tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high --samples 0
 # corner: n0 (ctrim bench), n0 for the procedure and its fit, tau at 27 C, alpha16, shift at tc 0 and 31
-# (relative change of K at 27 C), the half period's bow from its chord through fc = 0 and 512 at fc = 256,
+# (relative change of K at 27 C), the half period's bow from its chord through fc = 256 and 512 at fc = 0,
 # 768 and 1023
-#   tt_rc_high: n0 139.9, 127.5 / 136.8 LSB, tau 3.822 ns, alpha16 +48.2 ppm/K, shift -0.895 / +0.868 %, bow +0.102 / -0.212 / -0.439 %
-#   tt_rc_low: n0 186.0, 175.6 / 179.9 LSB, tau 4.069 ns, alpha16 -93.6 ppm/K, shift -2.093 / +1.960 %, bow -4.845 / +2.954 / +4.822 %
-#   ss: n0 162.5, 202.0 / 176.2 LSB, tau 4.819 ns, alpha16 +23.8 ppm/K, shift -0.647 / +0.507 %, bow -4.201 / +2.292 / +3.703 %
-#   ff: n0 155.2, 121.9 / 155.1 LSB, tau 3.581 ns, alpha16 -33.8 ppm/K, shift +0.426 / -0.534 %, bow -1.316 / +0.520 / +0.738 %
-#   ff_r_high_c_low: n0 181.2, 218.8 / 216.7 LSB, tau 4.705 ns, alpha16 +86.0 ppm/K, shift -0.578 / +0.445 %, bow -3.612 / +2.037 / +3.278 %
-#   ss_r_low_c_high: n0 142.7, 135.3 / 116.4 LSB, tau 4.032 ns, alpha16 -98.9 ppm/K, shift -2.325 / +2.151 %, bow -3.015 / +1.480 / +2.345 %
+#   tt_rc_high: n0 139.9, 156.5 / 157.3 LSB, tau 3.857 ns, alpha16 +4.9 ppm/K, shift -0.896 / +0.870 %, bow -0.360 / -0.164 / -0.363 %
+#   tt_rc_low: n0 186.0, 148.2 / 148.5 LSB, tau 2.959 ns, alpha16 -177.7 ppm/K, shift -1.799 / +1.693 %, bow +16.044 / -0.074 / -0.265 %
+#   ss: n0 162.5, 170.0 / 169.0 LSB, tau 3.527 ns, alpha16 -36.8 ppm/K, shift -0.580 / +0.454 %, bow +15.090 / -0.149 / -0.322 %
+#   ff: n0 155.2, 145.4 / 151.6 LSB, tau 3.211 ns, alpha16 -92.7 ppm/K, shift +0.413 / -0.518 %, bow +4.802 / -0.190 / -0.415 %
+#   ff_r_high_c_low: n0 181.2, 197.4 / 195.4 LSB, tau 3.646 ns, alpha16 +18.5 ppm/K, shift -0.484 / +0.440 %, bow +12.044 / -0.080 / -0.258 %
+#   ss_r_low_c_high: n0 142.7, 130.3 / 126.2 LSB, tau 3.139 ns, alpha16 -149.8 ppm/K, shift -2.169 / +2.007 %, bow +11.546 / -0.158 / -0.316 %
 
 FIT = {
-    'n0': 162.86490002058036,
-    'n0_period': -149.31190731735236,
-    'n0_tc': 445205.82722911163,
-    'alpha_ref': -1.1399628447228958e-05,
-    'tau27': 4.171293561947849e-09,
-    'gamma': 0.00043012219169053233,
-    'beta': 1.097363992342213e-06,
-    'alpha_step': 1.9374504450152356e-05,
-    'shift_low': 0.00046024520709229966,
-    'shift_high': 0.0013702663256195697,
-    'bow_256': -0.028144113326334746,
-    'bow_768': 0.015117696216697988,
-    'bow_1023': 0.02407806276003303,
+    'n0': 157.64077346196686,
+    'n0_period': -78.67568426699466,
+    'n0_tc': 354532.3149974215,
+    'alpha_ref': -7.22647576829581e-05,
+    'tau27': 3.3898665543679075e-09,
+    'gamma': 0.0006993211821612887,
+    'beta': 1.160620962338842e-06,
+    'alpha_step': 1.7879506287676557e-05,
+    'shift_low': 0.0004314410568645767,
+    'shift_high': 0.0012332834986774177,
+    'bow_0': 0.09860975437796171,
+    'bow_768': -0.0013603708799846403,
+    'bow_1023': -0.0032327001820225223,
 }

@@ -3,8 +3,9 @@
     python3 -m retrim.fit FIT_FOLDER CTRIM_FOLDER [--out retrim/constants.py]
 
 FIT_FOLDER and CTRIM_FOLDER are the spec folders of `signoff sim retrim/trimfit.toml trimfit` and `... ctrim`
-(make trimfit). At each corner the half period is t(fc, tc, T) = K(tc, T) * (n0 + fc) + tau(T): fc = 0 and 512 give
-K and K * n0 + tau, and the ctrim bench's n0 (the array's own ratio) splits them.
+(make trimfit). At each corner the half period is t(fc, tc, T) = K(tc, T) * (n0 + fc) + tau(T): fc = 256 and 512
+give K and K * (n0 + 256) + tau, and the ctrim bench's n0 (the array's own ratio) splits them. fc = 0 stays off the
+line: there the ramp overruns the trip during tau, and its departure is the bow at 0.
 """
 
 import argparse
@@ -16,11 +17,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .trim import FC_MID, TARGET_HZ, TC_MAX, TC_MID, Design, TrimError, mid_alpha
+from .trim import FC_LOW, FC_MID, TARGET_HZ, TC_MAX, TC_MID, Design, TrimError, mid_alpha
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPS = (-40.0, 27.0, 125.0)
-BOW_CODES = (256, 768, 1023)
+BOW_CODES = (0, 768, 1023)
 
 
 class FitError(ValueError):
@@ -69,8 +70,9 @@ def corner(hz, n0):
     """one corner's delay, TC curve and R shift from its frequencies and its array ratio n0"""
     try:
         half = {name: 0.5 / value for name, value in hz.items()}
-        k16 = {temp: (half[key(FC_MID, TC_MID, temp)] - half[key(0, TC_MID, temp)]) / FC_MID for temp in TEMPS}
-        tau = {temp: half[key(0, TC_MID, temp)] - k16[temp] * n0 for temp in TEMPS}
+        k16 = {temp: (half[key(FC_MID, TC_MID, temp)] - half[key(FC_LOW, TC_MID, temp)]) / (FC_MID - FC_LOW)
+               for temp in TEMPS}
+        tau = {temp: half[key(FC_LOW, TC_MID, temp)] - k16[temp] * (n0 + FC_LOW) for temp in TEMPS}
         k = {TC_MID: k16}
         for tc in (0, TC_MAX):
             k[tc] = {temp: (half[key(FC_MID, tc, temp)] - tau[temp]) / (n0 + FC_MID) for temp in TEMPS}
@@ -103,7 +105,7 @@ def fit(corners, high_r, low_r):
     shift_high = float(np.mean([corners[name]["shift"][TC_MAX] / (TC_MAX - TC_MID) for name in low_r]))
     bows = {fc: float(np.mean([c["bow"][fc] for c in corners.values()])) for fc in BOW_CODES}
     shared = dict(tau27=tau27, gamma=gamma, beta=beta, alpha_step=alpha_step, shift_low=shift_low,
-                  shift_high=shift_high, bow_256=bows[256], bow_768=bows[768], bow_1023=bows[1023])
+                  shift_high=shift_high, bow_0=bows[0], bow_768=bows[768], bow_1023=bows[1023])
     plain = Design(n0=0.0, n0_period=0.0, n0_tc=0.0, alpha_ref=0.0, **shared)
 
     # the n0 that puts the procedure's line t(fc) through each die's own: equal slopes through t(512)
@@ -129,7 +131,7 @@ def write(path, design, corners, sources):
              "", "# fitted to these runs:"]
     lines += [f"#   {source}" for source in sources]
     lines += ["# corner: n0 (ctrim bench), n0 for the procedure and its fit, tau at 27 C, alpha16, shift at tc 0 and 31",
-              "# (relative change of K at 27 C), the half period's bow from its chord through fc = 0 and 512 at fc = 256,",
+              "# (relative change of K at 27 C), the half period's bow from its chord through fc = 256 and 512 at fc = 0,",
               "# 768 and 1023"]
     for name, c in corners.items():
         lines.append(f"#   {name}: n0 {c['n0']:.1f}, {c['n0_eff']:.1f} / {c['n0_fit']:.1f} LSB, tau {c['tau'][27.0] * 1e9:.3f} ns, "

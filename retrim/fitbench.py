@@ -13,7 +13,7 @@ from . import trimbench
 from .measure import MeasureError
 
 TEMPS = (-40.0, 27.0, 125.0)
-BOW_CODES = (256, 768, 1023)
+BOW_CODES = (0, 768, 1023)
 
 
 def name(fc, tc, temp):
@@ -21,12 +21,12 @@ def name(fc, tc, temp):
 
 
 def plan(vdd):
-    """(name, temp, vdd, fc, tc): mid codes and fc = 0 at each temperature, fc = 256, 768 and 1023 at 27 C, tc = 0
+    """(name, temp, vdd, fc, tc): mid codes and fc = 256 at each temperature, fc = 0, 768 and 1023 at 27 C, tc = 0
     and 31 at mid fc at each temperature"""
     runs = []
     for temp in TEMPS:
         bow = [(fc, 16) for fc in BOW_CODES] if temp == 27.0 else []
-        points = [(512, 16), (0, 16)] + bow + [(512, 0), (512, 31)]
+        points = [(512, 16), (256, 16)] + bow + [(512, 0), (512, 31)]
         runs += [(name(fc, tc, temp), temp, vdd, fc, tc) for fc, tc in points]
     return runs
 

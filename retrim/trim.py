@@ -5,8 +5,8 @@ The half period is modelled as
     t_half(fc, tc, T) = K27 * s(tc) * (1 + alpha(tc) * x + beta * x**2) * (n0 + fc) + tau27 * (1 + gamma * x)
     alpha(tc) = alpha16 + (tc - 16) * alpha_step,   x = T - 27
     s(tc) = 1 + (tc - 16) * shift_low below mid code, 1 + (tc - 16) * shift_high above it
-    the whole times 1 + bow(fc), a fixed curve through zero at fc = 0 and 512 (the ramp's delays grow more
-    slowly than the capacitance)
+    the whole times 1 + bow(fc), a fixed curve through zero at fc = 256 and 512 (the ramp's delays grow more
+    slowly than the capacitance, and at the lowest codes the ramp overruns the trip during tau)
     n0 = n0_ref + n0_period * ln(2 * 32 MHz * t27) + n0_tc * (alpha16 - alpha_ref)
 
 K27 and alpha16 are the die's own and come from its two measured frequencies. n0 (the fixed charge on vint in LSBs
@@ -24,7 +24,7 @@ import sys
 import numpy as np
 
 TARGET_HZ = 32e6
-FC_MID, FC_MAX = 512, 1023
+FC_LOW, FC_MID, FC_MAX = 256, 512, 1023
 TC_MID, TC_MAX = 16, 31
 TRIM_TEMPS = (27.0, 125.0)
 RANGE_TEMPS = np.arange(-40.0, 125.0 + 1e-9, 5.0)
@@ -48,7 +48,7 @@ class Design:
     alpha_step: float    # change of the R*C*rho term's TC per tc step, 1/K
     shift_low: float     # relative change of R per tc step at 27 C, below mid code (a high-R die's codes)
     shift_high: float    # the same above mid code (a low-R die's codes)
-    bow_256: float       # relative departure of the half period from its chord through fc = 0 and 512, at 27 C
+    bow_0: float         # relative departure of the half period from its chord through fc = 256 and 512, at 27 C
     bow_768: float
     bow_1023: float
 
@@ -98,9 +98,9 @@ def shift(design, tc):
 
 
 def bow(design, fc):
-    """relative departure of the half period from the chord through fc = 0 and 512"""
-    return float(np.interp(fc, (0, 256, FC_MID, 768, FC_MAX),
-                           (0.0, design.bow_256, 0.0, design.bow_768, design.bow_1023)))
+    """relative departure of the half period from the chord through fc = 256 and 512"""
+    return float(np.interp(fc, (0, FC_LOW, FC_MID, 768, FC_MAX),
+                           (design.bow_0, 0.0, 0.0, design.bow_768, design.bow_1023)))
 
 
 def half_period(design, die, fc, tc, temp):

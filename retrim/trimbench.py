@@ -54,10 +54,10 @@ def simulate(folder, name, runs, header=None, netlist=None):
 
 
 def shares(mid, found, design):
-    """The die's own n0 (from fc = 0 and 512 at 27 C, with the design's delay), the procedure's estimate of it, and
-    the share of the trimmed error that the difference makes at the chosen fc, in %"""
-    t27, t0 = 0.5 / mid["mid27"], 0.5 / mid["lo27"]
-    slope = (t27 - t0) / trim.FC_MID
+    """The die's own n0 (from fc = 256 and 512 at 27 C, with the design's delay), the procedure's estimate of it,
+    and the share of the trimmed error that the difference makes at the chosen fc, in %"""
+    t27, low = 0.5 / mid["mid27"], 0.5 / mid["lo27"]
+    slope = (t27 - low) / (trim.FC_MID - trim.FC_LOW)
     estimated = trim.estimate(design, mid["mid27"], mid["mid125"])
     error = (slope - estimated.k27) * (found.fc - trim.FC_MID) * 2 * trim.TARGET_HZ
     return {"n0_die_lsb": (t27 - design.tau27) / slope - trim.FC_MID, "n0_est_lsb": estimated.n0,
@@ -80,7 +80,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         mid = simulate(folder, "mid", [("mid27", 27.0, vdd, 512, 16), ("mid125", 125.0, vdd, 512, 16),
-                                       ("lo27", 27.0, vdd, 0, 16)])
+                                       ("lo27", 27.0, vdd, trim.FC_LOW, 16)])
         found = trim.codes(mid["mid27"], mid["mid125"])
         runs = [(f"t{temp:+g}".replace("+", "p").replace("-", "m"), temp, vdd, found.fc, found.tc) for temp in DRIFT_TEMPS]
         runs += [(f"v{volts:g}".replace(".", "p"), 27.0, volts, found.fc, found.tc) for volts in SUPPLIES]

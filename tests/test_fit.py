@@ -17,7 +17,7 @@ def synthetic(n0=260.0, k27=17e-12, tau27=2.0e-9, gamma=1.0e-3, alpha16=-10e-6, 
     for temp in TEMPS:
         x = temp - 27.0
         tau = tau27 * (1 + gamma * x)
-        bows = bows or {256: 0.004, 768: -0.005, 1023: -0.01}
+        bows = bows or {0: 0.004, 768: -0.005, 1023: -0.01}
         for fc, tc in [(512, 16), (0, 16), (256, 16), (768, 16), (1023, 16), (512, 0), (512, 31)]:
             if fc in bows and temp != 27.0:
                 continue
@@ -50,12 +50,12 @@ def test_corner_recovers_the_die():
     assert found["beta"][31] == pytest.approx(1.5e-6, abs=1e-12)
     assert found["shift"][0] == pytest.approx(-0.004, abs=1e-9)
     assert found["shift"][31] == pytest.approx(0.006, abs=1e-9)
-    assert found["bow"] == pytest.approx({256: 0.004, 768: -0.005, 1023: -0.01}, abs=1e-12)
+    assert found["bow"] == pytest.approx({0: 0.004, 768: -0.005, 1023: -0.01}, abs=1e-12)
 
 
 def test_corner_with_a_missing_run_fails():
     hz = synthetic()
-    del hz[fit.key(0, 16, 125.0)]
+    del hz[fit.key(256, 16, 125.0)]
     with pytest.raises(FitError):
         fit.corner(hz, 260.0)
 
@@ -80,7 +80,7 @@ def test_fit_recovers_the_shared_constants():
     # the low side's slope from the high-R corner, the high side's from the low-R one, each of its own sign
     assert design.shift_low == pytest.approx(0.004 / 16, rel=1e-6)
     assert design.shift_high == pytest.approx(0.006 / 15, rel=1e-6)
-    assert (design.bow_256, design.bow_768, design.bow_1023) == pytest.approx((0.004, -0.005, -0.01), abs=1e-12)
+    assert (design.bow_0, design.bow_768, design.bow_1023) == pytest.approx((0.004, -0.005, -0.01), abs=1e-12)
     for corner in corners.values():
         assert corner["n0_eff"] == pytest.approx(corner["n0"], abs=1e-6)
         assert corner["n0_fit"] == pytest.approx(corner["n0_eff"], abs=30)

@@ -10,9 +10,9 @@ from retrim.trim import Design, Die, TrimError
 
 # a die with no curvature, a fixed delay, a fixed n0 and no R shift, so that codes follow by hand
 PLAIN = Design(n0=278.0, n0_period=0.0, n0_tc=0.0, alpha_ref=0.0, tau27=1.5e-9, gamma=0.0, beta=0.0,
-               alpha_step=12.2e-6, shift_low=0.0, shift_high=0.0, bow_256=0.0, bow_768=0.0, bow_1023=0.0)
+               alpha_step=12.2e-6, shift_low=0.0, shift_high=0.0, bow_0=0.0, bow_768=0.0, bow_1023=0.0)
 CURVED = Design(n0=250.0, n0_period=60.0, n0_tc=2.0e5, alpha_ref=-20e-6, tau27=1.5e-9, gamma=1.0e-3, beta=1.2e-6,
-                alpha_step=12.2e-6, shift_low=4.0e-4, shift_high=8.0e-4, bow_256=0.005, bow_768=-0.006,
+                alpha_step=12.2e-6, shift_low=4.0e-4, shift_high=8.0e-4, bow_0=0.005, bow_768=-0.006,
                 bow_1023=-0.01)
 TARGET = 0.5 / 32e6
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,16 +105,16 @@ def test_n0_that_follows_the_period_moves_the_code():
     assert trim.codes(f27, f125, leaning).fc < trim.codes(f27, f125, PLAIN).fc
 
 
-@pytest.mark.parametrize("fc, expected", [(0, 0.0), (128, 0.0025), (256, 0.005), (512, 0.0), (640, -0.003),
-                                          (1023, -0.01)])
+@pytest.mark.parametrize("fc, expected", [(0, 0.005), (128, 0.0025), (256, 0.0), (400, 0.0), (512, 0.0),
+                                          (640, -0.003), (1023, -0.01)])
 def test_bow_by_hand(fc, expected):
     assert trim.bow(CURVED, fc) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("fc_true", [150.0, 300.0, 700.0, 980.0])
+@pytest.mark.parametrize("fc_true", [140.0, 150.0, 700.0, 980.0])
 def test_bowed_die_lands_on_its_code(fc_true):
     # a die whose half period bows like the design's: the code is the one nearest to the bowed curve's target
-    bowed = Design(**{**vars(PLAIN), "bow_256": 0.005, "bow_768": -0.006, "bow_1023": -0.01})
+    bowed = Design(**{**vars(PLAIN), "bow_0": 0.005, "bow_768": -0.006, "bow_1023": -0.01})
     held = TARGET / (1 + trim.bow(bowed, fc_true))
     die = Die(k27=(held - PLAIN.tau27) / (PLAIN.n0 + fc_true), alpha16=0.0, n0=PLAIN.n0)
     f27, f125 = frequencies(bowed, die)

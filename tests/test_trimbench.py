@@ -37,10 +37,10 @@ def test_deck_sets_the_temperature_after_reset():
 def test_fc_share_has_the_sign_of_the_n0_error():
     # the die holds 22 LSBs more fixed charge than the design estimates, so at a low code it runs slow
     design = trim.Design(n0=278.0, n0_period=0.0, n0_tc=0.0, alpha_ref=0.0, tau27=1.5e-9, gamma=0.0, beta=0.0,
-                         alpha_step=12e-6, shift_low=0.0, shift_high=0.0, bow_256=0.0, bow_768=0.0, bow_1023=0.0)
+                         alpha_step=12e-6, shift_low=0.0, shift_high=0.0, bow_0=0.0, bow_768=0.0, bow_1023=0.0)
     slope = 20e-12
     half = lambda fc: slope * (300.0 + fc) + 1.5e-9
-    mid = {"mid27": 0.5 / half(512), "mid125": 0.5 / half(512), "lo27": 0.5 / half(0)}
+    mid = {"mid27": 0.5 / half(512), "mid125": 0.5 / half(512), "lo27": 0.5 / half(256)}
     codes = trim.Codes(fc=300, tc=16, worst_drift_pct=0.0, predicted_hz=32e6)
     found = trimbench.shares(mid, codes, design)
     assert found["n0_die_lsb"] == pytest.approx(300.0)

@@ -403,11 +403,12 @@ corners from 5 to 28, inside 0..31 with two codes to spare at the top.
 tau27 (1 + gamma x), as in retrim/trim.py. The die's K27 and alpha16 come from its two frequencies; its n0 is
 estimated from the same two figures, as n0 + n0_period ln(2 * 32 MHz * t27) + n0_tc (alpha16 - alpha_ref), since
 the mid-code period carries R*C and alpha16 carries the R corner. `make trimfit` runs the fit bench (retrim/fitbench.py:
-fc = 0, 512 at -40, 27 and 125 C, fc = 256, 768, 1023 at 27 C, tc = 0 and 31 at mid fc at each temperature) and the
+fc = 256, 512 at -40, 27 and 125 C, fc = 0, 768, 1023 at 27 C, tc = 0 and 31 at mid fc at each temperature) and the
 ctrim bench through `signoff sim retrim/trimfit.toml` at the fit corners, tt with R and C high, tt with R and C low,
 ss, ff, ff with R high and C low, and ss with R low and C high, and retrim/fit.py writes retrim/constants.py. The
-judged corners are none of these. At each fit corner fc = 0 and 512 give K and K n0 + tau, and the ctrim bench's n0
-splits them. The constants and what fixes each one:
+judged corners are none of these. At each fit corner fc = 256 and 512 give K and K (n0 + 256) + tau, and the ctrim
+bench's n0 splits them; fc = 0 stays off that line (docs/attempts/trim-4). The constants and what fixes each one
+(the values of the second cut's schematic; retrim/constants.py holds those of the extracted core):
 
 | constant | value | taken from |
 |---|---|---|
@@ -416,14 +417,14 @@ splits them. The constants and what fixes each one:
 | alpha_step | 13.4 ppm/K a code | mean of (alpha(31) - alpha(0)) / 31 |
 | shift_low | 0.034 % a code | K(tc = 0) / K(16) at tt and ff with R high |
 | shift_high | 0.087 % a code | K(tc = 31) / K(16) at tt and ss with R low |
-| bow at fc = 256, 768, 1023 | +0.48, -0.55, -1.05 % | mean departure of t from its chord through fc = 0 and 512 |
+| bow at fc = 256, 768, 1023 (at 0, 768, 1023 since trim-4) | +0.48, -0.55, -1.05 % | mean departure of t from its chord through fc = 0 and 512 (256 and 512 since trim-4) |
 | n0, n0_period, n0_tc, alpha_ref | 250.6, -80.0, 1.23e5 LSB K, -233 ppm/K | least squares of each fit corner's own n0 (the one that puts the procedure's line through its own at fc = 512) |
 
 ### Trim error budget
 
 At 27 C the procedure's line t(fc) passes through the die's t(512), so its slope error, which comes from the
 error in n0 (and from tau, since n0 is taken with the design's tau), errs at the chosen code by
-(n0 error) / (n0 + 512) * (t_mid / t_target - 1). The trim bench prints the die's own n0 (from its fc = 0 run),
+(n0 error) / (n0 + 512) * (t_mid / t_target - 1). The trim bench prints the die's own n0 (from its fc = 0 run; fc = 256 since trim-4),
 the procedure's estimate and that share (fc_share_pct). What is left is the tc code's R shift against the
 procedure's slope, what the bow table misses, and half an fc step. Judged corners, 27 C, 1.8 V (the trim bench
 runs named above):
@@ -630,18 +631,19 @@ temperature, through benches/clock_bench.spice as in the trim bench, and err_pct
 Between -40, 27 and 125 C, C_eff / a, rho and tau follow the parabola through the three runs. The model takes rho
 and tau at tc = 16 for every tc code, so a tc code's change of I_B reaches the period through R alone.
 
-Model against transistors at mid codes (`signoff sim signoff/retrim_clock.toml model --corner typical`, then
-`--corner slow` and `--corner fast`, `--samples 0`, each corner at its own temperature and supply):
+Model against transistors at mid codes (`make model-records`: the model bench at typical, slow and fast with vdd at
+1.8 V and each corner's temperature, on the extracted core of docs/attempts/core-6 with the 24-unit base and R's
+LSB 670 Ohm):
 
 | corner | f transistors MHz | f model MHz | err_pct | R kohm | C_eff fF (side 1 / 2) | a | rho | V_trip V | tau ns (side 1 / 2) | sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 31.976 | 31.960 | 0.052 | 19.35 | 910.2 / 907.8 | 1.023 / 1.027 | 0.687 | 0.655 | 3.72 / 3.99 | 0.13 / 0.14 |
-| slow | 22.527 | 22.516 | 0.051 | 21.27 | 1150.0 / 1147.1 | 1.030 / 1.033 | 0.741 | 0.703 | 4.50 / 4.80 | 0.16 / 0.16 |
-| fast | 44.673 | 44.621 | 0.117 | 18.00 | 712.5 / 709.7 | 1.017 / 1.021 | 0.616 | 0.600 | 3.35 / 3.57 | 0.09 / 0.10 |
+| typical | 31.935 | 31.951 | 0.053 | 20.84 | 907.4 / 896.9 | 1.025 / 1.026 | 0.690 | 0.646 | 2.92 / 3.08 | 0.16 / 0.16 |
+| slow | 22.271 | 22.279 | 0.032 | 22.89 | 1148.2 / 1136.8 | 1.026 / 1.027 | 0.748 | 0.699 | 3.32 / 3.48 | 0.17 / 0.17 |
+| fast | 46.045 | 46.070 | 0.055 | 19.39 | 708.4 / 698.3 | 1.022 / 1.023 | 0.611 | 0.579 | 2.63 / 2.78 | 0.14 / 0.13 |
 
-The model reads slow of the transistors at every corner. The resistor's segment model meets V(vr) / I within 0.002,
-0.006 and 0.017 % (r_fit_pct). The model's period jitter is 13.7, 15.7 and 12.9 ps at typical, slow and fast (the
-same runs), against 13.1, 14.1 and 13.1 ps of the jitter row, whose slope and capacitance are the schematic's.
+The model reads fast of the transistors at every corner. The resistor's segment model meets V(vr) / I within 0.002,
+0.003 and 0.022 % (r_fit_pct). The model's period jitter is 15.0, 16.8 and 14.3 ps at typical, slow and fast (the
+same runs). The previous cut's table (tau 3.7 to 4.8 ns, err_pct 0.05 to 0.12 %) is in this file's history.
 
 A run takes about 6.5 minutes of one core a corner (three corners at once on this machine): 2.3 minutes for the four
 ramp runs, 2.6 for the six static-trip sweeps, half a minute for the whole macro and 1.3 for the jitter deck, whose
@@ -655,9 +657,7 @@ was not used, as it runs every fault of the configuration at every corner.
 At mid codes and the block runs' temperatures, the model's ramp and delay are those of the block runs, so err_pct
 there checks the wiring of the whole macro against the blocks' and I_B of the running ramp against the static trip's.
 Away from those points the model predicts: R(tc, T) from the segments, the parabola in T, and the array with a and
-sigma in fc. For the fast die the procedure gives fc 953, tc 5 from the model's two frequencies, and the model
-gives +1.59 % at 27 C and 1.36 % of drift there at 1.8 V (records/model/trim.csv); from the transistors' two
-frequencies it gives fc 954, tc 5, where the trim bench's transistors gave +1.71 % and 1.54 % (signoff run, README).
+sigma in fc.
 
 **Long records.** `make model-records` runs the model bench at typical, slow and fast with vdd at 1.8 V
 (records/model.toml, whose bench model_ends adds the whole macro at fc = 0, 64, 128, 256, 384 and 1023 at 27 C and
@@ -667,23 +667,27 @@ transistors at those codes against the model:
 
 | fc | typical: transistors / model MHz | slow | fast |
 |---|---|---|---|
-| 0 | 33.07 / 74.50 | 26.28 / 59.23 | 42.39 / 94.60 |
-| 64 | 30.28 / 63.49 | 23.59 / 48.84 | 39.44 / 83.30 |
-| 128 | 49.57 / 55.46 | 37.96 / 41.69 | 36.84 / 74.54 |
-| 256 | 44.31 / 44.43 | 32.31 / 32.39 | 57.02 / 61.73 |
-| 384 | 37.136 / 37.140 | 26.550 / 26.543 | 52.806 / 52.794 |
-| 1023 | 20.614 / 20.611 | 14.099 / 14.098 | 30.883 / 30.883 |
+| 0 | 70.91 / 81.97 | 57.20 / 64.32 | 90.29 / 105.65 |
+| 64 | 67.15 / 68.16 | 50.94 / 51.67 | 89.60 / 90.92 |
+| 128 | 57.91 / 58.48 | 42.91 / 43.31 | 79.09 / 79.94 |
+| 256 | 45.56 / 45.70 | 32.74 / 32.84 | 64.32 / 64.53 |
+| 384 | 37.567 / 37.573 | 26.495 / 26.501 | 54.185 / 54.231 |
+| 1023 | 20.065 / 20.071 | 13.601 / 13.605 | 30.385 / 30.397 |
 
-From fc = 384 up the model holds within 0.03 % at every corner. Below it the transistors fall to about half the
-model's frequency (fc 0 and 64 everywhere, 128 at fast), as if every other half period were lost, and the fc
-transfer of the transistors is not monotonic (f at 64 below f at 0): this is the failure of the low codes listed as
-fc-low-codes in signoff/pending, and the model's fc_transfer.csv does not hold there. The model's own transfer is
-monotonic with steps of 0.06 to 0.31 % (typical), 0.07 to 0.37 % (slow) and 0.06 to 0.25 % (fast). The trim procedure refuses the typical and slow dies of the model as it does the transistors'
-(least drift at tc = -2 and -4), and gives the fast die fc 953, tc 5, +1.59 % at 27 C and 1.36 % of drift (the
-trim bench on the transistors gave +1.71 % and 1.54 %). The best codes by exhaustive search in the model, fc nearest
-32 MHz for each tc and then the tc of least drift, reach 1.52 % of drift at typical and 2.61 % at slow, both at
-tc = 0: the period's TC lies outside the resistor trim's span there. The tc span at fc = 512 runs from -34 to
--317 ppm/K at typical (tc 0 to 31), so the least drift wants a code below 0.
+The clock runs at every code now, and the transistors' transfer falls monotonically through these codes. From
+fc = 384 up the model holds within 0.09 %; at fc = 128 it reads 1 % fast, at 64 1.5 % and at 0 11 to 15 %: at
+the lowest codes the ramp (about 2 ns at fc = 0) overruns the trip by far during tau (3 ns), vint rises toward the
+supply and the charging source leaves saturation, so every half period there is longer than the model's straight
+line in C. The model's own transfer is monotonic with steps of 0.07 to 0.36 % (typical), 0.07 to 0.43 % (slow) and
+0.06 to 0.30 % (fast); the transistors' steps at the lowest codes are smaller, as their transfer is flatter there.
+
+The procedure's codes on the model's dies (records/model/trim.csv, constants of docs/attempts/trim-4): typical fc 514,
+tc 6, -0.37 % and 1.08 % of drift; slow fc 271, tc 1, +0.64 % and 1.93 %; fast fc 960, tc 14, -0.64 % and 1.24 %.
+The best codes by exhaustive search in the model reach -0.05 / 1.02 % (typical, fc 511, tc 5), -0.03 / 1.81 %
+(slow, fc 275, tc 0) and +0.02 / 0.92 % (fast, fc 948, tc 18): in the model the slow die's TC lies just past the
+resistor trim's span. The tc span at fc = 512 runs from +53 to -252 ppm/K at typical (tc 0 to 31). Of the seven
+model-made dies of tests/test_trim.py four meet both limits; slow, ss-like with R and C low, and ff-like with R and
+C high stay listed misses (tests/cases/trim_model_misses.txt).
 
 **The array's capacitance table came back as one row.** wrdata of a vector in the const plot wrote a single line.
 The deck echoes each code's capacitance and the bench reads them from the log, refusing a table with a code
