@@ -45,56 +45,55 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.97 | | | met |
-| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.86 | 50.83 | 51.00 | met |
-| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | refused | refused | +1.73 | open |
-| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | no figure | no figure | 1.56 | open |
-| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.19 | 0.24 | 0.29 | met |
-| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.06 | 0.03 | 0.13 | met |
-| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.98 (0.79 over 200 samples, make mismatch200) | | | met |
-| power into 50 fF (power.p_uw) | at most 600 uW | 545 | | | met |
-| model against transistors (model.err_pct) | at most 1 % | 0.047 | 0.055 | 0.048 | met |
-| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.1 | 14.1 | 13.1 | met |
-| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 160 | 109 | met |
-| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00008 | 0.000002 | 0.090 | met |
-| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 78.5 | 66.7 | 87.4 | met |
-| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | no figure | no figure | 0.39 | open |
+| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.94 | | | met |
+| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.59 | 50.58 | 50.80 | met |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.30 | +0.68 | -0.67 | met |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 1.12 | 1.04 | 1.16 | met |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.21 | 0.17 | 0.26 | met |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.12 | 0.03 | 0.15 | met |
+| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.76 | | | met |
+| power into 50 fF (power.p_uw) | at most 600 uW | 507 | | | met |
+| model against transistors (model.err_pct) | at most 1 % | 0.053 | 0.011 | 0.027 | met |
+| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 14.4 | 15.4 | 14.2 | met |
+| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 114 | 164 | 111 | met |
+| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00009 | 0.000002 | 0.103 | met |
+| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 75.3 | 64.2 | 83.8 | met |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.21 | 0.40 | 0.05 | met |
 | ready_bench: failed checks of the READY bench (ready_tb.failures) | 0 | 0 | | | met |
 | flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 5.24 | | | met |
 | flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.056 | | | met |
 | flow_route: routing DRC and antenna (flow.violations) | 0 | 0 | | | met |
-| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1258 | 1353 | 1168 | met |
-| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.077 | 0.030 | 0.197 | met |
+| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1230 | 1327 | 1178 | met |
+| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.095 | 0.032 | 0.184 | met |
 
 The READY logic is simulated in every whole-circuit bench as the flow's gate netlist of the kit's cells
 (docs/design-notes.md, READY logic). docs/datasheet.md holds the same figures with the crossing corners, made from
 the same run by `make datasheet`.
 
-"refused": the trim procedure finds the least-drift tc code outside 0..31 (at -2 at typical and -4 at slow) and
-returns no codes, so the bench has no figure. The comparator, latch and reset delay (tau) is 3.9 ns on the extracted
-core against 1.5 ns on the plan, and its temperature slope moves the period's TC past the resistor trim's span;
-signoff/pending and docs/design-notes.md ("Open") give the state. On the second cut's schematic, before the core was
-drawn, every trim row was met at every judged corner (docs/design-notes.md, "Trim arrays and procedure").
+The trim rows take the procedure's codes from the die's two mid-code frequencies (retrim/trim.py, constants from
+`make trimfit` at six other corners) and run them over -40 to 125 C and 1.62 to 1.98 V. The comparator, latch and
+reset delay (tau) is 3.0 ns at typical on the extracted core, against 1.5 ns in the plan; it is listed in
+signoff/pending with the three attempts that brought it down from 8.4 ns (docs/attempts/core-4 to core-6).
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
-and C apart: +3.71 % and +0.75 % trimmed error at ss with R and C low and tt with R low and C high, refused at the
-other two; bias_start at ff, 125 C, 1.62 V is 151 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
-its core row (duty 50.7 to 50.9 %), SIGNOFF PASS. docs/crossings.md records the block benches at the crossing
-corners (`make crossings`). The start-up bench gives the first clock edge 122 ns (typical) and 86 ns (fast) after
-the supply reaches 95 %.
+and C apart: trimmed error +0.76, -0.26, +0.29 and +0.29 %, drift 1.06 to 1.23 %, trimmed supply 0.11 to 0.36 %, all
+met; bias_start at ff, 125 C, 1.62 V is 155 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
+its core row, SIGNOFF PASS. docs/crossings.md records the block benches at the crossing corners (`make crossings`)
+on the core before docs/attempts/core-6; it was not rerun since.
 
 The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ![start-up](docs/startup.png)
 
 Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n released at its latest allowed time
-(the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle from 0.2 us on is within 2 %
-of the 3.5 to 4 us mean, and ready rises at 1.26 us.
+(the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle is within 2 %
+of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
 ![rosc_core layout](docs/rosc_core.png)
 
-rosc_core as drawn by `make layout` and pictured by `make layout_png`: 30311 um^2 and 1070 fF of extracted wiring
-(signoff run signoff/rosc_core.toml).
+rosc_core as drawn by `make layout` and pictured by `make layout_png`: 35993 um^2 and 921 fF of extracted wiring
+(signoff run signoff/rosc_core.toml). The comparator is one cluster of its own pmos and nmos groups beside the VGS
+group, with its clamp resistors over it, so that its high-impedance nodes stay off the shared channel.
 
 ## Use
 

@@ -57,41 +57,41 @@ extraction. The run behind the table is `.ci/run` on a clean clone, 8 cores of t
 
 | row | limit | unit | typical | slow | fast | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| trim | at least -1 and at most 1 | % | no figure | no figure | 1.729 * | extracted core | not measured |
-| drift | at most 1.5 | % | no figure | no figure | 1.559 * | extracted core | not measured |
-| supply | at most 1 | % | 0.1862 | 0.2376 | 0.2857 | extracted core | met on the schematic |
-| startup | at most 2 | % | 0.06341 | 0.02908 | 0.1291 | extracted core | met on the schematic |
-| mismatch | at most 0.015 |  | 0.009786 |  |  | extracted core | met on the schematic |
-| power | at most 600 | uW | 545.3 |  |  | extracted core | met on the schematic |
-| model | at most 1 | % | 0.04698 | 0.05455 | 0.04775 | model against extracted core | met on the schematic |
-| jitter (stretch) | at most 100 | ps | 13.12 | 14.1 | 13.07 | extracted core, .noise estimate | met on the schematic (stretch) |
-| osc_typical | at least 31.04 and at most 32.96 | MHz | 31.97 |  |  | extracted core | met on the schematic |
-| osc_duty | at least 45 and at most 55 | % | 50.86 | 50.83 | 51 | extracted core | met on the schematic |
-| bias_start | at most 500 | ns | 109.9 | 160 | 108.6 | extracted core | met on the schematic |
-| bias_injector_off | at most 1 | % | 7.966e-05 | 1.646e-06 | 0.08965 | extracted core | met on the schematic |
-| bias_loop_pm | at least 45 | deg | 78.47 | 66.69 | 87.38 | extracted core | met on the schematic |
+| trim | at least -1 and at most 1 | % | -0.2981 | 0.6768 | -0.6674 | extracted core | met on the schematic |
+| drift | at most 1.5 | % | 1.116 | 1.039 | 1.158 | extracted core | met on the schematic |
+| supply | at most 1 | % | 0.2113 | 0.1747 | 0.2584 | extracted core | met on the schematic |
+| startup | at most 2 | % | 0.123 | 0.03084 | 0.1542 | extracted core | met on the schematic |
+| mismatch | at most 0.015 |  | 0.007559 |  |  | extracted core | met on the schematic |
+| power | at most 600 | uW | 506.6 |  |  | extracted core | met on the schematic |
+| model | at most 1 | % | 0.05277 | 0.01146 | 0.02695 | model against extracted core | met on the schematic |
+| jitter (stretch) | at most 100 | ps | 14.39 | 15.37 | 14.24 | extracted core, .noise estimate | met on the schematic (stretch) |
+| osc_typical | at least 31.04 and at most 32.96 | MHz | 31.93 |  |  | extracted core | met on the schematic |
+| osc_duty | at least 45 and at most 55 | % | 50.59 | 50.58 | 50.8 | extracted core | met on the schematic |
+| bias_start | at most 500 | ns | 114.3 | 164.4 | 110.8 | extracted core | met on the schematic |
+| bias_injector_off | at most 1 | % | 9.171e-05 | 1.835e-06 | 0.1028 | extracted core | met on the schematic |
+| bias_loop_pm | at least 45 | deg | 75.34 | 64.23 | 83.76 | extracted core | met on the schematic |
 | ready_bench | at most 0 |  | 0 |  |  | RTL and gate netlist (Icarus) | met |
 | flow_setup | at least 0 | ns | 5.24 |  |  | routed logic (OpenROAD) | met |
 | flow_hold | at least 0 | ns | 0.0557 |  |  | routed logic (OpenROAD) | met |
 | flow_route | at most 0 |  | 0 |  |  | routed logic (OpenROAD) | met |
-| supply_trimmed | at most 1 | % | no figure | no figure | 0.3874 * | extracted core | not measured |
-| ready_time | at most 1500 | ns | 1258 | 1353 | 1168 | extracted core | met on the schematic |
-| ready_error | at most 2 | % | 0.07709 | 0.03015 | 0.197 | extracted core | met on the schematic |
+| supply_trimmed | at most 1 | % | 0.2125 | 0.403 | 0.05475 | extracted core | met on the schematic |
+| ready_time | at most 1500 | ns | 1230 | 1327 | 1178 | extracted core | met on the schematic |
+| ready_error | at most 2 | % | 0.09459 | 0.03239 | 0.1843 | extracted core | met on the schematic |
 
 `signoff run signoff/crossings.toml`:
 
 | row | limit | unit | ss_rc_low | ff_rc_high | tt_r_high_c_low | tt_r_low_c_high | ff_hot_low_supply | simulated on | status |
 |---|---|---|---|---|---|---|---|---|---|
-| trim | at least -1 and at most 1 | % | 3.706 * | no figure | no figure | 0.7502 * |  | extracted core | not measured |
-| drift | at most 1.5 | % | 1.226 * | no figure | no figure | 1.366 * |  | extracted core | not measured |
-| supply_trimmed | at most 1 | % | 0.3882 * | no figure | no figure | 0.1302 * |  | extracted core | not measured |
-| bias_start | at most 500 | ns |  |  |  |  | 150.7 | extracted core | met on the schematic |
+| trim | at least -1 and at most 1 | % | 0.7608 | -0.2634 | 0.2941 | 0.2915 |  | extracted core | met on the schematic |
+| drift | at most 1.5 | % | 1.062 | 1.231 | 1.131 | 1.048 |  | extracted core | met on the schematic |
+| supply_trimmed | at most 1 | % | 0.3554 | 0.1096 | 0.2372 | 0.1196 |  | extracted core | met on the schematic |
+| bias_start | at most 500 | ns |  |  |  |  | 155.2 | extracted core | met on the schematic |
 
 `signoff run signoff/rosc_core.toml`:
 
 | row | limit | unit | typical | slow | fast | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| core_duty | at least 45 and at most 55 | % | 50.68 | 50.81 | 50.95 | extracted core | met |
+| core_duty | at least 45 and at most 55 | % | 50.57 | 50.58 | 50.5 | extracted core | met |
 
 \* printed by the bench at that corner; signoff tabulates no figure for a row where the run of another corner gave none.
 
@@ -106,9 +106,9 @@ by `make model-records`).
 
 f over -40 to 125 C at 1.8 V, from the period model (parameters from block runs on the extracted core at each
 corner's process and passives). Solid lines take the trim procedure's codes, dotted lines the best codes that an
-exhaustive search in the model finds. The procedure refuses the typical and slow dies, whose least-drift tc code
-lies below 0; even their best codes drift 1.52 % (typical) and 2.61 % (slow) at tc 0. The grey band is the
-specification's 1.5 %.
+exhaustive search in the model finds. In the model the procedure's codes drift 1.08 % (typical), 1.93 % (slow) and
+1.24 % (fast); the trim bench on the transistors gives 1.12, 1.04 and 1.16 % with the same codes (table above). The
+grey band is the specification's 1.5 %.
 
 ![f over supply](supply.png)
 
@@ -123,11 +123,11 @@ bench). The lower plot gives each cycle's frequency against the 3.5 to 4 us mean
 ![fc transfer](fc_transfer.png)
 
 The frequency code's transfer at 27 C, 1.8 V and tc 16: the model over all 1024 codes (lines) and the whole macro
-at six codes (points, `make model-records`). From fc 384 up the two agree within 0.03 %, and at fc 256 within
-0.27 % at typical and slow. Below that the whole macro leaves the model: at fc 128 it is 9 to 11 % slow at typical
-and slow, and at fc 64 and below (fc 128 and below at fast) it runs at about half the model's frequency, so the
-transfer is not monotonic there. The ramp runs far past the trip during the long comparator delay (signoff/pending,
-fc-low-codes and tau). The model's step stays under 0.4 %, but only where the macro follows it.
+at six codes (points, `make model-records`). From fc 256 up the two agree within 0.34 %, from fc 384 up within
+0.09 %. Below that the macro runs slower than the model's line (1 to 1.5 % at fc 64 and 128, 11 to 15 % at fc 0):
+there the ramp overruns the trip during the comparator's delay. The macro's transfer stays monotonic through these
+codes and flatter than the model's there; the model's step is at most 0.43 % (slow). No judged die is trimmed
+below fc 256 (the slowest takes 271).
 
 ![rosc_core layout](rosc_core.png)
 
@@ -145,21 +145,18 @@ where the trim rows are judged). It chooses fc for 32 MHz at 27 C first, then th
 drift over -40 to 125 C at that fc. It refuses a missing, non-finite or implausible input, and a code that would
 saturate, with a message and exit status 1, and never returns a code it cannot stand behind.
 
-For the fast die of the last sign-off run (ff, R and C low, the trim bench at 27 C and 125 C, 1.8 V), the bench
-measured 46.1776 MHz and 44.9407 MHz at mid codes:
+For the typical die of the last sign-off run (tt, the trim bench at 27 C and 125 C, 1.8 V), the bench measured
+31.9347 MHz and 31.3363 MHz at mid codes:
 
-    $ python3 -m retrim.trim --f27 46.1776e6 --f125 44.9407e6
-    fc_code = 954
-    tc_code = 5
-    predicted_mhz = 31.99448
-    predicted_drift_pct = 0.7576
+    $ python3 -m retrim.trim --f27 31.9347e6 --f125 31.3363e6
+    fc_code = 513
+    tc_code = 6
+    predicted_mhz = 32.00604
+    predicted_drift_pct = 0.6310
 
-With those codes the macro ran at 32.553 MHz at 27 C (+1.73 %) and drifted 1.56 % over -40 to 125 C, against the
-procedure's prediction of 32.0 MHz and 0.76 %: the constants were fitted on the schematic core, and the extracted
-core's longer comparator delay (3.9 ns against a 1.5 ns budget) moves both its period and its temperature slope
-(signoff/pending). For the typical die (31.97 MHz at 27 C) the procedure refuses, with exit status 1:
-
-    trim: the TC code would saturate: the least drift lies at -2, outside 0..31
+With those codes the macro ran at 31.905 MHz at 27 C (-0.30 %) and drifted 1.12 % over -40 to 125 C; the
+procedure's own drift figure is lower, since its model of the temperature slope is fitted at other corners. At the
+slow and fast dies it gives fc 271, tc 1 and fc 960, tc 14, and the macro trims to +0.68 % and -0.67 %.
 
 ## Estimates and what was not run
 
@@ -169,14 +166,11 @@ core's longer comparator delay (3.9 ns against a 1.5 ns budget) moves both its p
 - The extraction of rosc_core is capacitance only ("c"); wire resistance is not simulated. The trim arrays, the
   start-up cell and the output stage are not drawn; they are simulated as schematics with junction areas and
   estimated wire loads. The READY logic is simulated as the flow's gate netlist without its routing parasitics.
-- The start-up bench runs at mid codes, not at the procedure's codes, because the procedure refuses the typical and
-  slow dies. Mid codes at slow give the slowest clock of the three corners, and so the latest ready.
-- The trim rows at typical and slow, and at two of the four trim crossings, have no figure: the procedure refuses
-  those dies. Where it gives codes (fast, ss with R and C low, tt with R low and C high) the trimmed error misses
-  the specification's 1 %. These rows are open in signoff/pending with their best figures.
+- The start-up bench runs at mid codes, not at the procedure's codes. Mid codes at slow give the slowest clock of
+  the three corners (22 MHz), and so the latest ready.
 - The model is compared with the transistors at mid codes at each corner (model row), and at six frequency codes
   at 27 C by `make model-records`. Its rho and tau are measured at tc 16 and taken for every tc code.
-- Run once outside CI and recorded: the block benches at the crossing corners (docs/crossings.md, on the extracted
-  core before the READY logic was added), the model's records, the mismatch contribution table and 200 mismatch
-  samples (0.79 % sigma/mean, docs/design-notes.md, "Mismatch"). Not run: an extraction of the logic or of the trim
-  arrays, and the trim procedure refitted to the extracted core (`make trimfit` stops there, signoff/pending).
+- Run once outside CI and recorded: the procedure's fit (`make trimfit`), the model's records, and, on the core
+  before docs/attempts/core-6, the block benches at the crossing corners (docs/crossings.md, before the READY logic
+  was added), the mismatch contribution table and 200 mismatch samples (0.79 % sigma/mean, docs/design-notes.md,
+  "Mismatch"). Not run: an extraction of the logic or of the trim arrays.

@@ -373,8 +373,9 @@ fcode=1023 --samples 0`).
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
 the trim error budget and the failures met on the way. Every figure of this section was taken on the schematic
-of the core's second cut, before the core was drawn; on the extracted core the procedure refuses the typical and
-slow dies (docs/attempts/trim-3). Figures at "judged corners" come from the trim bench at
+of the core's second cut, before the core was drawn. On the extracted core of docs/attempts/core-6, with the
+procedure of trim-4, every trim row is met at the judged corners: trimmed error -0.30 to +0.76 %, drift 1.04 to
+1.23 %, trimmed supply 0.05 to 0.40 % (.ci/run on a clean clone; README). Figures at "judged corners" come from the trim bench at
 typical, slow and fast (`signoff sim signoff/retrim_clock.toml trim --corner typical,slow,fast --samples 0`, which
 runs them at 27 C and 1.8 V) and at the four trim crossings (`signoff sim signoff/crossings.toml trim --corner
 ss_rc_low,ff_rc_high,tt_r_high_c_low,tt_r_low_c_high --samples 0`). Block figures at the same process and passives
@@ -836,3 +837,8 @@ check` was run. The mismatch row's 30 osc runs (4000 CPU seconds) and the three 
 largest parts. The run times move with the machine's load (one osc run took 78 s to 132 s after the change; `signoff
 sim signoff/retrim_clock.toml osc --corner typical --samples 2 -j 1` made three runs in 235 s), so the estimate is
 good to about a third.
+
+**Measured.** `.ci/run` on a clean clone with an empty HOME, after docs/attempts/core-6 and trim-4, took 45 minutes
+from the clone to its end on 8 cores of this machine: `make check` ran retrim_clock in 2611 s on 8 cores, crossings
+in 1654 s and rosc_core in 97 s on two cores each, all at once (70 minutes and 3284, 798 and 38 s one after another
+before). Still over the 30 minutes that CI aims at (listed: ready-sim-time).
