@@ -56,7 +56,7 @@ $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
 
 layout_png: $(BUILD)/layout/rosc_core.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=docs/rosc_core.png
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -87,7 +87,7 @@ demo: netlist
 tcsweep: netlist
 	$(PYTHON) -m retrim.tcsweep
 
-# once, outside CI: the block benches at the crossing corners, recorded in docs/crossings.md
+# once, outside CI: the block benches at the crossing corners, recorded in doc/crossings.md
 crossings: netlist
 	$(PYTHON) -m retrim.crossings
 
@@ -114,9 +114,9 @@ mismatch_table: netlist layout
 # the datasheet's table and curves from the last make check (build/signoff) and the model's records
 SIGNED := $(BUILD)/signoff
 datasheet:
-	$(PYTHON) -m retrim.datasheet docs/datasheet.md signoff/retrim_clock.toml:$(SIGNED)/retrim_clock \
+	$(PYTHON) -m retrim.datasheet doc/datasheet.md signoff/retrim_clock.toml:$(SIGNED)/retrim_clock \
 	  signoff/crossings.toml:$(SIGNED)/crossings signoff/rosc_core.toml:$(SIGNED)/rosc_core
-	$(PYTHON) -m retrim.plots startup $(SIGNED)/retrim_clock/spec/startup/typical docs/startup.png
-	$(PYTHON) -m retrim.plots supply $(sort $(wildcard $(SIGNED)/retrim_clock/spec/supply/*)) docs/supply.png
-	$(PYTHON) -m retrim.plots temperature records/model/f_temp.csv docs/f_temperature.png
-	$(PYTHON) -m retrim.plots transfer records/model/fc_transfer.csv docs/fc_transfer.png
+	$(PYTHON) -m retrim.plots startup $(SIGNED)/retrim_clock/spec/startup/typical doc/startup.png
+	$(PYTHON) -m retrim.plots supply $(sort $(wildcard $(SIGNED)/retrim_clock/spec/supply/*)) doc/supply.png
+	$(PYTHON) -m retrim.plots temperature records/model/f_temp.csv doc/f_temperature.png
+	$(PYTHON) -m retrim.plots transfer records/model/fc_transfer.csv doc/fc_transfer.png

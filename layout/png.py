@@ -1,4 +1,4 @@
-# layout picture: klayout -zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=docs/rosc_core.png
+# layout picture: klayout -zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=doc/rosc_core.png
 import pya
 
 view = pya.LayoutView()

@@ -1,7 +1,7 @@
 """The crossing-corner record: runs the block benches once at the corners of records/crossings.toml and writes
-docs/crossings.md from what signoff sim printed.
+doc/crossings.md from what signoff sim printed.
 
-    python3 -m retrim.crossings [--out docs/crossings.md]
+    python3 -m retrim.crossings [--out doc/crossings.md]
 """
 
 import argparse
@@ -113,7 +113,7 @@ def netlist_of(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="crossing-corner record")
-    parser.add_argument("--out", default=str(ROOT / "docs" / "crossings.md"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     args = parser.parse_args(argv)
     results = []
     for benches, corners in GROUPS:

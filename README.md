@@ -67,29 +67,29 @@ fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with 
 | ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.095 | 0.032 | 0.184 | met |
 
 The READY logic is simulated in every whole-circuit bench as the flow's gate netlist of the kit's cells
-(docs/design-notes.md, READY logic). docs/datasheet.md holds the same figures with the crossing corners, made from
+(doc/design-notes.md, READY logic). doc/datasheet.md holds the same figures with the crossing corners, made from
 the same run by `make datasheet`.
 
 The trim rows take the procedure's codes from the die's two mid-code frequencies (retrim/trim.py, constants from
 `make trimfit` at six other corners) and run them over -40 to 125 C and 1.62 to 1.98 V. The comparator, latch and
 reset delay (tau) is 3.0 ns at typical on the extracted core, against 1.5 ns in the plan; it is listed in
-signoff/pending with the three attempts that brought it down from 8.4 ns (docs/attempts/core-4 to core-6).
+signoff/pending with the three attempts that brought it down from 8.4 ns (doc/attempts/core-4 to core-6).
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
 and C apart: trimmed error +0.76, -0.26, +0.29 and +0.29 %, drift 1.06 to 1.23 %, trimmed supply 0.11 to 0.36 %, all
 met; bias_start at ff, 125 C, 1.62 V is 155 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
-its core row, SIGNOFF PASS. docs/crossings.md records the block benches at the crossing corners (`make crossings`)
-on the core before docs/attempts/core-6; it was not rerun since.
+its core row, SIGNOFF PASS. doc/crossings.md records the block benches at the crossing corners (`make crossings`)
+on the core before doc/attempts/core-6; it was not rerun since.
 
 The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
 
-![start-up](docs/startup.png)
+![start-up](doc/startup.png)
 
 Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n released at its latest allowed time
 (the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle is within 2 %
 of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
-![rosc_core layout](docs/rosc_core.png)
+![rosc_core layout](doc/rosc_core.png)
 
 rosc_core as drawn by `make layout` and pictured by `make layout_png`: 35993 um^2 and 921 fF of extracted wiring
 (signoff run signoff/rosc_core.toml). The comparator is one cluster of its own pmos and nmos groups beside the VGS
@@ -99,24 +99,24 @@ group, with its clamp resistors over it, so that its high-impedance nodes stay o
 
     make demo     # typical corner: frequency, power and start-up, and build/demo/startup.png
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
-    make datasheet  # docs/datasheet.md's table and curves from the last make check
+    make datasheet  # doc/datasheet.md's table and curves from the last make check
 
 `make layout` draws rosc_core (build/layout/rosc_core.gds, from layout/rosc_core.tcl) and `make layout_png` pictures
-it (docs/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (docs/design-notes.md, Layout).
+it (doc/rosc_core.png); `signoff run signoff/rosc_core.toml` checks the drawing (doc/design-notes.md, Layout).
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, model, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and
 flow (the ready logic through the stock ORFS flow, which `make flow_results` and `make netlist` rerun when rtl/ or
 flow/ changed). `make model-records` runs the period model at each corner at 1.8 V and writes its long records
-to records/model (about 11 minutes on three cores). `make tcsweep` runs the TC sweep of docs/design-notes.md, and
+to records/model (about 11 minutes on three cores). `make tcsweep` runs the TC sweep of doc/design-notes.md, and
 `make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
 see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
-docs/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mismatch samples of the osc bench, and `make mismatch_table` the mismatch contribution
-table by device group (docs/design-notes.md, Mismatch).
+doc/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mismatch samples of the osc bench, and `make mismatch_table` the mismatch contribution
+table by device group (doc/design-notes.md, Mismatch).
 The whole `make check` took 70 minutes on 8 cores of this machine (.ci/run on a clean clone: crossings 798 s,
 retrim_clock 3284 s, rosc_core 38 s), over the 30 minutes that CI aims at, because every whole-circuit deck carries
 the READY logic's kit transistors (signoff/pending, ready-sim-time). `make check` now starts the three
 configurations at once (retrim_clock on `JOBS` cores, default nproc), and the decks use the KLU solver and save
-lists; the estimate from measured runs is about 50 minutes, not yet shown by a whole run (docs/design-notes.md, Run
+lists; the estimate from measured runs is about 50 minutes, not yet shown by a whole run (doc/design-notes.md, Run
 time). `make datasheet` then writes the datasheet's table and curves from that run (build/signoff) and the model's
 records. CI runs `.ci/run`, which installs the Python packages and runs `make check`.
 
@@ -144,7 +144,7 @@ input, or a code that would saturate. The die's n0 (the fixed charge on the inte
 frequency array) follows its cap corner, so the procedure estimates it from the same two frequencies. The constants
 are fitted to the circuit at corners other than those where the trim rows are judged: `make trimfit` runs the fit
 bench and the ctrim bench there through signoff and writes retrim/constants.py, which is rerun whenever a block of
-the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit and the trim error budget.
+the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit and the trim error budget.
 
 ## Layout of the sources
 
@@ -160,4 +160,4 @@ the core changes. docs/design-notes.md ("Trim arrays and procedure") has the fit
 | retrim/ | trim procedure, its fit and fitted constants, trim bench, period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
 | signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core) and pending |
 | records/ | the configurations of the crossing-corner record (make crossings) and of the model's records (make model-records), outside CI; records/model holds the model's parameters and tables at each corner |
-| docs/ | datasheet, design notes, the design review of the plan (design-review.md), review status, attempts, the crossing-corner record |
+| doc/ | datasheet, design notes, the design review with its status table (design_review.rst), attempts, the crossing-corner record |

@@ -12,6 +12,6 @@ exit status; the exit status of make is that of the worst. The crossings runs th
 retrim_clock's, 10 processes on 8 cores while both go.
 
 Not measured: a whole `make check` or `signoff run` was not run here (the coordinator runs it). By the estimate in
-docs/design-notes.md (Run time), run after retrim_clock the crossings configuration would take 14 to 15 minutes
+doc/design-notes.md (Run time), run after retrim_clock the crossings configuration would take 14 to 15 minutes
 (a full trim run took 866 s at fast after attempt 1); run beside it, its 2300 CPU seconds cost about 6 minutes at
 the three quarters of 8 cores that the last CI run kept busy, so about 8 minutes are saved.

@@ -27,4 +27,4 @@ the trim bench's deck writer):
 A diode in series with the clamp makes the trip offset a fixed share of I_B, but it raises MN3's trip current, so
 it gains nothing alone. With the 3/2 unit, a smaller reference now helps, since MN3 then runs well below MN1's
 density. The design takes the 3/2 unit, an I_B/8 reference and a 160 kOhm clamp, keeps the I_B/2 detector load, and
-raises R by a further 9 % for 32 MHz. The recorded sweep in docs/design-notes.md is that design's.
+raises R by a further 9 % for 32 MHz. The recorded sweep in doc/design-notes.md is that design's.

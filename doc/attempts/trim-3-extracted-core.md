@@ -1,7 +1,7 @@
 # Trim, attempt 3: the procedure on the extracted core
 
 Aim: the trim rows (trimmed error within 1 %, drift within 1.5 %, trimmed supply within 1 %) at typical, slow, fast
-and the four trim crossings, now that every bench simulates the extracted rosc_core (docs/attempts/core-4).
+and the four trim crossings, now that every bench simulates the extracted rosc_core (doc/attempts/core-4).
 
 Runs and figures:
 - The trim bench at typical with the constants of attempt 2, on the layout's third cut with a 6-unit integrator

@@ -1,7 +1,7 @@
 # Core, attempt 6: the comparator drawn as one cluster
 
 Aim: tau (comparator, latch and reset delay of a half period) down from 3.9 ns on the extracted core towards its
-1.5 ns budget, so that the period's TC comes back within the resistor trim's span (docs/attempts/trim-3).
+1.5 ns budget, so that the period's TC comes back within the resistor trim's span (doc/attempts/trim-3).
 
 Cause, from the extraction of the committed core: the comparator's high-impedance nodes sat on one channel shared
 by the whole core. n1 and n2 carried 38 to 46 fF, most of it a 160 um track in the second channel to the clamp

@@ -17,7 +17,7 @@ that deck moves when only the solver changes (attempt 1). The osc, power and sup
 measure over 0.5 to 2.0 us (retrim/post.py, MEAN_WINDOW), the same 48 periods. Measured at typical (`signoff sim
 signoff/retrim_clock.toml osc power --corner typical --samples 0`, both at once): 206 s before, 144 s after
 (user time 332 s and 264 s); f 31.974654 to 31.974656 MHz, duty 50.862778 to 50.862781 %, power 545.2819 to
-545.2825 uW. supply: see docs/design-notes.md, Run time.
+545.2825 uW. supply: see doc/design-notes.md, Run time.
 
 The trim bench was left at 2 us. Its trimmed runs settle as fast (`signoff sim signoff/retrim_clock.toml trim
 --corner fast --samples 0`: the six runs at -40 to 125 C and 1.62 and 1.98 V move by -32 to +23 ppm over 0.5 to 1.5 us

@@ -41,5 +41,5 @@ The trim bench at typical (`signoff sim signoff/retrim_clock.toml trim --corner 
 constants of the second cut) stops: the least drift lies at tc = -4, outside 0..31. tau's share of the half period
 (25 %) and its temperature slope have moved the TC off centre.
 
-Not run for this attempt: the slow and fast rows other than those named in docs/design-notes.md, the mismatch
+Not run for this attempt: the slow and fast rows other than those named in doc/design-notes.md, the mismatch
 run, the trim bench at slow and fast, the crossings other than bias_start at ff, 125 C, 1.62 V (153.4 ns).

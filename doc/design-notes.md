@@ -16,7 +16,7 @@ name the run that made them.
 
 The span brackets zero with about 170 ppm/K to spare on each side, now that the whole of R is swapped (with 88 %
 of R it was 150 ppm/K). The first sweep of the transistor circuit (VGS unit 4/1, reference I_B/4) gave -71 to
--345 ppm/K and did not; docs/attempts/tc-bracket-*.md record the four rounds of changes (VGS unit 3/2, reference
+-345 ppm/K and did not; doc/attempts/tc-bracket-*.md record the four rounds of changes (VGS unit 3/2, reference
 I_B/8 with a 160 kOhm clamp, detector load I_B/2). The curve is an inverted parabola: at tc = 16 the frequency is
 0.8 % low at -40 C and 0.9 % low at 125 C.
 
@@ -109,7 +109,7 @@ The figures in this section come from the cmc bench (benches/cmc.sp, ideal 50 uA
 **An I_B/8 reference with a 116 kOhm clamp tripped at 0.17 of the reference.** The trip is b*I_B - V_det/RL, and
 the detector threshold V_det (0.6 to 0.7 V) is close to the clamp level. The reference went to I_B/4 with an
 80 kOhm clamp (clamp level near 1.0 V); the TC work later set it to I_B/8 with a 160 kOhm clamp, with the VGS unit
-at 3/2, where the smaller reference helps the TC (docs/attempts/tc-bracket-4-signoff-settings.md).
+at 3/2, where the smaller reference helps the TC (doc/attempts/tc-bracket-4-signoff-settings.md).
 
 **The comparator node lags the ramp by RL*C_n.** About 10 fF on n1 (reference cascode, MN3's drain, RL, detector)
 gives 0.7 ns, the largest part of tau. Not fixed yet: with the I_B/8 reference and 160 kOhm clamp, tau is 2.3 ns
@@ -147,7 +147,7 @@ which flows all the time, take most of it.
 ## Core, second cut
 
 The core (bias, integ, cmc) was resized for headroom at ff, 125 C, 1.62 V, for mismatch and for the R-corner
-spread of the period's TC, then again on its extraction; docs/attempts/core-*.md record the rounds. Sizes now,
+spread of the period's TC, then again on its extraction; doc/attempts/core-*.md record the rounds. Sizes now,
 against the first cut:
 
 | part | first cut | now | why |
@@ -204,9 +204,9 @@ C_eff as I_B times the ramp time from release to 0.5 V, over 0.5 V.
 
 **tau on the extraction.** The cmc bench on the extracted core at mid codes, each corner at its own temperature
 and supply (`signoff sim signoff/retrim_clock.toml cmc --corner typical,slow,fast --samples 0`, before the layout's
-third cut): 4.53, 5.45 and 4.07 ns; over the crossing corners 2.8 to 5.5 ns (docs/crossings.md). Its history at typical (`signoff sim
+third cut): 4.53, 5.45 and 4.07 ns; over the crossing corners 2.8 to 5.5 ns (doc/crossings.md). Its history at typical (`signoff sim
 signoff/retrim_clock.toml cmc --corner typical --samples 0`): 2.35 ns on the schematic, 8.38 ns on the second cut's
-extraction, 3.85 ns now (docs/attempts/core-4 and core-5). After the static trip, n1 crosses the replica's threshold
+extraction, 3.85 ns now (doc/attempts/core-4 and core-5). After the static trip, n1 crosses the replica's threshold
 in about 1.1 ns, d1 reaches half supply about 1.3 ns later, and t1b, q and the other side's reset take about 1.2 ns
 more: the comparator's high-impedance nodes charge their extracted wiring (n1 38, n2 46, d1 and d2 17, t1b 17,
 t2b 21 fF after the layout's third cut).
@@ -232,7 +232,7 @@ extracted wiring on vint).
 **The base of 24 units raised the array's step near code 0.** The ctrim bench, which runs the schematic integrator
 and array without the extracted wiring, gives a largest step of 0.73 % (tt with R low and C high, `make trimfit`'s
 ctrim run); the extracted vint's wiring adds about 40 LSBs to n0 and brings it to about 0.53 %, still over the
-specification's 0.5 % step. The base stays at 24 units after docs/attempts/core-6: 48 units put the fast die's code
+specification's 0.5 % step. The base stays at 24 units after doc/attempts/core-6: 48 units put the fast die's code
 at 1000 of 1023. The step that the specification bounds is the frequency's, which tau dilutes: the period model's
 whole transfer on the extraction gives it (records/model/fc_transfer.csv, make model-records).
 
@@ -254,7 +254,7 @@ signoff/retrim_clock.toml osc --corner typical --samples 0`, with other runs goi
 
 rosc_core as drawn by `make layout` (magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl) and pictured by `make layout_png` (klayout
--zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=docs/rosc_core.png). The script reads the devices,
+-zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=doc/rosc_core.png). The script reads the devices,
 sizes and connections from build/xschem/{bias,integ,cmc}.spice and spice/rosc_core.spice; the kit's generators draw
 one finger a cell. Bottom to top: the device row (bias nmos, MOS capacitors, then the comparator as one cluster of
 its own pmos and nmos groups: logic pmos, logic nmos, detector loads with the first inverters' pmos, detectors
@@ -262,7 +262,7 @@ with the first inverters' nmos, the references; then the VGS group MN3 MN1 MN4 b
 switches), one shared channel, the pmos row facing down into it (bias, the charging group over the VGS group), the
 four resistors lying along x, each centred over the rest of its nets (the clamps over the comparator), a second
 channel, and the 48 + 48 MIM units in columns ABBA... inside a ring of dummies tied to vss. The comparator's nets
-thus reach the channel from one side only, on its lowest tracks, and never cross it (docs/attempts/core-6). The charging group
+thus reach the channel from one side only, on its lowest tracks, and never cross it (doc/attempts/core-6). The charging group
 holds Mp1m/Mp1c and both integrators' MP1/MP2 as mirror-cascode unit pairs in the order ABC CBA ABC CBA, the pairs
 of the second half turned round, with a dummy at each end. Each group has its own tap ring. Every net has one m3
 track a channel (nets that do not overlap share a track), m2 stubs from the terminals, and an m4 riser where it
@@ -340,7 +340,7 @@ Fix: centres rounded to the grid first.
 xcmc_d1, xcmc_lb, xcmc_lock, xcmc_t1b, xcmc_t2b, which the extracted netlist also uses; `make layout` fails if
 Magic refuses a label.
 
-With the comparator of docs/attempts/core-4 and the 24-unit integrator base, the drawn core is 30311 um^2 with
+With the comparator of doc/attempts/core-4 and the 24-unit integrator base, the drawn core is 30311 um^2 with
 1070 fF of extracted wiring and core_duty 50.7 to 50.9 % (signoff run signoff/rosc_core.toml, .ci/run on a clean
 clone, SIGNOFF PASS); n1 and n2 carry 38 and 46 fF, vint1 and vint2 57 and 46 fF (`signoff extract
 signoff/rosc_core.toml`, build/extracted/rosc_core.spice).
@@ -351,11 +351,11 @@ array). Both are the script's own checks, so nothing wrong was drawn. The clamp 
 
 **The ctrim bench's copy of MN3 was stale.** benches/ctrim.sp types one MN3 on vint, and it kept W/L 3/2 after the
 unit became 3/1, which overstates the gate charge by about one unit's gate. It is 3/1 now. The ctrim tables of
-docs/crossings.md and the ctrim runs of make trimfit named above were taken with the 3/2 copy.
+doc/crossings.md and the ctrim runs of make trimfit named above were taken with the 3/2 copy.
 
 **The comparator's nodes crossed the shared channel.** With the comparator's pmos in the pmos row and its clamps
 at the left edge of the resistor row, n1 and n2 carried 38 and 46 fF and d1, d2 17 fF, and tau was 3.9 ns at
-typical. Fix (docs/attempts/core-6): the comparator is one cluster of its own pmos and nmos groups in the device row,
+typical. Fix (doc/attempts/core-6): the comparator is one cluster of its own pmos and nmos groups in the device row,
 its nets take the channel's lowest tracks, its clamps lie over it, and a resistor or MIM net reserves its track only
 12 um either side of its stubs (the script stops if a riser lands beyond that). On the drawn core of this cut n1,
 n2 carry 17 and 18 fF, d1, d2 11 fF, vint1 and vint2 51 and 40 fF, 921 fF of wiring in all (`signoff run
@@ -373,7 +373,7 @@ fcode=1023 --samples 0`).
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
 the trim error budget and the failures met on the way. Every figure of this section was taken on the schematic
-of the core's second cut, before the core was drawn. On the extracted core of docs/attempts/core-6, with the
+of the core's second cut, before the core was drawn. On the extracted core of doc/attempts/core-6, with the
 procedure of trim-4, every trim row is met at the judged corners: trimmed error -0.30 to +0.76 %, drift 1.04 to
 1.23 %, trimmed supply 0.05 to 0.40 % (.ci/run on a clean clone; README). Figures at "judged corners" come from the trim bench at
 typical, slow and fast (`signoff sim signoff/retrim_clock.toml trim --corner typical,slow,fast --samples 0`, which
@@ -408,7 +408,7 @@ fc = 256, 512 at -40, 27 and 125 C, fc = 0, 768, 1023 at 27 C, tc = 0 and 31 at 
 ctrim bench through `signoff sim retrim/trimfit.toml` at the fit corners, tt with R and C high, tt with R and C low,
 ss, ff, ff with R high and C low, and ss with R low and C high, and retrim/fit.py writes retrim/constants.py. The
 judged corners are none of these. At each fit corner fc = 256 and 512 give K and K (n0 + 256) + tau, and the ctrim
-bench's n0 splits them; fc = 0 stays off that line (docs/attempts/trim-4). The constants and what fixes each one
+bench's n0 splits them; fc = 0 stays off that line (doc/attempts/trim-4). The constants and what fixes each one
 (the values of the second cut's schematic; retrim/constants.py holds those of the extracted core):
 
 | constant | value | taken from |
@@ -606,7 +606,7 @@ subcircuit's port order from the Makefile and checks it against the module's.
 ## Open
 
 **tau on the extracted core is 3.0 ns at typical, against 1.5 ns** (cmc bench). Drawing the comparator as one
-cluster, its clamps over it, and skewing its first inverters took it from 3.9 ns (docs/attempts/core-6); that moved
+cluster, its clamps over it, and skewing its first inverters took it from 3.9 ns (doc/attempts/core-6); that moved
 the period's TC back within the resistor trim's span, and the procedure gives codes at typical and slow again.
 What remains is the front end's low gain at the trip and the detector nodes' wiring at I_B/4 (core-4 to core-6).
 
@@ -633,7 +633,7 @@ Between -40, 27 and 125 C, C_eff / a, rho and tau follow the parabola through th
 and tau at tc = 16 for every tc code, so a tc code's change of I_B reaches the period through R alone.
 
 Model against transistors at mid codes (`make model-records`: the model bench at typical, slow and fast with vdd at
-1.8 V and each corner's temperature, on the extracted core of docs/attempts/core-6 with the 24-unit base and R's
+1.8 V and each corner's temperature, on the extracted core of doc/attempts/core-6 with the 24-unit base and R's
 LSB 670 Ohm):
 
 | corner | f transistors MHz | f model MHz | err_pct | R kohm | C_eff fF (side 1 / 2) | a | rho | V_trip V | tau ns (side 1 / 2) | sigma |
@@ -682,7 +682,7 @@ supply and the charging source leaves saturation, so every half period there is 
 line in C. The model's own transfer is monotonic with steps of 0.07 to 0.36 % (typical), 0.07 to 0.43 % (slow) and
 0.06 to 0.30 % (fast); the transistors' steps at the lowest codes are smaller, as their transfer is flatter there.
 
-The procedure's codes on the model's dies (records/model/trim.csv, constants of docs/attempts/trim-4): typical fc 514,
+The procedure's codes on the model's dies (records/model/trim.csv, constants of doc/attempts/trim-4): typical fc 514,
 tc 6, -0.37 % and 1.08 % of drift; slow fc 271, tc 1, +0.64 % and 1.93 %; fast fc 960, tc 14, -0.64 % and 1.24 %.
 The best codes by exhaustive search in the model reach -0.05 / 1.02 % (typical, fc 511, tc 5), -0.03 / 1.81 %
 (slow, fc 275, tc 0) and +0.02 / 0.92 % (fast, fc 948, tc 18): in the model the slow die's TC lies just past the
@@ -798,7 +798,7 @@ simulations on the 8 cores; the trim bench refuses the typical die after its thr
 osc and power were run together (`osc power`, both at once: 203 s, user 399 s before; 144 s, user 264 s after);
 the small benches together with `-j 2` (182 s). The trim and model reruns after the change ran under twice the
 load of the runs before it; side by side, at the same time, the trim bench's mid deck took 283 s before and 234 s
-after, and the osc deck 206 s and 173 s (docs/attempts/speed-1).
+after, and the osc deck 206 s and 173 s (doc/attempts/speed-1).
 
 **What signoff runs in parallel.** `signoff run` and `signoff sim` take `-j CORES`; `signoff help` gives no default,
 and `signoff sim ... osc power` without it ran both at once. The configuration holds no setting for it: a deck bench
@@ -810,7 +810,7 @@ seconds before (startup 4100, supply 2800, osc 6600 of which mismatch 6000, mode
 the rest 1800), against 26300 core-seconds in the 3284 s that .ci/run took on 8 cores: three quarters of the cores
 busy, if its runs took as long as these. crossings adds about 2700 (four trim runs, one bias run) and ran after it.
 
-**Changes, each measured at typical with figures before and after** (docs/attempts/speed-1 to speed-4):
+**Changes, each measured at typical with figures before and after** (doc/attempts/speed-1 to speed-4):
 - `.options klu` and a save list in the osc, power, supply and startup decks and in the trim bench's deck (which the
   model bench's whole-macro run shares). KLU is not ngspice's default here (the logs said "Using SPARSE 1.3").
   In the osc deck and the trim bench's mid-code runs the time points and clk are the same to 5 nV; elsewhere the
@@ -827,7 +827,7 @@ bench (its fc = 0 run moves by 372 ppm), and KLU in the model bench's block deck
 slower (316 s against 284 s side by side). The 0.1 ns cap itself leaves f about 0.05 % below a 0.025 ns run; trtol =
 1 with a 0.5 ns cap lands 0.02 % above it with 28 % fewer iterations, but raises every frequency figure by about
 0.07 % and needs the trim constants refitted; on the startup deck it was no faster (915 s against 858 s side by
-side) (docs/attempts/speed-2).
+side) (doc/attempts/speed-2).
 
 **Estimate.** The same sum after the changes is about 15400 CPU seconds for retrim_clock (startup 3500, supply 1600,
 osc 4400, model 2900, trim 1300, the rest 1700) and 2300 for crossings. At the three quarters of 8 cores that the
@@ -838,7 +838,7 @@ largest parts. The run times move with the machine's load (one osc run took 78 s
 sim signoff/retrim_clock.toml osc --corner typical --samples 2 -j 1` made three runs in 235 s), so the estimate is
 good to about a third.
 
-**Measured.** `.ci/run` on a clean clone with an empty HOME, after docs/attempts/core-6 and trim-4, took 45 minutes
+**Measured.** `.ci/run` on a clean clone with an empty HOME, after doc/attempts/core-6 and trim-4, took 45 minutes
 from the clone to its end on 8 cores of this machine: `make check` ran retrim_clock in 2611 s on 8 cores, crossings
 in 1654 s and rosc_core in 97 s on two cores each, all at once (70 minutes and 3284, 798 and 38 s one after another
 before). Still over the 30 minutes that CI aims at (listed: ready-sim-time).

@@ -28,7 +28,7 @@ evaluation, is about 70 % of a run and KLU does not change it; the factor and so
 lists cut the memory of the three-copy decks by 1.0 to 1.5 GB a run, which matters when eight run at once.
 
 With the logic, `signoff sim signoff/retrim_clock.toml trim --corner fast --samples 0` took 866 s after (778 s in
-the run before the change, docs/design-notes.md, READY logic, under another load) and gave f_err_pct 1.7286,
+the run before the change, doc/design-notes.md, READY logic, under another load) and gave f_err_pct 1.7286,
 drift_pct 1.5589, vdd_dev_pct 0.38682 (1.73, 1.56 and 0.39 there).
 
 The model bench's block deck (the core alone, without the logic, 4 ramps and 6 dc sweeps; the deck that `signoff

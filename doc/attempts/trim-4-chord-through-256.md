@@ -1,6 +1,6 @@
 # Trim, attempt 4: the procedure's line through fc = 256 and 512
 
-Aim: the trim rows at slow and fast on the extracted core of docs/attempts/core-6 (24-unit base, R's LSB 670 Ohm,
+Aim: the trim rows at slow and fast on the extracted core of doc/attempts/core-6 (24-unit base, R's LSB 670 Ohm,
 tau 3.0 ns at typical), where the procedure gave codes but missed at 27 C.
 
 Starting point: `make trimfit` on that core, with the procedure's line through fc = 0 and 512, then the trim bench

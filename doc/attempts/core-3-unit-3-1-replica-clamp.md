@@ -12,7 +12,7 @@ A scratch copy first gave, with b = 1/16 (`python3 tcq.py` on the trim bench's d
 tc = 16, -40/27/125 C): f TC -86 ppm/K; with b = 1/24: -23 ppm/K at tt, -80 ppm/K at R high and C low
 (fc = 610) and +60 ppm/K at R low and C high (fc = 496), against -140 and +205 ppm/K for the first cut.
 
-Figures of the committed design are in docs/design-notes.md ("Core, second cut"), each with its run: every row
+Figures of the committed design are in doc/design-notes.md ("Core, second cut"), each with its run: every row
 met at typical, slow and fast, mismatch 0.69 % over 30 samples, bias_start at ff, 125 C, 1.62 V 126 ns, and the
 procedure's tc codes 3 to 27 over the four crossings.
 

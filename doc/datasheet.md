@@ -171,6 +171,6 @@ slow and fast dies it gives fc 271, tc 1 and fc 960, tc 14, and the macro trims 
 - The model is compared with the transistors at mid codes at each corner (model row), and at six frequency codes
   at 27 C by `make model-records`. Its rho and tau are measured at tc 16 and taken for every tc code.
 - Run once outside CI and recorded: the procedure's fit (`make trimfit`), the model's records, and, on the core
-  before docs/attempts/core-6, the block benches at the crossing corners (docs/crossings.md, before the READY logic
-  was added), the mismatch contribution table and 200 mismatch samples (0.79 % sigma/mean, docs/design-notes.md,
+  before doc/attempts/core-6, the block benches at the crossing corners (doc/crossings.md, before the READY logic
+  was added), the mismatch contribution table and 200 mismatch samples (0.79 % sigma/mean, doc/design-notes.md,
   "Mismatch"). Not run: an extraction of the logic or of the trim arrays.
