@@ -43,13 +43,19 @@ $(FLOW_RESULTS)/6_final.v: rtl/ready.sv flow/config.mk flow/ready.sdc flow/run.s
 $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
-layout: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/rosc_core.spice
+# drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
+DRAWN := rosc_core
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/rosc_core.gds: layout/rosc_core.tcl spice/rosc_core.spice $(CORE_LEAVES)
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rosc_core.tcl </dev/null >$(BUILD)/layout.log 2>&1
-	@if grep -q '^Error\|illegal' $(BUILD)/layout.log || [ ! -s $@ ]; then grep '^Error\|illegal' $(BUILD)/layout.log; echo "magic drew no rosc_core (see $(BUILD)/layout.log)"; rm -f $@; exit 1; fi
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1
+	@if grep -q '^Error\|illegal' $(BUILD)/layout/$*.log || [ ! -s $@ ]; then grep '^Error\|illegal' $(BUILD)/layout/$*.log; echo "magic drew no $* (see $(BUILD)/layout/$*.log)"; rm -f $@; exit 1; fi
+
+$(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
