@@ -83,22 +83,22 @@ check: netlist layout test
 	for config in $(CONFIGS); do cat $(BUILD)/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-$(BENCHES): netlist
+$(BENCHES): netlist layout
 	signoff sim signoff/retrim_clock.toml $@ --corner $(CORNER) --samples 0
 
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/retrim_clock.toml osc power startup --corner typical --samples 0
 	$(PYTHON) -m retrim.plots startup $(BUILD)/signoff/retrim_clock.sim.osc+power+startup/spec/startup/typical $(BUILD)/demo/startup.png
 
-tcsweep: netlist
+tcsweep: netlist layout
 	$(PYTHON) -m retrim.tcsweep
 
 # once, outside CI: the block benches at the crossing corners, recorded in doc/crossings.md
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) -m retrim.crossings
 
 # the trim procedure's constants, refitted to the circuit as it stands; writes retrim/constants.py
-trimfit: netlist
+trimfit: netlist layout
 	signoff sim retrim/trimfit.toml ctrim --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit-ctrim
 	signoff sim retrim/trimfit.toml trimfit --corner $(FIT_CORNERS) --samples 0 -j 2 --out $(BUILD)/trimfit
 	$(PYTHON) -m retrim.fit $(BUILD)/trimfit/spec $(BUILD)/trimfit-ctrim/spec --corners $(FIT_CORNERS)
@@ -109,7 +109,7 @@ model-records: netlist layout
 	$(PYTHON) -m retrim.records $(BUILD)/model-records/spec/model_ends records/model
 
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
-mismatch200: netlist
+mismatch200: netlist layout
 	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2 --out $(BUILD)/mismatch200
 
 # the mismatch contribution table by device group at typical, mid codes, outside CI (139 runs of 1 us on three cores)

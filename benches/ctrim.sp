@@ -1,25 +1,18 @@
-* ctrim: capacitance on vint of integ + ctrim at every frequency code (ac at 1 MHz, vint held at 0.35 V)
+* ctrim: capacitance on vint1 of the drawn core and a trim array at every frequency code (ac at 1 MHz, vint1 held at
+* 0.35 V), with integrator 1 charging and integrator 2 in reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.include "../build/xschem/integ.spice"
-.include "../build/xschem/ctrim.spice"
+.include ../spice/leaves.spice
+.include core_fixture.spice
 
 vsup vdd 0 {vdd}
 
-.include bias_fixture.spice
-
-* the integrator with its array; reset held low through the driver's resistance
-xint vdd 0 vbp vbpc rst vint integ
+xcore vdd vint vint2 rlo rhi core_fixture
 xct vint 0 vdd fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 ctrim
-vrst rsts 0 0
-rrst rsts rst 1k
+rlo rlo 0 1k
+rhi rhi vdd 1k
 
-* next stage on vint: one MN3 unit, drain held near 0.6 V through a resistor
-xmn3 d3 vint 0 0 sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-vd3 v06 0 0.6
-rd3 v06 d3 10k
-
-* vint held at mid-ramp by the measuring source: c = im(i)/(2 pi f)
+* vint1 held at mid-ramp by the measuring source: c = im(i)/(2 pi f)
 vm vint 0 dc 0.35 ac 1
 
 * static code inputs through a driver resistance

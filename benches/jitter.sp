@@ -1,38 +1,38 @@
-jitter: period jitter estimated from .noise of the charging source and the comparator (an estimate: ngspice has no periodic noise)
+jitter: period jitter estimated from .noise of the charging source and the comparator on the drawn core (an estimate: ngspice has no periodic noise)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/leaves.spice
+.include core_fixture.spice
 .param vdd=1.8
 .param vtrip=0.66
 
 vsup vdd 0 {vdd}
 
-* the reference at mid tc code, as in the macro
-xbias vdd 0 vr vbp vbpc inj inj bias
-xstart vdd 0 vbp vbpc inj hold startup
-xr vr 0 vdd 0 0 0 0 vdd rtrim
-chold hold 0 5f
+* resets through 1 kohm: integrator 1 charging, integrator 2 held at 0 V
+rlo rlo 0 1k
+rhi rhi vdd 1k
 
-* charging source held at mid ramp; hsense turns its current into a noiseless voltage
-xint vdd 0 vbp vbpc 0 vhold integ
+* charging source: integrator 1 of one core held at mid ramp by vmid; hsense turns its current into a noiseless voltage
+xs vdd vhold vs2 rlo rhi core_fixture
 vmid vhold 0 0.35 ac 1
 hsense inoise 0 vmid 1
 
-* a ramp of the real integrator and trim array at code 512, released from reset at 5 ns
-xramp vdd 0 vbp vbpc rstr vramp integ
-xcr vramp 0 vdd 0 0 0 0 0 0 0 0 0 vdd ctrim
-vrst rstr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-
-* comparator with side 1 held at its trip voltage and side 2 off
-xc vdd 0 vbp vbpc vint1 0 q qb cmc
+* comparator: side 1 of a second core held at its trip by vin1, side 2 in reset
+xc vdd vint1 vc2 rlo rhi core_fixture
 vin1 vint1 0 {vtrip} ac 1
-cq q 0 5f
-cqb qb 0 5f
+
+* ramp: integrator 1 of a third core with a trim array at code 512, released from reset at 5 ns
+xramp vdd vramp vr2 rstr rhi core_fixture
+xcr vramp 0 vdd fcl fcl fcl fcl fcl fcl fcl fcl fcl fch ctrim
+rfl fcl 0 1k
+rfh fch vdd 1k
+vrst rsts 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rrst rsts rstr 1k
 
 .control
 * static trip: side 1's detector output crosses vdd/2
 dc vin1 0.3 1.0 1m
 let half = @vsup[dc] / 2
-meas dc vtrip_v when v(xc.d1)=half rise=1
+meas dc vtrip_v when v(xc.xcore.xcmc.d1)=half rise=1
 set trip = "$&vtrip_v"
 alter vin1 dc = vtrip_v
 op
@@ -42,7 +42,7 @@ set ich = "$&i_charge_ua"
 noise v(inoise) vmid dec 20 1k 10g
 setplot noise1
 wrdata jitter_source.txt onoise_spectrum
-noise v(xc.d1) vin1 dec 20 1k 10g
+noise v(xc.xcore.xcmc.d1) vin1 dec 20 1k 10g
 setplot noise3
 wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
 tran 20p 40n 0 20p

@@ -3,8 +3,7 @@ startup: clk and ready after a 10 ns supply ramp with rst_n released late and ea
 .include ../spice/leaves.spice
 .include clock_bench.spice
 .param vdd=1.8
-* mid codes: the procedure refuses typical and slow on the extracted core, and mid codes at slow give the slowest
-* clock of the three corners, so the latest ready
+* mid codes: at slow they give a slower clock than the procedure's codes, so the latest ready
 .param tgood={10n*1.62/vdd}
 
 * rst_n released at its latest allowed time, 1.0 us after the ramp reaches 1.62 V

@@ -17,11 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .fitbench import BOW_CODES, TEMPS
 from .trim import FC_LOW, FC_MID, TARGET_HZ, TC_MAX, TC_MID, Design, TrimError, mid_alpha
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPS = (-40.0, 27.0, 125.0)
-BOW_CODES = (0, 768, 1023)
 
 
 class FitError(ValueError):

@@ -39,3 +39,20 @@ def test_rows_and_netlist():
 def test_other_corners_and_benches_are_ignored():
     found, _ = crossings.parse(CASE, ["osc"], ["sf"])
     assert set(found) == {("osc", "sf")}
+
+
+def test_rows_pinned_to_their_corners_leave_the_record(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "osc_typical"\ncorners = ["typical"]\n[[spec]]\nname = "osc_duty"\n')
+    names = crossings.pinned([config])
+    assert names == {"osc_typical"}
+    rows = ["osc_typical, missed: 46.2 MHz at ff_cold_high_supply", "osc_duty, met: 50.4 % at sf"]
+    assert crossings.judged_here(rows, names) == ["osc_duty, met: 50.4 % at sf"]
+    assert crossings.judged_here(list(reversed(rows)), names) == ["osc_duty, met: 50.4 % at sf"]
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text("[[spec]\nname = \n")
+    with pytest.raises(ValueError):
+        crossings.pinned([config])

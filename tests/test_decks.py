@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -56,3 +57,156 @@ def test_garbled_deck_fails():
         parts("* no analysis\n.end\n")
     with pytest.raises(ValueError):
         seconds("2.5 us")
+
+
+# drawn cells and the leaves their schematic holds; a deck must take a drawn cell whole, from a configuration that
+# lists it with its layout, or it silently simulates the schematic
+ROOT = BENCHES.parent
+CONFIGS = sorted(set((ROOT / "signoff").glob("*.toml")) - set((ROOT / "signoff").glob("*.limits.toml"))) + \
+    sorted((ROOT / "records").glob("*.toml")) + [ROOT / "retrim" / "trimfit.toml"]
+
+
+def drawn_cells(root):
+    """{drawn cell: the subcircuits its schematic instantiates, itself included}"""
+    cells = {}
+    for script in sorted((root / "layout").glob("*.tcl")):
+        if script.stem == "kit":
+            continue
+        parts = {script.stem}
+        own = root / "spice" / f"{script.stem}.spice"
+        if own.exists():
+            parts |= {name for _, name in instances(own.read_text())}
+        cells[script.stem] = parts
+    return cells
+
+
+def instances(text):
+    """(the subcircuit being defined or None, the subcircuit instantiated) for each x line of a SPICE text"""
+    found = []
+    inside = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1]
+        elif head == ".ends":
+            inside = None
+        elif head.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if not names:
+                raise ValueError(f"an instance with no subcircuit: {line!r}")
+            found.append((inside, names[-1]))
+    return found
+
+
+def deck_instances(deck, root):
+    """subcircuits that a deck and the project files it includes instantiate, outside the drawn cells' own
+    definitions"""
+    if not deck.exists():
+        raise FileNotFoundError(deck)
+    text = deck.read_text()
+    found = instances(text)
+    for include in re.findall(r"^\.include\s+\"?([^\"\s]+)", text, re.M | re.I):
+        path = (deck.parent / include).resolve()
+        if path.is_relative_to(root.resolve()) and "build" not in path.relative_to(root.resolve()).parts:
+            found += [(inside, name) for inside, name in deck_instances(path, root)]
+    return found
+
+
+def configuration(path, root):
+    """(cells listed with a layout, decks by bench name, command benches' cell lists), includes followed"""
+    data = tomllib.loads(path.read_text())
+    drawn, decks, commands = set(), {}, {}
+    if "include" in data:
+        drawn, decks, commands = configuration(root / data["include"], root)
+    library_layout = data.get("library", {}).get("layout")
+    for cell in data.get("cell", []):
+        if cell.get("layout", library_layout):
+            drawn.add(cell["name"])
+    for cell in data.get("library", {}).get("cells", []):
+        if library_layout:
+            drawn.add(cell)
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            decks[bench["name"]] = root / bench["deck"]
+        elif "cell" in bench:
+            commands[bench["name"]] = set(bench["cell"])
+    return drawn, decks, commands
+
+
+def schematic_takers(path, root):
+    """(bench, reason) for each bench of a configuration that would simulate a drawn cell as its schematic"""
+    cells = drawn_cells(root)
+    part_of = {part: cell for cell, parts in cells.items() for part in parts}
+    listed, decks, commands = configuration(path, root)
+    misses = []
+    for bench, deck in decks.items():
+        for inside, name in deck_instances(deck, root):
+            if inside in cells or name not in part_of:
+                continue
+            cell = part_of[name]
+            if name != cell:
+                misses.append((bench, f"takes {name}, a part of the drawn {cell}, as its schematic"))
+            elif cell not in listed:
+                misses.append((bench, f"takes {cell}, which the configuration does not list with its layout"))
+    for bench, used in commands.items():
+        for cell in sorted(used & set(cells) - listed):
+            misses.append((bench, f"lists {cell} without its layout"))
+    return sorted(set(misses))
+
+
+@pytest.mark.parametrize("config", CONFIGS, ids=lambda path: str(path.relative_to(ROOT)))
+def test_every_bench_takes_the_drawn_cells_whole_and_extracted(config):
+    assert schematic_takers(config, ROOT) == []
+
+
+def write(root, files):
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+
+
+PROJECT = {
+    "layout/core.tcl": "",
+    "layout/kit.tcl": "",
+    "spice/core.spice": ".subckt core a b\nxb a b bias\nxi a b integ\n.ends core\n",
+    "benches/whole.sp": "t\n.include ../spice/top.spice\nxd 1 2 top\n.end\n",
+    "spice/top.spice": ".subckt top a b\nxc a b core\nxs a b startup\n.ends top\n",
+    "benches/part.sp": "t\nxb 1 2 bias w=1\n+ l=2\n.end\n",
+}
+
+
+def test_a_part_of_a_drawn_cell_taken_alone_is_refused(tmp_path):
+    write(tmp_path, PROJECT | {"c.toml": '[[cell]]\nname = "core"\nlayout = "x.gds"\n'
+                               '[[bench]]\nname = "part"\ndeck = "benches/part.sp"\n'})
+    assert schematic_takers(tmp_path / "c.toml", tmp_path) == [
+        ("part", "takes bias, a part of the drawn core, as its schematic")]
+
+
+def test_a_drawn_cell_needs_its_layout_listed(tmp_path):
+    bench = '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+    write(tmp_path, PROJECT | {"with.toml": '[library]\nlayout = "build/{cell}.gds"\n[[cell]]\nname = "core"\n' + bench,
+                               "without.toml": '[[cell]]\nname = "core"\n' + bench})
+    assert schematic_takers(tmp_path / "with.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "without.toml", tmp_path) == [
+        ("whole", "takes core, which the configuration does not list with its layout")]
+
+
+def test_command_benches_and_includes(tmp_path):
+    write(tmp_path, PROJECT | {"base.toml": '[[cell]]\nname = "core"\n[[cell]]\nname = "startup"\n',
+                               "c.toml": 'include = "base.toml"\n[[bench]]\nname = "trim"\ncommand = "t"\n'
+                                         'cell = ["core", "startup"]\n'})
+    assert schematic_takers(tmp_path / "c.toml", tmp_path) == [("trim", "lists core without its layout")]
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    write(tmp_path, PROJECT | {"c.toml": '[[bench]]\nname = "gone"\ndeck = "benches/gone.sp"\n'})
+    with pytest.raises(FileNotFoundError):
+        schematic_takers(tmp_path / "c.toml", tmp_path)
+    with pytest.raises(ValueError):
+        instances("xlonely a=1\n")
+    (tmp_path / "bad.toml").write_text("[[bench]\n")
+    with pytest.raises(ValueError):
+        schematic_takers(tmp_path / "bad.toml", tmp_path)

@@ -1,0 +1,11 @@
+* rosc_core with its real neighbours, its integrators' inputs and resets left to the bench: rtrim at mid code, the
+* start-up cell, and the output stage loading q and qb (its reset outputs on nodes of their own)
+.subckt core_fixture vdd vint1 vint2 rst1 rst2
+xcore vdd 0 vr vbp vbpc inj inj rst1 rst2 vint1 vint2 q qb rosc_core
+xr vr 0 vdd tcl tcl tcl tcl tch rtrim
+xstart vdd 0 vbp vbpc inj hold startup
+xout vdd 0 q qb hold rst1o rst2o clk outbuf
+cclk clk 0 50f
+rtl tcl 0 1k
+rth tch vdd 1k
+.ends core_fixture
