@@ -16,7 +16,7 @@ xs vdd vhold vs2 rlo rhi core_fixture
 vmid vhold 0 0.35 ac 1
 hsense inoise 0 vmid 1
 
-* comparator: side 1 of a second core held at its trip by vin1, side 2 in reset
+* comparator: side 1 of a second core held at its trip by vin1, side 2 in reset; d1 as the extraction names it
 xc vdd vint1 vc2 rlo rhi core_fixture
 vin1 vint1 0 {vtrip} ac 1
 
@@ -32,7 +32,7 @@ rrst rsts rstr 1k
 * static trip: side 1's detector output crosses vdd/2
 dc vin1 0.3 1.0 1m
 let half = @vsup[dc] / 2
-meas dc vtrip_v when v(xc.xcore.xcmc.d1)=half rise=1
+meas dc vtrip_v when v(xc.xcore.xcmc_d1)=half rise=1
 set trip = "$&vtrip_v"
 alter vin1 dc = vtrip_v
 op
@@ -42,7 +42,7 @@ set ich = "$&i_charge_ua"
 noise v(inoise) vmid dec 20 1k 10g
 setplot noise1
 wrdata jitter_source.txt onoise_spectrum
-noise v(xc.xcore.xcmc.d1) vin1 dec 20 1k 10g
+noise v(xc.xcore.xcmc_d1) vin1 dec 20 1k 10g
 setplot noise3
 wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
 tran 20p 40n 0 20p
