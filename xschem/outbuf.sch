@@ -14,7 +14,6 @@ T {rst1 = not(not q and not hold and rst2):
 falls only with rst2 high} 810 -150 0 0 0.2 0.2 {}
 T {3-stack into 15 ff} 810 -40 0 0 0.2 0.2 {}
 T {3-stack into 15 ff} 810 60 0 0 0.2 0.2 {}
-T {estimated wire load} 1150 -110 0 0 0.2 0.2 {}
 T {drives one nand3 input} 1480 -370 0 0 0.2 0.2 {}
 T {rising edge first} 1780 -370 0 0 0.2 0.2 {}
 T {minimum logic size} 1950 -370 0 0 0.2 0.2 {}
@@ -23,11 +22,9 @@ T {rst2 = not(not qb and not hold and rst1):
 falls only with rst1 high} 1860 -150 0 0 0.2 0.2 {}
 T {3-stack into 15 ff} 1860 -40 0 0 0.2 0.2 {}
 T {3-stack into 15 ff} 1860 60 0 0 0.2 0.2 {}
-T {estimated wire load} 2200 -110 0 0 0.2 0.2 {}
 T {clk predriver, fanout 5} 2480 -370 0 0 0.2 0.2 {}
 T {clk driver: 150 ps edges
 into 50 ff} 2730 -370 0 0 0.2 0.2 {}
-T {estimated wire load} 2830 -110 0 0 0.2 0.2 {}
 N -60 -400 2720 -400 {lab=vdd}
 N -60 160 2820 160 {lab=vss}
 N 120 -400 120 -310 {lab=vdd}
@@ -56,8 +53,6 @@ N 720 -250 720 -160 {lab=rst1}
 N 890 -250 890 -200 {lab=rst1}
 N 1060 -250 1060 -200 {lab=rst1}
 N 720 -200 1200 -200 {lab=rst1}
-N 1140 -200 1140 -180 {lab=rst1}
-N 1140 -120 1140 160 {lab=vss}
 N 720 -100 720 -60 {lab=s1a}
 N 720 0 720 40 {lab=s1b}
 N 720 100 720 160 {lab=vss}
@@ -79,8 +74,6 @@ N 1770 -250 1770 -160 {lab=rst2}
 N 1940 -250 1940 -200 {lab=rst2}
 N 2110 -250 2110 -200 {lab=rst2}
 N 1770 -200 2250 -200 {lab=rst2}
-N 2190 -200 2190 -180 {lab=rst2}
-N 2190 -120 2190 160 {lab=vss}
 N 1770 -100 1770 -60 {lab=s2a}
 N 1770 0 1770 40 {lab=s2b}
 N 1770 100 1770 160 {lab=vss}
@@ -98,8 +91,6 @@ N 2660 -280 2660 -130 {lab=cn}
 N 2660 -130 2680 -130 {lab=cn}
 N 2720 -250 2720 -160 {lab=clk}
 N 2720 -200 2880 -200 {lab=clk}
-N 2820 -200 2820 -180 {lab=clk}
-N 2820 -120 2820 160 {lab=vss}
 N 2720 -100 2720 160 {lab=vss}
 C {devices/iopin.sym} -60 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -60 160 0 1 {name=p2 lab=vss}
@@ -456,18 +447,3 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -280 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 1140 -150 0 0 {name=Cwr1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 2190 -150 0 0 {name=Cwr2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 2820 -150 0 0 {name=Cwc
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}

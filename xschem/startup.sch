@@ -9,19 +9,15 @@ T {i_b/8 copy: senses
 current, not vbp alone} 210 -390 0 0 0.2 0.2 {}
 T {cascode: no current
 until vbpc is up too} 210 -290 0 0 0.2 0.2 {}
-T {estimated wire load} 460 -380 0 0 0.2 0.2 {}
 T {mpd0, mpd1: long-l weak pull-down:
 about i_b/40, below the copy
 at every corner} 210 -60 0 0 0.2 0.2 {}
 T {mos capacitor 0.5 pf: filters ramp kicks,
 delays hold past the loop settling} 400 60 0 0 0.2 0.2 {}
-T {estimated wire load} 580 -60 0 0 0.2 0.2 {}
 T {logic inverter} 840 -270 0 0 0.2 0.2 {}
 T {minimum nmos, static load} 730 -30 0 0 0.2 0.2 {}
-T {estimated wire load} 890 -60 0 0 0.2 0.2 {}
 T {logic inverter} 1140 -270 0 0 0.2 0.2 {}
 T {minimum nmos, static load} 1030 -30 0 0 0.2 0.2 {}
-T {estimated wire load} 1130 -60 0 0 0.2 0.2 {}
 T {injector: about 3x i_b when on;
 regular vt keeps its leakage
 off at ff 125 c} 1370 -410 0 0 0.2 0.2 {}
@@ -33,9 +29,7 @@ N 120 -460 120 -390 {lab=vdd}
 N 40 -360 80 -360 {lab=vbp}
 N 40 -260 80 -260 {lab=vbpc}
 N 120 -330 120 -290 {lab=cs}
-N 120 -310 440 -310 {lab=cs}
-N 440 -330 440 -310 {lab=cs}
-N 440 -460 440 -390 {lab=vdd}
+N 120 -310 250 -310 {lab=cs}
 N 120 -230 120 -130 {lab=sn}
 N 80 -100 60 -100 {lab=vdd}
 N 60 -100 60 0 {lab=vdd}
@@ -47,8 +41,6 @@ N 120 -180 660 -180 {lab=sn}
 N 430 -180 430 -120 {lab=sn}
 N 400 -80 460 -80 {lab=vss}
 N 430 -80 430 160 {lab=vss}
-N 570 -180 570 -140 {lab=sn}
-N 570 -80 570 160 {lab=vss}
 N 720 -460 720 -290 {lab=vdd}
 N 680 -260 660 -260 {lab=sn}
 N 660 -260 660 -100 {lab=sn}
@@ -56,8 +48,6 @@ N 660 -100 680 -100 {lab=sn}
 N 720 -230 720 -130 {lab=on}
 N 720 -70 720 160 {lab=vss}
 N 720 -180 960 -180 {lab=on}
-N 880 -180 880 -140 {lab=on}
-N 880 -80 880 160 {lab=vss}
 N 1020 -460 1020 -290 {lab=vdd}
 N 980 -260 960 -260 {lab=on}
 N 960 -260 960 -100 {lab=on}
@@ -65,8 +55,6 @@ N 960 -100 980 -100 {lab=on}
 N 1020 -230 1020 -130 {lab=en_n}
 N 1020 -70 1020 160 {lab=vss}
 N 1020 -180 1420 -180 {lab=en_n}
-N 1120 -180 1120 -140 {lab=en_n}
-N 1120 -80 1120 160 {lab=vss}
 N 1280 -460 1280 -410 {lab=vdd}
 N 1240 -380 1220 -380 {lab=en_n}
 N 1220 -380 1220 -180 {lab=en_n}
@@ -116,11 +104,6 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 440 -360 2 0 {name=cws
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=Mpd0
 W=0.5
 L=20
@@ -154,11 +137,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 0 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 300 -180 0 0 {name=l8 sig_type=std_logic lab=sn}
-C {devices/capa.sym} 570 -110 0 0 {name=cwn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {sky130_fd_pr/nfet_01v8.sym} 430 -100 1 0 {name=Mcs
 W=8
 L=8
@@ -265,16 +243,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 880 -110 0 0 {name=cwo
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1120 -110 0 0 {name=cwe
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -380 0 0 {name=Minj
 W=1
 L=0.15
