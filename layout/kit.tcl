@@ -77,10 +77,12 @@ proc kit::cell {model args} {
     writeall force $cell
     set g [dict create cell $cell]
     set fh [open [file join $out $cell.mag]]
+    set u 0.01
     foreach line [split [read $fh] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> m n]} {set u [expr {0.01 * $m / $n}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend g $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend g $layer [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
         }
     }
     close $fh
