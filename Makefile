@@ -11,7 +11,7 @@ FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ready_logic/base
 READY_GATES := $(BUILD)/ready/ready_logic.spice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 mismatch_table model-records datasheet layout layout_png flow_results $(BENCHES)
+.PHONY: all netlist demo check test tcsweep crossings trimfit mismatch200 mismatch_table model-records datasheet layout lef antenna layout_png flow_results $(BENCHES)
 
 all: netlist
 
@@ -44,7 +44,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core
+DRAWN := rosc_core startup outbuf
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
@@ -57,9 +57,39 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 
+# startup and outbuf are drawn from their own schematics, which LVS takes from build/xschem
+$(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
+$(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
+
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
 	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
+
+# LEF abstracts of the drawn cells (Magic's lef write on each cell's GDS), and Magic's antenna check on each:
+# extraction, then antennacheck, whose violations it counts; it fails on any violation or when the check did not run
+LEFS := $(DRAWN:%=$(BUILD)/layout/%.lef)
+
+lef: $(LEFS)
+
+$(BUILD)/layout/%.lef: $(BUILD)/layout/%.gds
+	@mkdir -p $(BUILD)/layout/$*.abstract
+	rm -f $@
+	printf 'gds read ../%s.gds\nload %s\nlef write ../%s.lef\nquit -noprompt\n' $* $* $* >$(BUILD)/layout/$*.abstract/lef.tcl
+	cd $(BUILD)/layout/$*.abstract && magic -dnull -noconsole -rcfile $(MAGICRC) lef.tcl </dev/null >lef.log 2>&1
+	@grep -q '^MACRO $*$$' $@ || { echo "magic wrote no LEF for $* (see $(BUILD)/layout/$*.abstract/lef.log)"; rm -f $@; exit 1; }
+
+antenna: $(LAYOUTS)
+	@status=0; for cell in $(DRAWN); do \
+	  dir=$(BUILD)/layout/$$cell.antenna; rm -rf $$dir; mkdir -p $$dir; \
+	  printf 'gds read ../%s.gds\nload %s\nselect top cell\nextract all\nfeedback clear\nantennacheck\nputs "antenna violations: [feedback count]"\nquit -noprompt\n' \
+	    $$cell $$cell >$$dir/antenna.tcl; \
+	  ( cd $$dir && magic -dnull -noconsole -rcfile $(MAGICRC) antenna.tcl </dev/null >antenna.log 2>&1 ); \
+	  count=$$(sed -n 's/^antenna violations: \([0-9]*\)$$/\1/p' $$dir/antenna.log); \
+	  if ! grep -q '^antennacheck finished' $$dir/antenna.log || [ -z "$$count" ]; then \
+	    echo "$$cell: the antenna check did not run (see $$dir/antenna.log)"; status=1; \
+	  elif [ $$count -ne 0 ]; then echo "$$cell: $$count antenna violations (see $$dir/antenna.log)"; status=1; \
+	  else echo "$$cell: no antenna violations"; fi; \
+	done; exit $$status
 
 layout_png: $(BUILD)/layout/rosc_core.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
@@ -70,7 +100,7 @@ test:
 # the configurations run at once: retrim_clock on JOBS cores, the smaller ones on two each, so that the trim
 # crossings use the cores that retrim_clock's last long runs leave idle; each prints its log when all are done
 JOBS ?= $(shell nproc)
-check: netlist layout test
+check: netlist layout lef test
 	@mkdir -p $(BUILD)/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=2; [ $$name = retrim_clock ] && cores=$(JOBS); \

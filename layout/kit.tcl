@@ -173,7 +173,10 @@ proc kit::ring {kind x1 y1 x2 y2} {
     } else {
         set p [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
     }
+    # the kit's ring call sets the cell's FIXED_BBOX (its abutment box, which LEF takes as the size) to the ring's
+    set keep [property FIXED_BBOX]
     sky130::guard_ring [q [expr {$x2 - $x1 + 0.17}]] [q [expr {$y2 - $y1 + 0.17}]] $p
+    property FIXED_BBOX $keep
     if {$kind eq "n"} {rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]}
 }
 
