@@ -91,8 +91,9 @@ antenna: $(LAYOUTS)
 	  else echo "$$cell: no antenna violations"; fi; \
 	done; exit $$status
 
-layout_png: $(BUILD)/layout/rosc_core.gds
+layout_png: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/startup.gds $(BUILD)/layout/outbuf.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
+	for cell in startup outbuf; do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -152,6 +152,14 @@ proc kit::centre {r} {
     return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
 }
 
+# a transistor of one finger with its gate contact on one side only (top or bottom), placed as kit::put places it;
+# returns its drain column, gate strip and source column as a dict d g s of rectangles
+proc kit::mos {name model w l x y gate} {
+    set c [expr {$gate eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    lassign [m1 [put $name [cell $model w $w l $l nf 1 m 1 guard 0 {*}$c] $x $y]] d g s
+    return [dict create d $d g $g s $s]
+}
+
 # a MIM unit of w by l um centred on (x, y): its bottom plate is the metal3 under it, its top plate the metal4
 # over the contact (the kit's generator draws no plate under 2 um)
 proc kit::mim {x y w l} {

@@ -10,18 +10,12 @@ foreach f [glob -nocomplain *.mag] {file delete $f}
 load startup -silent
 source [file join [file dirname [info script]] kit.tcl]
 
-# a device with one gate contact (top or bottom); its drain column, gate strip and source column as T(name,d|g|s)
-proc dev {name model w l x y gate} {
-    global T
-    set c [expr {$gate eq "top" ? "topc 1 botc 0" : "topc 0 botc 1"}]
-    set p [kit::put $name [kit::cell $model w $w l $l nf 1 m 1 guard 0 {*}$c] $x $y]
-    lassign [kit::m1 $p] T($name,d) T($name,g) T($name,s)
-}
-proc cx {n t} {lindex [kit::centre $::T($n,$t)] 0}
-proc cy {n t} {lindex [kit::centre $::T($n,$t)] 1}
-proc top {n t} {lindex $::T($n,$t) 3}
-proc bot {n t} {lindex $::T($n,$t) 1}
-proc right {n t} {lindex $::T($n,$t) 2}
+# devices by name: each one's drain column, gate strip and source column (kit::mos), and their centres and ends
+proc dev {name args} {set ::T($name) [kit::mos $name {*}$args]}
+proc cx {n t} {lindex [kit::centre [dict get $::T($n) $t]] 0}
+proc cy {n t} {lindex [kit::centre [dict get $::T($n) $t]] 1}
+proc top {n t} {lindex [dict get $::T($n) $t] 3}
+proc bot {n t} {lindex [dict get $::T($n) $t] 1}
 # a gate strip carried east on metal1 to a via1 at xc + 0.62, clear of the source column
 proc gvia {n} {
     set x [expr {[cx $n g] + 0.62}]
@@ -87,6 +81,7 @@ tie Msm s $vdd
 kit::via1 [expr {$nx - 0.3}] $nb
 kit::wire m2 0.3 [expr {$nx - 0.3}] $nb [expr {$nx - 0.3}] $vdd
 foreach n {Min1 Min2 Min3} {tie $n s [expr {$b2 - 0.085}]}
+# the capacitor's plates to p ring 2's top side, under the vdd rail
 tie Mcs d [expr {$top + 0.085}]
 tie Mcs s [expr {$top + 0.085}]
 kit::wire m1 0.23 [cx Mpd1 d] [cy Mpd1 d] [expr {$x0 - 0.085}] [cy Mpd1 d]
