@@ -369,6 +369,105 @@ C(1023)/C(512). Fix: 24 units and R's LSB 670 Ohm; fc 1023 at the fast corner's 
 then gives 30.39 MHz (`signoff sim signoff/retrim_clock.toml osc --corner fast --at temp=27 --at vdd=1.8 --at
 fcode=1023 --samples 0`).
 
+### Start-up and output stage drawn
+
+![startup layout](startup_layout.png) ![outbuf layout](outbuf_layout.png)
+
+startup (layout/startup.tcl) and outbuf (layout/outbuf.tcl) are drawn by `make layout`, each in its own folder of
+build/layout, and pictured by `make layout_png`. Both lose their estimated wire loads (cws, cwn, cwo, cwe; Cwr1,
+Cwr2, Cwc); `make netlist` then differs from the netlists before only in those lines. Pins are on metal3 (signals)
+and metal2 (the vdd and vss rails along the top and bottom edges), numbered in the ports' order; nothing is drawn
+on metal4 or metal5.
+
+**startup**, 23.62 x 14.73 um (startup.area_um2 = 348): the two 0.5/20 pull-downs lie along the bottom in their
+own p ring, in series through their east columns; over them, a second p ring holds the 8/8 mos capacitor and the
+inverters' nmos, and an n ring beside it the inverters' and injector's pmos in one row, with the sense cascode and
+copy over them. vbp, vbpc, inj and hold leave at the east edge, which faces the bias. sn, on and en_n take metal3
+tracks between the inverter row and the sense pair. The sense copy is 1/8 of the unit copy, five times the
+pull-down's current, so it needs no matching to the bias's copies and stays in the cell.
+
+**outbuf**, 19.14 x 8.15 um (outbuf.area_um2 = 156): one column a gate input, pmos in an n ring over nmos in a p
+ring, the two rows' gate contacts facing each other; west to east the q inverter, the rst1 nand3, the hold
+inverter, the rst2 nand3, the qb inverter, the clk predriver and the driver in two halves (4.5 and 2 um as two
+units of 2.25 and 1 um, which LVS merges). q, qb, hold, rst1 and rst2 leave at the west edge, which faces the
+comparator's latch, and clk at the east edge. Six metal3 tracks cross the cell; nets that switch together lie side
+by side (qb and rst2 fall as q and rst1 rise), and hold (static) and the shared track of the short nets qn, holdn
+and cn part rst1 from rst2.
+
+Extracted wiring by net, fF, the sum of every capacitance on the net (`signoff run signoff/startup.toml` and
+`signoff run signoff/outbuf.toml`, cells.spice of the typical runs; startup.wiring_fF = 44.4, outbuf.wiring_fF =
+44.9 in all):
+
+| startup | sn | on | en_n | hold | vbp | vbpc | cs | inj | pd1 |
+|---|---|---|---|---|---|---|---|---|---|
+| fF | 9.0 | 4.3 | 4.3 | 2.6 | 2.5 | 1.5 | 1.2 | 1.2 | 0.3 |
+
+| outbuf | rst2 | rst1 | q | holdn | cn | clk | qb | qbn | hold | qn | s1a..s2b |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 7.3 | 6.5 | 5.3 | 4.9 | 4.0 | 3.9 | 3.6 | 3.3 | 3.1 | 3.0 | 0.8 each |
+
+**Rows.** Both configurations end SIGNOFF PASS (DRC, LVS, extraction, LEF, spec). benches/startup_off.sp feeds vbp
+and vbpc from the bias's own diodes (15/3 at I_B/2, 1.6/1.5 at I_B/4) with I_B = 39 uA, the smallest of the
+crossing corners, dead until 200 ns, and holds inj at half the supply; the row is the injector's current once the
+sense copy conducts, worst over 1.5 to 2 us, against I_B (at most 1 %, the plan's bias_injector_off).
+benches/outbuf_reset.sp drives q from a gate of the latch's size (2.6/1.3 um) with 100 ps input edges at 31.2 ns, qb
+one gate (1.3/0.65 um) after it, releases hold from the start-up's hold driver at 100 ns, and loads rst1 and rst2
+with the integrators' 10 um reset switches and clk with 50 fF; the row is the time that both resets are released
+(both below half the supply) from 20 ns on (must be zero). Each also prints figures that no row judges:
+
+| corner | inject_pct | inj_on_ua | t_off_ns | overlap_ns | floor_pct | release_ps | duty_pct | clk rise / fall ps | q to clk ps |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.000087 | 143 | 107 | 0 | 72.7 | 344 (265) | 49.94 | 113 / 91 | 202 (160) |
+| slow | 0.0000021 | 81 | 88 | 0 | 75.0 | 525 (393) | 49.84 | 166 / 113 | 298 (234) |
+| fast | 0.088 | 203 | 129 | 0 | 72.4 | 270 (214) | 49.96 | 97 / 82 | 162 (129) |
+
+inj_on_ua is the injector's current before I_B starts, t_off_ns the time from I_B's start until it falls below
+1 % of I_B (hold falls with it), floor_pct the lowest that the higher reset falls after hold's release, as a share
+of the supply, and release_ps the time from q rising to rst2's release; in brackets the same on the schematic
+(`--schematic`, no wire loads). The injector's off current is its leakage at every corner, as in the bias bench on
+the whole macro (0.103 % at fast). The output stage's own wiring adds 80 ps (typical) to 130 ps (slow) to the reset
+path, which counts in tau. Commands: `signoff run signoff/startup.toml`, `signoff run signoff/outbuf.toml` (three
+corners each), and `signoff sim signoff/CELL.toml BENCH --corner C --schematic` for the bracketed figures.
+
+**Abstract and antennas.** `make lef` writes build/layout/CELL.lef from each drawn cell's GDS (Magic `lef write`),
+and both configurations check it through their lef key (size, pins on their nets' metal, all metal under PIN or
+OBS). `make antenna` extracts each drawn cell in Magic and runs antennacheck: no violations on rosc_core, startup
+or outbuf; it fails on any violation, and when the check did not run. A check of one cell cannot see the wiring
+that the macro adds to its gate-only inputs (q, qb, hold, vbp, vbpc), which the macro's own check must.
+
+**Every LEF took its size from the last guard ring.** The kit's ring call sets the cell's FIXED_BBOX (the abutment
+box that lef write takes as the size) to the ring it draws, so outbuf's LEF was 15.27 x 5.92 um, its n ring alone.
+kit::ring now keeps the cell's own. rosc_core's script calls the ring directly and its LEF still reads 50.5 x 17.8
+um.
+
+**kit::cell read half of each device drawn on the 0.01 um grid.** The generator writes a cell without magscale when
+its shapes fit that grid (the 0.5/20 pull-downs, the 8/8 capacitor), and the script read every cell at 5 nm. It now
+reads the cell's magscale.
+
+**N-well width at the n ring's corner** (nwell.1, Magic): the p ring's pwell reaches 0.35 um past its box and the n
+ring's nwell 0.6 um, so with 0.9 um between the boxes they overlapped. The boxes are 1.0 um apart.
+
+**A gate strip's metal1 reached its neighbour** (met1.2, 44 places): kit::wire extends a wire by half its width
+past its end points, so the strip's extension ended 0.115 um beyond its via. It ends at the via's centre.
+
+**Notches between via pads on a track** (met3.2): a via2's metal3 pad is 0.33 um high and the tracks were 0.30; the
+tracks are 0.34.
+
+**rst2 shorted to vss** (LVS) when the rst2 nand3 was drawn turned round: the stack's links joined the source and
+drain columns of the wrong sides. The nand3 keeps rst1's order.
+
+**The first outbuf drawing doubled the reset path's delay.** With its pmos row's tops aligned, each gate's
+vertical ran 7 um from row to row and rst1 lay next to rst2 and qn along the whole cell; q to rst2's release took
+252 ps against 118 ps on the schematic (typical, without the reset switches' load). Facing rows, the nand3s either
+side of the hold inverter and the tracks above brought it to 211 ps.
+
+**The injector's current read 0.24 % at typical,** alternating in sign from one time point to the next:
+trapezoidal integration rang on the extracted capacitances between inj and its fixed node. The deck uses gear;
+the current is then 34 pA.
+
+**ngspice stopped at 51.25 ns** ("timestep too small") with q's period at 31.25 ns, on the schematic too: two
+breakpoints of the pulse source fall within round-off. The period is 31.2 ns.
+
 ## Trim arrays and procedure
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
