@@ -77,10 +77,12 @@ proc kit::cell {model args} {
     writeall force $cell
     set g [dict create cell $cell]
     set fh [open [file join $out $cell.mag]]
+    set u 0.01
     foreach line [split [read $fh] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> m n]} {set u [expr {0.01 * $m / $n}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend g $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend g $layer [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
         }
     }
     close $fh
@@ -150,6 +152,14 @@ proc kit::centre {r} {
     return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
 }
 
+# a transistor of one finger with its gate contact on one side only (top or bottom), placed as kit::put places it;
+# returns its drain column, gate strip and source column as a dict d g s of rectangles
+proc kit::mos {name model w l x y gate} {
+    set c [expr {$gate eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    lassign [m1 [put $name [cell $model w $w l $l nf 1 m 1 guard 0 {*}$c] $x $y]] d g s
+    return [dict create d $d g $g s $s]
+}
+
 # a MIM unit of w by l um centred on (x, y): its bottom plate is the metal3 under it, its top plate the metal4
 # over the contact (the kit's generator draws no plate under 2 um)
 proc kit::mim {x y w l} {
@@ -171,7 +181,10 @@ proc kit::ring {kind x1 y1 x2 y2} {
     } else {
         set p [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
     }
+    # the kit's ring call sets the cell's FIXED_BBOX (its abutment box, which LEF takes as the size) to the ring's
+    set keep [property FIXED_BBOX]
     sky130::guard_ring [q [expr {$x2 - $x1 + 0.17}]] [q [expr {$y2 - $y1 + 0.17}]] $p
+    property FIXED_BBOX $keep
     if {$kind eq "n"} {rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]}
 }
 
