@@ -1,6 +1,6 @@
 CELLS := bias startup rtrim integ ctrim cmc outbuf
 BENCHES := osc startup supply power bias bias_loop trim model jitter ctrim integ cmc ready_tb flow
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 FIT_CORNERS := tt_rc_high,tt_rc_low,ss,ff,ff_r_high_c_low,ss_r_low_c_high
 PYTHON ?= python3

@@ -92,6 +92,61 @@ Findings
      - major
      - The latest rst_n release after supply-on is specified and applied in the bench; rows for t_ready_ns and err_after_ready_pct at every corner.
      - ready_time and ready_error rows (logic not built yet)
+   * - R5-1
+     - The kit's generic_po model has no contact heads; each drawn piece adds two (about 11 Ohm, 17 at res high), so a die that trims at a low tc code, with the longest generic_po segment switched in, has R 0.6 to 2 % below what the procedure predicts, while every row passes on a netlist without heads.
+     - major
+     - Each piece's heads in the rtrim schematic through the model's r parameter, the count taken from the layout script; every bit built from equal pieces, so that the heads' share is alike in every bit; the shift slopes refitted on that netlist.
+     - rtrim configuration (R shift per tc code at res typical, high and low, heads included); trim rows at slow and at tt with R high and C low
+   * - R5-2
+     - Signoff lists leaves only, and a bench that instantiates a drawn block that its configuration does not list silently simulates the schematic: the jitter bench ran schematic bias, integ and cmc under an "extracted core" label, the ctrim bench a schematic integ with a typed MN3; wiring between blocks was in no listed cell.
+     - major
+     - The wiring between blocks drawn as the leaf "wires" (wires and labels, its nets as ports), instantiated by spice/rosc.spice and the fixtures; the top cell holds instances only; a deck test refuses a bench that takes a drawn cell's schematic or a part of it.
+     - tests/test_decks.py (failed on the jitter and ctrim benches before they took the drawn core whole); the macro's own configuration (DRC, LVS and a row on the flat extraction)
+   * - R5-3
+     - A bit spread over the array gains links of 1.5 to 3 fF that break the binary weights; at slow four such links on bits 5 to 8 make the 512 carry about 5.8 LSB (0.6 % in f), and no row reads the step.
+     - major
+     - Each bit's units on one contiguous bottom plate; each switch sized again from its bit's extracted off residual; a project row on the step (at most 0.5 % and above zero over all 1024 codes at three corners).
+     - ctrim configuration (the array's DNL); the step row on the drawn core and array (owed by the next piece of work)
+   * - R5-4
+     - New charge on vint moves high R*C dies below fc 256, where the procedure's bow is the mean of low R*C fit corners (+9.86 %) while such a die has -0.36 %; about 38 fF more, or a 3 sigma die, misses its row.
+     - major
+     - The bow below 256 fitted against the ramp time at high R*C fit corners (fc 64, 128, 192), or the procedure refuses fc below 256.
+     - owed by the next piece of work: trim bench at slow and ff with R and C high; a model-made high R*C die near fc 200
+   * - R5-5
+     - The fc0 to fc2 switch gates (0.126 um^2 for both arrays) hang on buses that cross the macro and meet a diffusion only at chip level, 4 to 9 times the kit's antenna ratio; signoff's DRC leaves antennas aside.
+     - major
+     - A kit diode on each code input inside ctrim and rtrim; the long buses on upper metal; Magic's antenna check run by make on the macro, with a pending 'tool:' row since signoff does not check antennas.
+     - make antenna on the macro (zero violations); LVS of ctrim and rtrim with the diodes
+   * - R5-6
+     - The core was drawn by a netlist-driven placer and channel router: 328 x 110 um, more than half empty, 921 fF of wiring, vint1 and vint2 64 to 78 fF each and 14 fF apart, tau 3.0 ns.
+     - major
+     - A short script with its placement and wires written out, the core redrawn compact (MN1 between MN3 and MN4 as a common centroid, integrators mirrored about the axis, comparator on the axis).
+     - rosc_core configuration (per-net wiring from its extraction, before and after, in doc/design-notes.md); the vint and comparator wiring budgets
+   * - R5-7
+     - Two tc codes of spare at the bottom and none used above 14: slow and tt with R high trim at tc 1, while codes 15 to 31 go unused; the drawn arrays or the heads of R5-1 can push a die past 0.
+     - major
+     - Recentre the period's TC at mid code so that every judged die's code lies within 4..27.
+     - owed by the next piece of work: tc_code of the trim rows at every corner and crossing
+   * - R5-8
+     - Trimmed error carries a fixed bias: every typical sample lands 0.07 to 0.41 % low, fast -0.67 %, slow +0.68 %, ss with R and C low +0.76 %, three of seven judged dies beyond the plan's +-0.5 %.
+     - major
+     - Refit on the drawn macro with the bias's cause found (the fit corners' mean tau, n0's estimate, the bow's chord).
+     - owed by the next piece of work: trim rows within +-0.5 % at every corner and crossing, or the residue's causes with numbers
+   * - R5-9
+     - Labels and names that did not hold: jitter labelled "extracted core" while it ran schematics; ready_time's text named trimmed codes while its bench runs mid codes; the review table was not where the specification names it; .ci/run did not check FLOW_HOME; make demo on a fresh clone stopped for want of a layout.
+     - minor
+     - Each text made true; the documents folder is doc/ with this file; .ci/run checks FLOW_HOME and runs make demo before make check; every simulating target builds the layouts.
+     - read at the next review; .ci/run on a clean clone
+   * - R5-10
+     - Drift is bound by curvature: every die drifts 0.99 to 1.23 % with the procedure's codes, about 1.0 % with the best codes, since f(T) bows about 1 % down at both ends and no TC code removes it.
+     - minor
+     - None in this round: a curvature term is work beyond the specification.
+     - owed by the next piece of work: drift rows; f over temperature in the datasheet
+   * - R5-11
+     - The model agrees at mid codes only: with the procedure's codes its drift at slow is 1.93 % against the trim bench's 1.04 %, as rho and tau are taken at tc 16 and fc 512 for every code.
+     - major
+     - rho and tau taken where the codes move them, or the curve drawn from transistor runs.
+     - owed by the next piece of work: the model's drift at the procedure's codes against the trim bench's at three corners, within 0.2 %
 
 Status
 ------

@@ -62,7 +62,8 @@ def test_garbled_deck_fails():
 # drawn cells and the leaves their schematic holds; a deck must take a drawn cell whole, from a configuration that
 # lists it with its layout, or it silently simulates the schematic
 ROOT = BENCHES.parent
-CONFIGS = sorted(set((ROOT / "signoff").glob("*.toml")) - set((ROOT / "signoff").glob("*.limits.toml"))) + \
+CONFIGS = sorted(set((ROOT / "signoff").glob("*.toml")) - set((ROOT / "signoff").glob("*.limits.toml"))
+                 - set((ROOT / "signoff").glob("*.cells.toml"))) + \
     sorted((ROOT / "records").glob("*.toml")) + [ROOT / "retrim" / "trimfit.toml"]
 
 
@@ -119,8 +120,12 @@ def configuration(path, root):
     """(cells listed with a layout, decks by bench name, command benches' cell lists), includes followed"""
     data = tomllib.loads(path.read_text())
     drawn, decks, commands = set(), {}, {}
-    if "include" in data:
-        drawn, decks, commands = configuration(root / data["include"], root)
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more = configuration(root / name, root)
+        drawn |= more[0]
+        decks |= more[1]
+        commands |= more[2]
     library_layout = data.get("library", {}).get("layout")
     for cell in data.get("cell", []):
         if cell.get("layout", library_layout):
@@ -196,9 +201,13 @@ def test_a_drawn_cell_needs_its_layout_listed(tmp_path):
 
 def test_command_benches_and_includes(tmp_path):
     write(tmp_path, PROJECT | {"base.toml": '[[cell]]\nname = "core"\n[[cell]]\nname = "startup"\n',
+                               "limits.toml": '[[spec]]\nname = "x"\n',
                                "c.toml": 'include = "base.toml"\n[[bench]]\nname = "trim"\ncommand = "t"\n'
-                                         'cell = ["core", "startup"]\n'})
+                                         'cell = ["core", "startup"]\n',
+                               "d.toml": 'include = ["limits.toml", "base.toml"]\n[[bench]]\nname = "trim"\n'
+                                         'command = "t"\ncell = ["core"]\n'})
     assert schematic_takers(tmp_path / "c.toml", tmp_path) == [("trim", "lists core without its layout")]
+    assert schematic_takers(tmp_path / "d.toml", tmp_path) == [("trim", "lists core without its layout")]
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
