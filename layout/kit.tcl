@@ -29,28 +29,39 @@ proc kit::wire {layer w args} {
     }
 }
 
-# contacts and vias centred on (x, y), with the metal around them that the enclosure rules ask
+# contacts and vias centred on (x, y), rounded to the grid first, with the metal around them that the
+# enclosure rules ask
 proc kit::mcon {x y} {
+    set x [q $x]
+    set y [q $y]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 proc kit::via1 {x y} {
+    set x [q $x]
+    set y [q $y]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 proc kit::via2 {x y} {
+    set x [q $x]
+    set y [q $y]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
 }
 proc kit::via3 {x y} {
+    set x [q $x]
+    set y [q $y]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 proc kit::via4 {x y} {
+    set x [q $x]
+    set y [q $y]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
@@ -77,10 +88,13 @@ proc kit::cell {model args} {
     writeall force $cell
     set g [dict create cell $cell]
     set fh [open [file join $out $cell.mag]]
+    # a .mag without magscale counts in 10 nm
+    set u 0.01
     foreach line [split [read $fh] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> sa sb]} {set u [expr {0.01 * $sa / $sb}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend g $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend g $layer [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
         }
     }
     close $fh

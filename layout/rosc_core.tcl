@@ -1,858 +1,633 @@
-# rosc_core: bias, comparator and both integrators, drawn from the netlists that xschem writes
+# rosc_core: bias, comparator and both integrators, placed and wired by hand
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl
+# x = 0 is the axis: integrator 1 on the left, integrator 2 its mirror image on the right
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out $root/build/layout
-file mkdir $out
-cd $out
-foreach f [glob -nocomplain $out/*.mag] {file delete $f}
+foreach f [glob -nocomplain *.mag] {file delete $f}
+load rosc_core -silent
+source $root/layout/kit.tcl
 
-# netlists
-proc readsub {file} {
-    set fh [open $file]
-    set text [string map {"\n+" " "} [read $fh]]
-    close $fh
-    set subs {}
-    foreach line [split [string tolower $text] "\n"] {
-        set line [string trim $line]
-        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-            set cur $name
-            dict set subs $cur ports $ports
-            dict set subs $cur lines {}
-        } elseif {[regexp {^x} $line] && [info exists cur]} {
-            dict set subs $cur lines [concat [dict get $subs $cur lines] [list $line]]
-        } elseif {[regexp {^\.ends} $line]} {
-            unset -nocomplain cur
-        }
-    }
-    return $subs
-}
-set leaves {}
+# sizes from the netlists that xschem writes: size CELL DEVICE gives {w l nf}
+set nets {}
 foreach cell {bias integ cmc} {
-    set leaves [dict merge $leaves [readsub $root/build/xschem/$cell.spice]]
-}
-set core [dict get [readsub $root/spice/rosc_core.spice] rosc_core]
-set ports [dict get $core ports]
-
-proc param {line key} {
-    if {[regexp "\\s${key}=(\[0-9.eE+-\]+)" $line -> v]} {return $v}
-    return {}
-}
-
-# flat device list: id kind model nodes w l nf
-set devs {}
-foreach inst [dict get $core lines] {
-    set tok [regexp -all -inline {\S+} $inst]
-    set iname [lindex $tok 0]
-    set sub [lindex $tok end]
-    set nets [lrange $tok 1 end-1]
-    set map {}
-    foreach p [dict get $leaves $sub ports] n $nets {dict set map $p $n}
-    foreach line [dict get $leaves $sub lines] {
-        set tok [regexp -all -inline {\S+} $line]
-        set mi [lsearch -glob $tok sky130_fd_pr__*]
-        if {$mi < 0} {error "no kit model in: $line"}
-        set model [string range [lindex $tok $mi] 14 end]
-        set nodes {}
-        foreach n [lrange $tok 1 [expr {$mi - 1}]] {
-            if {[dict exists $map $n]} {lappend nodes [dict get $map $n]} else {lappend nodes $iname/$n}
-        }
-        switch -glob $model {
-            *fet* {set kind mos}
-            res_high_po* {set kind res}
-            cap_mim_m3_1 {set kind mim}
-            default {error "no drawing for $model ([lindex $tok 0])"}
-        }
-        set nf [param $line nf]
-        if {$nf eq {}} {set nf 1}
-        dict set devs $iname/[lindex $tok 0] [dict create kind $kind model $model nodes $nodes \
-            w [param $line w] l [param $line l] nf $nf]
-    }
-}
-
-# geometry helpers (um, on the 5 nm grid)
-snap internal
-proc q {x} {return [expr {round($x * 200.0) / 200.0}]}
-proc bx {x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-}
-proc rect {layer x1 y1 x2 y2} {bx $x1 $y1 $x2 $y2; paint $layer}
-proc magrects {file} {
-    set fh [open $file]
-    set r {}
-    foreach line [split [read $fh] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend r $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
-        }
-        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict set r bbox [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+    set fh [open $root/build/xschem/$cell.spice]
+    foreach line [split [string map {"\n+" " "} [read $fh]] "\n"] {
+        if {[regexp -nocase {^(x\S+) .* sky130_fd_pr__\S+ (.*)$} $line -> dev ps]} {
+            set d [dict create w 0 l 0 nf 1 model [lindex [regexp -inline -nocase {sky130_fd_pr__\S+} $line] 0]]
+            foreach {- k v} [regexp -all -inline -nocase {\m(w|l|nf)=([0-9.]+)} $ps] {dict set d [string tolower $k] $v}
+            dict set nets $cell/[string tolower $dev] $d
         }
     }
     close $fh
-    if {![dict exists $r bbox]} {
-        set all {}
-        dict for {layer rs} $r {if {$layer ne "checkpaint"} {lappend all {*}$rs}}
-        dict set r bbox [list [tcl::mathfunc::min {*}[lmap b $all {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $all {lindex $b 1}]] \
-            [tcl::mathfunc::max {*}[lmap b $all {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $all {lindex $b 3}]]]
-    }
-    return $r
 }
-# touching rectangles merged into bounding boxes
-proc merged {rects} {
-    set groups {}
-    foreach r $rects {
-        set hit {}
-        set keep {}
-        foreach g $groups {
-            lassign $g a b c d
-            lassign $r x1 y1 x2 y2
-            if {$x1 <= $c && $x2 >= $a && $y1 <= $d && $y2 >= $b} {lappend hit $g} else {lappend keep $g}
-        }
-        foreach g $hit {
-            lassign $g a b c d
-            set r [list [expr {min($a, [lindex $r 0])}] [expr {min($b, [lindex $r 1])}] \
-                       [expr {max($c, [lindex $r 2])}] [expr {max($d, [lindex $r 3])}]]
-        }
-        set groups [concat $keep [list $r]]
-    }
-    return $groups
+proc model {dev} {return [dict get $::nets cmc/$dev model]}
+proc size {cell dev} {
+    set d [dict get $::nets $cell/$dev]
+    return [list [dict get $d w] [dict get $d l] [dict get $d nf]]
 }
 
-# kit generators, one cell for each size
-set top rosc_core
-load $top -silent
-set gen {}
-proc gencell {model args} {
-    global gen top out
-    set key "$model $args"
-    if {[dict exists $gen $key]} {return [dict get $gen $key]}
-    set before [cellname list children $top]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model gtmp {*}$args
-    select cell gtmp
-    delete
-    set c {}
-    foreach n [cellname list children $top] {if {[lsearch $before $n] < 0} {set c $n}}
-    if {$c eq {}} {
-        foreach n [cellname list allcells] {if {[string match sky130_fd_pr__${model}_* $n] && ![dict exists $gen c:$n]} {set c $n}}
+# a transistor finger: NAME of MODEL, W x L, centre at (x, y); gate contacts on top (t), bottom (b) or both;
+# its metal1 is kept as sd(NAME) (diffusion columns left to right) and gt(NAME) (gate strips)
+proc fet {name model w l x y {gates tb} {orient 0} args} {
+    set g [kit::cell $model w $w l $l nf 1 m 1 guard 0 topc [string match *t* $gates] botc [string match *b* $gates] {*}$args]
+    # (x, y) is the centre of the diffusion, wherever the gate contacts put the cell's own centre
+    set d {}
+    foreach layer {ndiff pdiff} {if {[dict exists $g $layer]} {lappend d {*}[dict get $g $layer]}}
+    set dx [expr {([tcl::mathfunc::min {*}[lmap r $d {x1 $r}]] + [tcl::mathfunc::max {*}[lmap r $d {x2 $r}]]) / 2.0}]
+    set dy [expr {([tcl::mathfunc::min {*}[lmap r $d {y1 $r}]] + [tcl::mathfunc::max {*}[lmap r $d {y2 $r}]]) / 2.0}]
+    lassign [lrange [kit::turn [list $dx $dy $dx $dy] 0 0 $orient] 0 1] dx dy
+    set p [kit::put $name $g [expr {$x - $dx}] [expr {$y - $dy}] $orient]
+    set diff {}
+    foreach layer {ndiff pdiff} {if {[dict exists $p $layer]} {lappend diff {*}[dict get $p $layer]}}
+    set ::sd($name) {}
+    set ::gt($name) {}
+    foreach r [kit::m1 $p] {
+        set on 0
+        foreach d $diff {if {[over $r $d]} {set on 1}}
+        if {$on} {lappend ::sd($name) $r} else {lappend ::gt($name) $r}
     }
-    dict set gen c:$c 1
-    writeall force $c
-    set g [magrects $out/$c.mag]
-    dict set g cell $c
-    dict set gen $key $g
-    return $g
+    if {$orient in {90 270}} {set ::sd($name) [lsort -real -index 1 $::sd($name)]}
 }
-proc place {g x y} {
-    bx $x $y $x $y
-    getcell [dict get $g cell] child 0 0
+proc over {a b} {
+    lassign $a a1 a2 a3 a4
+    lassign $b b1 b2 b3 b4
+    return [expr {$a1 < $b3 && $a3 > $b1 && $a2 < $b4 && $a4 > $b2}]
+}
+# centre x and y of a shape, its edges
+proc cx {r} {return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]}
+proc cy {r} {return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]}
+proc x1 {r} {lindex $r 0}
+proc y1 {r} {lindex $r 1}
+proc x2 {r} {lindex $r 2}
+proc y2 {r} {lindex $r 3}
+# terminals: column i (0 the left) and gate strip i (0 the lowest)
+proc col {name i} {lindex $::sd($name) $i}
+proc gate {name {i 0}} {lindex [lsort -real -index 1 $::gt($name)] $i}
+
+# ---- mos capacitors: Mcx0..5, three by two, each in its own tap ring; gates joined between the rows,
+# diffusions to the ring at the outer edges
+set mcx [size bias xmcx0]
+set capx {-21.37 0 21.37}
+set capy {10.92 32.59}
+foreach i {0 1 2} x $capx {
+    fet mcx$i nfet_01v8 [lindex $mcx 0] [lindex $mcx 1] $x [lindex $capy 0] t
+    fet mcx[expr {$i + 3}] nfet_01v8 [lindex $mcx 0] [lindex $mcx 1] $x [lindex $capy 1] b
+    foreach y $capy {kit::ring p [expr {$x - 10.6}] [expr {$y - 10.75}] [expr {$x + 10.6}] [expr {$y + 10.75}]}
+}
+# cx: one bus between the rows, over both rows' gate strips
+kit::rect m1 -31.5 [y1 [gate mcx0]] 31.5 [y2 [gate mcx3]]
+# vss: diffusion columns down (lower row) and up (upper row) to the ring
+foreach i {0 1 2} {
+    set i3 [expr {$i + 3}]
+    foreach c [list [col mcx$i 0] [col mcx$i 1]] {kit::rect m1 [x1 $c] 0.085 [x2 $c] [y1 $c]; kit::mcon [cx $c] 0.085}
+    foreach c [list [col mcx$i3 0] [col mcx$i3 1]] {kit::rect m1 [x1 $c] [y2 $c] [x2 $c] 43.425; kit::mcon [cx $c] 43.425}
 }
 
-# wiring: vias are boxes centred on (x, y)
-set stubs {}
-proc via1 {x y} {
-    set x [q $x]; set y [q $y]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+# ---- charging group (pmos, one n-well): mirror-cascode pairs at pitch P, three rows
+# row T:  dummy  A  B  C  dummy      A = integrator 1 (MP1/MP2), B = the copy into R (Mp1m/Mp1c),
+# row M:  dummy  C  B  A  dummy      C = integrator 2: A and C cross, so each has its centroid on the axis
+# row Bi: dummy Mp2 Mp3 Mp2 Mbc      and integrator 2 is integrator 1 mirrored
+# mirror gates (vbp) face the buses above T and between M and Bi; cascode gates (vbpc) the buses between
+# T and M and below Bi. A pair's side r puts its cascode right of its mirror, l left.
+set P 5.6
+# tracks on metal3 below the VGS row (gates) and above it (drains)
+set yvint1 98.35
+set yvr 99.0
+set yvint2 99.65
+set yn1 103.1
+set yn2 103.75
+set yinj2 104.4
+set yBi 53.8
+set yM 71.4
+set yT 89.0
+lassign [size integ xmp1] mw ml mnf
+lassign [size integ xmp2] kw kl knf
+set mw [expr {double($mw) / $mnf}]
+set kw [expr {double($kw) / $knf}]
+proc pair {name x y side mg kg} {
+    global mw ml kw kl
+    set s [expr {$side eq "r" ? 1 : -1}]
+    fet ${name}m pfet_01v8_lvt $mw $ml [expr {$x - $s * 0.675}] $y $mg
+    fet ${name}k pfet_01v8_lvt $kw $kl [expr {$x + $s * 1.925}] $y $kg
+    # vc: the mirror's inner column to the cascode's
+    if {$s > 0} {set a [col ${name}m 1]; set b [col ${name}k 0]} else {set a [col ${name}k 1]; set b [col ${name}m 0]}
+    kit::rect m1 [x1 $a] [expr {$y - 1.0}] [x2 $b] [expr {$y + 1.0}]
 }
-proc mcon {x y} {
-    set x [q $x]; set y [q $y]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-# a terminal on m1 at (x, y) that goes up on m2 to its net's track
-proc stub {net x y} {
-    global stubs
-    set x [q $x]; set y [q $y]
-    via1 $x $y
-    lappend stubs [list $net $x $y]
-}
-
-# unit transistors: one finger each, gate contact on the side that faces the channel, drain left, source right
-proc mosunit {model w l dir} {
-    if {$dir eq "up"} {set tb {topc 1 botc 0}} else {set tb {topc 0 botc 1}}
-    set g [gencell $model w $w l $l nf 1 m 1 guard 0 {*}$tb]
-    if {[dict exists $g unit]} {return $g}
-    set cols {}
-    set pad {}
-    set sg [expr {$dir eq "up" ? 1 : -1}]
-    foreach r [merged [dict get $g metal1]] {
-        if {$pad eq {} || $sg * [lindex $r 1] > $sg * [lindex $pad 1]} {
-            if {$pad ne {}} {lappend cols $pad}
-            set pad $r
-        } else {lappend cols $r}
-    }
-    set cols [lsort -real -index 0 $cols]
-    if {[llength $cols] != 2} {error "$model w=$w l=$l: [llength $cols] diffusion columns"}
-    lassign [dict get $g bbox] bl bb br bt
-    set xd [expr {([lindex $cols 0 0] + [lindex $cols 0 2]) / 2}]
-    set xs [expr {([lindex $cols 1 0] + [lindex $cols 1 2]) / 2}]
-    set yc [expr {([lindex $cols 0 1] + [lindex $cols 0 3]) / 2}]
-    lassign $pad pl pb pr pt
-    if {$pr - $pl >= 0.6 && $xs - $xd >= 1.0} {
-        set xg [expr {($pl + $pr) / 2}]
+# a column tied to a gate strip at its end
+proc tie {c g} {
+    if {[cy $g] > [cy $c]} {set ya [expr {[y2 $c] - 0.3}]; set yb [y2 $g]} else {set ya [y1 $g]; set yb [expr {[y1 $c] + 0.3}]}
+    if {[cx $c] < [cx $g]} {
+        kit::rect m1 [x1 $c] $ya [expr {max([x2 $c], [x1 $g] + 0.1)}] $yb
     } else {
-        set xg [expr {$xs + 0.44}]
+        kit::rect m1 [expr {min([x1 $c], [x2 $g] - 0.1)}] $ya [x2 $c] $yb
     }
-    set right [expr {max($br, $xg + 0.2)}]
-    dict set g unit [dict create xd $xd xs $xs yc $yc xg $xg pad $pad bl $bl bb $bb right $right top $bt dir $dir]
-    return $g
 }
-proc drawunit {g x y nets} {
-    lassign $nets nd ng ns
-    set u [dict get $g unit]
-    place $g $x $y
-    set yc [expr {$y + [dict get $u yc]}]
-    stub $nd [expr {$x + [dict get $u xd]}] $yc
-    stub $ns [expr {$x + [dict get $u xs]}] $yc
-    lassign [dict get $u pad] pl pb pr pt
-    set xg [q [expr {$x + [dict get $u xg]}]]
-    if {[dict get $u dir] eq "up"} {set yv [q [expr {$y + $pb + 0.13}]]} else {set yv [q [expr {$y + $pt - 0.13}]]}
-    rect m1 [expr {$x + $pl}] [expr {$y + $pb}] [expr {$xg + 0.16}] [expr {$y + $pt}]
-    rect via1 [expr {$xg - 0.13}] [expr {$yv - 0.13}] [expr {$xg + 0.13}] [expr {$yv + 0.13}]
-    rect m1 [expr {$xg - 0.16}] [expr {$yv - 0.13}] [expr {$xg + 0.16}] [expr {$yv + 0.13}]
-    rect m2 [expr {$xg - 0.13}] [expr {$yv - 0.18}] [expr {$xg + 0.13}] [expr {$yv + 0.18}]
-    global stubs
-    lappend stubs [list $ng $xg $yv]
+# a dummy pair: every terminal to vdd, its mirror gate strip out to the ring at x = edge
+proc dummy {name x y side mg kg edge} {
+    pair $name $x $y $side $mg $kg
+    set s [expr {$side eq "r" ? 1 : -1}]
+    set cs [lsort -real -index 0 [concat $::sd(${name}m) $::sd(${name}k)]]
+    kit::rect m1 [x1 [lindex $cs 0]] [expr {$y - 0.5}] [x2 [lindex $cs end]] [expr {$y + 0.5}]
+    set outer [expr {$s > 0 ? [lindex $cs 0] : [lindex $cs end]}]
+    set inner [expr {$s > 0 ? [lindex $cs end] : [lindex $cs 0]}]
+    set g [gate ${name}m]
+    set k [gate ${name}k]
+    tie $outer $g
+    tie $inner $k
+    kit::rect m1 [expr {min($edge - 0.16, [x1 $g])}] [y1 $g] [expr {max($edge + 0.16, [x2 $g])}] [y2 $g]
+    kit::mcon $edge [cy $g]
+}
+dummy dTl [expr {-2 * $P}] $yT r t b -15.085
+pair  int1t [expr {-$P}] $yT r t b
+pair  copyt 0 $yT r t b
+pair  int2t $P $yT l t b
+dummy dTr [expr {2 * $P}] $yT l t b 15.085
+dummy dMl [expr {-2 * $P}] $yM r b t -15.085
+pair  int2m [expr {-$P}] $yM r b t
+pair  copym 0 $yM r b t
+pair  int1m $P $yM l b t
+dummy dMr [expr {2 * $P}] $yM l b t 15.085
+dummy dBl [expr {-2 * $P}] $yBi r t b -15.085
+pair  mp2l [expr {-$P}] $yBi r t b
+fet   mp3 pfet_01v8_lvt {*}[lrange [size bias xmp3] 0 1] 0 $yBi t
+pair  mp2r $P $yBi l t b
+fet   mbc pfet_01v8_lvt {*}[lrange [size bias xmbc] 0 1] 11.0 [expr {$yBi - 5.5}] b
+kit::ring n -15.0 45.4 15.0 97.435
+
+# buses on metal1: vbp above T and between M and Bi, vbpc between T and M and below Bi
+set tbus [list [x1 [gate int1tm]] [y1 [gate int1tm]] [x2 [gate int2tm]] [y2 [gate int2tm]]]
+set cbus [list [x1 [gate int1tk]] [y1 [gate int2mk]] 4.6 [y2 [gate int1tk]]]
+set mbus [list [x1 [gate mp2lm]] [y1 [gate mp2lm]] [x2 [gate mp2rm]] [y2 [gate int2mm]]]
+set bbus [list [x1 [gate mp2lk]] [y1 [gate mp2lk]] 16.55 [y2 [gate mp2lk]]]
+foreach b [list $tbus $cbus $mbus $bbus] {kit::rect m1 {*}$b}
+tie [col mp3 1] [gate mp3]
+tie [col mbc 1] [gate mbc]
+kit::wire m1 0.3 [cx [gate mbc]] [cy [gate mbc]] [cx [gate mbc]] [cy $bbus]
+# side risers: vbp at x = -14.4 (jumpers on metal3 from the buses), vbpc at x = 14.4
+set xvbp -16.4
+set xvbpc 16.4
+set c3 79.3
+foreach y [list [cy $tbus] [cy $mbus]] {
+    kit::up 1 3 -6.6 $y
+    kit::wire m3 0.34 -6.6 $y $xvbp $y
+    kit::via2 $xvbp $y
+}
+kit::up 1 3 4.4 $c3
+kit::wire m3 0.34 4.4 $c3 $xvbpc $c3
+kit::via2 $xvbpc $c3
+kit::via1 $xvbpc [cy $bbus]
+
+# vdd: metal2 straps over the mirrors' outer columns up to the ring's rail
+kit::wire m1 0.36 -15.0 97.52 15.0 97.52
+for {set x -14.0} {$x <= 14.0} {set x [expr {$x + 2.0}]} {kit::mcon $x 97.52}
+foreach x {-7.92 -2.32 7.92} {kit::wire m2 0.3 $x 46.3 $x 97.52; kit::via1 $x 97.52}
+foreach c [list [col int1tm 0] [col copytm 0] [col int2tm 1] [col int2mm 0] [col copymm 0] [col int1mm 1] \
+        [col mp2lm 0] [col mp2rm 1]] {
+    foreach dy {-5.0 0 5.0} {kit::via1 [cx $c] [expr {[cy $c] + $dy}]}
+}
+kit::via1 [cx [col mp3 0]] $yBi
+kit::wire m2 0.3 [cx [col mp3 0]] $yBi -2.32 $yBi
+kit::via1 [cx [col mbc 0]] [cy [col mbc 0]]
+kit::wire m2 0.3 [cx [col mbc 0]] [cy [col mbc 0]] 7.92 [cy [col mbc 0]]
+
+# vr: the copy's drains, both rows, on metal2 at x = 2.32 through the block
+kit::wire m2 0.2 2.32 44.0 2.32 $yvr
+kit::via2 2.32 $yvr
+foreach c [list [col copytk 1] [col copymk 1]] {foreach dy {-5.0 0 5.0} {kit::via1 [cx $c] [expr {[cy $c] + $dy}]}}
+
+# vint1 and vint2 cross between T and M: vint1 on metal3 at c1 from A above (x = -3.28) to A below (x = 3.28,
+# up at 3.78), vint2 its mirror image at c2; both leave upward from row T's drains
+set c1 80.7
+set c2 80.0
+set yt [expr {$yT - 7.3}]
+set ym [expr {$yM + 7.3}]
+foreach net {vint1 vint2} s {1 -1} yc [list $c1 $c2] t [list [col int1tk 1] [col int2tk 0]] m [list [col int1mk 0] [col int2mk 1]] {
+    set xt [cx $t]
+    set xm [cx $m]
+    set xj [expr {$xm + $s * 0.5}]
+    kit::via1 $xt $yt
+    kit::wire m2 0.2 $xt $yt $xt $yc
+    kit::via2 $xt $yc
+    kit::wire m3 0.34 $xt $yc $xj $yc
+    kit::via2 $xj $yc
+    kit::wire m2 0.2 $xj $yc $xj $ym $xm $ym
+    kit::via1 $xm $ym
+    kit::via1 $xt [expr {$yT + 7.3}]
+    kit::wire m2 0.2 $xt [expr {$yT + 7.3}] $xt [set ::y$net]
+    kit::via2 $xt [set ::y$net]
 }
 
-# a row of units inside one guard ring; items are {label model w l {d g s}}; returns the group's box
-proc group {items x0 y0 well body {dir up}} {
-    set gap [expr {$dir eq "up" ? 0.9 : 0.5}]
-    set margin 0.9
-    set x [expr {$x0 + 0.6 + $margin}]
-    set ybase [expr {$y0 + 0.6 + $margin}]
-    set ytop $ybase
-    set placed {}
-    foreach it $items {
-        lassign $it lab model w l nets
-        set g [mosunit $model $w $l $dir]
-        set u [dict get $g unit]
-        set ox [expr {[q [expr {$x - [dict get $u bl]}]]}]
-        if {$dir eq "dn"} {
-            while {![clear [list [expr {$ox + [dict get $u xd]}] [lindex $nets 0] [expr {$ox + [dict get $u xs]}] [lindex $nets 2] \
-                    [expr {$ox + [dict get $u xg]}] [lindex $nets 1]]]} {set ox [q [expr {$ox + 0.05}]]}
+# vc: each device's two fingers share their cascode node, as in the netlist (nf = 2): the copy's rows on metal2
+# at x = 1.25, Mp2's across row Bi on metal3; A and C cross on metal3 in row T and metal2 at x = +-5.6
+set xb [expr {$P - 1.25}]
+kit::via1 1.25 $yM
+kit::via1 1.25 $yT
+kit::wire m2 0.2 1.25 $yM 1.25 $yT
+kit::up 1 3 [expr {-$xb}] $yBi
+kit::up 1 3 $xb $yBi
+kit::wire m3 0.34 [expr {-$xb}] $yBi $xb $yBi
+foreach s {-1 1} yc [list [expr {$yT + 2.0}] [expr {$yT - 2.0}]] {
+    kit::up 1 3 [expr {$s * $xb}] $yT
+    kit::wire m3 0.34 [expr {$s * $xb}] $yT [expr {$s * $xb}] $yc [expr {-$s * $P}] $yc
+    kit::via2 [expr {-$s * $P}] $yc
+    kit::wire m2 0.2 [expr {-$s * $P}] $yc [expr {-$s * $P}] $yM
+    kit::via2 [expr {-$s * $P}] $yM
+    kit::wire m3 0.34 [expr {-$s * $P}] $yM [expr {-$s * $xb}] $yM
+    kit::up 1 3 [expr {-$s * $xb}] $yM
+}
+
+# inj: the Mp2 cascodes' drains, joined on metal3 below row Bi, up to the VGS row at x = -5.0
+set yinj 45.0
+foreach c [list [col mp2lk 1] [col mp2rk 0]] {
+    kit::via1 [cx $c] [expr {$yBi - 7.3}]
+    kit::wire m2 0.2 [cx $c] [expr {$yBi - 7.3}] [cx $c] $yinj
+    kit::via2 [cx $c] $yinj
+}
+kit::wire m3 0.34 -5.0 $yinj [cx [col mp2rk 0]] $yinj
+kit::via2 -5.0 $yinj
+kit::wire m2 0.2 -5.0 $yinj -5.0 $yinj2
+kit::via2 -5.0 $yinj2
+
+# ---- VGS row (nmos): MN3 MN1 MN4 MN4 MN1 MN3 between dummies, one finger a unit, gates down to the tracks
+# vint1, vint2, vr; drains up to n1, n2, inj; sources up to the vss rail
+set Q 2.6
+set yV 101.3
+lassign [size cmc xmn3] vw vl vnf
+set vw [expr {double($vw) / $vnf}]
+set vgs {dvl -9.1 mn3a -6.5 mn1a -3.9 mn4a -1.3 mn4b 1.3 mn1b 3.9 mn3b 6.5 dvr 9.1}
+foreach {name x} $vgs {fet $name nfet_01v8 $vw $vl $x $yV b}
+kit::ring p -16.0 99.4 16.0 108.35
+set yss 102.6
+kit::wire m1 0.36 -16.085 $yss 16.085 $yss
+foreach x {-16.085 16.085} {kit::mcon $x $yss}
+# drain: the column nearer the axis
+foreach {name x} $vgs {
+    set i [expr {$x < 0 ? 0 : 1}]
+    set s [col $name $i]
+    kit::rect m1 [x1 $s] [y2 $s] [x2 $s] $yss
+}
+foreach name {dvl dvr} {
+    foreach i {0 1} {set s [col $name $i]; kit::rect m1 [x1 $s] [y2 $s] [x2 $s] $yss}
+    tie [col $name 0] [gate $name]
+}
+foreach {name net} {mn3a vint1 mn3b vint1 mn4a vint2 mn4b vint2 mn1a vr mn1b vr} {
+    set g [gate $name]
+    kit::via1 [cx $g] [cy $g]
+    kit::wire m2 0.2 [cx $g] [cy $g] [cx $g] [set y$net]
+    kit::via2 [cx $g] [set y$net]
+}
+foreach {name net} {mn3a n1 mn3b n1 mn4a n2 mn4b n2 mn1a inj2 mn1b inj2} {
+    set d [col $name [expr {[cx [col $name 0]] < 0 ? 1 : 0}]]
+    kit::via1 [cx $d] $yV
+    kit::wire m2 0.2 [cx $d] $yV [cx $d] [set y$net]
+    kit::via2 [cx $d] [set y$net]
+}
+kit::wire m3 0.34 -32.2 $yvint1 6.5 $yvint1
+kit::wire m3 0.34 -1.3 $yvint2 32.2 $yvint2
+kit::wire m3 0.34 -3.9 $yvr 3.9 $yvr
+kit::wire m3 0.34 -18.5 $yn1 5.855 $yn1
+kit::wire m3 0.34 -0.655 $yn2 18.5 $yn2
+kit::wire m3 0.34 -5.0 $yinj2 3.255 $yinj2
+
+# ---- comparator: nmos row (top-aligned at yFN) over the vss rail, pmos row (bottom-aligned at yFP) in its
+# own n-well, and between them a channel of metal3 tracks; each logic column is a pmos over an nmos with one gate
+set yFN 107.6
+set yFP 114.5
+set yvdd 122.885
+proc nrow {name dev x gates} {
+    lassign [size cmc $dev] w l
+    fet $name [expr {[string match *lvt* [model $dev]] ? "nfet_01v8_lvt" : "nfet_01v8"}] $w $l $x [expr {$::yFN - $w / 2.0}] $gates
+}
+proc prow {name dev x gates} {
+    lassign [size cmc $dev] w l
+    fet $name [expr {[string match *lvt* [model $dev]] ? "pfet_01v8_lvt" : "pfet_01v8"}] $w $l $x [expr {$::yFP + $w / 2.0}] $gates
+}
+kit::ring n -22.3 113.9 22.3 122.8
+kit::wire m1 0.36 -22.3 $yvdd 22.3 $yvdd
+for {set x -22.385} {$x <= 22.4} {set x [expr {$x + 2.0}]} {kit::mcon $x $yvdd}
+kit::mcon 22.385 $yvdd
+
+# channel tracks, bottom (1) to top (9): an nmos-only net lies below a pmos-only one wherever both meet a column
+set level {d1 1 ya 1 yb 1 yd 1 d2 1 yc 2 t2b 2 lock 3 q 4 t2 5 t1b 5 lb 6 qb 6 lockb 7 za 8 zb 9}
+proc track {net} {return [expr {108.4 + 0.65 * ([dict get $::level $net] - 1)}]}
+set reach {}
+proc at {net x} {dict lappend ::reach $net $x}
+
+# logic columns at pitch 1.8: name, x, gate, pmos columns {left right}, nmos columns {left right}
+set logic {
+    mi1 -11.7 d1    {vdd t1b}  {vss t1b}
+    mg1  -9.9 t1b   {vdd q}    {ya q}
+    mk2  -8.1 t1b   {zb lock}  {yc lock}
+    mg2  -6.3 lb    {vdd za}   {vss ya}
+    mg3  -4.5 t2    {za q}     {ya yb}
+    mg4  -2.7 lockb {q za}     {vss yb}
+    mi4  -0.9 q     {vdd lb}   {vss lb}
+    mk3   0.9 lockb {zb lock}  {yc vss}
+    mi5   2.7 lock  {vdd lockb} {vss lockb}
+    mq1   4.5 q     {vdd qb}   {yd qb}
+    mi3   6.3 t2b   {vdd t2}   {vss t2}
+    mk1   8.1 t2b   {vdd zb}   {vss lock}
+    mq2   9.9 t2b   {vdd qb}   {vss yd}
+    mi2  11.7 d2    {t2b vdd}  {t2b vss}
+}
+foreach {name x g pn nn} $logic {
+    prow ${name}p x${name}p $x b
+    nrow ${name}n x${name}n $x t
+    set gn [gate ${name}n]
+    set gp [gate ${name}p]
+    kit::wire m1 0.23 $x [cy $gn] $x [cy $gp]
+    kit::up 1 3 $x [track $g]
+    at $g $x
+    foreach i {0 1} s {-1 1} {
+        set a [lindex $pn $i]
+        set b [lindex $nn $i]
+        set cp [col ${name}p $i]
+        set cn [col ${name}n $i]
+        set xs [expr {$x + $s * 0.6}]
+        if {$a eq "vdd"} {kit::rect m1 [x1 $cp] [y2 $cp] [x2 $cp] $yvdd}
+        if {$b eq "vss"} {kit::rect m1 [x1 $cn] $yss [x2 $cn] [y1 $cn]}
+        set ends {}
+        foreach net [list $a $b] c [list $cp $cn] {
+            if {$net in {vdd vss}} continue
+            kit::rect m1 [expr {min([x1 $c], $xs - 0.13)}] [expr {[cy $c] - 0.16}] [expr {max([x2 $c], $xs + 0.13)}] [expr {[cy $c] + 0.16}]
+            kit::via1 $xs [cy $c]
+            lappend ends [cy $c]
+            if {$net ne $a || $net ne $b} {
+                kit::wire m2 0.2 $xs [cy $c] $xs [track $net]
+                kit::via2 $xs [track $net]
+                at $net $xs
+            }
         }
-        set oy [expr {[q [expr {$ybase - [dict get $u bb]}]]}]
-        drawunit $g $ox $oy $nets
-        set x [expr {$ox + [dict get $u right] + $gap}]
-        set ytop [expr {max($ytop, $oy + [dict get $u top], $oy + [lindex [dict get $u pad] 3] + 0.3)}]
+        if {$a eq $b && $a ni {vdd vss}} {
+            kit::wire m2 0.2 $xs [lindex $ends 1] $xs [lindex $ends 0]
+            kit::via2 $xs [track $a]
+            at $a $xs
+        }
     }
-    set x1 [expr {$x - $gap + $margin}]
-    set y1 [expr {$ytop + $margin}]
-    set gx [q [expr {$x1 - ($x0 + 0.6)}]]
-    set gy [q [expr {$y1 - ($y0 + 0.6)}]]
-    set cx [q [expr {$x0 + 0.6 + $gx / 2}]]
-    set cy [q [expr {$y0 + 0.6 + $gy / 2}]]
-    # contact centre line of the ring is 0.085 outside the inner margin
-    set gx [expr {$gx + 0.17}]
-    set gy [expr {$gy + 0.17}]
-    bx $cx $cy $cx $cy
-    if {$well eq "n"} {
-        set p [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1}]
+}
+
+# front end, side 1 at x < 0 and side 2 its mirror image: MD1 under the n1 track's end, MRC1 and MR1 over it,
+# ML1 outermost; d1 and d2 on the channel's first level, vbp and vbpc on metal3 above the pmos row
+set yvbp2 123.5
+set yvbpc2 124.15
+foreach k {1 2} s {-1 1} {
+    nrow md$k xmd$k [expr {$s * 13.5}] b
+    prow mrc$k xmrc$k [expr {$s * 13.6}] t
+    prow mr$k xmr$k [expr {$s * 16.2}] t
+    prow ml$k xml$k [expr {$s * 20.05}] t
+    # inner and outer columns: 1 and 0 on side 1, 0 and 1 on side 2
+    set in [expr {$k == 1 ? 1 : 0}]
+    set out [expr {1 - $in}]
+    set g [gate md$k]
+    kit::via1 [cx $g] $yn1
+    kit::wire m2 0.2 [cx $g] $yn1 [cx $g] [set yn$k]
+    kit::via2 [cx $g] [set yn$k]
+    set c [col md$k $out]
+    kit::via1 [cx $c] [cy $c]
+    kit::wire m2 0.2 [cx $c] [cy $c] [cx $c] [track d$k]
+    kit::via2 [cx $c] [track d$k]
+    at d$k [cx $c]
+    set c [col md$k $in]
+    set xj [expr {[cx $c] - $s * 0.38}]
+    kit::rect m1 [expr {min([x1 $c], $xj - 0.115)}] [expr {[cy $c] - 0.16}] [expr {max([x2 $c], $xj + 0.115)}] [expr {[cy $c] + 0.16}]
+    kit::wire m1 0.23 $xj [cy $c] $xj $yss
+    # n: MRC's drain down to MD's gate
+    set c [col mrc$k $in]
+    kit::via1 [cx $c] [cy $c]
+    kit::wire m2 0.2 [cx $c] [cy $c] [cx $c] [set yn$k]
+    kit::wire m2 0.38 [cx $c] [set yn$k] [cx $g] [set yn$k]
+    set a [col mr$k $in]
+    set b [col mrc$k $out]
+    kit::rect m1 [expr {min([x1 $a], [x1 $b])}] [expr {[cy $b] - 0.3}] [expr {max([x2 $a], [x2 $b])}] [expr {[cy $b] + 0.3}]
+    set c [col mr$k $out]
+    kit::via1 [cx $c] [cy $c]
+    kit::wire m2 0.3 [cx $c] [cy $c] [cx $c] $yvdd
+    kit::via1 [cx $c] $yvdd
+    set c [col ml$k $in]
+    kit::via1 [cx $c] [cy $c]
+    kit::wire m2 0.2 [cx $c] [cy $c] [cx $c] [track d$k]
+    kit::via2 [cx $c] [track d$k]
+    at d$k [cx $c]
+    set c [col ml$k $out]
+    set xj [expr {[cx $c] + $s * 0.4}]
+    kit::rect m1 [expr {min([x1 $c], $xj - 0.115)}] [expr {[cy $c] - 0.16}] [expr {max([x2 $c], $xj + 0.115)}] [expr {[cy $c] + 0.16}]
+    kit::wire m1 0.23 $xj [cy $c] $xj $yvdd
+    foreach d [list mrc$k ml$k mr$k] y [list $yvbpc2 $yvbp2 $yvbp2] {
+        set g [gate $d]
+        set x [expr {$d eq "mr$k" ? $s * 15.2 : [cx $g]}]
+        kit::via1 $x [cy $g]
+        kit::wire m2 0.2 $x [cy $g] $x $y
+        kit::via2 $x $y
+    }
+}
+# vbp and vbpc rise beside the pmos block to their tracks over the comparator
+kit::wire m2 0.3 $xvbp 44.0 $xvbp $yvbp2
+kit::via2 $xvbp $yvbp2
+kit::wire m2 0.3 $xvbpc [cy $bbus] $xvbpc $yvbpc2
+kit::via2 $xvbpc $yvbpc2
+kit::wire m3 0.34 -20.05 $yvbp2 20.05 $yvbp2
+kit::wire m3 0.34 -13.6 $yvbpc2 $xvbpc $yvbpc2
+# the channel's tracks, each as long as its terminals
+dict for {net xs} $reach {
+    kit::wire m3 0.34 [tcl::mathfunc::min {*}$xs] [track $net] [tcl::mathfunc::max {*}$xs] [track $net]
+}
+
+# ---- beside the blocks: side 1 at x < 0, side 2 its mirror image
+# clamp resistors RL along y at x = -+18, n at the top on its track, vdet at the bottom by MDR and MLR
+set xspine 31.8
+set xvdd 23.6
+set xrst 23.0
+lassign [size cmc xrl1] rw rl
+set rg [kit::cell res_high_po_0p35 w $rw l $rl nx 1 m 1 guard 0]
+foreach k {1 2} s {-1 1} {
+    set x [expr {$s * 18.0}]
+    set p [kit::put rl$k $rg $x 87.1]
+    lassign [lsort -real -index 1 [kit::merge [dict get $p metal1]]] bot top
+    # vias beside the pads, toward MDR
+    set xv [expr {$x + $s * 0.5}]
+    foreach y [list [set yn$k] [cy $bot]] {kit::rect m1 [expr {min($x, $xv) - 0.13}] [expr {$y - 0.16}] [expr {max($x, $xv) + 0.13}] [expr {$y + 0.16}]}
+    kit::up 1 3 $xv [set yn$k]
+    # vdet: MDR (diode) and MLR (current from vbp) in their own rings
+    set xd [expr {$s * 21.6}]
+    lassign [size cmc xmdr$k] w l
+    fet mdr$k nfet_01v8_lvt $w $l $xd 70.5 t
+    lassign [size cmc xmlr$k] w l
+    fet mlr$k pfet_01v8_lvt $w $l $xd 76.5 t
+    kit::ring p [expr {$xd - 0.8}] 69.1 [expr {$xd + 0.8}] 72.3
+    kit::ring n [expr {$xd - 2.2}] 74.2 [expr {$xd + 2.2}] 79.2
+    set in [expr {$k == 1 ? 1 : 0}]
+    set out [expr {1 - $in}]
+    tie [col mdr$k $in] [gate mdr$k]
+    set c [col mdr$k $out]
+    set xr [expr {$xd + $s * 0.885}]
+    kit::rect m1 [expr {min([x1 $c], $xr)}] [expr {[cy $c] - 0.16}] [expr {max([x2 $c], $xr)}] [expr {[cy $c] + 0.16}]
+    kit::mcon $xr [cy $c]
+    set c [col mlr$k $out]
+    set xr [expr {$xd + $s * 2.285}]
+    kit::rect m1 [expr {min([x1 $c], $xr)}] [expr {[cy $c] - 0.16}] [expr {max([x2 $c], $xr)}] [expr {[cy $c] + 0.16}]
+    kit::mcon $xr [cy $c]
+    kit::via1 [expr {$s * $xvdd}] [cy $c]
+    set a [col mdr$k $in]
+    set b [col mlr$k $in]
+    kit::via1 [cx $a] [cy $a]
+    kit::via1 [cx $b] [cy $b]
+    kit::via1 $xv [cy $bot]
+    kit::wire m2 0.2 $xv [cy $bot] [cx $b] [cy $bot] [cx $b] [cy $b]
+    kit::wire m2 0.2 [cx $b] [cy $bot] [cx $a] [cy $bot] [cx $a] [cy $a]
+    # MLR's gate to vbp: on the left the riser, on the right a jumper from the bus between M and Bi
+    set g [gate mlr$k]
+    kit::up 1 3 $xd [cy $g]
+    if {$k == 1} {
+        kit::wire m3 0.34 $xd [cy $g] $xvbp [cy $g]
+        kit::via2 $xvbp [cy $g]
     } else {
-        set p [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
-    }
-    sky130::guard_ring $gx $gy $p
-    set rl [expr {$cx - $gx / 2}]
-    set rr [expr {$cx + $gx / 2}]
-    set rt [expr {$cy + $gy / 2}]
-    set rb [expr {$cy - $gy / 2}]
-    if {$well eq "n"} {rect nwell [expr {$rl - 0.5}] [expr {$rb - 0.5}] [expr {$rr + 0.5}] [expr {$rt + 0.5}]}
-    set ry [expr {$dir eq "up" ? $rt : $rb}]
-    foreach xs [list [expr {$rl + 0.5}] [expr {$rr - 0.5}]] step {0.05 -0.05} {
-        if {$dir eq "dn"} {
-            set k 0
-            while {![clear [list $xs $body]]} {
-                set xs [expr {$xs + $step}]
-                if {[incr k] > 8} {error "no room for the ring's tap at [q $xs]"}
-            }
-        }
-        mcon $xs $ry
-        stub $body $xs $ry
-    }
-    return [list [expr {$rl - 0.6}] [expr {$rb - 0.6}] [expr {$rr + 0.6}] [expr {$rt + 0.6}]]
-}
-
-set below {}
-set tidx {}
-proc clear {pairs} {
-    global below tidx
-    foreach {x net} $pairs {
-        foreach b $below {
-            lassign $b bx bnet
-            if {abs($bx - $x) >= 0.44} continue
-            if {$bnet eq $net && abs($bx - $x) > 0.001} {return 0}
-            if {$bnet ne $net && [dict get $tidx $bnet] >= [dict get $tidx $net]} {return 0}
-        }
-    }
-    return 1
-}
-
-# units of one device: nf fingers of W/nf
-proc units {id} {
-    global devs
-    set d [dict get $devs $id]
-    set nf [dict get $d nf]
-    lassign [dict get $d nodes] nd ng ns nb
-    set u {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend u [list $id [dict get $d model] [q [expr {double([dict get $d w]) / $nf}]] [dict get $d l] [list $nd $ng $ns]]
-    }
-    return $u
-}
-proc dummy {it net} {
-    lassign $it id model w l
-    return [list dummy $model $w $l [list $net $net $net]]
-}
-# common-centroid order of k devices with n units each: ABC CBA ABC CBA ...
-proc centroid {lists} {
-    set n [llength [lindex $lists 0]]
-    set k [llength $lists]
-    set out {}
-    for {set r 0} {$r < $n} {incr r} {
-        set row {}
-        for {set j 0} {$j < $k} {incr j} {lappend row [lindex $lists $j $r]}
-        if {$r % 2} {set row [lreverse $row]}
-        lappend out {*}$row
-    }
-    return $out
-}
-
-# device groups
-set used {}
-proc take {ids} {
-    global used devs
-    foreach id $ids {
-        if {![dict exists $devs $id]} {error "no device $id in the netlists"}
-        if {[lsearch $used $id] >= 0} {error "$id drawn twice"}
-        lappend used $id
-    }
-}
-proc body {id net} {
-    global devs
-    if {[lindex [dict get $devs $id nodes] 3] ne $net} {error "$id: body is not $net"}
-}
-
-# VGS units: MN3 and MN4 either side of MN1, so that the pair's centroid is MN1's
-set vgs {xcmc/xmn3 xbias/xmn1 xcmc/xmn4}
-take $vgs
-foreach id $vgs {body $id vss}
-set vgsu [centroid [lmap id $vgs {units $id}]]
-set vgsu [concat [list [dummy [lindex $vgsu 0] vss]] $vgsu [list [dummy [lindex $vgsu end] vss]]]
-
-# charging sources and the copy into R: mirror and cascode units side by side, common centroid
-set mir {xbias/xmp1m xint1/xmp1 xint2/xmp1}
-set cas {xbias/xmp1c xint1/xmp2 xint2/xmp2}
-take [concat $mir $cas]
-foreach id [concat $mir $cas] {body $id vdd}
-set pairs {}
-foreach m $mir c $cas {
-    set um [units $m]
-    set uc [units $c]
-    if {[llength $um] != [llength $uc]} {error "$m and $c differ in fingers"}
-    lappend pairs [lmap a $um b $uc {list $a $b}]
-}
-set n [llength [lindex $pairs 0]]
-set seq [centroid $pairs]
-set chgu {}
-set i 0
-foreach p $seq {
-    if {$i < [llength $seq] / 2} {lappend chgu {*}$p} else {lappend chgu {*}[lreverse $p]}
-    incr i
-}
-set chgu [concat [list [dummy [lindex $chgu 0] vdd]] $chgu [list [dummy [lindex $chgu end] vdd]]]
-
-# the rest, by kind
-set nmisc {}
-set pmisc {}
-set mcap {}
-set res {}
-set mim {}
-foreach id [lsort [dict keys $devs]] {
-    if {[lsearch $used $id] >= 0} continue
-    set d [dict get $devs $id]
-    switch [dict get $d kind] {
-        mos {
-            lassign [dict get $d nodes] nd ng ns nb
-            if {[string match nfet* [dict get $d model]]} {
-                body $id vss
-                if {$nd eq "vss" && $ns eq "vss"} {lappend mcap {*}[units $id]} else {lappend nmisc {*}[units $id]}
-            } else {
-                body $id vdd
-                lappend pmisc {*}[units $id]
-            }
-        }
-        res {lappend res $id}
-        mim {lappend mim $id}
+        kit::up 1 3 6.6 [cy $mbus]
+        kit::wire m3 0.34 6.6 [cy $mbus] $xd [cy $mbus] $xd [cy $g]
     }
 }
 
-# rows, bottom to top; each row's terminals go up to its channel
-set rowy 0.0
-set rows {}
-proc row {groups {dir up}} {
-    global rowy boxes
-    set boxes {}
-    set x 0.0
-    set ytop $rowy
-    foreach grp $groups {
-        lassign $grp items well body xmin
-        if {$xmin ne {}} {set x [expr {max($x, $xmin)}]}
-        set b [group $items $x $rowy $well $body $dir]
-        lappend boxes $b
-        set x [expr {[lindex $b 2] + 1.5}]
-        set ytop [expr {max($ytop, [lindex $b 3])}]
+# reset switches: two fingers each under their vint track, drains joined and up to it, gates down to rst
+lassign [size integ xmn1] w l nf
+set w [expr {double($w) / $nf}]
+foreach k {1 2} s {-1 1} {
+    set xa [expr {$s * 21.4}]
+    set xb [expr {$s * 20.0}]
+    fet rs${k}a nfet_01v8 $w $l $xa 94.5 b
+    fet rs${k}b nfet_01v8 $w $l $xb 94.5 b
+    kit::ring p [expr {min($xa, $xb) - 0.8}] 91.2 [expr {max($xa, $xb) + 0.8}] 97.3
+    set ia [expr {$k == 1 ? 1 : 0}]
+    set a [col rs${k}a $ia]
+    set b [col rs${k}b [expr {1 - $ia}]]
+    kit::rect m1 [expr {min([x1 $a], [x1 $b])}] 96.34 [expr {max([x2 $a], [x2 $b])}] 96.66
+    kit::via1 [expr {$s * 20.7}] 96.5
+    kit::wire m2 0.2 [expr {$s * 20.7}] 96.5 [expr {$s * 20.7}] [set yvint$k]
+    kit::via2 [expr {$s * 20.7}] [set yvint$k]
+    foreach c [list [col rs${k}a [expr {1 - $ia}]] [col rs${k}b $ia]] e [list [expr {$xa + $s * 0.885}] [expr {$xb - $s * 0.885}]] {
+        kit::rect m1 [expr {min([x1 $c], $e)}] 92.34 [expr {max([x2 $c], $e)}] 92.66
+        kit::mcon $e 92.5
     }
-    return [list $x $ytop]
+    set ga [gate rs${k}a]
+    set gb [gate rs${k}b]
+    kit::rect m1 [expr {min([x1 $ga], [x1 $gb])}] [y1 $ga] [expr {max([x2 $ga], [x2 $gb])}] [y2 $ga]
+    set yr [expr {[cy $ga] - 0.25}]
+    kit::rect m1 [expr {$xa - 0.13}] [expr {$yr - 0.16}] [expr {$xa + 0.13}] [cy $ga]
+    kit::via1 $xa $yr
+    kit::wire m2 0.2 $xa $yr [expr {$s * $xrst}] $yr [expr {$s * $xrst}] 124.6
 }
 
-# track order in a channel: supplies between the bias, the integrators' and comparator's, and the logic's nets
-proc trackclass {net} {
-    if {[regexp {^(inj|xg|vr|vbp|vbpc|xbias/.*)$} $net]} {return 0}
-    if {$net eq "vss"} {return 1}
-    if {[regexp {^(vint.|xint./.*|xcmc/(n.|ra.|d.))$} $net]} {return 2}
-    if {$net eq "vdd"} {return 3}
-    return 4
-}
-
-# channels: one m3 track per net, stubs on m2, trunks on m2 at the right
-set chans {}
-proc trackorder {nets} {
-    set order {}
-    foreach net [lsort -unique $nets] {lappend order [list [trackclass $net] $net]}
-    return [lmap o [lsort -index 0 -integer $order] {lindex $o 1}]
-}
-# nets whose spans do not overlap share a track; where spans overlap, the order holds. A net in whole reaches
-# beyond its stubs to its riser: the supplies over the whole width, the rest by reach either side (whole width
-# where reach is 0)
-proc pack {order whole {reach 0}} {
-    global stubs
-    set spans {}
-    set level {}
-    foreach net $order {
-        set xs [lmap s $stubs {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
-        if {$xs eq {}} continue
-        set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-        set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-        if {[lsearch $whole $net] >= 0} {
-            if {$reach == 0 || $net in {vss vdd}} {
-                set a -1e9; set b 1e9
-            } else {
-                set a [expr {$a - $reach}]; set b [expr {$b + $reach}]
-            }
-        }
-        set t 0
-        foreach sp $spans {
-            lassign $sp sa sb st
-            if {$sa < $b && $sb > $a && $st >= $t} {set t [expr {$st + 1}]}
-        }
-        lappend spans [list $a $b $t]
-        dict set level $net $t
-    }
-    return $level
-}
-proc channel {ybase {order {}} {whole {}} {reach 0}} {
-    global stubs chans
-    if {$order eq {}} {set order [trackorder [lmap s $stubs {lindex $s 0}]]}
-    set tracks {}
-    set level [pack $order $whole $reach]
-    set top 0
-    dict for {net t} $level {
-        dict set tracks $net [q [expr {$ybase + 0.6 + 0.8 * $t}]]
-        set top [expr {max($top, $t)}]
-    }
-    set y [expr {$ybase + 0.6 + 0.8 * ($top + 1)}]
-    # stubs that run the same way are apart; stubs that meet from both sides do not pass each other
-    set st [lsort -real -index 1 [lmap s $stubs {if {[lindex $s 2] == -1} continue; set s}]]
-    set n [llength $st]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $st $i] na xa ya
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $st $j] nb xb yb
-            if {$xb - $xa >= 0.435} break
-            if {$na eq $nb} continue
-            set ta [dict get $tracks $na]
-            set tb [dict get $tracks $nb]
-            if {($ya < $ta) == ($yb < $tb)} {error "stubs of $na and $nb too close at x = $xa"}
-            if {$ya < $ta && $ta >= $tb || $yb < $tb && $tb >= $ta} {error "stubs of $na and $nb cross at x = $xa"}
-        }
-    }
-    lappend chans [list $tracks $stubs]
-    set stubs {}
-    return [expr {$y + 0.2}]
-}
-
-set width 0
-# row 1, left to right: bias, mos capacitors, then the comparator as one cluster (its logic's pmos and nmos, the
-# detectors' pmos loads with the first inverters' pmos, the detectors with the first inverters' nmos, the clamps'
-# references), the VGS group and the reset switches; so the comparator's high-impedance nodes never cross the
-# channel. Row 2, above the channel: the bias pmos, and the charging group over the VGS group
-proc sortout {items pats} {
-    set out [lrepeat [llength $pats] {}]
-    foreach it $items {
-        set i 0
-        foreach p $pats {
-            if {[string match $p [lindex $it 0]]} break
-            incr i
-        }
-        if {$i == [llength $pats]} {error "[lindex $it 0] fits no group"}
-        lset out $i [concat [lindex $out $i] [list $it]]
-    }
-    return $out
-}
-lassign [sortout $nmisc {xbias/* xcmc/xmd1 xcmc/xmd2 xcmc/xmi1n xcmc/xmi2n xcmc/xmd* xint* xcmc/*}] nbias nd1 nd2 ni1 ni2 ndr nint nlogic
-lassign [sortout $pmisc {xbias/* xcmc/xmlr* xcmc/xmi1p xcmc/xmi2p xcmc/xml* xcmc/xmr* xcmc/*}] pbias plr pi1 pi2 pl pref plogic
-set ninp [concat $nd1 $nd2 $ni1 $ni2 $ndr]
-set pload [concat $plr $pi1 $pi2 $pl]
-set row1 [list [list $nbias p vss] [list $mcap p vss] [list $plogic n vdd] [list $nlogic p vss] \
-    [list $pload n vdd] [list $ninp p vss] [list $pref n vdd] [list $vgsu p vss] [list $nint p vss]]
-# the shared channel: nets that row 1 reaches low, those that row 2 reaches high, so that few terminals cross
-set side {vss {1 0} vdd {0 1}}
-proc count {n i} {
-    global side
-    if {![dict exists $side $n]} {dict set side $n {0 0}}
-    set v [dict get $side $n]
-    lset v $i [expr {[lindex $v $i] + 1}]
-    dict set side $n $v
-}
-foreach g $row1 {foreach it [lindex $g 0] {foreach n [lindex $it 4] {count $n 0}}}
-foreach it [concat $pbias $chgu] {foreach n [lindex $it 4] {count $n 1}}
-# among the nets of row 1 alone, the comparator's high-impedance nodes take the lowest tracks
-proc slow {net} {return [regexp {^xcmc/(d.|n.|t.b)$} $net]}
-set ordera [lmap o [lsort -real -index 0 [lmap n [trackorder [dict keys $side]] {
-    lassign [dict get $side $n] a b
-    list [expr {double($b) / ($a + $b) - 0.001 * [slow $n]}] $n
-}]] {lindex $o 1}]
-set i 0
-foreach net $ordera {dict set tidx $net [incr i]}
-lassign [row $row1] x ytop
-set vgsbox [lindex $boxes end-1]
-set width [expr {max($width, $x)}]
-# groups lower than the row rise to its top, so that their stubs to the channel stay short
-# (the first group, the bias, stays: moved, its units stayed behind their wiring)
-foreach b [lrange $boxes 1 end] {
-    lassign $b a b1 c d
-    set dy [q [expr {$ytop - $d}]]
-    if {$dy < 0.005} continue
-    bx [expr {$a - 0.7}] [expr {$b1 - 0.7}] [expr {$c + 0.7}] [expr {$d + 0.7}]
-    select area
-    move n ${dy}um
-    select clear
-    set stubs [lmap st $stubs {
-        lassign $st n sx sy
-        if {$sx > $a && $sx < $c && $sy > $b1 && $sy < $d} {set sy [q [expr {$sy + $dy}]]}
-        list $n $sx $sy
-    }]
-}
-set below [lmap s $stubs {list [lindex $s 1] [lindex $s 0]}]
-set chana [expr {$ytop + 0.6}]
-# row 2: pmos, above the same channel, its terminals facing down
-set rowy [expr {$chana + 0.6 + 0.8 * [llength $ordera] + 0.2}]
-set row2 $rowy
-lassign [row [list [list $pbias n vdd] [list $chgu n vdd [expr {[lindex $vgsbox 0] + 12.0}]]] dn] x ytop
-set width [expr {max($width, $x)}]
-# nets that also reach the resistors or the MIM array keep their track for reach either side of their stubs,
-# where their riser lands; the pmos row then moves down
-set whole {vss vdd}
-foreach id [concat $res $mim] {lappend whole {*}[dict get $devs $id nodes]}
-set reach 12.0
-set level [pack $ordera $whole $reach]
-set ntr [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
-set dy [q [expr {$row2 - ($chana + 0.6 + 0.8 * $ntr + 0.2)}]]
-bx -10 [expr {$row2 - 0.2}] [expr {$width + 10}] [expr {$ytop + 10}]
-select area
-move s ${dy}um
-select clear
-set stubs [lmap st $stubs {lassign $st n sx sy; if {$sy > $chana} {set sy [q [expr {$sy - $dy}]]}; list $n $sx $sy}]
-set ytop [expr {$ytop - $dy}]
-set boxes [lmap b $boxes {lassign $b a b1 c d; list $a [expr {$b1 - $dy}] $c [expr {$d - $dy}]}]
-set chgbox [lindex $boxes 1]
-channel $chana $ordera $whole $reach
-set rowy [expr {$ytop + 1.0}]
-
-# impedance class of a net: 2 a supply, 1 a diode's node, 0 the rest
-proc lowz {net} {
-    global devs
-    if {$net in {vss vdd}} {return 2}
-    dict for {id d} $devs {
-        if {[dict get $d kind] ne "mos"} continue
-        lassign [dict get $d nodes] nd ng
-        if {$nd eq $net && $ng eq $net} {return 1}
-    }
-    return 0
-}
-
-# row 3: resistors, straight, turned to lie along x and stacked with their ends staggered
-set rsuffix {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
-set k 0
-set y $rowy
-set x 0.0
-foreach id $res {
-    set d [dict get $devs $id]
-    set model [dict get $d model]
-    set w [dict get $d w]
-    if {$w eq {}} {regexp {_(\d)p(\d+)$} $model -> a b; set w $a.$b}
-    set g [gencell res_high_po_[dict get $rsuffix [format %.2f $w]] w $w l [dict get $d l] nx 1 m 1 guard 1]
-    lassign [dict get $g bbox] bl bb br bt
-    # centred over the rest of its nets, so that a comparator's clamp sits beside the comparator
+# integrating capacitors: 24 MIM units, 4 by 6, on one vss bottom plate; top plates joined on metal4 over the
+# array, down to the vint track at the column nearest the core
+lassign [size integ xc1] cw cl
+foreach k {1 2} s {-1 1} {
     set xs {}
-    foreach net [lrange [dict get $devs $id nodes] 0 1] {
-        if {$net in {vss vdd}} continue
-        foreach t [lindex $chans 0 1] {if {[lindex $t 0] eq $net} {lappend xs [lindex $t 1]}}
-    }
-    set x0 [expr {1.0 + 1.5 * $k}]
-    if {[llength $xs]} {
-        set xs [lsort -real $xs]
-        set x0 [expr {max($x0, [lindex $xs [expr {[llength $xs] / 2}]] - ($bt - $bb) / 2)}]
-    }
-    set ox [q [expr {$x0 + $bt}]]
-    set oy [q [expr {$y + 0.6 + $br}]]
-    bx $ox $oy $ox $oy
-    getcell [dict get $g cell] 90 child 0 0
-    lassign [dict get $devs $id nodes] na nb nbody
-    if {$nbody ne "vss"} {error "$id: body is not vss"}
-    set ends [lsort -real -index 1 [merged [dict get $g metal1]]]
-    if {[llength $ends] != 2} {error "$id: [llength $ends] ends on metal1"}
-    # the end of higher impedance on the side where the rest of its net lies; vss or a diode's node takes the far end
-    if {[lowz $na] > [lowz $nb]} {lassign [list $nb $na] na nb}
-    set xs [lmap t [lindex $chans 0 1] {if {[lindex $t 0] ne $na} continue; lindex $t 1}]
-    if {[llength $xs] && [tcl::mathfunc::max {*}$xs] > $ox} {lassign [list $nb $na] na nb}
-    foreach e $ends net [list $na $nb] {
-        lassign $e a b c d
-        set cx [expr {$ox + ($b + $d) / 2}]
-        stub $net $cx $oy
-    }
-    set ring [lindex [lsort -real -index 2 [dict get $g psubdiffcont]] end]
-    lassign $ring a b c d
-    set cy [expr {$oy + ($a + $c) / 2}]
-    mcon $ox $cy
-    stub vss $ox $cy
-    set y [expr {$oy + $br + 0.8}]
-    set x [expr {max($x, $ox + $bt + 0.6)}]
-    incr k
-}
-set width [expr {max($width, $x)}]
-set ytop [expr {$y + 0.6}]
-set chan3 [expr {$ytop + 0.6}]
-set n3 [llength [lsort -unique [concat [lmap s $stubs {lindex $s 0}] vss [lsort -unique [lmap id $mim {lindex [dict get $devs $id nodes] 0}]]]]]
-set plate0 [q [expr {$chan3 + 0.6 + 0.8 * $n3 + 0.2 + 1.0}]]
-
-# row 4: the integrators' MIM units, C1 and C2 in columns ABBA..., inside a ring of dummies
-set cu {}
-foreach id $mim {
-    lassign [dict get $devs $id nodes] nt nbot
-    if {$nbot ne "vss"} {error "$id: bottom plate is not vss"}
-    dict lappend cu $nt $id
-}
-set cnets [lsort [dict keys $cu]]
-if {[llength $cnets] != 2} {error "MIM units on [llength $cnets] nets"}
-lassign $cnets na nb
-set nunit [llength [dict get $cu $na]]
-if {[llength [dict get $cu $nb]] != $nunit} {error "C1 and C2 differ in units"}
-set cw [expr {double([dict get $devs [lindex [dict get $cu $na] 0] w])}]
-set ch [expr {double([dict get $devs [lindex [dict get $cu $na] 0] l])}]
-foreach id $mim {
-    if {[dict get $devs $id w] != $cw || [dict get $devs $id l] != $ch} {error "$id differs from the unit"}
-}
-# columns of each net (even, for ABBA) and rows, nearest to a square
-set best {}
-for {set c 2} {$c <= $nunit} {incr c 2} {
-    if {$nunit % $c} continue
-    set r [expr {$nunit / $c}]
-    set cost [expr {abs(2 * $c * ($cw + 0.84) - $r * ($ch + 0.84))}]
-    if {$best eq {} || $cost < [lindex $best 2]} {set best [list $c $r $cost]}
-}
-if {$best eq {}} {error "$nunit MIM units do not fill an ABBA array"}
-lassign $best ncol nrow
-set ncol [expr {2 * $ncol}]
-set px [expr {$cw + 0.84}]
-set py [expr {$ch + 0.84}]
-set mx0 [q [expr {max(3.0 + $cw / 2, ([lindex $chgbox 0] + [lindex $chgbox 2]) / 2 - ($ncol + 1) * $px / 2)}]]
-set my0 [q [expr {$plate0 + 1.6 + $ch / 2}]]
-proc colx {j} {global mx0 px; return [q [expr {$mx0 + ($j + 1) * $px}]]}
-proc rowyc {i} {global my0 py; return [q [expr {$my0 + ($i + 1) * $py}]]}
-proc colnet {j} {global na nb; if {($j % 4) == 0 || ($j % 4) == 3} {return $na} else {return $nb}}
-# strip gap of column j: shared with its like neighbour
-proc colgap {j} {
-    global ncol
-    if {$j == 0} {return 0}
-    if {$j == $ncol - 1} {return $ncol}
-    if {[colnet [expr {$j - 1}]] eq [colnet $j]} {return $j}
-    return [expr {$j + 1}]
-}
-proc gapx {g} {global px cw; return [q [expr {[colx $g] - $px / 2}]]}
-set cm 0.2
-proc mimunit {x y} {
-    global cw ch cm
-    set hx [expr {$cw / 2}]
-    set hy [expr {$ch / 2}]
-    rect mimcap [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect mimcapcontact [expr {$x - $hx + $cm}] [expr {$y - $hy + $cm}] [expr {$x + $hx - $cm}] [expr {$y + $hy - $cm}]
-    rect m4 [expr {$x - $hx + $cm - 0.005}] [expr {$y - $hy + $cm - 0.005}] [expr {$x + $hx - $cm + 0.005}] [expr {$y + $hy - $cm + 0.005}]
-}
-proc m4tab {x1 x2 y} {
-    global pad
-    if {$x2 > $x1} {set x1 [expr {$x1 + $pad}]} else {set x1 [expr {$x1 - $pad}]}
-    rect m4 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]}
-proc via3 {x y} {
-    set x [q $x]; set y [q $y]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-}
-# bottom plate
-set xl [expr {[colx -1] - $cw / 2 - 1.2}]
-set xr [expr {[colx $ncol] + $cw / 2 + 1.2}]
-set yb [expr {[rowyc -1] - $ch / 2 - 1.6}]
-set yt [expr {[rowyc $nrow] + $ch / 2 + 1.6}]
-rect m3 $xl $yb $xr $yt
-# units and dummies
-set pad [expr {$cw / 2 - $cm}]
-for {set i -1} {$i <= $nrow} {incr i} {
-    for {set j -1} {$j <= $ncol} {incr j} {
-        set x [colx $j]
-        set y [rowyc $i]
-        mimunit $x $y
-        if {$j == -1} {
-            m4tab $x [expr {$x - $cw / 2 - 0.42}] $y
-        } elseif {$j == $ncol} {
-            m4tab $x [expr {$x + $cw / 2 + 0.42}] $y
-        } elseif {$i == -1 || $i == $nrow} {
-            set g [expr {($j % 2) ? $j : $j + 1}]
-            m4tab $x [gapx $g] $y
-            via3 [gapx $g] $y
-        } else {
-            m4tab $x [gapx [colgap $j]] $y
-        }
-    }
-}
-# dummy columns' straps to the plate; the left one goes down to vss
-set sl [expr {[colx -1] - $cw / 2 - 0.42}]
-set sr [expr {[colx $ncol] + $cw / 2 + 0.42}]
-foreach s [list $sl $sr] {
-    rect m4 [expr {$s - 0.2}] [expr {[rowyc -1] - 0.2}] [expr {$s + 0.2}] [expr {[rowyc $nrow] + 0.2}]
-    for {set i -1} {$i <= $nrow} {incr i} {via3 $s [rowyc $i]}
-}
-# strips: C1's columns join above, C2's below
-set ya [expr {[rowyc $nrow] + $ch / 2 + 0.8}]
-set yc2 [expr {[rowyc -1] - $ch / 2 - 0.8}]
-set ga {}
-set gb {}
-for {set j 0} {$j < $ncol} {incr j} {
-    if {[colnet $j] eq $na} {lappend ga [colgap $j]} else {lappend gb [colgap $j]}
-}
-set ga [lsort -integer -unique $ga]
-set gb [lsort -integer -unique $gb]
-foreach g $ga {rect m4 [expr {[gapx $g] - 0.2}] [expr {[rowyc 0] - 0.15}] [expr {[gapx $g] + 0.2}] [expr {$ya + 0.2}]}
-foreach g $gb {rect m4 [expr {[gapx $g] - 0.2}] [expr {$yc2 - 0.2}] [expr {[gapx $g] + 0.2}] [expr {[rowyc [expr {$nrow - 1}]] + 0.15}]}
-set xa [expr {$sr + 1.0}]
-rect m4 [expr {[gapx [lindex $ga 0]] - 0.2}] [expr {$ya - 0.2}] [expr {$xa + 0.2}] [expr {$ya + 0.2}]
-rect m4 [expr {[gapx [lindex $gb 0]] - 0.2}] [expr {$yc2 - 0.2}] [expr {[gapx [lindex $gb end]] + 0.2}] [expr {$yc2 + 0.2}]
-set xbx [gapx [lindex $gb 0]]
-# exits down to the channel below: m4 stubs, via3 on the track
-set mimstubs [list [list $na $xa $ya] [list $nb $xbx $yc2] [list vss $sl [rowyc -1]]]
-set width [expr {max($width, $xr, $xa + 1.0)}]
-set topy $yt
-
-# channel 3 holds row 3's stubs and the array's exits
-foreach s $mimstubs {lappend stubs [list [lindex $s 0] [lindex $s 1] -1]}
-set top3 [channel $chan3 {} $whole]
-if {$top3 + 1.0 > $yb} {error "channel 3 reaches the MIM plate"}
-
-# risers: a net in two channels or more rises on m4 near the middle of its terminals
-set labelat {}
-set where {}
-set ci 0
-foreach c $chans {
-    lassign $c tracks st
-    foreach s $st {dict lappend where [lindex $s 0] [lindex $s 1]}
-    foreach net [dict keys $tracks] {dict lappend span $net [dict get $tracks $net]}
-}
-set riser {}
-set taken {}
-set exits [lmap m $mimstubs {lindex $m 1}]
-foreach net [lsort [dict keys $span]] {
-    set ys [dict get $span $net]
-    if {[llength $ys] < 2} continue
-    set xs [lsort -real [dict get $where $net]]
-    set want [lindex $xs [expr {[llength $xs] / 2}]]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    # a comparator node's riser keeps 3 um from its neighbours
-    set gap [expr {[slow $net] ? 3.0 : 0.8}]
-    for {set k 0} {1} {incr k} {
-        set x [q [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.8}]]
-        set ok 1
-        foreach t $taken {
-            lassign $t tx t1 t2 tg
-            if {abs($tx - $x) < max($gap, $tg) && $t1 <= $y2 + 0.5 && $t2 >= $y1 - 0.5} {set ok 0}
-        }
-        foreach e $exits {if {abs($e - $x) < 0.8} {set ok 0}}
-        foreach sx $xs {if {abs($sx - $x) < 0.5} {set ok 0}}
-        if {$ok} break
-    }
-    dict set riser $net $x
-    set xa [lmap s [lindex $chans 0 1] {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
-    if {[llength $xa] && $net ni {vss vdd} && ($x < [tcl::mathfunc::min {*}$xa] - $reach || $x > [tcl::mathfunc::max {*}$xa] + $reach)} {
-        error "the riser of $net at $x lies beyond its track's reach"
-    }
-    lappend taken [list $x $y1 $y2 $gap]
-    rect m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-}
-foreach c $chans {
-    lassign $c tracks st
-    foreach net [dict keys $tracks] {
-        set y [dict get $tracks $net]
-        set xs {}
-        foreach s $st {
-            lassign $s n x ys
-            if {$n ne $net} continue
-            lappend xs $x
-            if {$ys == -1} {
-                # an exit from the MIM array on m4
-                foreach m $mimstubs {
-                    if {[lindex $m 0] eq $n && [lindex $m 1] == $x} {set y0 [lindex $m 2]}
-                }
-                rect m4 [expr {$x - 0.2}] [expr {$y - 0.165}] [expr {$x + 0.2}] $y0
-                via3 $x $y
-            } else {
-                rect m2 [expr {$x - 0.07}] [expr {min($ys, $y)}] [expr {$x + 0.07}] [expr {max($ys, $y)}]
-                rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-                rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-            }
-        }
-        if {[dict exists $riser $net]} {
-            set t [dict get $riser $net]
-            lappend xs $t
-            via3 $t $y
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect m3 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
-        if {![dict exists $labelat $net]} {dict set labelat $net [list $x1 $y]}
-    }
+    foreach j {0 1 2 3} {lappend xs [expr {$s * (30.9 - 1.84 * $j)}]}
+    set ys {}
+    foreach i {0 1 2 3 4 5} {lappend ys [expr {101.75 + 1.84 * $i}]}
+    kit::rect m3 [expr {min($s * 32.0, $s * 24.68)}] 101.05 [expr {max($s * 32.0, $s * 24.68)}] 111.65
+    foreach x $xs {foreach y $ys {kit::mim $x $y $cw $cl}}
+    foreach y $ys {kit::wire m4 0.3 [lindex $xs 0] $y [lindex $xs end] $y}
+    kit::wire m4 0.3 [lindex $xs end] [set yvint$k] [lindex $xs end] [lindex $ys end]
+    kit::via3 [lindex $xs end] [set yvint$k]
+    foreach y {101.6 105.6 109.6} {kit::via2 [expr {$s * $xspine}] $y}
 }
 
-# labels: every port, and the inner nets that benches probe
-set probes {xcmc/d1 xcmc/lb xcmc/lock xcmc/t1b xcmc/t2b}
-set idx 0
-foreach net [concat $ports $probes] {
-    if {![dict exists $labelat $net]} {error "no track for $net"}
-    lassign [dict get $labelat $net] x y
-    bx [expr {$x + 0.05}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
-    label [string map {/ _} $net] c metal3
-    if {[lsearch $ports $net] >= 0} {
-        port make [incr idx]
-    }
+# bias: Mn2 with Rs2 and Rz on the left, MN5 with Rs5 on the right; xg on metal3 below the pmos block
+set yxg 44.35
+lassign [size bias xmn2] w l
+fet mn2 nfet_01v8 $w $l -28.0 50.5 t
+kit::ring p -29.4 45.6 -26.6 55.6
+lassign [size bias xmn5] w l
+fet mn5 nfet_01v8 $w $l 27.0 49.0 t
+kit::ring p 25.8 47.6 28.2 50.6
+foreach {name r model x y} {rs2 xrs2 res_high_po_1p41 -31.2 54.0 rz xrz res_high_po_1p41 -22.0 52.0 rs5 xrs5 res_high_po_1p41 31.2 73.5} {
+    lassign [size bias $r] w l
+    set p [kit::put $name [kit::cell $model w 1.41 l $l nx 1 m 1 guard 0] $x $y]
+    set pads($name) [lsort -real -index 1 [kit::merge [dict get $p metal1]]]
+}
+# Rs2: sn2 at the bottom to Mn2's source, vss at the top; Rs5: sn5 at the bottom to MN5's source
+set c [col mn2 0]
+kit::rect m1 [x2 [lindex $pads(rs2) 0]] 46.7 [x2 $c] 47.3
+kit::via1 -31.7 [cy [lindex $pads(rs2) 1]]
+set c [col mn5 1]
+kit::rect m1 [x1 $c] 47.4 [x1 [lindex $pads(rs5) 0]] 48.2
+kit::via1 31.7 [cy [lindex $pads(rs5) 1]]
+# drains to the risers, gates down to xg
+foreach d {mn2 mn5} c [list [col mn2 1] [col mn5 0]] xr [list $xvbp $xvbpc] {
+    kit::via1 [cx $c] [cy $c]
+    kit::wire m2 0.2 [cx $c] [cy $c] $xr [cy $c]
+    set g [gate $d]
+    kit::via1 [cx $g] [cy $g]
+    kit::wire m2 0.2 [cx $g] [cy $g] [cx $g] $yxg
+    kit::via2 [cx $g] $yxg
+}
+kit::wire m3 0.34 -28.0 $yxg 27.0 $yxg
+# Rz: cx from the capacitors' bus at the bottom, inj at the top from the inj track
+set cxbus [expr {([y1 [gate mcx0]] + [y2 [gate mcx3]]) / 2.0}]
+kit::via1 -22.0 $cxbus
+kit::wire m2 0.3 -22.0 $cxbus -22.0 [cy [lindex $pads(rz) 0]]
+kit::via1 -22.0 [cy [lindex $pads(rz) 0]]
+kit::wire m3 0.34 -5.0 $yinj -20.5 $yinj -20.5 [cy [lindex $pads(rz) 1]] -22.0 [cy [lindex $pads(rz) 1]]
+kit::up 1 3 -22.0 [cy [lindex $pads(rz) 1]]
+
+# ---- supplies: vss spines on metal2 at the edges (capacitor rings, bias, MIM plates, comparator ring), vdd spines
+# beside the comparator (MLR rings, both pmos rails)
+foreach s {-1 1} {
+    set x [expr {$s * $xspine}]
+    kit::wire m2 0.3 $x -0.17 $x 111.65
+    kit::via1 [expr {$s * 31.6}] 0.085
+    kit::via1 [expr {$s * 31.6}] 43.425
+    # the comparator's ring, along the bottom of its ring
+    kit::wire m1 0.3 [expr {$s * 16.085}] 99.315 $x 99.315
+    kit::mcon [expr {$s * 16.085}] 99.315
+    kit::via1 $x 99.315
+    # the reset switches' rings
+    kit::wire m1 0.36 [expr {$s * 22.285}] 91.115 $x 91.115
+    kit::mcon [expr {$s * 22.285}] 91.115
+    kit::via1 $x 91.115
+    # MDR's ring
+    kit::wire m1 0.36 [expr {$s * 22.485}] 70.5 $x 70.5
+    kit::via1 $x 70.5
+    # the vdd spine from MLR's ring up through the pmos rails
+    set xv [expr {$s * $xvdd}]
+    kit::wire m2 0.3 $xv [cy [col mlr1 0]] $xv 124.6
+    kit::wire m1 0.36 [expr {$s * 15.0}] 97.52 $xv 97.52
+    kit::via1 $xv 97.52
+    kit::wire m1 0.36 [expr {$s * 22.3}] $yvdd $xv $yvdd
+    kit::via1 $xv $yvdd
+}
+# Mn2's and MN5's rings, MDR's rings to the spines
+kit::wire m1 0.3 -29.485 55.0 -31.8 55.0
+kit::mcon -29.485 55.0
+kit::via1 -31.8 55.0
+kit::wire m1 0.3 28.285 49.0 31.8 49.0
+kit::mcon 28.285 49.0
+kit::via1 31.8 49.0
+
+# ---- ports, in the netlist's order: supplies and bias at the bottom edge, vint1 and vint2 at the left and right
+# edges, rst1, rst2, q and qb at the top edge (metal2 and metal3); the probed nets labelled on their tracks
+set ybot -0.17
+set ytop 124.6
+kit::wire m2 0.2 2.32 44.0 2.32 $ybot
+kit::wire m2 0.3 $xvbp 44.0 $xvbp $ybot
+kit::wire m2 0.3 $xvbpc [cy $bbus] $xvbpc $ybot
+kit::via2 -3.0 $yinj
+kit::wire m2 0.2 -3.0 $yinj -3.0 $ybot
+kit::via2 0.0 $yxg
+kit::wire m2 0.2 0.0 $yxg 0.0 $ybot
+set c [col mg1p 1]
+kit::wire m2 0.2 -9.3 [cy $c] -9.3 $ytop
+set c [col mq1p 1]
+kit::wire m2 0.2 5.1 [cy $c] 5.1 $ytop
+set i 0
+foreach {net layer x y} [list vdd m2 [expr {-$xvdd}] 124.45 vss m2 [expr {-$xspine}] 0.0 vr m2 2.32 0.0 \
+        vbp m2 $xvbp 0.0 vbpc m2 $xvbpc 0.0 inj m2 -3.0 0.0 xg m2 0.0 0.0 \
+        rst1 m2 [expr {-$xrst}] 124.45 rst2 m2 $xrst 124.45 vint1 m3 -32.0 $yvint1 vint2 m3 32.0 $yvint2 \
+        q m2 -9.3 124.45 qb m2 5.1 124.45] {
+    kit::pin $net $layer $x $y [incr i]
+}
+foreach {net x} {d1 -15.0 lb -3.0 lock 0.0 t1b -10.0 t2b 8.0} {
+    kit::pin xcmc_$net m3 $x [track $net]
 }
 
-select top cell
-puts "rosc_core: [llength [dict keys $devs]] devices, [dict size $riser] risers, [llength $chans] channels"
-save $top
-writeall force
-gds write $top.gds
+kit::finish rosc_core
 quit -noprompt

@@ -29,7 +29,8 @@ T {to rtrim} 1110 20 0 0 0.2 0.2 {}
 T {unit copy loading node x} 1560 -330 0 0 0.2 0.2 {}
 T {cascode: x at 1.0-1.1 v,
 vds - vdsat 0.13 v at slow} 1560 -230 0 0 0.2 0.2 {}
-T {vgs unit 3/1, same as mn3 and mn4: i_b = vgs1/r;
+T {vgs unit 3/1 in two fingers, same as mn3 and mn4:
+common centroid with them; i_b = vgs1/r;
 vgs1 0.95 v at ff 125 c 1.62 v leaves
 the copy into r 0.67 v} 1560 -120 0 0 0.2 0.2 {}
 T {2 kohm: a zero below the vbp pole
@@ -173,7 +174,7 @@ C {devices/lab_pin.sym} 120 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 -100 0 0 {name=MN1
 W=3
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -11,7 +11,8 @@ T {b*i_b reference, b = 1/24:
 w scales with b} 210 -335 0 0 0.2 0.2 {}
 T {cascode of the reference,
 same scale} 210 -235 0 0 0.2 0.2 {}
-T {vgs unit, same as mn1} 210 10 0 0 0.2 0.2 {}
+T {vgs unit, same as mn1: two fingers,
+common centroid with mn1} 210 10 0 0 0.2 0.2 {}
 T {clamp to the replica:
 trip at b*i_b, n rests
 b*i_b*rl (about 60 mv)
@@ -33,7 +34,8 @@ T {b*i_b reference, b = 1/24:
 w scales with b} 1710 -335 0 0 0.2 0.2 {}
 T {cascode of the reference,
 same scale} 1710 -235 0 0 0.2 0.2 {}
-T {vgs unit, same as mn1} 1710 10 0 0 0.2 0.2 {}
+T {vgs unit, same as mn1: two fingers,
+common centroid with mn1} 1710 10 0 0 0.2 0.2 {}
 T {clamp to the replica:
 trip at b*i_b, n rests
 b*i_b*rl (about 60 mv)
@@ -223,7 +225,7 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 20 0 0 {name=MN3
 W=3
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -375,7 +377,7 @@ C {devices/lab_pin.sym} 1620 -200 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=MN4
 W=3
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
