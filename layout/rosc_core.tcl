@@ -26,17 +26,15 @@ proc size {cell dev} {
     return [list [dict get $d w] [dict get $d l] [dict get $d nf]]
 }
 
-# a transistor finger: NAME of MODEL, W x L, centre at (x, y); gate contacts on top (t), bottom (b) or both;
-# its metal1 is kept as sd(NAME) (diffusion columns left to right) and gt(NAME) (gate strips)
-proc fet {name model w l x y {gates tb} {orient 0} args} {
-    set g [kit::cell $model w $w l $l nf 1 m 1 guard 0 topc [string match *t* $gates] botc [string match *b* $gates] {*}$args]
-    # (x, y) is the centre of the diffusion, wherever the gate contacts put the cell's own centre
+# a transistor finger: NAME of MODEL, W x L, the centre of its diffusion at (x, y); gate contacts on top (t),
+# bottom (b) or both; its metal1 is kept as sd(NAME) (diffusion columns left to right) and gt(NAME) (gate strips)
+proc fet {name model w l x y {gates tb}} {
+    set g [kit::cell $model w $w l $l nf 1 m 1 guard 0 topc [string match *t* $gates] botc [string match *b* $gates]]
     set d {}
     foreach layer {ndiff pdiff} {if {[dict exists $g $layer]} {lappend d {*}[dict get $g $layer]}}
     set dx [expr {([tcl::mathfunc::min {*}[lmap r $d {x1 $r}]] + [tcl::mathfunc::max {*}[lmap r $d {x2 $r}]]) / 2.0}]
     set dy [expr {([tcl::mathfunc::min {*}[lmap r $d {y1 $r}]] + [tcl::mathfunc::max {*}[lmap r $d {y2 $r}]]) / 2.0}]
-    lassign [lrange [kit::turn [list $dx $dy $dx $dy] 0 0 $orient] 0 1] dx dy
-    set p [kit::put $name $g [expr {$x - $dx}] [expr {$y - $dy}] $orient]
+    set p [kit::put $name $g [expr {$x - $dx}] [expr {$y - $dy}]]
     set diff {}
     foreach layer {ndiff pdiff} {if {[dict exists $p $layer]} {lappend diff {*}[dict get $p $layer]}}
     set ::sd($name) {}
@@ -46,7 +44,6 @@ proc fet {name model w l x y {gates tb} {orient 0} args} {
         foreach d $diff {if {[over $r $d]} {set on 1}}
         if {$on} {lappend ::sd($name) $r} else {lappend ::gt($name) $r}
     }
-    if {$orient in {90 270}} {set ::sd($name) [lsort -real -index 1 $::sd($name)]}
 }
 proc over {a b} {
     lassign $a a1 a2 a3 a4
@@ -63,6 +60,48 @@ proc y2 {r} {lindex $r 3}
 # terminals: column i (0 the left) and gate strip i (0 the lowest)
 proc col {name i} {lindex $::sd($name) $i}
 proc gate {name {i 0}} {lindex [lsort -real -index 1 $::gt($name)] $i}
+
+# ---- the plan, bottom to top (um; x = 0 is the axis)
+#    0 .. 43.5   mos capacitors Mcx0..5, three by two
+#   44.4, 45.0   tracks xg and inj (metal3)
+# 45.2 .. 97.6   charging group, rows Bi, M, T at pitch P in one n-well; beside it Mn2, Rs2, Rz (left), MN5, Rs5
+#                (right), the clamps RL with MDR and MLR, the reset switches
+# 98.4 .. 99.7   tracks vint1, vr, vint2 (metal3) under the VGS row
+# 99.2 .. 108.5  VGS row at pitch Q, tracks n1, n2, inj above it, the comparator's nmos row (one ring)
+# 108.4 .. 113.6 the comparator's channel, nine metal3 levels
+# 113.7 .. 123   the comparator's pmos row (one n-well); tracks vbp and vbpc above it
+# beside the VGS row the MIM arrays (x = -+24.7 .. -+32); metal2 spines: vss at x = -+31.8, vdd at -+23.6,
+# rst at -+23.0; ports at the bottom (supplies, bias), the sides (vint1, vint2) and the top (rst, q, qb)
+set P 5.6
+set yBi 53.8
+set yM 71.4
+set yT 89.0
+set c3 79.3
+set c2 80.0
+set c1 80.7
+set Q 2.6
+set yV 101.3
+set yvint1 98.35
+set yvr 99.0
+set yvint2 99.65
+set yss 102.6
+set yn1 103.1
+set yn2 103.75
+set yinj2 104.4
+set yFN 107.6
+set yFP 114.5
+set yvdd 122.885
+set yvbp2 123.5
+set yvbpc2 124.15
+set yxg 44.35
+set yinj 45.0
+set ybot -0.17
+set ytop 124.6
+set xvbp -16.4
+set xvbpc 16.4
+set xrst 23.0
+set xvdd 23.6
+set xspine 31.8
 
 # ---- mos capacitors: Mcx0..5, three by two, each in its own tap ring; gates joined between the rows,
 # diffusions to the ring at the outer edges
@@ -89,17 +128,6 @@ foreach i {0 1 2} {
 # row Bi: dummy Mp2 Mp3 Mp2 Mbc      and integrator 2 is integrator 1 mirrored
 # mirror gates (vbp) face the buses above T and between M and Bi; cascode gates (vbpc) the buses between
 # T and M and below Bi. A pair's side r puts its cascode right of its mirror, l left.
-set P 5.6
-# tracks on metal3 below the VGS row (gates) and above it (drains)
-set yvint1 98.35
-set yvr 99.0
-set yvint2 99.65
-set yn1 103.1
-set yn2 103.75
-set yinj2 104.4
-set yBi 53.8
-set yM 71.4
-set yT 89.0
 lassign [size integ xmp1] mw ml mnf
 lassign [size integ xmp2] kw kl knf
 set mw [expr {double($mw) / $mnf}]
@@ -163,10 +191,7 @@ foreach b [list $tbus $cbus $mbus $bbus] {kit::rect m1 {*}$b}
 tie [col mp3 1] [gate mp3]
 tie [col mbc 1] [gate mbc]
 kit::wire m1 0.3 [cx [gate mbc]] [cy [gate mbc]] [cx [gate mbc]] [cy $bbus]
-# side risers: vbp at x = -14.4 (jumpers on metal3 from the buses), vbpc at x = 14.4
-set xvbp -16.4
-set xvbpc 16.4
-set c3 79.3
+# side risers: vbp at x = -16.4 (jumpers on metal3 from its buses), vbpc at x = 16.4
 foreach y [list [cy $tbus] [cy $mbus]] {
     kit::up 1 3 -6.6 $y
     kit::wire m3 0.34 -6.6 $y $xvbp $y
@@ -197,8 +222,6 @@ foreach c [list [col copytk 1] [col copymk 1]] {foreach dy {-5.0 0 5.0} {kit::vi
 
 # vint1 and vint2 cross between T and M: vint1 on metal3 at c1 from A above (x = -3.28) to A below (x = 3.28,
 # up at 3.78), vint2 its mirror image at c2; both leave upward from row T's drains
-set c1 80.7
-set c2 80.0
 set yt [expr {$yT - 7.3}]
 set ym [expr {$yM + 7.3}]
 foreach net {vint1 vint2} s {1 -1} yc [list $c1 $c2] t [list [col int1tk 1] [col int2tk 0]] m [list [col int1mk 0] [col int2mk 1]] {
@@ -237,7 +260,6 @@ foreach s {-1 1} yc [list [expr {$yT + 2.0}] [expr {$yT - 2.0}]] {
 }
 
 # inj: the Mp2 cascodes' drains, joined on metal3 below row Bi, up to the VGS row at x = -5.0
-set yinj 45.0
 foreach c [list [col mp2lk 1] [col mp2rk 0]] {
     kit::via1 [cx $c] [expr {$yBi - 7.3}]
     kit::wire m2 0.2 [cx $c] [expr {$yBi - 7.3}] [cx $c] $yinj
@@ -250,17 +272,14 @@ kit::via2 -5.0 $yinj2
 
 # ---- VGS row (nmos): MN3 MN1 MN4 MN4 MN1 MN3 between dummies, one finger a unit, gates down to the tracks
 # vint1, vint2, vr; drains up to n1, n2, inj; sources up to the vss rail
-set Q 2.6
-set yV 101.3
 lassign [size cmc xmn3] vw vl vnf
 set vw [expr {double($vw) / $vnf}]
 set vgs {dvl -9.1 mn3a -6.5 mn1a -3.9 mn4a -1.3 mn4b 1.3 mn1b 3.9 mn3b 6.5 dvr 9.1}
 foreach {name x} $vgs {fet $name nfet_01v8 $vw $vl $x $yV b}
 kit::ring p -16.0 99.4 16.0 108.35
-set yss 102.6
 kit::wire m1 0.36 -16.085 $yss 16.085 $yss
 foreach x {-16.085 16.085} {kit::mcon $x $yss}
-# drain: the column nearer the axis
+# sources: the column away from the axis, up to the rail
 foreach {name x} $vgs {
     set i [expr {$x < 0 ? 0 : 1}]
     set s [col $name $i]
@@ -291,9 +310,6 @@ kit::wire m3 0.34 -5.0 $yinj2 3.255 $yinj2
 
 # ---- comparator: nmos row (top-aligned at yFN) over the vss rail, pmos row (bottom-aligned at yFP) in its
 # own n-well, and between them a channel of metal3 tracks; each logic column is a pmos over an nmos with one gate
-set yFN 107.6
-set yFP 114.5
-set yvdd 122.885
 proc nrow {name dev x gates} {
     lassign [size cmc $dev] w l
     fet $name [expr {[string match *lvt* [model $dev]] ? "nfet_01v8_lvt" : "nfet_01v8"}] $w $l $x [expr {$::yFN - $w / 2.0}] $gates
@@ -368,8 +384,6 @@ foreach {name x g pn nn} $logic {
 
 # front end, side 1 at x < 0 and side 2 its mirror image: MD1 under the n1 track's end, MRC1 and MR1 over it,
 # ML1 outermost; d1 and d2 on the channel's first level, vbp and vbpc on metal3 above the pmos row
-set yvbp2 123.5
-set yvbpc2 124.15
 foreach k {1 2} s {-1 1} {
     nrow md$k xmd$k [expr {$s * 13.5}] b
     prow mrc$k xmrc$k [expr {$s * 13.6}] t
@@ -434,9 +448,6 @@ dict for {net xs} $reach {
 
 # ---- beside the blocks: side 1 at x < 0, side 2 its mirror image
 # clamp resistors RL along y at x = -+18, n at the top on its track, vdet at the bottom by MDR and MLR
-set xspine 31.8
-set xvdd 23.6
-set xrst 23.0
 lassign [size cmc xrl1] rw rl
 set rg [kit::cell res_high_po_0p35 w $rw l $rl nx 1 m 1 guard 0]
 foreach k {1 2} s {-1 1} {
@@ -532,7 +543,6 @@ foreach k {1 2} s {-1 1} {
 }
 
 # bias: Mn2 with Rs2 and Rz on the left, MN5 with Rs5 on the right; xg on metal3 below the pmos block
-set yxg 44.35
 lassign [size bias xmn2] w l
 fet mn2 nfet_01v8 $w $l -28.0 50.5 t
 kit::ring p -29.4 45.6 -26.6 55.6
@@ -605,8 +615,6 @@ kit::via1 31.8 49.0
 
 # ---- ports, in the netlist's order: supplies and bias at the bottom edge, vint1 and vint2 at the left and right
 # edges, rst1, rst2, q and qb at the top edge (metal2 and metal3); the probed nets labelled on their tracks
-set ybot -0.17
-set ytop 124.6
 kit::wire m2 0.2 2.32 44.0 2.32 $ybot
 kit::wire m2 0.3 $xvbp 44.0 $xvbp $ybot
 kit::wire m2 0.3 $xvbpc [cy $bbus] $xvbpc $ybot
