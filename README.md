@@ -91,9 +91,10 @@ of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
 ![rosc_core layout](doc/rosc_core.png)
 
-rosc_core as drawn by `make layout` and pictured by `make layout_png`: 35993 um^2 and 921 fF of extracted wiring
-(signoff run signoff/rosc_core.toml). The comparator is one cluster of its own pmos and nmos groups beside the VGS
-group, with its clamp resistors over it, so that its high-impedance nodes stay off the shared channel.
+rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 618 fF of extracted wiring
+(signoff run signoff/rosc_core.toml). From the bottom: the MOS capacitors, the charging group (integrator 1's source,
+the copy into R and integrator 2's source crossed between two rows, so that each has its centroid on the axis),
+the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM array at its own edge.
 
 ## Use
 
@@ -153,7 +154,7 @@ the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit 
 | xschem/CELL.sch | the seven leaf cells: bias, startup, integ, cmc and outbuf drawn with wires; rtrim and ctrim, the regular arrays, typed out |
 | xschem/rtrim.py, ctrim.py | the scripts that type out the two arrays, with their writer arrays.py; edit a script and rerun it, not its .sch |
 | spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
-| layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; png.py for its picture |
+| layout/ | rosc_core.tcl, the Magic script that draws rosc_core by hand (its rows, coordinates and wires written out, sizes read from the netlists that xschem writes); kit.tcl, the kit's device and via calls; png.py for its picture |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | ready.sv, the ready logic |
 | flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |

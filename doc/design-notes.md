@@ -253,22 +253,102 @@ signoff/retrim_clock.toml osc --corner typical --samples 0`, with other runs goi
 ![rosc_core layout](rosc_core.png)
 
 rosc_core as drawn by `make layout` (magic -dnull -noconsole -rcfile
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl) and pictured by `make layout_png` (klayout
--zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=doc/rosc_core.png). The script reads the devices,
-sizes and connections from build/xschem/{bias,integ,cmc}.spice and spice/rosc_core.spice; the kit's generators draw
-one finger a cell. Bottom to top: the device row (bias nmos, MOS capacitors, then the comparator as one cluster of
-its own pmos and nmos groups: logic pmos, logic nmos, detector loads with the first inverters' pmos, detectors
-with the first inverters' nmos, the references; then the VGS group MN3 MN1 MN4 between dummies and the reset
-switches), one shared channel, the pmos row facing down into it (bias, the charging group over the VGS group), the
-four resistors lying along x, each centred over the rest of its nets (the clamps over the comparator), a second
-channel, and the 48 + 48 MIM units in columns ABBA... inside a ring of dummies tied to vss. The comparator's nets
-thus reach the channel from one side only, on its lowest tracks, and never cross it (doc/attempts/core-6). The charging group
-holds Mp1m/Mp1c and both integrators' MP1/MP2 as mirror-cascode unit pairs in the order ABC CBA ABC CBA, the pairs
-of the second half turned round, with a dummy at each end. Each group has its own tap ring. Every net has one m3
-track a channel (nets that do not overlap share a track), m2 stubs from the terminals, and an m4 riser where it
-reaches both channels. The VGS devices have one finger each, so their group is MN3 MN1 MN4: the pair's centroid
-is MN1's, and a linear gradient cancels in the period (one half with MN3, the other with MN4) but not in the duty;
-a full common centroid needs two units of each (nf = 2 in the schematics), which the script then interleaves.
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rosc_core.tcl, run in build/layout) and pictured by `make
+layout_png` (klayout -zz -r layout/png.py -rd gds=build/layout/rosc_core.gds -rd png=doc/rosc_core.png). The script
+is the block's plan: the rows' and tracks' coordinates stand at its top, each finger is placed by name at given
+coordinates (the centre of its diffusion), and the wires follow as given paths in the order that the matching
+needs. It reads only sizes (W, L, nf and the model) from build/xschem/{bias,integ,cmc}.spice; the kit's device and
+via calls are in layout/kit.tcl. x = 0 is the axis, and integrator 2 is integrator 1 mirrored about it. Bottom to
+top:
+
+- the six 20/20 MOS capacitors Mcx0..5, three by two, each in its own tap ring, their gates joined between the rows (cx);
+- the charging group in one n-well, mirror-cascode pairs (a 15/3 finger beside its 15/0.5 cascode) at a pitch of
+  5.6 um in three rows: T = dummy A B C dummy, M = dummy C B A dummy, Bi = dummy Mp2 Mp3 Mp2 Mbc, where A is
+  integrator 1's MP1/MP2, B the copy into R (Mp1m/Mp1c) and C integrator 2's. A and C cross between T and M, so
+  that both sources and the copy have their centroid on the axis in x and y, and A is C mirrored. vbp runs on
+  metal1 above T and between M and Bi, vbpc between T and M and below Bi; each device's two fingers share their
+  cascode node as in the netlist;
+- beside it Mn2 with Rs2 and Rz (left), MN5 with Rs5 (right), the clamps RL1 and RL2 along y with n at their top
+  and MDR and MLR at their vdet end, and each reset switch (two fingers) right under its vint track;
+- the tracks vint1, vr and vint2 (metal3), the VGS row MN3 MN1 MN4 MN4 MN1 MN3 between dummies (one finger a unit:
+  MN1, MN3 and MN4 have nf = 2 in the schematics), and the tracks n1, n2 and inj over it;
+- the comparator: its nmos row in the VGS row's ring, a channel of nine metal3 levels (an nmos-only net below a
+  pmos-only one wherever both meet a column), and its pmos row in its own n-well with vbp and vbpc over it. MD1
+  sits under the end of the n1 track with MRC1 over it and ML1 outermost; the logic is fourteen columns of a pmos
+  over an nmos with one gate, from MI1 (t1b) on the left to MI2 (t2b) on the right;
+- each integrator's 24 MIM units, 4 by 6 on one vss bottom plate, at its own edge beside the VGS row, their top
+  plates joined on metal4 over the array.
+
+Ports sit on the edges on metal2 or metal3: vdd, rst1, rst2, q and qb at the top, vint1 and vint2 at the left and
+right, vss, vr, vbp, vbpc, inj and xg at the bottom. Metal4 is used only on the MIM arrays (and their short exits to
+the vint tracks), metal5 not at all. The supplies run on metal2 spines: vss at the edges, vdd beside the comparator.
+
+### Core redrawn
+
+Before: the netlist-driven placer and channel router (commit ae9f290); after: the hand-drawn script above. Wiring
+from `signoff run signoff/rosc_core.toml` (extraction with capacitance in
+build/signoff/rosc_core/netlists/rosc_core.spice; each capacitor counted on each net it touches, the total once);
+tau from `signoff sim signoff/retrim_clock.toml cmc --corner typical --samples 0 --out build/cmc-run`, power from
+the same with power (--out build/power-run), f and duty from the same with osc (--out build/osc-run), all at
+typical (tt, 1.8 V, 27 C) on the drawn core, mid codes.
+
+| figure | before | after | budget |
+|---|---|---|---|
+| rosc_core.area_um2 | 35993 | 8097 | about 12 000 |
+| rosc_core.wiring_fF (all nets) | 921.1 | 618.1 | |
+| vint1 / vint2, fF | 50.8 / 40.1 | 26.7 / 25.7 | <= 20 each, within 2 of each other |
+| n1 / n2, fF | 17.1 / 17.5 | 7.3 / 6.6 | <= 10 |
+| d1 / d2, fF | 10.5 / 11.2 | 6.2 / 6.3 | <= 10 |
+| t1b / t2b, fF | 24.1 / 31.1 | 4.5 / 6.0 | <= 10 |
+| vr / vbp / vbpc, fF | 20.3 / 126.8 / 67.2 | 20.7 / 84.0 / 40.8 | |
+| inj / cx / q, fF | 57.9 / 75.0 / 25.5 | 28.1 / 77.2 / 10.4 | |
+| tau, ns (tau1 / tau2) | 3.00 (2.92 / 3.08) | 2.33 (2.32 / 2.33) | 1.5 |
+| power, uW | 506.6 | 506.1 | 450 |
+| osc f, MHz (duty %) | 31.94 (50.59) | 34.38 (50.44) | 31.04 to 32.96 |
+| core_duty at typical / slow / fast, % | 50.58 (the run's figure) | 50.40 / 50.32 / 50.47 | 45 to 55 |
+
+The same run passes DRC (KLayout's deck and Magic's full rules), LVS (13 ports) and the fault vgs_length
+(tests/faults/vgs_length.patch now draws the finger of MN4 right of the axis 0.2 um longer; LVS refuses it, the
+finger no longer merging with its sibling: 23 nfets against 22): SIGNOFF PASS in 67 s on two cores.
+
+**vint carries 26.7 and 25.7 fF against the 20 fF budget** (equal within 1 fF). Taking parts out of a copy of the
+script and extracting again (Magic, capacitance only) shows where it goes on each side: the MIM array 7.6 fF, of
+which 5.6 fF is its metal4 links over its own vss plate; the crossing to the lower charging unit with that unit's
+drain column 5.5 fF; the reset switch 2.4 fF; the rest (the upper unit's drain column, the track to the far MN3
+finger and the port stub) about 11 fF. A comb-shaped bottom plate with slots under the links saved 1.4 fF but broke
+capm.11 (1.34 um from a MIM unit to other metal3, which the comb's other fingers are); cutting the via coverage of
+the cascodes' vc columns saved 0.4 fF. Open: the links and the lower unit's branch are where the rest would come
+from.
+
+**The frequency at mid codes rose from 31.94 to 34.38 MHz** (osc, typical), above the osc row's 31.04 to 32.96 MHz:
+vint1 and vint2 lost 24 and 14 fF of fixed charge and tau 0.67 ns. The trim constants and mid-code centring were
+fitted on the old drawing; they are refitted (make trimfit, make model-records, and R's LSB or the base if mid code
+is to stay at 32 MHz) when the redrawn core enters the models configuration, which this change does not touch.
+
+**tau fell to 2.33 ns, not to 1.5, and power stayed at 506 uW.** The comparator's nodes now carry 4 to 7 fF each, so
+the delay left is the front end's own gain at the trip (signoff/pending, tau); power is the bias and comparator
+currents, which the wiring hardly moves.
+
+Failures met while drawing:
+
+- kit::cell read every cell's rectangles in 5 nm units, but Magic writes a cell whose sizes are all on the 10 nm
+  grid without a magscale line (10 nm units): the 1.5/1 VGS finger came back at half its size and the wires missed
+  it. Fix: kit::cell reads the cell's own magscale.
+- A generated cell's origin is the centre of its bounding box, which moves with its gate contacts (0.18 um for a
+  15 um finger with a contact on one end only): the vbp bus above row T ran over the cascodes' drain columns and
+  shorted vbp to vint. Fix: the script places every finger by the centre of its diffusion.
+- The two fingers of an nf = 2 mirror and its cascode each had their own cascode node, so LVS saw 26 pfets against
+  18. Fix: each device's two vc nodes joined (the copy on metal2, Mp2 on metal3, A and C crossing).
+- Tcl's 3 / 2 is 1: the VGS fingers came out 1 um wide. Fix: sizes divided as doubles.
+- The vint tracks ran 0.8 um from the MIM units (capm.11 asks 1.34 um from other metal3). Fix: the arrays moved up.
+- A via centred on the middle of a 5 nm step left a 5 nm sliver (via1 width). Fix: kit's contacts and vias round
+  their centres to the grid first.
+- MDR's and the reset switches' rings reached vss only through the substrate, which signoff's LVS refuses. Fix:
+  metal straps from each ring to the vss spine.
+
+### The netlist-driven drawing before it
+
+These notes concern the placer and channel router that drew the core up to commit ae9f290.
 
 **Records.** `signoff run signoff/rosc_core.toml` (45 s in all, 2 heavy jobs at most on the machine): Magic draws
 it in 1.5 s (`make -B build/layout/rosc_core.gds`), KLayout's deck on one thread 4.8 s and Magic's full rules 2.2 s
