@@ -70,8 +70,9 @@ proc gate {name {i 0}} {lindex [lsort -real -index 1 $::gt($name)] $i}
 # 99.2 .. 108.5  VGS row at pitch Q, tracks n1, n2, inj above it, the comparator's nmos row (one ring)
 # 108.4 .. 113.6 the comparator's channel, nine metal3 levels
 # 113.7 .. 123   the comparator's pmos row (one n-well); tracks vbp and vbpc above it
-# beside the VGS row the MIM arrays (x = -+24.7 .. -+32); metal2 spines: vss at x = -+31.8, vdd at -+23.6,
-# rst at -+23.0; ports at the bottom (supplies, bias), the sides (vint1, vint2) and the top (rst, q, qb)
+# beside the VGS row's ends the MIM arrays (units at x = -+20.1 .. -+26.7, plates out to -+32); metal2 spines: vss
+# at x = -+31.8, vdd at -+23.6, rst at -+23.0; ports at the bottom (supplies, bias), the sides (vint1, vint2) and
+# the top (vdd, rst, q, qb)
 set P 5.6
 set yBi 53.8
 set yM 71.4
@@ -531,10 +532,10 @@ foreach k {1 2} s {-1 1} {
 lassign [size integ xc1] cw cl
 foreach k {1 2} s {-1 1} {
     set xs {}
-    foreach j {0 1 2 3} {lappend xs [expr {$s * (30.9 - 1.84 * $j)}]}
+    foreach j {0 1 2 3} {lappend xs [expr {$s * (26.15 - 1.84 * $j)}]}
     set ys {}
     foreach i {0 1 2 3 4 5} {lappend ys [expr {101.75 + 1.84 * $i}]}
-    kit::rect m3 [expr {min($s * 32.0, $s * 24.68)}] 101.05 [expr {max($s * 32.0, $s * 24.68)}] 111.65
+    kit::rect m3 [expr {min($s * 32.0, $s * 19.99)}] 101.05 [expr {max($s * 32.0, $s * 19.99)}] 111.65
     foreach x $xs {foreach y $ys {kit::mim $x $y $cw $cl}}
     foreach y $ys {kit::wire m4 0.3 [lindex $xs 0] $y [lindex $xs end] $y}
     kit::wire m4 0.3 [lindex $xs end] [set yvint$k] [lindex $xs end] [lindex $ys end]
