@@ -276,8 +276,9 @@ top:
   pmos-only one wherever both meet a column), and its pmos row in its own n-well with vbp and vbpc over it. MD1
   sits under the end of the n1 track with MRC1 over it and ML1 outermost; the logic is fourteen columns of a pmos
   over an nmos with one gate, from MI1 (t1b) on the left to MI2 (t2b) on the right;
-- each integrator's 24 MIM units, 4 by 6 on one vss bottom plate, at its own edge beside the VGS row, their top
-  plates joined on metal4 over the array.
+- each integrator's 24 MIM units, 4 by 6 on one vss bottom plate, beside its own end of the VGS row (MN3's or
+  MN4's side) and over its reset switch's riser, their top plates joined on metal4 over the array; the plate
+  reaches out to the vss spine at the edge.
 
 Ports sit on the edges on metal2 or metal3: vdd, rst1, rst2, q and qb at the top, vint1 and vint2 at the left and
 right, vss, vr, vbp, vbpc, inj and xg at the bottom. Metal4 is used only on the MIM arrays (and their short exits to
@@ -295,23 +296,23 @@ typical (tt, 1.8 V, 27 C) on the drawn core, mid codes.
 | figure | before | after | budget |
 |---|---|---|---|
 | rosc_core.area_um2 | 35993 | 8097 | about 12 000 |
-| rosc_core.wiring_fF (all nets) | 921.1 | 618.1 | |
-| vint1 / vint2, fF | 50.8 / 40.1 | 26.7 / 25.7 | <= 20 each, within 2 of each other |
-| n1 / n2, fF | 17.1 / 17.5 | 7.3 / 6.6 | <= 10 |
-| d1 / d2, fF | 10.5 / 11.2 | 6.2 / 6.3 | <= 10 |
+| rosc_core.wiring_fF (all nets) | 921.1 | 621.5 | |
+| vint1 / vint2, fF | 50.8 / 40.1 | 26.7 / 25.8 | <= 20 each, within 2 of each other |
+| n1 / n2, fF | 17.1 / 17.5 | 7.4 / 6.7 | <= 10 |
+| d1 / d2, fF | 10.5 / 11.2 | 6.3 / 6.3 | <= 10 |
 | t1b / t2b, fF | 24.1 / 31.1 | 4.5 / 6.0 | <= 10 |
-| vr / vbp / vbpc, fF | 20.3 / 126.8 / 67.2 | 20.7 / 84.0 / 40.8 | |
+| vr / vbp / vbpc, fF | 20.3 / 126.8 / 67.2 | 20.7 / 84.1 / 40.9 | |
 | inj / cx / q, fF | 57.9 / 75.0 / 25.5 | 28.1 / 77.2 / 10.4 | |
-| tau, ns (tau1 / tau2) | 3.00 (2.92 / 3.08) | 2.33 (2.32 / 2.33) | 1.5 |
-| power, uW | 506.6 | 506.1 | 450 |
-| osc f, MHz (duty %) | 31.94 (50.59) | 34.38 (50.44) | 31.04 to 32.96 |
-| core_duty at typical / slow / fast, % | 50.58 (the run's figure) | 50.40 / 50.32 / 50.47 | 45 to 55 |
+| tau, ns (tau1 / tau2) | 3.00 (2.92 / 3.08) | 2.34 (2.34 / 2.34) | 1.5 |
+| power, uW | 506.6 | 506.3 | 450 |
+| osc f, MHz (duty %) | 31.94 (50.59) | 34.36 (50.44) | 31.04 to 32.96 |
+| core_duty at typical / slow / fast, % | 50.58 (the run's figure) | 50.43 / 50.28 / 50.48 | 45 to 55 |
 
 The same run passes DRC (KLayout's deck and Magic's full rules), LVS (13 ports) and the fault vgs_length
 (tests/faults/vgs_length.patch now draws the finger of MN4 right of the axis 0.2 um longer; LVS refuses it, the
-finger no longer merging with its sibling: 23 nfets against 22): SIGNOFF PASS in 67 s on two cores.
+finger no longer merging with its sibling: 23 nfets against 22): SIGNOFF PASS in about 70 s on two cores.
 
-**vint carries 26.7 and 25.7 fF against the 20 fF budget** (equal within 1 fF). Taking parts out of a copy of the
+**vint carries 26.7 and 25.8 fF against the 20 fF budget** (equal within 1 fF). Taking parts out of a copy of the
 script and extracting again (Magic, capacitance only) shows where it goes on each side: the MIM array 7.6 fF, of
 which 5.6 fF is its metal4 links over its own vss plate; the crossing to the lower charging unit with that unit's
 drain column 5.5 fF; the reset switch 2.4 fF; the rest (the upper unit's drain column, the track to the far MN3
@@ -320,12 +321,12 @@ capm.11 (1.34 um from a MIM unit to other metal3, which the comb's other fingers
 the cascodes' vc columns saved 0.4 fF. Open: the links and the lower unit's branch are where the rest would come
 from.
 
-**The frequency at mid codes rose from 31.94 to 34.38 MHz** (osc, typical), above the osc row's 31.04 to 32.96 MHz:
-vint1 and vint2 lost 24 and 14 fF of fixed charge and tau 0.67 ns. The trim constants and mid-code centring were
+**The frequency at mid codes rose from 31.94 to 34.36 MHz** (osc, typical), above the osc row's 31.04 to 32.96 MHz:
+vint1 and vint2 lost 24 and 14 fF of fixed charge and tau 0.66 ns. The trim constants and mid-code centring were
 fitted on the old drawing; they are refitted (make trimfit, make model-records, and R's LSB or the base if mid code
 is to stay at 32 MHz) when the redrawn core enters the models configuration, which this change does not touch.
 
-**tau fell to 2.33 ns, not to 1.5, and power stayed at 506 uW.** The comparator's nodes now carry 4 to 7 fF each, so
+**tau fell to 2.34 ns, not to 1.5, and power stayed at 506 uW.** The comparator's nodes now carry 4 to 7 fF each, so
 the delay left is the front end's own gain at the trip (signoff/pending, tau); power is the bias and comparator
 currents, which the wiring hardly moves.
 
