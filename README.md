@@ -91,7 +91,7 @@ of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
 ![rosc_core layout](doc/rosc_core.png)
 
-rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 618 fF of extracted wiring
+rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 622 fF of extracted wiring
 (signoff run signoff/rosc_core.toml). From the bottom: the MOS capacitors, the charging group (integrator 1's source,
 the copy into R and integrator 2's source crossed between two rows, so that each has its centroid on the axis),
 the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM array at its own edge.
