@@ -44,7 +44,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core
+DRAWN := rosc_core ctrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
@@ -56,6 +56,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@if grep -q '^Error\|illegal' $(BUILD)/layout/$*.log || [ ! -s $@ ]; then grep '^Error\|illegal' $(BUILD)/layout/$*.log; echo "magic drew no $* (see $(BUILD)/layout/$*.log)"; rm -f $@; exit 1; fi
 
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
+$(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout

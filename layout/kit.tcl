@@ -151,11 +151,18 @@ proc kit::centre {r} {
 }
 
 # a MIM unit of w by l um centred on (x, y): its bottom plate is the metal3 under it, its top plate the metal4
-# over the contact (the kit's generator draws no plate under 2 um)
-proc kit::mim {x y w l} {
+# over the contact (the kit's generator draws no plate under 2 um); contact, if given, is the side of one square
+# contact and its metal4 pad, in place of the contact 0.2 inside the capm
+proc kit::mim {x y w l {contact 0}} {
     set hx [expr {$w / 2.0}]
     set hy [expr {$l / 2.0}]
     rect mimcap [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    if {$contact > 0} {
+        set c [expr {$contact / 2.0}]
+        rect mimcapcontact [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        rect m4 [expr {$x - $c - 0.005}] [expr {$y - $c - 0.005}] [expr {$x + $c + 0.005}] [expr {$y + $c + 0.005}]
+        return
+    }
     rect mimcapcontact [expr {$x - $hx + 0.2}] [expr {$y - $hy + 0.2}] [expr {$x + $hx - 0.2}] [expr {$y + $hy - 0.2}]
     rect m4 [expr {$x - $hx + 0.195}] [expr {$y - $hy + 0.195}] [expr {$x + $hx - 0.195}] [expr {$y + $hy - 0.195}]
 }

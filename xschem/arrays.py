@@ -112,14 +112,13 @@ class Schematic:
         self.label(top, x, y - 30)
         self.label(bottom, x, y + 30)
 
-    def wire_load(self, name, plus, minus, value, detail=""):
-        """plain capacitor for an estimated wire load; detail is appended to the text as written"""
-        reason = "estimated wire load" + detail
+    def diode(self, name, anode, cathode, area, perim, reason=""):
+        """kit junction diode sky130_fd_pr__diode_pw2nd_05v5 (anode the p substrate); area um2, perim um"""
         x, y = self.place(reason, 70)
-        self.instance("devices/capa.sym", name, x, y,
-                      ["m=1", f"value={value}", "footprint=1206", "device=\"ceramic capacitor\""])
-        self.label(plus, x, y - 30)
-        self.label(minus, x, y + 30)
+        self.instance("sky130_fd_pr/diode.sym", name, x, y,
+                      ["model=diode_pw2nd_05v5", f"area={number(area)}", f"perim={number(perim)}", "spiceprefix=X"])
+        self.label(anode, x, y + 30)
+        self.label(cathode, x, y - 30)
 
     def write(self, path):
         with open(path, "w") as file:

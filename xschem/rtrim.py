@@ -33,7 +33,6 @@ s = Schematic("rtrim", columns=2, height=240)
 s.ports(("iopin", "vr"), ("iopin", "vss"), ("iopin", "vdd"), *[("ipin", f"tc{bit}") for bit in range(BITS)])
 
 # no base: the whole of r is swapped, the widest tc span that the two resistors give (about 380 ppm/K)
-s.wire_load("cwr", "vr", "vss", "4f")
 
 for bit in range(BITS):
     resistance = LSB_RESISTANCE * 2 ** bit
