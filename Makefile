@@ -44,7 +44,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core startup outbuf
+DRAWN := rosc_core startup outbuf ctrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
@@ -57,9 +57,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 
-# startup and outbuf are drawn from their own schematics, which LVS takes from build/xschem
+# the leaves drawn from their own schematics, which LVS takes from build/xschem
 $(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
 $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
+$(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
