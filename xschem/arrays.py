@@ -97,9 +97,12 @@ class Schematic:
     def resistor(self, model, name, plus, minus, body, reason, **size):
         """res_high_po* (body on the substrate net) or res_generic_po (body None); size holds W and/or L in um"""
         x, y = self.place(reason, 130)
+        r = size.pop("r", None)
+        # the kit symbol passes W, L and m only: the model's r rides after m
+        mult = f"mult=\"1 r='{r}'\"" if r is not None else "mult=1"
         self.instance(f"sky130_fd_pr/{model}.sym", name, x, y,
                       [f"{key}={number(value)}" for key, value in size.items()]
-                      + [f"model={model}", "spiceprefix=X", "mult=1"])
+                      + [f"model={model}", "spiceprefix=X", mult])
         self.label(plus, x, y - 30)
         self.label(minus, x, y + 30)
         if body is not None:
