@@ -44,7 +44,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core ctrim
+DRAWN := rosc_core ctrim rtrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
@@ -57,13 +57,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 $(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
+$(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
 	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
 
-layout_png: $(BUILD)/layout/rosc_core.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
+layout_png: $(LAYOUTS)
+	for cell in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$$cell.png; done
 
 test:
 	$(PYTHON) -m pytest -q tests
