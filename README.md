@@ -39,7 +39,9 @@ as the kit's cell transistor netlists.
 
 rosc_core (bias, comparator, both integrators) is drawn (layout/rosc_core.tcl) and every row below simulates its
 extraction (capacitance only); the trim arrays, start-up and output stage are schematics with junction areas and
-estimated wire loads. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
+estimated wire loads. The trim arrays have since been drawn (layout/ctrim.tcl, layout/rtrim.tcl, each with its own
+configuration, doc/design-notes.md, Drawn arrays) and their schematics lost their wire loads; the table below
+predates that. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
 clone) at the corner named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and
 fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 

@@ -383,19 +383,18 @@ come from a scratch configuration under build/ whose corners are those of the ju
 ss with R and C high, fast is ff with R and C low), named "scratch" below.
 
 **Frequency trim.** Bits 0 to 4 are 2^k series pairs of the 1x1 um unit, whose switch shorts the lower units
-(step C/2 a pair); bits 5 to 9 are 2^(k-1) units in parallel. Each switch is as wide as brings its bit's off residual
-(drain junctions, overlap and the bit's met3 plate) to 5 % of the bit's step, so that every bit weighs alike; that
-puts R_on*C at 15 to 100 ps at tt, and the charge outside the MIM at code 0 at about a third of C(0) (before: 45 %).
-The wire loads are estimated from the unit cell as it would be drawn: units on a 1.84 um pitch (1 um capm plus the
-0.84 um capm.2a spacing) over one met3 bottom plate a bit, enclosed by 0.14 um, at the kit's 12.37 aF/um^2 and
-40.99 aF/um of met3 to substrate, a 3 um strap of 0.15 fF to each switch, and 3 fF of met4 from the array to integ.
-Over the judged corners n0 runs 224 to 289 LSBs (scratch, ctrim bench), against 224 to 328 before; C(512) is
-956.7 fF at typical, 1.9 % more than before, and R is 1.9 % lower to match (31.98 MHz at mid codes, `signoff sim
-signoff/retrim_clock.toml osc --corner typical --samples 0`).
+(step C/2 a pair); bits 5 to 9 are 2^(k-1) units in parallel. Until the array was drawn, each switch was as wide as
+brought its bit's off residual (drain junctions, overlap and an estimated met3 plate) to 5 % of the bit's step; that
+put R_on*C at 15 to 100 ps at tt, and the charge outside the MIM at code 0 at about a third of C(0) (before: 45 %).
+Over the judged corners n0 ran 224 to 289 LSBs (scratch, ctrim bench), against 224 to 328 before; C(512) was
+956.7 fF at typical, 1.9 % more than before, and R 1.9 % lower to match (31.98 MHz at mid codes, `signoff sim
+signoff/retrim_clock.toml osc --corner typical --samples 0`). The drawn array and its switches since: Drawn arrays,
+below.
 
 **Resistor trim.** R has no base: the whole of it is swapped between res_high_po and res_generic_po in five binary
-segment pairs of 757 Ohm a step, the widest TC span that the two resistors give. R at mid code is 23.53 kOhm at tt,
-27 C. The switches (72 um, 96 um for bit 4) take 0.28 % of R at tt, 27 C, 1.8 V and 0.42 % at ss, 125 C, 1.62 V. A
+segment pairs, the widest TC span that the two resistors give. The figures of this paragraph are those of the first
+cut (757 Ohm a step, R at mid code 23.53 kOhm at tt, 27 C); the LSB is 670 Ohm since the core's redraw, and the
+pieces and their heads are in Drawn arrays, below. The switches (72 um, 96 um for bit 4) take 0.28 % of R at tt, 27 C, 1.8 V and 0.42 % at ss, 125 C, 1.62 V. A
 tc step moves R at 27 C by 0.043 % with R high and 0.078 % with R low, and by nothing at typical R (a resistor-trim
 deck with 41 uA into vr, every code). The procedure's codes at the judged corners run from 6 to 29 and at the fit
 corners from 5 to 28, inside 0..31 with two codes to spare at the top.
@@ -477,6 +476,137 @@ The procedure's slopes, each the mean of two fit corners, leave about 0.17 % at 
 
 **The resistor-trim switches took 0.51 % of R at ss, 125 C, 1.62 V.** The switches are 20 % wider (72 um, bit 4
 96 um): 0.42 %.
+
+### Drawn arrays
+
+![ctrim layout](ctrim.png)
+
+![rtrim layout](rtrim.png)
+
+ctrim and rtrim are drawn by layout/ctrim.tcl and layout/rtrim.tcl (`make netlist layout`) and signed off on their
+own configurations, `signoff run signoff/ctrim.toml` and `signoff run signoff/rtrim.toml`: SIGNOFF PASS for both
+(DRC in both decks, LVS, extraction and the row). Corners there: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+R and C high), fast (ff, 1.98 V, 125 C, R and C low). "Before" below is the previous schematic of each array, with
+its estimated wire loads, netlisted into build/xschem and run by the same deck with `--schematic`; "after" is the
+signoff run on the extraction. Both schematics lost their wire loads; the diodes are kit diode_pw2nd_05v5 of
+0.45 x 0.45 um, anode on vss, one on each code input.
+
+**ctrim.** Every bit sits on one met3 plate of its own, in columns of 16 units from bit 9 (16 columns) at the left to
+bit 0 at the right; a pair bit has its upper units (top plate on vint) under its lower ones (top plate on vss), and
+bits 2, 1 and 0 stand under dummy units on the ring's plate. A ring of dummy units surrounds the array. vint's m4
+straps run down each column to a bus over the bottom ring and leave by an m4 strap between bits 9 and 8 at the
+bottom edge; along that edge stand the ten switches and the antenna diodes, each switch under its bit, its drain
+on an m2 strap under the ring to a via2 tab of the plate. Between two bits' plates runs a 0.3 um met3 shield, vint
+and vss in turn, so that each bit has one side edge on vint (which adds to its step) and one on vss (which adds to
+its residual); an m2 vss shield carries the same gap down between the bits' straps and switches. A unit is the
+kit's 1x1 um capm with one contact under a 0.33 um m4 pad. 3918 um^2 (ctrim.area_um2), against the 2500 aimed at:
+the nine shields cost 1.5 um of width each, and bits 2 to 0 leave 34 dummy units above them.
+
+The row is ctrim_dnl (benches/ctrim_array.sp): the charge that vint takes over a 0 to 0.7 V ramp of 10 ns from
+reset, at each of the 1024 codes, C = Q / 0.7 V; the figure is the largest step error against the mean step, in
+LSBs, at most 0.5. The deck also prints the smallest step and each bit's share, its ideal step (one lone unit's C,
+halved a pair) over its measured step, less one; equal shares are binary weights.
+
+| corner | dnl LSB (code) | smallest step LSB | C(0) fF | C(512) fF | LSB fF | C(0)/LSB | shares bits 0 .. 9, % |
+|---|---|---|---|---|---|---|---|
+| typical, before | 0.310 (512) | 0.918 | 108.8 | 753.7 | 1.259 | 86 | 14.4 8.7 5.5 5.2 5.2 5.2 5.0 5.0 5.0 5.0 |
+| typical, after | 0.156 (256) | 0.879 | 163.0 | 857.5 | 1.356 | 120 | 10.7 -1.5 -2.6 -2.6 -2.5 -2.6 -2.5 -2.5 -2.5 -2.5 |
+| slow, before | 0.217 (704) | 0.933 | 124.3 | 975.4 | 1.662 | 75 | 11.4 6.8 4.3 4.1 4.1 4.0 3.9 3.9 4.0 4.0 |
+| slow, after | 0.206 (416) | 0.898 | 179.4 | 1079.7 | 1.758 | 102 | 9.3 -0.7 -1.5 -1.5 -1.6 -1.8 -1.8 -1.7 -1.7 -1.7 |
+| fast, before | 0.727 (512) | 0.898 | 95.1 | 571.9 | 0.931 | 102 | 18.4 11.2 7.1 6.7 6.6 6.8 6.5 6.5 6.4 6.4 |
+| fast, after | 0.188 (776) | 0.857 | 148.4 | 675.1 | 1.029 | 144 | 12.2 -2.8 -4.3 -4.3 -4.0 -3.7 -3.7 -3.7 -3.7 -3.7 |
+
+The switches (SWITCHES in xschem/ctrim.py) were sized on the extraction, not by the 5 % residual rule: vint's m4
+over each plate adds to its bit's step (Magic gives 0.2 to 0.29 fF a unit), so what makes the weights binary is an
+equal share as the deck reads it, at typical. Bits 0, 1 and 5 keep the minimum switch; the others were resized in
+four rounds of draw, extract and deck, from the share's change with the off drain's charge (0.86 fF/um one finger,
+0.675 fF/um shared; the kit's nfet_01v8 at 0.2 V). Bit 0 stays 12 % light and takes 0.12 LSB from every odd step. The
+weights hold at every corner because vint's share and the residual's share both follow 1/C of the unit alike.
+
+The schematic alone (no wire loads) is not binary: the same deck gives 1.61 LSB at code 512 on it (typical,
+`--schematic`); the widths answer the extraction's wiring. The drawn array holds more fixed and more switched charge
+than the estimates: C(512) 16 % and the LSB 8 % above the schematic's, and C(0) in LSBs 120 against 86 at typical.
+With both drawn arrays in place of their schematics the oscillator runs at 28.71 MHz at mid codes (typical; a copy
+of signoff/retrim_clock.toml under build/ listing both layouts, `signoff sim build/scratch/drawn.toml osc --corner
+typical --samples 0`), against 32.40 MHz on the new schematics and 31.94 MHz on the old ones (`signoff sim
+signoff/retrim_clock.toml osc --corner typical --samples 0`): the macro's mid-code centre has to be set again when
+the arrays join it.
+
+**rtrim.** Each generic_po bit is 2^k pieces of 670 Ohm, 4 x 52.24 um (209 um^2 a piece, so bit 0 holds 200),
+with its two heads in the model's r: 11 licon cuts across a 4 um end at the kit's 145 Ohm a cut (229 at res high,
+61 at res low) and 0.215 um of poly from the cut row to the body, r = 2*(sw_rcp1/11 + sw_rp1*0.215/4), 31.6 Ohm at
+typical. The heads' share is then 4.7 % in every bit. res_high_po pieces of 670, 1340 and 2680 Ohm (one, one, one,
+two and four for bits 0 to 4) are separate devices with their heads in the model; nine pieces rather than one a
+bit add four heads, which have no tc, and widen the TC span by 6 ppm/K. The switches keep their 72 and 96 um in
+6 um fingers. The layout is one row of straight pieces, a block a bit (4, 3, 2, 1, 0 from the left) between two
+generic dummies tied to vss: each block's generic pieces stand on both sides of its high_po pieces and its chain
+turns over them by a met1 bridge at the top (the high_po pieces are shorter), and under each block stand its
+switches, code inverter and antenna diode. Feet and joints reach their switches by m2 risers and m4 stubs to m3
+tracks over the feet, with via pairs; a single piece's head comes down by an m4 strap. 14167 um^2
+(rtrim.area_um2), against the 10000 aimed at: the generic poly alone is 6480 um^2, the high_po 2040 um^2, and the
+heads, the 0.35 to 0.6 um spacings and the switch row add the rest.
+
+The heads exist only in an extraction with resistance, so rtrim is extracted with parasitics "rc" (5 s). The row is
+rtrim_shift (benches/rtrim.sp): R from vr to vss at every tc code, 40 uA into vr, codes driven from vdd through
+1 kOhm, at 27 C; the figure is the largest departure of R(code)/R(16) - 1 from the two straight lines through code
+16 and codes 0 and 31, at most 0.1 %.
+
+| corner | view | R(0) kOhm | R(16) kOhm | R(31) kOhm | slope below 16 %/code | slope above 16 %/code | residual % |
+|---|---|---|---|---|---|---|---|
+| typical | before | 20.834 | 20.834 | 20.835 | 0.0002 | 0.0002 | 0.003 |
+| typical | after, schematic | 20.836 | 20.836 | 20.836 | -0.0001 | 0.0000 | 0.002 |
+| typical | after, extraction | 21.025 | 21.110 | 21.180 | 0.025 | 0.022 | 0.054 |
+| slow | before | 23.680 | 23.928 | 24.164 | 0.065 | 0.066 | 0.014 |
+| slow | after, schematic | 23.682 | 24.115 | 24.524 | 0.112 | 0.113 | 0.012 |
+| slow | after, extraction | 23.869 | 24.131 | 24.368 | 0.068 | 0.065 | 0.041 |
+| fast | before | 17.797 | 17.959 | 18.107 | 0.056 | 0.055 | 0.022 |
+| fast | after, schematic | 17.803 | 17.766 | 17.730 | -0.013 | -0.014 | 0.008 |
+| fast | after, extraction | 17.994 | 18.297 | 18.569 | 0.103 | 0.099 | 0.071 |
+
+R at mid code stays at 20.836 kOhm on the schematic (20.834 before). The heads move the shift slopes at the R
+corners (slow 0.112 %/code against 0.065, fast -0.013 against 0.056): that is the effect the procedure missed, and
+shift_low and shift_high want refitting on the netlist with heads. The extraction disagrees with the schematic in
+two ways that come from Magic, not from the drawing: it puts 152 Ohm on a poly contact cut at every corner, and no
+tc on any contact or wire. So its slopes at slow and fast keep about the old values, and its TC span is 333 ppm/K
+against 385 on the schematic and 379 before (R(0) and R(31) at -40 and 125 C, typical, `signoff sim
+signoff/rtrim.toml rtrim --corner typical --at temp=-40,27,125 --samples 0`, with `--schematic` for the schematic).
+The kit gives a contact cut tc1 = 1.25e-3, so the schematic, whose heads take generic_po's 0.89e-3, is the closer
+of the two. On the extraction R(16) is 1.3 % above the schematic's: Magic's heads (about 3.5 Ohm a piece more than
+the kit's) and the wiring.
+
+**Adjacent bit plates coupled.** On the first drawing, plates 1.2 um apart coupled 1.3 fF a boundary (Magic,
+build/extracted/ctrim.spice), about one LSB at typical. Such a link enters C as bit_j XOR bit_k, which no switch
+size can undo. Fix: a met3 shield in each gap, 0.92 um from both plates (capm.11), vint and vss in turn: the links
+fell to 0.05 fF.
+
+**vint's m4 fringe differed between wide and narrow bits.** Magic put 0.28 fF a unit of vint's pads and straps onto
+bit 9's plate and 0.20 fF onto a one-column bit's, whose edge units lose fringe into the gap. Fix: 0.42 um of plate
+at every bit edge (as between two units of one plate) with the alternating shields, and the switches make up what
+is left; a single contact a unit took 11 fF off C(512).
+
+**The drain straps coupled the small bits.** With the shields in, bits 0 to 7 still coupled 0.035 to 0.056 fF to
+their neighbours through their m2 straps and switches (Magic's 8 um halo), which put 0.27 fF into the 511 to 512
+step (0.2 LSB). Fix: vss m2 between the bits from the plates down to the rail: 0.003 fF.
+
+**An AC measurement at 1 MHz read off switches at Vds = 0.** The off bit nodes float at picovolts there, and BSIM4
+takes source and drain by the sign of that offset: bit 0's share swung from +19 % at typical to -18 % at fast, and
+0.3 fF of bit 6's node moved with fc0's DC level. Fix: the deck ramps vint from reset as the integrator does, so
+that every off node rides up with the ramp; 0.25 ns steps give the same DNL as 20 ps to 0.001 LSB, in 1 minute a
+corner.
+
+**A via1 on a high_po head did not connect.** LVS found bit 1's high_po piece open at its head: the via1 sat on
+the generator's head pad, which is contact tiles throughout. Fix: every riser starts from a met1 tab beyond its
+head.
+
+**The first rtrim drawing missed its row on the extraction by four times** (0.37 to 0.42 %). Its generic bits were
+mirrored clusters around the high_po group, so that each generic branch crossed the row (up to 200 um) by single
+vias of 4.5 Ohm (via1) and 3.4 Ohm (via2, via3): an offset of 20 to 40 Ohm a bit that its high_po twin lacked, and
+that the code's count of ones turns into a departure from the line. Fix: a block a bit with both branches' feet
+under it, bridges over the high_po pieces, via pairs and 1.5 um tracks: each generic piece now sits about 5 Ohm
+above its high_po twin at typical, nearly alike in every bit.
+
+**The shorted dummies floated.** rtrim's dummy pieces, shorted by met1, were an island that ngspice could solve
+only by its transient fallback; they are tied to vss.
 
 ## Leaf schematics
 
@@ -609,6 +739,11 @@ subcircuit's port order from the Makefile and checks it against the module's.
 cluster, its clamps over it, and skewing its first inverters took it from 3.9 ns (doc/attempts/core-6); that moved
 the period's TC back within the resistor trim's span, and the procedure gives codes at typical and slow again.
 What remains is the front end's low gain at the trip and the detector nodes' wiring at I_B/4 (core-4 to core-6).
+
+**The drawn trim arrays are not yet in the macro's benches** (signoff/retrim_clock.toml still lists their
+schematics). With both in place the oscillator runs at 28.71 MHz at mid codes at typical, below the row; the
+procedure's constants want refitting on them; rtrim's extraction carries Magic's fixed heads with no tc, where its
+schematic carries the kit's (Drawn arrays).
 
 ## Model
 
