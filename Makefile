@@ -44,7 +44,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core startup outbuf ctrim
+DRAWN := rosc_core startup outbuf ctrim rtrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
@@ -61,6 +61,7 @@ $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 $(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
 $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
 $(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
+$(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
@@ -92,9 +93,8 @@ antenna: $(LAYOUTS)
 	  else echo "$$cell: no antenna violations"; fi; \
 	done; exit $$status
 
-layout_png: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/startup.gds $(BUILD)/layout/outbuf.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
-	for cell in startup outbuf; do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+layout_png: $(LAYOUTS)
+	for cell in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
 test:
 	$(PYTHON) -m pytest -q tests

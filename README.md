@@ -39,9 +39,8 @@ as the kit's cell transistor netlists.
 
 rosc_core (bias, comparator, both integrators) is drawn (layout/rosc_core.tcl) and every row below simulates its
 extraction (capacitance only); the trim arrays, start-up and output stage are schematics with junction areas and
-estimated wire loads. The start-up and output stage are now drawn too (layout/startup.tcl, layout/outbuf.tcl) and
-signed off alone by signoff/startup.toml and signoff/outbuf.toml; until the rows below take their layouts they
-simulate those two schematics, which have lost their wire loads. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
+estimated wire loads. Every leaf has since been drawn (layout/CELL.tcl, each with its own configuration; doc/design-notes.md,
+Layout and Drawn arrays); the table below predates that. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
 clone) at the corner named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and
 fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
@@ -91,7 +90,7 @@ Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n 
 (the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle is within 2 %
 of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
-![rosc_core layout](doc/rosc_core.png)
+![rosc_core layout](doc/rosc_core_layout.png)
 
 rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 622 fF of extracted wiring
 (signoff run signoff/rosc_core.toml). From the bottom: the MOS capacitors, the charging group (integrator 1's source,
@@ -105,7 +104,7 @@ the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM a
     make datasheet  # doc/datasheet.md's table and curves from the last make check
 
 `make layout` draws rosc_core, startup and outbuf (build/layout/CELL.gds, from layout/CELL.tcl) and `make layout_png`
-pictures them (doc/rosc_core.png, doc/startup_layout.png, doc/outbuf_layout.png); `signoff run signoff/CELL.toml`
+pictures them (doc/rosc_core_layout.png, doc/startup_layout.png, doc/outbuf_layout.png); `signoff run signoff/CELL.toml`
 checks each drawing (doc/design-notes.md, Layout). `make lef` writes each drawn cell's LEF abstract
 (build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each.
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
