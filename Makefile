@@ -47,7 +47,7 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 DRAWN := rosc_core startup outbuf ctrim rtrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
@@ -62,6 +62,17 @@ $(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
 $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
 $(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
 $(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
+
+# rtrim as simulated: Magic's capacitance extraction, each res_generic_po piece with its contact heads in the model's
+# r as the schematic has them (the kit's model has no heads, and no capacitance extraction carries them)
+$(BUILD)/layout/rtrim.pex.spice: $(BUILD)/layout/rtrim.gds $(BUILD)/xschem/rtrim.spice retrim/heads.py
+	rm -rf $(BUILD)/layout/rtrim.pex
+	@mkdir -p $(BUILD)/layout/rtrim.pex
+	printf 'gds read ../rtrim.gds\nload rtrim\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o rtrim.spice\nquit -noprompt\n' \
+	  >$(BUILD)/layout/rtrim.pex/extract.tcl
+	cd $(BUILD)/layout/rtrim.pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
+	@grep -q '^\.subckt rtrim ' $(BUILD)/layout/rtrim.pex/rtrim.spice || { echo "magic extracted no rtrim (see $(BUILD)/layout/rtrim.pex/extract.log)"; exit 1; }
+	$(PYTHON) -m retrim.heads $(BUILD)/xschem/rtrim.spice $(BUILD)/layout/rtrim.pex/rtrim.spice $@
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
