@@ -1,4 +1,4 @@
-# rtrim: five binary bits of 670 ohm generic_po pieces and their high_po twins in one row of straight pieces, the
+# rtrim: five binary bits of one-lsb generic_po pieces and their high_po twins in one row of straight pieces, the
 # switches, code inverters and antenna diodes in a row under it (the vss end)
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rtrim.tcl
 

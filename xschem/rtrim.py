@@ -4,7 +4,7 @@ from pathlib import Path
 
 from arrays import Schematic
 
-LSB_RESISTANCE = 670.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
+LSB_RESISTANCE = 645.0     # ohm at 27 c, segment of bit 0; bit k is 2**k times this; every length follows from it
 BITS = 5
 SWITCHES = [(72, 12), (72, 12), (72, 12), (72, 12), (96, 16)]   # switch W um, nf per bit: r_on 0.28 % of r at tt, 0.42 % at ss, 125 c, 1.62 v
 SWITCH_LENGTH = 0.15
@@ -13,17 +13,17 @@ INVERTER_NMOS_WIDTH = 0.5
 DIODE_SIDE = 0.45         # antenna: the tc buses meet a diffusion inside the block
 
 # res_high_po_5p73 (weff 5.729 um): both heads 345.83/(weff+0.1558) ohm, in the model; body 325/weff ohm per um on
-# (l+0.247), model tnom 30 c. Pieces of 670, 1340 and 2680 ohm (bits 0, 1; bits 2 to 4 from 1, 2, 4 of the last):
+# (l+0.247), model tnom 30 c. Pieces of 1, 2 and 4 lsb (bits 0, 1; bits 2 to 4 from 1, 2, 4 of the last):
 # nine pieces, so the heads, which have no tc, keep about the span of one piece a bit (5.8 ppm/K more)
 HIGH_PO_WIDTH = 5.729
 HIGH_PO_HEAD = 345.8312 / (HIGH_PO_WIDTH + 0.1558)
 HIGH_PO_PER_UM = 325.0 / HIGH_PO_WIDTH
 HIGH_PO_AT_27C = 1 + 0.514e-3 * (27 - 30) + 1.22e-6 * 9
 HIGH_PO_PIECES = [1, 1, 1, 2, 4]
-HIGH_PO_PIECE = [670.0, 1340.0, 2680.0, 2680.0, 2680.0]
+HIGH_PO_PIECE = [LSB_RESISTANCE * k for k in (1, 2, 4, 4, 4)]
 
 # res_generic_po w 4 um: 48.2 ohm a square on (w-0.056), model tnom 27 c; its model has no heads. Each bit is 2**k
-# equal pieces of 670 ohm, so that the heads' share is alike in every bit. A head: 11 licon cuts across the 4 um
+# equal pieces of one lsb, so that the heads' share is alike in every bit. A head: 11 licon cuts across the 4 um
 # end (the kit's 145 ohm a cut, 229 at res high, 61 at res low) and 0.215 um of poly from the cut row to the body
 # (layout/rtrim.tcl); two heads a piece, in the model's r, which takes the body's tc (the kit's contact tc is 1.25e-3)
 GENERIC_WIDTH = 4.0
@@ -65,7 +65,7 @@ for bit in range(BITS):
           f"{HIGH_PO_PIECE[bit]:.0f} ohm a piece, 5.73 um wide: short head share", L=high_po_length(HIGH_PO_PIECE[bit]))
     s.row()
     chain(s, "res_generic_po", f"Rg{bit}", high, f"g{bit}", 2 ** bit, None,
-          f"670 ohm a piece with its heads in r; w*l {GENERIC_WIDTH * generic_length():.0f} um2 a piece",
+          f"{LSB_RESISTANCE:.0f} ohm a piece with its heads in r; w*l {GENERIC_WIDTH * generic_length():.0f} um2 a piece",
           W=GENERIC_WIDTH, L=generic_length(), r=GENERIC_HEADS)
     s.row()
     s.mos("nfet_01v8", f"Mh{bit}", f"h{bit}", f"tcb{bit}", low, "vss", width, SWITCH_LENGTH, fingers,

@@ -13,10 +13,10 @@ C {devices/ipin.sym} -600 200 0 0 {name=p5 lab=tc1}
 C {devices/ipin.sym} -600 240 0 0 {name=p6 lab=tc2}
 C {devices/ipin.sym} -600 280 0 0 {name=p7 lab=tc3}
 C {devices/ipin.sym} -600 320 0 0 {name=p8 lab=tc4}
-T {bit 0: 670 ohm at 27 c, 1 high_po piece or 1 generic_po piece} 0 0 0 0 0.2 0.2 {}
-T {670 ohm a piece, 5.73 um wide: short head share} 130 70 0 0 0.2 0.2 {}
+T {bit 0: 645 ohm at 27 c, 1 high_po piece or 1 generic_po piece} 0 0 0 0 0.2 0.2 {}
+T {645 ohm a piece, 5.73 um wide: short head share} 130 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 80 0 0 {name=Rh0_0
-L=10.54
+L=10.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -24,10 +24,10 @@ mult=1
 C {devices/lab_pin.sym} 0 50 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 110 0 1 {name=l2 sig_type=std_logic lab=h0}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {670 ohm a piece with its heads in r; w*l 209 um2 a piece} 130 310 0 0 0.2 0.2 {}
+T {645 ohm a piece with its heads in r; w*l 201 um2 a piece} 130 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 320 0 0 {name=Rg0_0
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -119,10 +119,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 830 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l23 sig_type=std_logic lab=tc0}
-T {bit 1: 1340 ohm at 27 c, 1 high_po piece or 2 generic_po pieces} 0 990 0 0 0.2 0.2 {}
-T {1340 ohm a piece, 5.73 um wide: short head share} 130 1060 0 0 0.2 0.2 {}
+T {bit 1: 1290 ohm at 27 c, 1 high_po piece or 2 generic_po pieces} 0 990 0 0 0.2 0.2 {}
+T {1290 ohm a piece, 5.73 um wide: short head share} 130 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1070 0 0 {name=Rh1_0
-L=22.37
+L=21.49
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -130,10 +130,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1040 0 1 {name=l24 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 1100 0 1 {name=l25 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} -20 1070 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {670 ohm a piece with its heads in r; w*l 209 um2 a piece} 130 1300 0 0 0.2 0.2 {}
+T {645 ohm a piece with its heads in r; w*l 201 um2 a piece} 130 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 1310 0 0 {name=Rg1_0
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 0 1280 0 1 {name=l27 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 1340 0 1 {name=l28 sig_type=std_logic lab=g1_1}
 C {sky130_fd_pr/res_generic_po.sym} 526 1310 0 0 {name=Rg1_1
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -234,10 +234,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1820 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 1760 0 1 {name=l48 sig_type=std_logic lab=tc1}
-T {bit 2: 2680 ohm at 27 c, 1 high_po piece or 4 generic_po pieces} 0 1980 0 0 0.2 0.2 {}
-T {2680 ohm a piece, 5.73 um wide: short head share} 130 2050 0 0 0.2 0.2 {}
+T {bit 2: 2580 ohm at 27 c, 1 high_po piece or 4 generic_po pieces} 0 1980 0 0 0.2 0.2 {}
+T {2580 ohm a piece, 5.73 um wide: short head share} 130 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 2060 0 0 {name=Rh2_0
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -245,10 +245,10 @@ mult=1
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l49 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 0 2090 0 1 {name=l50 sig_type=std_logic lab=h2}
 C {devices/lab_pin.sym} -20 2060 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {670 ohm a piece with its heads in r; w*l 209 um2 a piece} 130 2290 0 0 0.2 0.2 {}
+T {645 ohm a piece with its heads in r; w*l 201 um2 a piece} 130 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 2300 0 0 {name=Rg2_0
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 0 2270 0 1 {name=l52 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 0 2330 0 1 {name=l53 sig_type=std_logic lab=g2_1}
 C {sky130_fd_pr/res_generic_po.sym} 526 2300 0 0 {name=Rg2_1
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 526 2270 0 1 {name=l54 sig_type=std_logic lab=g2_1}
 C {devices/lab_pin.sym} 526 2330 0 1 {name=l55 sig_type=std_logic lab=g2_2}
 C {sky130_fd_pr/res_generic_po.sym} 826 2300 0 0 {name=Rg2_2
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 826 2270 0 1 {name=l56 sig_type=std_logic lab=g2_2}
 C {devices/lab_pin.sym} 826 2330 0 1 {name=l57 sig_type=std_logic lab=g2_3}
 C {sky130_fd_pr/res_generic_po.sym} 1126 2300 0 0 {name=Rg2_3
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -367,10 +367,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 2810 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 2750 0 1 {name=l77 sig_type=std_logic lab=tc2}
-T {bit 3: 5360 ohm at 27 c, 2 high_po pieces or 8 generic_po pieces} 0 2970 0 0 0.2 0.2 {}
-T {2680 ohm a piece, 5.73 um wide: short head share} 130 3040 0 0 0.2 0.2 {}
+T {bit 3: 5160 ohm at 27 c, 2 high_po pieces or 8 generic_po pieces} 0 2970 0 0 0.2 0.2 {}
+T {2580 ohm a piece, 5.73 um wide: short head share} 130 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 3050 0 0 {name=Rh3_0
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 0 3020 0 1 {name=l78 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 0 3080 0 1 {name=l79 sig_type=std_logic lab=h3_1}
 C {devices/lab_pin.sym} -20 3050 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 478 3050 0 0 {name=Rh3_1
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -387,10 +387,10 @@ mult=1
 C {devices/lab_pin.sym} 478 3020 0 1 {name=l81 sig_type=std_logic lab=h3_1}
 C {devices/lab_pin.sym} 478 3080 0 1 {name=l82 sig_type=std_logic lab=h3}
 C {devices/lab_pin.sym} 458 3050 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {670 ohm a piece with its heads in r; w*l 209 um2 a piece} 130 3280 0 0 0.2 0.2 {}
+T {645 ohm a piece with its heads in r; w*l 201 um2 a piece} 130 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 3290 0 0 {name=Rg3_0
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 0 3260 0 1 {name=l84 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 0 3320 0 1 {name=l85 sig_type=std_logic lab=g3_1}
 C {sky130_fd_pr/res_generic_po.sym} 526 3290 0 0 {name=Rg3_1
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 526 3260 0 1 {name=l86 sig_type=std_logic lab=g3_1}
 C {devices/lab_pin.sym} 526 3320 0 1 {name=l87 sig_type=std_logic lab=g3_2}
 C {sky130_fd_pr/res_generic_po.sym} 826 3290 0 0 {name=Rg3_2
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 826 3260 0 1 {name=l88 sig_type=std_logic lab=g3_2}
 C {devices/lab_pin.sym} 826 3320 0 1 {name=l89 sig_type=std_logic lab=g3_3}
 C {sky130_fd_pr/res_generic_po.sym} 1126 3290 0 0 {name=Rg3_3
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 1126 3260 0 1 {name=l90 sig_type=std_logic lab=g3_3}
 C {devices/lab_pin.sym} 1126 3320 0 1 {name=l91 sig_type=std_logic lab=g3_4}
 C {sky130_fd_pr/res_generic_po.sym} 0 3530 0 0 {name=Rg3_4
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 0 3500 0 1 {name=l92 sig_type=std_logic lab=g3_4}
 C {devices/lab_pin.sym} 0 3560 0 1 {name=l93 sig_type=std_logic lab=g3_5}
 C {sky130_fd_pr/res_generic_po.sym} 300 3530 0 0 {name=Rg3_5
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 300 3500 0 1 {name=l94 sig_type=std_logic lab=g3_5}
 C {devices/lab_pin.sym} 300 3560 0 1 {name=l95 sig_type=std_logic lab=g3_6}
 C {sky130_fd_pr/res_generic_po.sym} 600 3530 0 0 {name=Rg3_6
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 600 3500 0 1 {name=l96 sig_type=std_logic lab=g3_6}
 C {devices/lab_pin.sym} 600 3560 0 1 {name=l97 sig_type=std_logic lab=g3_7}
 C {sky130_fd_pr/res_generic_po.sym} 900 3530 0 0 {name=Rg3_7
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -545,10 +545,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 4040 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 3980 0 1 {name=l117 sig_type=std_logic lab=tc3}
-T {bit 4: 10720 ohm at 27 c, 4 high_po pieces or 16 generic_po pieces} 0 4200 0 0 0.2 0.2 {}
-T {2680 ohm a piece, 5.73 um wide: short head share} 130 4270 0 0 0.2 0.2 {}
+T {bit 4: 10320 ohm at 27 c, 4 high_po pieces or 16 generic_po pieces} 0 4200 0 0 0.2 0.2 {}
+T {2580 ohm a piece, 5.73 um wide: short head share} 130 4270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 4280 0 0 {name=Rh4_0
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 0 4250 0 1 {name=l118 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 0 4310 0 1 {name=l119 sig_type=std_logic lab=h4_1}
 C {devices/lab_pin.sym} -20 4280 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 478 4280 0 0 {name=Rh4_1
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -566,7 +566,7 @@ C {devices/lab_pin.sym} 478 4250 0 1 {name=l121 sig_type=std_logic lab=h4_1}
 C {devices/lab_pin.sym} 478 4310 0 1 {name=l122 sig_type=std_logic lab=h4_2}
 C {devices/lab_pin.sym} 458 4280 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 778 4280 0 0 {name=Rh4_2
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -575,7 +575,7 @@ C {devices/lab_pin.sym} 778 4250 0 1 {name=l124 sig_type=std_logic lab=h4_2}
 C {devices/lab_pin.sym} 778 4310 0 1 {name=l125 sig_type=std_logic lab=h4_3}
 C {devices/lab_pin.sym} 758 4280 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1078 4280 0 0 {name=Rh4_3
-L=46.03
+L=44.26
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -583,10 +583,10 @@ mult=1
 C {devices/lab_pin.sym} 1078 4250 0 1 {name=l127 sig_type=std_logic lab=h4_3}
 C {devices/lab_pin.sym} 1078 4310 0 1 {name=l128 sig_type=std_logic lab=h4}
 C {devices/lab_pin.sym} 1058 4280 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {670 ohm a piece with its heads in r; w*l 209 um2 a piece} 130 4510 0 0 0.2 0.2 {}
+T {645 ohm a piece with its heads in r; w*l 201 um2 a piece} 130 4510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 4520 0 0 {name=Rg4_0
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -595,7 +595,7 @@ C {devices/lab_pin.sym} 0 4490 0 1 {name=l130 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 0 4550 0 1 {name=l131 sig_type=std_logic lab=g4_1}
 C {sky130_fd_pr/res_generic_po.sym} 526 4520 0 0 {name=Rg4_1
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -604,7 +604,7 @@ C {devices/lab_pin.sym} 526 4490 0 1 {name=l132 sig_type=std_logic lab=g4_1}
 C {devices/lab_pin.sym} 526 4550 0 1 {name=l133 sig_type=std_logic lab=g4_2}
 C {sky130_fd_pr/res_generic_po.sym} 826 4520 0 0 {name=Rg4_2
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 826 4490 0 1 {name=l134 sig_type=std_logic lab=g4_2}
 C {devices/lab_pin.sym} 826 4550 0 1 {name=l135 sig_type=std_logic lab=g4_3}
 C {sky130_fd_pr/res_generic_po.sym} 1126 4520 0 0 {name=Rg4_3
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -622,7 +622,7 @@ C {devices/lab_pin.sym} 1126 4490 0 1 {name=l136 sig_type=std_logic lab=g4_3}
 C {devices/lab_pin.sym} 1126 4550 0 1 {name=l137 sig_type=std_logic lab=g4_4}
 C {sky130_fd_pr/res_generic_po.sym} 0 4760 0 0 {name=Rg4_4
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -631,7 +631,7 @@ C {devices/lab_pin.sym} 0 4730 0 1 {name=l138 sig_type=std_logic lab=g4_4}
 C {devices/lab_pin.sym} 0 4790 0 1 {name=l139 sig_type=std_logic lab=g4_5}
 C {sky130_fd_pr/res_generic_po.sym} 300 4760 0 0 {name=Rg4_5
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -640,7 +640,7 @@ C {devices/lab_pin.sym} 300 4730 0 1 {name=l140 sig_type=std_logic lab=g4_5}
 C {devices/lab_pin.sym} 300 4790 0 1 {name=l141 sig_type=std_logic lab=g4_6}
 C {sky130_fd_pr/res_generic_po.sym} 600 4760 0 0 {name=Rg4_6
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -649,7 +649,7 @@ C {devices/lab_pin.sym} 600 4730 0 1 {name=l142 sig_type=std_logic lab=g4_6}
 C {devices/lab_pin.sym} 600 4790 0 1 {name=l143 sig_type=std_logic lab=g4_7}
 C {sky130_fd_pr/res_generic_po.sym} 900 4760 0 0 {name=Rg4_7
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -658,7 +658,7 @@ C {devices/lab_pin.sym} 900 4730 0 1 {name=l144 sig_type=std_logic lab=g4_7}
 C {devices/lab_pin.sym} 900 4790 0 1 {name=l145 sig_type=std_logic lab=g4_8}
 C {sky130_fd_pr/res_generic_po.sym} 0 5000 0 0 {name=Rg4_8
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -667,7 +667,7 @@ C {devices/lab_pin.sym} 0 4970 0 1 {name=l146 sig_type=std_logic lab=g4_8}
 C {devices/lab_pin.sym} 0 5030 0 1 {name=l147 sig_type=std_logic lab=g4_9}
 C {sky130_fd_pr/res_generic_po.sym} 300 5000 0 0 {name=Rg4_9
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -676,7 +676,7 @@ C {devices/lab_pin.sym} 300 4970 0 1 {name=l148 sig_type=std_logic lab=g4_9}
 C {devices/lab_pin.sym} 300 5030 0 1 {name=l149 sig_type=std_logic lab=g4_10}
 C {sky130_fd_pr/res_generic_po.sym} 600 5000 0 0 {name=Rg4_10
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} 600 4970 0 1 {name=l150 sig_type=std_logic lab=g4_10}
 C {devices/lab_pin.sym} 600 5030 0 1 {name=l151 sig_type=std_logic lab=g4_11}
 C {sky130_fd_pr/res_generic_po.sym} 900 5000 0 0 {name=Rg4_11
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -694,7 +694,7 @@ C {devices/lab_pin.sym} 900 4970 0 1 {name=l152 sig_type=std_logic lab=g4_11}
 C {devices/lab_pin.sym} 900 5030 0 1 {name=l153 sig_type=std_logic lab=g4_12}
 C {sky130_fd_pr/res_generic_po.sym} 0 5240 0 0 {name=Rg4_12
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -703,7 +703,7 @@ C {devices/lab_pin.sym} 0 5210 0 1 {name=l154 sig_type=std_logic lab=g4_12}
 C {devices/lab_pin.sym} 0 5270 0 1 {name=l155 sig_type=std_logic lab=g4_13}
 C {sky130_fd_pr/res_generic_po.sym} 300 5240 0 0 {name=Rg4_13
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -712,7 +712,7 @@ C {devices/lab_pin.sym} 300 5210 0 1 {name=l156 sig_type=std_logic lab=g4_13}
 C {devices/lab_pin.sym} 300 5270 0 1 {name=l157 sig_type=std_logic lab=g4_14}
 C {sky130_fd_pr/res_generic_po.sym} 600 5240 0 0 {name=Rg4_14
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
@@ -721,7 +721,7 @@ C {devices/lab_pin.sym} 600 5210 0 1 {name=l158 sig_type=std_logic lab=g4_14}
 C {devices/lab_pin.sym} 600 5270 0 1 {name=l159 sig_type=std_logic lab=g4_15}
 C {sky130_fd_pr/res_generic_po.sym} 900 5240 0 0 {name=Rg4_15
 W=4
-L=52.24
+L=50.2
 model=res_generic_po
 spiceprefix=X
 mult="1 r='2*(sw_rcp1/11+sw_rp1*0.215/4.0)'"
