@@ -43,11 +43,16 @@ $(FLOW_RESULTS)/6_final.v: rtl/ready.sv flow/config.mk flow/ready.sdc flow/run.s
 $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
+# the ready logic's routed GDS with its pins on drawing metal, as the macro and the models configurations take it
+$(BUILD)/layout/ready_logic.gds: $(FLOW_RESULTS)/6_final.v layout/ready_pins.py
+	@mkdir -p $(BUILD)/layout
+	klayout -zz -r layout/ready_pins.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd out=$@
+
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
 DRAWN := rosc_core startup outbuf ctrim rtrim
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice $(BUILD)/layout/ready_logic.gds
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
