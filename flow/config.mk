@@ -22,3 +22,7 @@ export CTS_CLUSTER_SIZE = 10
 
 export HOLD_SLACK_MARGIN = 0.02
 export OR_SEED = 1
+
+# no port buffers: the default pick, clkdlybuf4s15_1, fails Magic's licon.8a in the macro's DRC, and buf_2's
+# placement KLayout's psdm.2
+export DONT_BUFFER_PORTS = 1
