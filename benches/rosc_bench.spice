@@ -9,6 +9,10 @@ xc1 vint1 0 vdd fcl fcl fcl fcl fcl fcl fcl fcl fcl fch ctrim
 xc2 vint2 0 vdd fcl fcl fcl fcl fcl fcl fcl fcl fcl fch ctrim
 xout vdd 0 q qb hold rst1 rst2 clk outbuf
 cclk clk 0 50f
+* the wiring between the blocks (spice/wires.spice); rst_n and ready on the supplies, as no ready logic is here
+.include ../spice/wires.spice
+xw vdd 0 vr vbp vbpc inj hold rst1 rst2 q qb vint1 vint2 clk vdd 0 tcl tcl tcl tcl tch fcl fcl fcl fcl fcl fcl fcl fcl
++ fcl fch wires
 
 rtl tcl 0 1k
 rth tch vdd 1k

@@ -2,6 +2,6 @@
 .include rosc.spice
 
 .subckt retrim_clock vdd vss tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rst_n ready
-xrosc vdd vss tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rosc
+xrosc vdd vss tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rst_n ready rosc
 xready clk rst_n ready vdd vss ready_logic
 .ends retrim_clock
