@@ -44,10 +44,10 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core startup outbuf
+DRAWN := rosc_core startup outbuf retrim_clock
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/retrim_clock.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
@@ -64,6 +64,19 @@ $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
 	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
+
+# the macro (layout/retrim_clock.tcl): the drawn leaves and the ready logic's routed block placed, the wires cell over
+# them; its schematic for LVS is every leaf's netlist (the trim arrays' stand-ins until they are drawn), the SPICE
+# above them and the gate netlist in one file
+MACRO_LEAVES := $(BUILD)/xschem/startup.spice $(BUILD)/xschem/outbuf.spice $(BUILD)/layout/rosc_core.spice \
+  spice/standins.spice spice/wires.spice
+
+$(BUILD)/layout/retrim_clock.gds: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/startup.gds $(BUILD)/layout/outbuf.gds \
+  $(FLOW_RESULTS)/6_final.v
+
+$(BUILD)/layout/retrim_clock.spice: $(MACRO_LEAVES) spice/rosc.spice spice/retrim_clock.spice $(READY_GATES)
+	@mkdir -p $(BUILD)/layout
+	cat $(MACRO_LEAVES) spice/rosc.spice spice/retrim_clock.spice $(READY_GATES) | grep -v '^\.include' >$@
 
 # LEF abstracts of the drawn cells (Magic's lef write on each cell's GDS), and Magic's antenna check on each:
 # extraction, then antennacheck, whose violations it counts; it fails on any violation or when the check did not run
