@@ -81,6 +81,26 @@ def drawn_cells(root):
     return cells
 
 
+def assemblies(root, cells):
+    """{drawn cell that places other drawn cells (the macro): every subcircuit under it, through the project's SPICE
+    files}; a configuration lists such a cell flat, or lists its leaves"""
+    tree = {}
+    for path in sorted((root / "spice").glob("*.spice")):
+        for inside, name in instances(path.read_text()):
+            tree.setdefault(inside, set()).add(name)
+    found = {}
+    for cell in cells:
+        under, todo = set(), [cell]
+        while todo:
+            for name in tree.get(todo.pop(), ()):
+                if name not in under:
+                    under.add(name)
+                    todo.append(name)
+        if under & (set(cells) - {cell}):
+            found[cell] = under
+    return found
+
+
 def instances(text):
     """(the subcircuit being defined or None, the subcircuit instantiated) for each x line of a SPICE text"""
     found = []
@@ -144,12 +164,16 @@ def configuration(path, root):
 def schematic_takers(path, root):
     """(bench, reason) for each bench of a configuration that would simulate a drawn cell as its schematic"""
     cells = drawn_cells(root)
-    part_of = {part: cell for cell, parts in cells.items() for part in parts}
+    macros = assemblies(root, cells)
+    leaves = {cell: parts for cell, parts in cells.items() if cell not in macros}
+    part_of = {part: cell for cell, parts in leaves.items() for part in parts}
     listed, decks, commands = configuration(path, root)
+    # a macro listed with its layout is simulated flat, with everything under it
+    covered = {name for macro, under in macros.items() if macro in listed for name in under | {macro}}
     misses = []
     for bench, deck in decks.items():
         for inside, name in deck_instances(deck, root):
-            if inside in cells or name not in part_of:
+            if inside in leaves or inside in covered or name not in part_of:
                 continue
             cell = part_of[name]
             if name != cell:
@@ -157,7 +181,7 @@ def schematic_takers(path, root):
             elif cell not in listed:
                 misses.append((bench, f"takes {cell}, which the configuration does not list with its layout"))
     for bench, used in commands.items():
-        for cell in sorted(used & set(cells) - listed):
+        for cell in sorted(used & set(leaves) - listed):
             misses.append((bench, f"lists {cell} without its layout"))
     return sorted(set(misses))
 
@@ -196,6 +220,18 @@ def test_a_drawn_cell_needs_its_layout_listed(tmp_path):
                                "without.toml": '[[cell]]\nname = "core"\n' + bench})
     assert schematic_takers(tmp_path / "with.toml", tmp_path) == []
     assert schematic_takers(tmp_path / "without.toml", tmp_path) == [
+        ("whole", "takes core, which the configuration does not list with its layout")]
+
+
+def test_a_macro_is_taken_flat_or_by_its_leaves(tmp_path):
+    bench = '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+    write(tmp_path, PROJECT | {"layout/top.tcl": "",
+                               "flat.toml": '[[cell]]\nname = "top"\nlayout = "top.gds"\n' + bench,
+                               "leaves.toml": '[[cell]]\nname = "core"\nlayout = "core.gds"\n' + bench,
+                               "neither.toml": bench})
+    assert schematic_takers(tmp_path / "flat.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "leaves.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "neither.toml", tmp_path) == [
         ("whole", "takes core, which the configuration does not list with its layout")]
 
 
