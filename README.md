@@ -103,10 +103,12 @@ group, with its clamp resistors over it, so that its high-impedance nodes stay o
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
     make datasheet  # doc/datasheet.md's table and curves from the last make check
 
-`make layout` draws rosc_core, startup and outbuf (build/layout/CELL.gds, from layout/CELL.tcl) and `make layout_png`
-pictures them (doc/rosc_core.png, doc/startup_layout.png, doc/outbuf_layout.png); `signoff run signoff/CELL.toml`
-checks each drawing (doc/design-notes.md, Layout). `make lef` writes each drawn cell's LEF abstract
-(build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each.
+`make layout` draws rosc_core, startup and outbuf (build/layout/CELL.gds, from layout/CELL.tcl) and assembles the
+macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl; stand-ins for the
+trim arrays until they are drawn); `make layout_png` pictures the leaves (doc/rosc_core.png, doc/startup_layout.png,
+doc/outbuf_layout.png); `signoff run signoff/CELL.toml` checks each drawing, and `signoff run signoff/macro.toml`
+the flat macro (doc/design-notes.md, Layout). `make lef` writes each drawn cell's LEF abstract
+(build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro included.
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, model, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and
 flow (the ready logic through the stock ORFS flow, which `make flow_results` and `make netlist` rerun when rtl/ or
@@ -156,12 +158,12 @@ the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit 
 |---|---|
 | xschem/CELL.sch | the seven leaf cells: bias, startup, integ, cmc and outbuf drawn with wires; rtrim and ctrim, the regular arrays, typed out |
 | xschem/rtrim.py, ctrim.py | the scripts that type out the two arrays, with their writer arrays.py; edit a script and rerun it, not its .sch |
-| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; leaves.spice, the cells every deck includes |
-| layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; startup.tcl and outbuf.tcl, their cells' placement and wires written out; kit.tcl, the kit's device and via calls; png.py for the pictures |
+| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; wires, the wiring between the leaves (ports only); standins, the trim arrays' stand-ins in the drawn macro; leaves.spice, the cells every deck includes |
+| layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; startup.tcl and outbuf.tcl, their cells' placement and wires written out; retrim_clock.tcl, the macro's placements and the wires cell; kit.tcl, the kit's device and via calls; png.py for the pictures |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | ready.sv, the ready logic |
 | flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |
 | retrim/ | trim procedure, its fit and fitted constants, trim bench, period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
-| signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core, startup, outbuf) and pending |
+| signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core, startup, outbuf, macro) and pending |
 | records/ | the configurations of the crossing-corner record (make crossings) and of the model's records (make model-records), outside CI; records/model holds the model's parameters and tables at each corner |
 | doc/ | datasheet, design notes, the design review with its status table (design_review.rst), attempts, the crossing-corner record |

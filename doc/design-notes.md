@@ -468,6 +468,100 @@ the current is then 34 pA.
 **ngspice stopped at 51.25 ns** ("timestep too small") with q's period at 31.25 ns, on the schematic too: two
 breakpoints of the pulse source fall within round-off. The period is 31.2 ns.
 
+### The macro assembled
+
+layout/retrim_clock.tcl assembles the macro from the leaves that `make layout` builds and the ready logic's routed
+GDS, each read in as built (Magic keeps a read-only cell's GDS as it was). The script is in named parts: the
+placements (one `place` line a leaf: its box's lower-left corner and orientation), then one procedure for each group
+of wires (supplies, bias, latch, vint, resistor, clock, codes), each a few `run` lines: a wire starts at a leaf's pin
+(the centre of its label, read from the placed leaf) and goes leg by leg through written coordinates, with a via
+stack where the layer changes. The wiring is the cell "wires" (wires, vias and labels only, its 31 nets its ports,
+spice/wires.spice); the top cell holds the instances and its 20 pins. spice/rosc.spice places the wires cell (rosc
+gains rst_n and ready, which only pass through it), as do benches/rosc_bench.spice and benches/core_fixture.spice;
+each file that places it includes spice/wires.spice, so that the command benches, which take the leaves from
+signoff's netlist, find it too. The macro's schematic for LVS, build/layout/retrim_clock.spice, is every leaf's
+netlist, spice/rosc.spice, spice/retrim_clock.spice and the gate netlist in one file (`make layout`).
+
+What stands in, and where: the old rosc_core (328 x 110 um) for the core being redrawn; for each ctrim, one 20 x 20
+um MIM plate from vint over vss (about 815 fF at typical, some 300 units), and for rtrim one res_high_po_0p35 of 24
+um (about 22 kOhm) from vr to vss, both drawn by the script and listed in spice/standins.spice, their code inputs
+open. Their places are kept: 55 x 50 um for each ctrim, the second mirrored about x = 290.89 under vint1 and vint2,
+and 100 x 100 um for rtrim; the code pins stop just inside the ring, and the buses come with the arrays.
+
+Floorplan, bottom to top: the pins on metal4 at the south edge, a vdd/vss ring (vss outside, 3 um sides, metal4
+west and east, metal5 south and north), a band holding the ready logic (mirrored, so that clk and rst_n face east),
+rtrim's place and the two ctrim places, metal3 tracks, the start-up (mirrored, its pins facing west) and the output
+stage, and the core. The core's bias pins are reached on metal4 verticals west of it, its latch, reset, vint and
+vr pins by metal4 drops from their tracks; vint1 and vint2 go straight down onto their arrays' top plates, mirror
+images of each other. 356 x 254 um, retrim_clock.area_um2 = 90424, more than twice the 40 000 um^2 aimed at: the old
+core alone is 328 um wide and has its bias pins at its west end and its integrator pins near its east end, so the
+start-up, the arrays and the output stage cannot sit at the core's sides.
+
+Pins (build/layout/retrim_clock.lef from `make lef`: 356 x 254 um; every pin on metal4 at the south edge, x of its
+centre in um): ready 10.6, clk 74.5, rst_n 76.3, tc0 to tc4 100 to 112 (3 um apart), vss 190 (1.2 um wide), vdd
+195 (1.2 um wide), fc0 to fc9 238 to 265 (3 um apart); the signal pins are 0.3 um wide.
+
+**The wires cell's wiring by net**, fF, each the sum of every capacitance on the net, from `signoff extract` on
+a copy of signoff/macro.toml that lists the wires cell too (build/extracted/wires.spice; 407 fF in all):
+
+| net | vss | vdd | clk | hold | vr | rst2 | rst1 | vbpc | inj | vbp | q | vint1 | vint2 | qb | rst_n | ready | each code |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 190.1 | 165.8 | 24.2 | 18.6 | 16.2 | 14.8 | 14.0 | 10.2 | 8.9 | 7.3 | 7.2 | 5.6 | 5.6 | 5.6 | 5.3 | 4.1 | 1.5 |
+
+The largest couplings between signals: rst1 to rst2 4.7 fF, clk to hold 4.3 fF, vbpc to inj 4.7 fF and to vbp
+4.5 fF (static bias nets side by side on the 0.8 um pitch west of the core), vr to rst1 2.7 fF. vint1 and vint2
+carry 5.6 fF each, alike. The whole flat macro extracts to 1753 fF of wiring (retrim_clock.wiring_fF), its leaves'
+own wiring included.
+
+**Row.** `signoff run signoff/macro.toml` passes DRC (KLayout's deck and Magic's full rules on the flat macro, the
+ready logic's cells included), LVS (451 devices, 20 ports), extraction and LEF, and its row, macro_duty
+(benches/macro_clock.sp: the macro through benches/clock_bench.spice at mid codes, clk into 50 fF, 3 us from a 10 ns
+supply ramp, duty and f over the 15th to 35th rising edge):
+
+| corner | duty % | f MHz |
+|---|---|---|
+| typical | 50.77 | 23.80 |
+| slow | 50.79 | 18.92 |
+| fast | 50.81 | 30.63 |
+
+f is not the macro's f at mid codes: the stand-ins hold the R and C of the core bench (benches/core.sp: 22 kOhm
+and about 300 units, which ran 25.26 MHz at typical on the core's first drawing, above), not the arrays'. The duty
+is the figure that the row judges. `make antenna` now
+checks the macro too: no violations (Magic's antennacheck on the extracted macro, 100 gates); the code buses, which
+R5-5 is about, are not drawn yet, so this check does not see them.
+
+**The first tracks under the core coupled the switching nets.** With vr, rst1 and rst2 on a 0.8 um pitch for about
+100 um and clk under hold, rst1 to rst2 was 10.3 fF, vr to rst1 7.6 fF and clk to hold 10.1 fF, and the duty
+51.34 / 51.19 / 51.05 % (typical / slow / fast, f 23.69 / 18.80 / 30.49 MHz). Fix: vr, rst1 and rst2 2.4 um apart
+and hold 2 um above clk, which gives the figures above.
+
+**The ready logic's port buffers failed the macro's DRC.** The flow buffered rst_n and ready with
+clkdlybuf4s15_1, whose kit layout fails Magic's licon.8a (4 errors); with buf_2 as the buffer instead
+(BUFFER_PORTS_ARGS), the new placement put a tap cell beside a dfrtp_1 where KLayout's deck finds psdm.2 (2
+errors). Fix: no port buffers (DONT_BUFFER_PORTS in flow/config.mk): 28 cells with a buf_4 on rst_n's fanout, clean
+in both decks, and `signoff sim signoff/retrim_clock.toml ready_tb flow --corner typical --samples 0` gives 0
+failures, setup slack 6.13 ns at slow, hold slack 0.044 ns at fast (0.056 ns before) and no routing or antenna
+violation. The cleanliness of the routed block is the flow's placement's: a change of the logic or the flow must
+pass the macro's DRC again.
+
+**Magic wrote the stand-in resistor without its implant** (LVS: one res_high_po short, one res_generic_po more).
+A cell that the script generates loses its RPM layer (86/20) in the GDS when read-only cells share the hierarchy.
+Fix: the script writes each cell that it draws to GDS and reads it back read-only, like the leaves.
+
+**The ready logic's pins reach past its metal.** Its pin shapes (70/16) run 0.46 um beyond the drawn metal3 at the
+block's edge, so a wire that ended at the pin's centre left ready open (LVS) and a 0.11 um gap (met3.2). Fix:
+the wires into the block run 0.6 um past the pin's centre. Magic's box of the block also starts at its lowest
+metal, 5.2 um above its die, which its place allows for.
+
+**Via stacks through metal3 left islands below its least area** (m3.6, 6 places). Fix: a 0.5 x 0.5 um metal3 pad
+in every stack through it, and on the wires' landings on the stand-ins' pins, so that the wires cell alone is clean
+too.
+
+Still open for the wires cell as a leaf of the models configurations: signoff refuses its LVS ("the schematic holds
+no device"), and its extraction alone puts its capacitance to the substrate (289 fF, mostly under the ring) on a
+node of its own, untied_substrate, where the flat macro ties the substrate to vss through the leaves' taps; simulated
+as extracted, that node would float. The assembled leaves' f beside the flat macro's waits on this.
+
 ## Trim arrays and procedure
 
 The frequency trim (ctrim), the resistor trim (rtrim) and the trim procedure (retrim/trim.py) as they stand, with
@@ -648,11 +742,14 @@ parasitics, one Liberty at a time):
 
 | figure | value |
 |---|---|
-| setup slack at slow | 5.24 ns |
-| hold slack at fast | 0.056 ns |
-| setup slack at fast, hold slack at slow | 6.93 ns, 0.66 ns |
+| setup slack at slow | 6.13 ns |
+| hold slack at fast | 0.044 ns |
+| setup slack at fast, hold slack at slow | 7.23 ns, 0.67 ns |
 | routing DRC, antenna violations | 0, 0 |
-| cells (tap and fill cells left out) | 29, of which 6 dfrtp_1 |
+| cells (tap and fill cells left out) | 28, of which 6 dfrtp_1 |
+
+These are the flow without port buffers (Layout, "The macro assembled"); with them it gave 5.24 ns, 0.056 ns, 6.93
+and 0.66 ns and 29 cells.
 
 **Bench.** benches/ready_tb.sv drives the logic with the recorded clock of each corner (the first ten edges of the
 runs in the table above, then the settled period), rst_n released early and late, each with and without a 0.4 ns
