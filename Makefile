@@ -44,10 +44,10 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 	$(PYTHON) -m retrim.gates $< $(CELL_SPICE) $@ clk rst_n ready
 
 # drawn cells: one Magic script a cell (layout/CELL.tcl, with layout/kit.tcl), run in build/layout
-DRAWN := rosc_core startup outbuf retrim_clock
+DRAWN := rosc_core startup outbuf ctrim rtrim retrim_clock
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/retrim_clock.spice
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice $(BUILD)/layout/retrim_clock.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
@@ -57,9 +57,22 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 
-# startup and outbuf are drawn from their own schematics, which LVS takes from build/xschem
+# the leaves drawn from their own schematics, which LVS takes from build/xschem
 $(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
 $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
+$(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
+$(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
+
+# rtrim as simulated: Magic's capacitance extraction, each res_generic_po piece with its contact heads in the model's
+# r as the schematic has them (the kit's model has no heads, and no capacitance extraction carries them)
+$(BUILD)/layout/rtrim.pex.spice: $(BUILD)/layout/rtrim.gds $(BUILD)/xschem/rtrim.spice retrim/heads.py
+	rm -rf $(BUILD)/layout/rtrim.pex
+	@mkdir -p $(BUILD)/layout/rtrim.pex
+	printf 'gds read ../rtrim.gds\nload rtrim\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o rtrim.spice\nquit -noprompt\n' \
+	  >$(BUILD)/layout/rtrim.pex/extract.tcl
+	cd $(BUILD)/layout/rtrim.pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
+	@grep -q '^\.subckt rtrim ' $(BUILD)/layout/rtrim.pex/rtrim.spice || { echo "magic extracted no rtrim (see $(BUILD)/layout/rtrim.pex/extract.log)"; exit 1; }
+	$(PYTHON) -m retrim.heads $(BUILD)/xschem/rtrim.spice $(BUILD)/layout/rtrim.pex/rtrim.spice $@
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	@mkdir -p $(BUILD)/layout
@@ -104,9 +117,8 @@ antenna: $(LAYOUTS)
 	  else echo "$$cell: no antenna violations"; fi; \
 	done; exit $$status
 
-layout_png: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/startup.gds $(BUILD)/layout/outbuf.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/rosc_core.png
-	for cell in startup outbuf; do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+layout_png: $(LAYOUTS)
+	for cell in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -39,9 +39,8 @@ as the kit's cell transistor netlists.
 
 rosc_core (bias, comparator, both integrators) is drawn (layout/rosc_core.tcl) and every row below simulates its
 extraction (capacitance only); the trim arrays, start-up and output stage are schematics with junction areas and
-estimated wire loads. The start-up and output stage are now drawn too (layout/startup.tcl, layout/outbuf.tcl) and
-signed off alone by signoff/startup.toml and signoff/outbuf.toml; until the rows below take their layouts they
-simulate those two schematics, which have lost their wire loads. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
+estimated wire loads. Every leaf has since been drawn (layout/CELL.tcl, each with its own configuration; doc/design-notes.md,
+Layout and Drawn arrays); the table below predates that. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
 clone) at the corner named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and
 fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
@@ -91,11 +90,12 @@ Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n 
 (the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle is within 2 %
 of the 3.5 to 4 us mean, and ready rises at 1.23 us.
 
-![rosc_core layout](doc/rosc_core.png)
+![rosc_core layout](doc/rosc_core_layout.png)
 
-rosc_core as drawn by `make layout` and pictured by `make layout_png`: 35993 um^2 and 921 fF of extracted wiring
-(signoff run signoff/rosc_core.toml). The comparator is one cluster of its own pmos and nmos groups beside the VGS
-group, with its clamp resistors over it, so that its high-impedance nodes stay off the shared channel.
+rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 622 fF of extracted wiring
+(signoff run signoff/rosc_core.toml). From the bottom: the MOS capacitors, the charging group (integrator 1's source,
+the copy into R and integrator 2's source crossed between two rows, so that each has its centroid on the axis),
+the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM array at its own edge.
 
 ## Use
 
@@ -103,12 +103,11 @@ group, with its clamp resistors over it, so that its high-impedance nodes stay o
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
     make datasheet  # doc/datasheet.md's table and curves from the last make check
 
-`make layout` draws rosc_core, startup and outbuf (build/layout/CELL.gds, from layout/CELL.tcl) and assembles the
-macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl; stand-ins for the
-trim arrays until they are drawn); `make layout_png` pictures the leaves (doc/rosc_core.png, doc/startup_layout.png,
-doc/outbuf_layout.png); `signoff run signoff/CELL.toml` checks each drawing, and `signoff run signoff/macro.toml`
-the flat macro (doc/design-notes.md, Layout). `make lef` writes each drawn cell's LEF abstract
-(build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro included.
+`make layout` draws rosc_core, startup, outbuf, ctrim and rtrim (build/layout/CELL.gds, from layout/CELL.tcl) and
+assembles the macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl);
+`make layout_png` pictures them (doc/CELL_layout.png); `signoff run signoff/CELL.toml` checks each drawing, and
+`signoff run signoff/macro.toml` the flat macro (doc/design-notes.md, Layout). `make lef` writes each drawn cell's
+LEF abstract (build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro included.
 `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
 bias, bias_loop, trim, model, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and
 flow (the ready logic through the stock ORFS flow, which `make flow_results` and `make netlist` rerun when rtl/ or
@@ -158,8 +157,8 @@ the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit 
 |---|---|
 | xschem/CELL.sch | the seven leaf cells: bias, startup, integ, cmc and outbuf drawn with wires; rtrim and ctrim, the regular arrays, typed out |
 | xschem/rtrim.py, ctrim.py | the scripts that type out the two arrays, with their writer arrays.py; edit a script and rerun it, not its .sch |
-| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; wires, the wiring between the leaves (ports only); standins, the trim arrays' stand-ins in the drawn macro; leaves.spice, the cells every deck includes |
-| layout/ | rosc_core.tcl, the Magic script that draws rosc_core from the netlists that xschem writes; startup.tcl and outbuf.tcl, their cells' placement and wires written out; retrim_clock.tcl, the macro's placements and the wires cell; kit.tcl, the kit's device and via calls; png.py for the pictures |
+| spice/ | rosc_core (bias, comparator, two integrators), rosc, retrim_clock; wires, the wiring between the leaves (ports only); leaves.spice, the cells every deck includes |
+| layout/ | one Magic script a drawn cell, its rows, coordinates and wires written out and its sizes read from the netlists that xschem writes: rosc_core.tcl, startup.tcl, outbuf.tcl, ctrim.tcl, rtrim.tcl; retrim_clock.tcl, the macro's placements and the wires cell; kit.tcl, the kit's device and via calls; png.py for the pictures |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | ready.sv, the ready logic |
 | flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |

@@ -129,7 +129,7 @@ there the ramp overruns the trip during the comparator's delay. The macro's tran
 codes and flatter than the model's there; the model's step is at most 0.43 % (slow). No judged die is trimmed
 below fc 256 (the slowest takes 271).
 
-![rosc_core layout](rosc_core.png)
+![rosc_core layout](rosc_core_layout.png)
 
 rosc_core (bias, comparator, both integrators) as drawn by layout/rosc_core.tcl (`make layout`, `make layout_png`).
 
