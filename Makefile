@@ -47,7 +47,8 @@ $(READY_GATES): $(FLOW_RESULTS)/6_final.v retrim/gates.py
 DRAWN := rosc_core startup outbuf ctrim rtrim retrim_clock
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice $(BUILD)/layout/retrim_clock.spice
+layout: $(LAYOUTS) $(BUILD)/layout/rosc_core.spice $(BUILD)/layout/rtrim.pex.spice $(BUILD)/layout/retrim_clock.spice \
+  $(BUILD)/layout/wires.pex.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 	@mkdir -p $(BUILD)/layout
@@ -79,17 +80,27 @@ $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
 	cat $(CORE_LEAVES) spice/rosc_core.spice >$@
 
 # the macro (layout/retrim_clock.tcl): the drawn leaves and the ready logic's routed block placed, the wires cell over
-# them; its schematic for LVS is every leaf's netlist (the trim arrays' stand-ins until they are drawn), the SPICE
-# above them and the gate netlist in one file
+# them; its schematic for LVS is every leaf's netlist, the SPICE above them and the gate netlist in one file
 MACRO_LEAVES := $(BUILD)/xschem/startup.spice $(BUILD)/xschem/outbuf.spice $(BUILD)/layout/rosc_core.spice \
-  spice/standins.spice spice/wires.spice
+  $(BUILD)/xschem/ctrim.spice $(BUILD)/xschem/rtrim.spice spice/wires.spice
 
 $(BUILD)/layout/retrim_clock.gds: $(BUILD)/layout/rosc_core.gds $(BUILD)/layout/startup.gds $(BUILD)/layout/outbuf.gds \
-  $(FLOW_RESULTS)/6_final.v
+  $(BUILD)/layout/ctrim.gds $(BUILD)/layout/rtrim.gds $(FLOW_RESULTS)/6_final.v
 
 $(BUILD)/layout/retrim_clock.spice: $(MACRO_LEAVES) spice/rosc.spice spice/retrim_clock.spice $(READY_GATES)
 	@mkdir -p $(BUILD)/layout
 	cat $(MACRO_LEAVES) spice/rosc.spice spice/retrim_clock.spice $(READY_GATES) | grep -v '^\.include' >$@
+
+# the wires cell as the models configurations simulate it: Magic's capacitance extraction of its own GDS, which the
+# macro's script writes (build/layout/wires.gds); its substrate tap refers the capacitance to the substrate to vss
+$(BUILD)/layout/wires.pex.spice: $(BUILD)/layout/retrim_clock.gds
+	rm -rf $(BUILD)/layout/wires.pex
+	@mkdir -p $(BUILD)/layout/wires.pex
+	printf 'gds read ../wires.gds\nload wires\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o wires.spice\nquit -noprompt\n' \
+	  >$(BUILD)/layout/wires.pex/extract.tcl
+	cd $(BUILD)/layout/wires.pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
+	@grep -q '^\.subckt wires ' $(BUILD)/layout/wires.pex/wires.spice || { echo "magic extracted no wires (see $(BUILD)/layout/wires.pex/extract.log)"; exit 1; }
+	cp $(BUILD)/layout/wires.pex/wires.spice $@
 
 # LEF abstracts of the drawn cells (Magic's lef write on each cell's GDS), and Magic's antenna check on each:
 # extraction, then antennacheck, whose violations it counts; it fails on any violation or when the check did not run

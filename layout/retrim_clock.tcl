@@ -1,6 +1,6 @@
 # retrim_clock: the macro assembled. The drawn leaves and the ready logic's routed block are placed as instances
-# (their GDS kept as built); the wiring between them is the cell "wires" (wires, vias and labels, its nets its
-# ports), so that its extraction is a leaf; the top cell holds the instances and its pins, on metal4 at the south edge
+# (their GDS kept as built); the wiring between them is the cell "wires" (wires, vias, labels and one substrate tap
+# on vss, its nets its ports), so that its extraction is a leaf
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/retrim_clock.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,47 +8,25 @@ file mkdir retrim_clock
 cd retrim_clock
 foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
 
-# the leaves as built
+# ---- the plan, in um from the macro's lower-left corner
+# rtrim along the bottom; over it the core, with a ctrim array each side at the height of its vint pin (the east one
+# the west one's mirror image about the core's axis, x = 79), the start-up under the west array beside the core's
+# bias pins, the output stage over the core's latch and reset pins, the ready logic east of the east array beside
+# the output stage's clk; vss (metal4) under vdd (metal5) in one ring round them; supply and code pins on the south
+# edge, clk, rst_n and ready on the north edge, each signal pin on metal3 under the ring
+set W 218.4
+set H 209.2
+
 gds readonly true
-foreach cell {rosc_core startup outbuf} {gds read ../$cell.gds}
+foreach cell {rosc_core startup outbuf ctrim rtrim} {gds read ../$cell.gds}
 gds read $root/build/flow/results/sky130hd/ready_logic/base/6_final.gds
 gds readonly false
-load wires -silent
 source $root/layout/kit.tcl
 box values 0 0 1um 1um
 set upm [lindex [box values] 2]
 
-# ---- stand-ins until ctrim and rtrim are drawn (spice/standins.spice): each array's mid-code load as one 20 x 20
-# um MIM plate (about 300 units) from vint over vss, and R at mid code as one res_high_po; their code inputs stay open
-load ctrim_standin -silent
-kit::rect m3 0 0 22 22
-kit::mim 11 11 20 20
-kit::pin vint m4 11 11 1
-kit::pin vss m3 0.5 0.5 2
-kit::finish ctrim_standin
-load rtrim_standin -silent
-kit::put xr [kit::cell res_high_po_0p35 w 0.35 l 24 nx 1 m 1 guard 1] 0.825 14.73
-# its ends up to metal3: vr at the top, vss at the bottom
-foreach y {27.73 1.73} {
-    kit::up 1 3 0.825 $y
-    kit::rect m3 0.575 [expr {$y - 0.25}] 1.075 [expr {$y + 0.25}]
-}
-kit::pin vr m3 0.825 27.73 1
-kit::pin vss m3 0.825 1.73 2
-kit::finish rtrim_standin
-# each kept as written, like the leaves built before (Magic writes a generated cell beside read-only ones without
-# its resistor implant)
-load wires
-foreach cell {ctrim_standin rtrim_standin} {
-    set kids [cellname list children $cell]
-    cellname delete $cell
-    foreach k $kids {cellname delete $k}
-    gds readonly true
-    gds read $cell.gds
-    gds readonly false
-}
-
-# ---- placements: each leaf's box with its lower-left corner at (x, y), as drawn (0) or mirrored east-west (h)
+# ---- placements: each leaf's box with its lower-left corner at (x, y), as drawn (0), turned a quarter clockwise
+# (90), or turned and mirrored east-west (90h)
 load retrim_clock -silent
 proc place {inst cell x y {orient 0}} {
     lassign [list $x $y] ax ay
@@ -66,27 +44,21 @@ proc place {inst cell x y {orient 0}} {
     }
     error "$inst did not land at its place"
 }
-# the core in the middle of the north half; the old core (328 x 110 um) stands in for the one being redrawn
-place xcore rosc_core 18.0 134.3
-# start-up under the core's west end, turned so that its pins face the core's bias pins
-place xstart startup 18.0 114.0 h
-# output stage under the core between the latch's outputs and the reset pins
-place xout outbuf 200.0 114.0
-# ready logic at the south-west corner, turned so that clk and rst_n face the output stage (its box starts 5.2 um above
-# its die's, whose lower edge is at y = 10)
-place xready ready_logic 12.0 15.2 h
-# trim arrays, places kept (lower-left corner, size): xc1 at (235.89, 60) and xc2 at (290.89, 60), 55 x 50 um each, the
-# second mirrored about x = 290.89 under vint1 and vint2; xr at (80, 10), 100 x 100 um. Each stand-in sits in its
-# place's corner nearest the core
-place xc1 ctrim_standin 268.2 88.0
-place xc2 ctrim_standin 291.58 88.0 h
-place xr rtrim_standin 176.5 75.0
-
-# macro box and pins on the south edge (x of each pin's metal4)
-set W 356.0
-set H 254.0
-set pinx {ready 10.6 clk 74.5 rst_n 76.3 tc0 100 tc1 103 tc2 106 tc3 109 tc4 112 vss 190 vdd 195
-    fc0 238 fc1 241 fc2 244 fc3 247 fc4 250 fc5 253 fc6 256 fc7 259 fc8 262 fc9 265}
+# rtrim, its vr end west, under the start-up and the core
+place xr rtrim 3.0 3.0
+# the core 0.8 um over it, its axis at x = 79
+place xcore rosc_core 46.63 72.0
+# ctrim arrays, their switch edges facing the core 1.69 um away, vint entering at y = 171.32, midway between the
+# core's vint1 (170.67) and vint2 (171.97) pins; turned so that fc0 is lowest and fc9 highest
+place xc1 ctrim 3.0 111.45 90h
+place xc2 ctrim 113.06 111.45 90
+# start-up at the core's bottom-left, its pins facing east
+place xstart startup 16.0 72.0
+# output stage over the core, its west pins beside the latch and reset pins
+place xout outbuf 86.5 198.3
+# ready logic east of the east array, its pins 1.5 um from the array's plates (its die at (156.5, 149.0); Magic's box
+# starts at its lowest metal, 5.2 um up)
+place xready ready_logic 156.5 154.2
 
 # a leaf's pin: the centre of its label, in the macro
 proc pin {inst net} {
@@ -94,22 +66,25 @@ proc pin {inst net} {
     lassign [box values] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0 / $::upm}] [expr {($y1 + $y2) / 2.0 / $::upm}]]
 }
-foreach {inst nets} {
-    xcore {vdd vss vr vbp vbpc inj xg rst1 rst2 vint1 vint2 q qb}
-    xstart {vdd vss vbp vbpc inj hold}
-    xout {vdd vss q qb hold rst1 rst2 clk}
-    xready {VDD VSS clk rst_n ready}
-    xc1 {vint vss} xc2 {vint vss} xr {vr vss}
-} {
+set bits {0 1 2 3 4 5 6 7 8 9}
+foreach {inst nets} [list \
+    xcore {vdd vss vr vbp vbpc inj xg rst1 rst2 vint1 vint2 q qb} \
+    xstart {vdd vss vbp vbpc inj hold} \
+    xout {vdd vss q qb hold rst1 rst2 clk} \
+    xready {VDD VSS clk rst_n ready} \
+    xc1 [concat vint vss vdd [lmap b $bits {set _ fc$b}]] \
+    xc2 [concat vint vss vdd [lmap b $bits {set _ fc$b}]] \
+    xr {vr vss vdd tc0 tc1 tc2 tc3 tc4}] {
     foreach net $nets {set P($inst/$net) [pin $inst $net]}
 }
 proc px {p} {lindex $::P($p) 0}
 proc py {p} {lindex $::P($p) 1}
 
 # ---- the wires cell
-load wires
-# a wire from point p, leg by leg: each leg a layer and the x or y it runs to; a via stack where the layer changes
-array set width {m2 0.3 m3 0.3 m4 0.3 m5 1.6}
+load wires -silent
+# a wire from point p, leg by leg: each leg a layer and the x or y it runs to; a via stack where the layer changes.
+# A leg of no length on the pin's own layer starts a wire with a via stack on the pin
+array set width {m1 0.3 m2 0.3 m3 0.3 m4 0.3 m5 1.6}
 proc via {a b x y} {
     set i [string index $a 1]
     set j [string index $b 1]
@@ -129,149 +104,179 @@ proc run {p args} {
     }
     return [list $x $y]
 }
-# metal3 tracks under the core: vr, rst1 and rst2 2.4 um apart (rst1 and rst2 switch together, vr must stay quiet),
-# hold 2 um above clk
-set tracks {vr 133.0 rst1 130.6 rst2 128.2 hold 113.0 clk 111.0}
-proc t {net} {dict get $::tracks $net}
-# a metal3 landing on a leaf's pin, of the least area on its own (the wires cell alone)
-proc pad {x y} {kit::rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
-# a leg to the south edge ends half a width short, so that the metal ends on it
-proc edge {} {return [expr {$::width(m4) / 2.0}]}
+# the ring's centre lines (south, west, north, east); a wire ends there on the ring's layer
+set rs 1.2
+set rw 1.2
+set rn [expr {$H - 1.2}]
+set re [expr {$W - 1.2}]
+# a pin's leg ends half a width inside the macro's edge
+set south 0.15
+set north [expr {$H - 0.15}]
+# metal3 tracks: under the core over rtrim's heads (bias, vr, vss), and over the east array (clk)
+array set t {vbp 70.6 vbpc 69.8 inj 69.0 vr 68.2 vss 67.4 clk 206.4}
+# code pins on the south edge: fc0 to fc8 at 1.3 um from x = 72, fc9 at 83.6 (its drop over the core crosses vint1,
+# vint2, n1 and n2 alike); the tc pins under rtrim's own
+set fcx {72.0 73.3 74.6 75.9 77.2 78.5 79.8 81.1 82.4 83.6}
+# supply pins on the south edge
+set vssx 20.0
+set vddx 26.0
 
-# supply ring: vss outside, vdd inside, 3 um sides on metal4 (west, east) and metal5 (south, north), vias at corners
-foreach {net o} {vss 0.5 vdd 5.5} {
-    set i [expr {$o + 3.0}]
-    kit::rect m4 $o $o $i [expr {$H - $o}]
-    kit::rect m4 [expr {$W - $i}] $o [expr {$W - $o}] [expr {$H - $o}]
-    kit::rect m5 $o $o [expr {$W - $o}] $i
-    kit::rect m5 $o [expr {$H - $i}] [expr {$W - $o}] [expr {$H - $o}]
-    set c [expr {$o + 1.5}]
-    foreach {x y} [list $c $c [expr {$W - $c}] $c $c [expr {$H - $c}] [expr {$W - $c}] [expr {$H - $c}]] {kit::via4 $x $y}
-    set ring($net) $c
+# ring: vss on metal4, vdd on metal5 over it, 2 um wide, 0.2 um inside the edge
+foreach layer {m4 m5} {
+    kit::rect $layer 0.2 0.2 [expr {$W - 0.2}] 2.2
+    kit::rect $layer 0.2 [expr {$H - 2.2}] [expr {$W - 0.2}] [expr {$H - 0.2}]
+    kit::rect $layer 0.2 0.2 2.2 [expr {$H - 0.2}]
+    kit::rect $layer [expr {$W - 2.2}] 0.2 [expr {$W - 0.2}] [expr {$H - 0.2}]
 }
-set rs $ring(vss)
-set rd $ring(vdd)
 
-# supplies: each leaf to the ring, and the macro's supply pins
+# substrate tap on vss, west of the start-up, so that the wires' capacitance to the substrate is to vss
+proc ptap {x y} {
+    kit::rect psd [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    kit::rect psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    kit::rect li [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.8}]
+    kit::mcon $x [expr {$y + 0.6}]
+    return [list $x [expr {$y + 0.6}]]
+}
+
+# supplies: each leaf to the ring
 proc supplies {} {
-    global rs rd
-    # core and start-up to the west side
-    run $::P(xcore/vss) m3 x $rs
-    via m3 m4 $rs [py xcore/vss]
-    run $::P(xcore/vdd) m3 x $rd
-    via m3 m4 $rd [py xcore/vdd]
-    run $::P(xstart/vss) m2 x $rs
-    via m2 m4 $rs [py xstart/vss]
-    run $::P(xstart/vdd) m2 x $rd
-    via m2 m4 $rd [py xstart/vdd]
-    # ready logic: its straps on metal5 to the west side
-    run $::P(xready/VSS) m5 x $rs
-    via m4 m5 $rs [py xready/VSS]
-    run $::P(xready/VDD) m5 x $rd
-    via m4 m5 $rd [py xready/VDD]
-    # output stage to the south side
-    run $::P(xout/vdd) m2 x 226.0 m4 y $rd m5 y $rd
-    run $::P(xout/vss) m2 x 228.0 m4 y $rs m5 y $rs
-    # stand-ins' vss to the south side
-    foreach i {xc1 xc2 xr} {
-        pad {*}$::P($i/vss)
-        run $::P($i/vss) m3 y [py $i/vss] m4 y $rs m5 y $rs
+    global P t rs rw rn re
+    # core: vss down to its track and west; vdd up
+    run $P(xcore/vss) m2 y $t(vss) m3 x $rw m4 x $rw
+    run $P(xcore/vdd) m2 y 206.0 m5 y $rn
+    # start-up: west from its rails
+    run $P(xstart/vss) m2 x [px xstart/vss] m3 x $rw m4 x $rw
+    run $P(xstart/vdd) m2 x [px xstart/vdd] m5 x $rw
+    run [ptap 10.0 74.0] m1 y 74.6 m3 y [py xstart/vss]
+    # rtrim: vss west from the west end of its rail, vdd down from its switch row's rail
+    run $P(xr/vss) m3 x $rw m4 x $rw
+    run $P(xr/vdd) m1 y [py xr/vdd] m5 y $rs
+    # arrays: from their corners nearest the core, up
+    foreach i {xc1 xc2} {
+        run $P($i/vss) m3 y [py $i/vss] m4 y $rn
+        run $P($i/vdd) m1 y [py $i/vdd] m5 y $rn
     }
-    # pins
-    set x [dict get $::pinx vss]
-    kit::via4 $x $rs
-    kit::rect m4 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] $rs
-    set x [dict get $::pinx vdd]
-    kit::via4 $x $rd
-    kit::rect m4 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] $rd
+    # output stage: vdd up from its top rail, vss along its bottom rail to the east end and up over the cell
+    run $P(xout/vdd) m2 y [py xout/vdd] m5 y $rn
+    run $P(xout/vss) m2 x 104.4 m4 y $rn
+    # ready logic: its metal5 straps east, vss down to metal4 before the ring
+    run $P(xready/VDD) m5 x $re
+    run $P(xready/VSS) m5 x 213.3 m4 x $re
+    # supply pins
+    kit::rect m4 [expr {$::vssx - 0.6}] 0 [expr {$::vssx + 0.6}] $rs
+    kit::rect m5 [expr {$::vddx - 0.8}] 0 [expr {$::vddx + 0.8}] $rs
 }
 
-# bias: start-up to the core's bias pins on metal4 verticals west of the core (inj also to xg)
+# bias: the start-up's vbp, vbpc and inj down east of it, east on their tracks and up into the core's bottom pins
+# (inj also into xg)
 proc bias {} {
-    run $::P(xstart/vbp) m3 x 16.8 m4 y [py xcore/vbp] m3 x [px xcore/vbp]
-    run $::P(xstart/vbpc) m3 x 16.0 m4 y [py xcore/vbpc] m3 x [px xcore/vbpc]
-    run $::P(xstart/inj) m3 x 15.2 m4 y [py xcore/inj] m3 x [px xcore/inj]
-    via m3 m4 15.2 [py xcore/xg]
-    run [list 15.2 [py xcore/xg]] m3 x [px xcore/xg]
+    global P t
+    run $P(xstart/vbp) m3 x 41.0 m2 y $t(vbp) m3 x [px xcore/vbp] m2 y [py xcore/vbp]
+    run $P(xstart/vbpc) m3 x 41.8 m2 y $t(vbpc) m3 x [px xcore/vbpc] m2 y [py xcore/vbpc]
+    run $P(xstart/inj) m3 x 42.6 m2 y $t(inj) m3 x [px xcore/xg] m2 y [py xcore/xg]
+    run [list [px xcore/inj] $t(inj)] m3 x [px xcore/inj] m2 y [py xcore/inj]
 }
 
-# latch and resets: the core's q, qb, rst1 and rst2 along their tracks by 1.2 um (clear of the core's own vias),
-# down on metal4 and into the output stage's west pins; hold from the start-up below it
-proc latch {} {
-    run $::P(xcore/q) m3 x [expr {[px xcore/q] + 1.2}] m4 y [py xout/q] m3 x [px xout/q]
-    run $::P(xcore/qb) m3 x [expr {[px xcore/qb] + 1.2}] m4 y [py xout/qb] m3 x [px xout/qb]
-    run $::P(xcore/rst1) m3 x [expr {[px xcore/rst1] + 1.2}] m4 y [t rst1] m3 x 198.6 m4 y [py xout/rst1] m3 x [px xout/rst1]
-    run $::P(xcore/rst2) m3 x [expr {[px xcore/rst2] + 1.2}] m4 y [t rst2] m3 x 197.8 m4 y [py xout/rst2] m3 x [px xout/rst2]
-    run $::P(xstart/hold) m3 x 14.4 m4 y [t hold] m3 x 197.0 m4 y [py xout/hold] m3 x [px xout/hold]
-}
-
-# integrators: vint1 and vint2 straight down onto their arrays' top plates
-proc vint {} {
-    run $::P(xcore/vint1) m3 x [expr {[px xcore/vint1] + 1.2}] m4 y [py xc1/vint]
-    run $::P(xcore/vint2) m3 x [expr {[px xcore/vint2] + 1.2}] m4 y [py xc2/vint]
-}
-
-# resistor: vr down, west under the core's edge and down onto rtrim
+# resistor: the core's vr down to its track, west, and down on metal4 onto rtrim's vr track 35 um east of its pin
 proc resistor {} {
-    run $::P(xcore/vr) m3 x [expr {[px xcore/vr] + 1.2}] m4 y [t vr] m3 x [px xr/vr] m4 y [py xr/vr]
-    via m3 m4 {*}$::P(xr/vr)
-    pad {*}$::P(xr/vr)
+    global P t
+    run $P(xcore/vr) m2 y $t(vr) m3 x 40.4 m4 y [py xr/vr] m3 y [py xr/vr]
 }
 
-# clock: the output stage's clk to the ready logic and the clk pin; rst_n and ready to their pins
+# integrators: each array's vint pin across the gap to the core's pin, mirror images with a 0.65 um jog each
+proc vint {} {
+    global P
+    run $P(xc1/vint) m4 x [px xc1/vint] m3 x 45.8 m3 y [py xcore/vint1] m3 x [px xcore/vint1]
+    run $P(xc2/vint) m4 x [px xc2/vint] m3 x 112.2 m3 y [py xcore/vint2] m3 x [px xcore/vint2]
+}
+
+# latch and resets: the core's q, qb and rst1 straight up and east into the output stage's west pins, rst2 round
+# its west end under it; hold from the start-up up the west gap and east on metal4, down onto the pin
+# (a metal3 run into the output stage's gates, joined to the start-up's drain only through metal4, broke the
+# antenna rule)
+proc latch {} {
+    global P
+    run $P(xcore/q) m2 y [py xout/q] m3 x [px xout/q]
+    run $P(xcore/rst1) m2 y [py xout/rst1] m3 x [px xout/rst1]
+    run $P(xcore/qb) m2 y [py xout/qb] m3 x [px xout/qb]
+    run $P(xcore/rst2) m2 y 197.7 m3 x 85.3 m2 y [py xout/rst2] m3 x [px xout/rst2]
+    run $P(xstart/hold) m3 x 45.9 m4 y [py xout/hold] m4 x [px xout/hold] m3 x [px xout/hold]
+}
+
+# clock: the output stage's clk over the east array's top, down the gap beside it on metal2 (metal3 keeps 1.34 um
+# from the array's plates) and into the ready logic, and up to the clk pin; rst_n up from the ready logic on metal4,
+# ready from its east side up under the ring. Each wire into the block covers its pin, which reaches 0.46 um past
+# the block's metal to the die's edge
 proc clock {} {
-    set x [dict get $::pinx clk]
-    run $::P(xout/clk) m3 x 221.0 m4 y [t clk] m3 x $x m4 y [edge]
-    via m3 m4 $x [py xready/clk]
-    # the block's pin shapes reach 0.46 um past its drawn metal: each wire runs 0.6 um into the block
-    run [list $x [py xready/clk]] m3 x [expr {[px xready/clk] - 0.6}]
-    run [list [expr {[px xready/rst_n] - 0.6}] [py xready/rst_n]] m3 x [dict get $::pinx rst_n] m4 y [edge]
-    run [list [expr {[px xready/ready] + 0.6}] [py xready/ready]] m3 x [dict get $::pinx ready] m4 y [edge]
+    global P t north
+    set x0 [expr {[px xready/clk] - 0.25}]
+    run $P(xout/clk) m3 x 112.2 m3 y $t(clk) m3 x 155.6 m2 y [py xready/clk] m2 x [expr {$x0 + 0.4}] m3 x $x0
+    run [list 150.0 $t(clk)] m3 y $north
+    run [list $x0 [py xready/rst_n]] m3 x [expr {$x0 + 0.8}] m4 y 206.5 m3 y $north
+    run [list [expr {[px xready/ready] - 0.6}] [py xready/ready]] m3 x [expr {[px xready/ready] + 0.25}] m3 y $north
 }
 
-# codes: pins only; the buses to the arrays come with the arrays
+# codes: each fc bit on metal5 from the west array's pin over the core to the east array's, and from it down on
+# metal4 over the core and rtrim to its pin; each tc bit from rtrim's pin straight down
 proc codes {} {
-    foreach n {tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9} {
-        run [list [dict get $::pinx $n] 10.0] m4 y [edge]
+    global P bits fcx south
+    foreach b $bits x $fcx {
+        run $P(xc1/fc$b) m2 x [px xc1/fc$b] m5 x [px xc2/fc$b] m2 x [px xc2/fc$b]
+        run [list $x [py xc1/fc$b]] m5 x $x m4 y 7.13 m3 y $south
+    }
+    foreach b {0 1 2 3 4} {
+        run $P(xr/tc$b) m2 x [px xr/tc$b] m3 y $south
     }
 }
 
 supplies
 bias
-latch
-vint
 resistor
+vint
+latch
 clock
 codes
 
 # the wires cell's ports, in the order of spice/wires.spice
 set i 0
-foreach {net layer p} [list vdd m5 [list 100 $rd] vss m5 [list 100 $rs] vr m4 [list [px xr/vr] 120.0] \
-        vbp m4 [list 16.8 140.0] vbpc m4 [list 16.0 140.0] inj m4 [list 15.2 140.0] hold m3 [list 100 [t hold]] \
-        rst1 m3 [list 250 [t rst1]] rst2 m3 [list 250 [t rst2]] q m3 [list 190 [py xout/q]] qb m3 [list 190 [py xout/qb]] \
-        vint1 m4 [list [expr {[px xcore/vint1] + 1.2}] 120.0] vint2 m4 [list [expr {[px xcore/vint2] + 1.2}] 120.0] \
-        clk m3 [list 150 [t clk]]] {
-    kit::pin $net $layer {*}$p [incr i]
+foreach {net layer x y} [list vdd m5 100.0 $rs vss m4 110.0 $rs vr m4 40.4 50.0 vbp m3 50.0 $t(vbp) \
+        vbpc m3 50.0 $t(vbpc) inj m3 50.0 $t(inj) hold m4 45.9 100.0 rst1 m3 60.0 [py xout/rst1] \
+        rst2 m3 90.0 197.7 q m3 75.0 [py xout/q] qb m3 85.0 [py xout/qb] vint1 m3 46.4 [py xcore/vint1] \
+        vint2 m3 111.6 [py xcore/vint2] clk m3 130.0 $t(clk) rst_n m4 [expr {[px xready/rst_n] + 0.55}] 195.0 \
+        ready m3 [expr {[px xready/ready] + 0.25}] 195.0] {
+    kit::pin $net $layer $x $y [incr i]
 }
-foreach net {rst_n ready tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9} {
-    kit::pin $net m4 [dict get $pinx $net] 5.0 [incr i]
-}
-select top cell
-save wires
-# its own GDS too, for its extraction as a leaf
-gds write ../wires.gds
+foreach b {0 1 2 3 4} {kit::pin tc$b m3 [px xr/tc$b] 1.0 [incr i]}
+foreach b $bits x $fcx {kit::pin fc$b m4 $x 40.0 [incr i]}
+kit::finish wires
+# read back as built, like the leaves
+cellname delete wires
+gds readonly true
+gds read wires.gds
+gds readonly false
+file copy -force wires.gds ../wires.gds
 
-# ---- top cell: the wires over the leaves, and the macro's pins labelled on metal4 at the south edge
+# ---- top cell: the wires over the leaves, and the macro's pins labelled on their metal at the edges
 load retrim_clock
 box values 0 0 0 0
 getcell wires child 0 0
 identify xwires
 set i 0
-foreach net {vdd vss tc0 tc1 tc2 tc3 tc4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9 clk rst_n ready} {
-    set x [dict get $pinx $net]
-    set h [expr {$net in {vdd vss} ? 0.6 : 0.15}]
-    kit::rect m4 [expr {$x - $h}] 0 [expr {$x + $h}] 0.5
-    kit::pin $net m4 $x 0.25 [incr i]
+foreach {net layer x y} [list vdd m5 $vddx 0.25 vss m4 $vssx 0.25] {
+    kit::pin $net $layer $x $y [incr i]
+}
+foreach b {0 1 2 3 4} {
+    set x [px xr/tc$b]
+    kit::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+    kit::pin tc$b m3 $x 0.25 [incr i]
+}
+foreach b $bits x $fcx {
+    kit::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+    kit::pin fc$b m3 $x 0.25 [incr i]
+}
+foreach net {clk rst_n ready} x [list 150.0 [expr {[px xready/rst_n] + 0.55}] [expr {[px xready/ready] + 0.25}]] {
+    kit::rect m3 [expr {$x - 0.15}] [expr {$H - 0.5}] [expr {$x + 0.15}] $H
+    kit::pin $net m3 $x [expr {$H - 0.25}] [incr i]
 }
 property FIXED_BBOX "0 0 [expr {round($W * $upm)}] [expr {round($H * $upm)}]"
 puts "retrim_clock: $W x $H um, [format %.0f [expr {$W * $H}]] um^2"

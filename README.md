@@ -104,7 +104,8 @@ the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM a
     make datasheet  # doc/datasheet.md's table and curves from the last make check
 
 `make layout` draws rosc_core, startup, outbuf, ctrim and rtrim (build/layout/CELL.gds, from layout/CELL.tcl) and
-assembles the macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl);
+assembles the macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl),
+whose own extraction (build/layout/wires.pex.spice) the models configurations simulate with the extracted leaves;
 `make layout_png` pictures them (doc/CELL_layout.png); `signoff run signoff/CELL.toml` checks each drawing, and
 `signoff run signoff/macro.toml` the flat macro (doc/design-notes.md, Layout). `make lef` writes each drawn cell's
 LEF abstract (build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro included.
@@ -163,6 +164,6 @@ the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit 
 | rtl/ | ready.sv, the ready logic |
 | flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |
 | retrim/ | trim procedure, its fit and fitted constants, trim bench, period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
-| signoff/ | the configurations (retrim_clock with its locked limits, crossings, rosc_core, startup, outbuf, macro) and pending |
+| signoff/ | the configurations (retrim_clock with its locked limits and its cells, crossings, rosc_core, startup, outbuf, ctrim, rtrim, macro) and pending |
 | records/ | the configurations of the crossing-corner record (make crossings) and of the model's records (make model-records), outside CI; records/model holds the model's parameters and tables at each corner |
 | doc/ | datasheet, design notes, the design review with its status table (design_review.rst), attempts, the crossing-corner record |
