@@ -68,16 +68,18 @@ CONFIGS = sorted(set((ROOT / "signoff").glob("*.toml")) - set((ROOT / "signoff")
 
 
 def drawn_cells(root):
-    """{drawn cell: the subcircuits its schematic instantiates, itself included}"""
+    """{drawn cell: the subcircuits its schematic instantiates, itself included}; a script draws its own cell and
+    every cell it finishes (the macro's script draws the wires cell too)"""
     cells = {}
     for script in sorted((root / "layout").glob("*.tcl")):
         if script.stem == "kit":
             continue
-        parts = {script.stem}
-        own = root / "spice" / f"{script.stem}.spice"
-        if own.exists():
-            parts |= {name for _, name in instances(own.read_text())}
-        cells[script.stem] = parts
+        for cell in {script.stem} | set(re.findall(r"^\s*kit::finish\s+(\w+)", script.read_text(), re.M)):
+            parts = {cell}
+            own = root / "spice" / f"{cell}.spice"
+            if own.exists():
+                parts |= {name for _, name in instances(own.read_text())}
+            cells[cell] = parts
     return cells
 
 
@@ -137,7 +139,8 @@ def deck_instances(deck, root):
 
 
 def configuration(path, root):
-    """(cells listed with a layout, decks by bench name, command benches' cell lists), includes followed"""
+    """(cells listed with a layout or their own extracted netlist, decks by bench name, command benches' cell lists),
+    includes followed; a cell listed with a netlist of its own (netlist or extracted) is taken as that netlist"""
     data = tomllib.loads(path.read_text())
     drawn, decks, commands = set(), {}, {}
     included = data.get("include", [])
@@ -148,7 +151,7 @@ def configuration(path, root):
         commands |= more[2]
     library_layout = data.get("library", {}).get("layout")
     for cell in data.get("cell", []):
-        if cell.get("layout", library_layout):
+        if cell.get("layout", library_layout) or cell.get("netlist") or cell.get("extracted"):
             drawn.add(cell["name"])
     for cell in data.get("library", {}).get("cells", []):
         if library_layout:
@@ -233,6 +236,25 @@ def test_a_macro_is_taken_flat_or_by_its_leaves(tmp_path):
     assert schematic_takers(tmp_path / "leaves.toml", tmp_path) == []
     assert schematic_takers(tmp_path / "neither.toml", tmp_path) == [
         ("whole", "takes core, which the configuration does not list with its layout")]
+
+
+def test_a_cell_finished_by_another_script_is_drawn_and_taken_by_its_netlist(tmp_path):
+    bench = '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+    leaves = '[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+    write(tmp_path, PROJECT | {
+        "layout/top.tcl": "load wiring\nkit::finish wiring\nload top\n  kit::finish top\n",
+        "spice/top.spice": ".subckt top a b\nxc a b core\nxs a b startup\nxw a b wiring\n.ends top\n",
+        "none.toml": leaves + bench,
+        "netlist.toml": leaves + '[[cell]]\nname = "wiring"\nnetlist = "build/wiring.pex.spice"\n' + bench,
+        "extracted.toml": leaves + '[[cell]]\nname = "wiring"\nextracted = "build/wiring.pex.spice"\n' + bench,
+        "schematic.toml": leaves + '[[cell]]\nname = "wiring"\nschematic = "spice/wiring.spice"\n' + bench})
+    assert set(drawn_cells(tmp_path)) == {"core", "top", "wiring"}
+    assert schematic_takers(tmp_path / "none.toml", tmp_path) == [
+        ("whole", "takes wiring, which the configuration does not list with its layout")]
+    assert schematic_takers(tmp_path / "schematic.toml", tmp_path) == [
+        ("whole", "takes wiring, which the configuration does not list with its layout")]
+    assert schematic_takers(tmp_path / "netlist.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "extracted.toml", tmp_path) == []
 
 
 def test_command_benches_and_includes(tmp_path):
