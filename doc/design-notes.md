@@ -551,70 +551,136 @@ breakpoints of the pulse source fall within round-off. The period is 31.2 ns.
 
 ### The macro assembled
 
+![retrim_clock layout](retrim_clock_layout.png)
+
 layout/retrim_clock.tcl assembles the macro from the leaves that `make layout` builds and the ready logic's routed
-GDS, each read in as built (Magic keeps a read-only cell's GDS as it was). The script is in named parts: the
-placements (one `place` line a leaf: its box's lower-left corner and orientation), then one procedure for each group
-of wires (supplies, bias, latch, vint, resistor, clock, codes), each a few `run` lines: a wire starts at a leaf's pin
-(the centre of its label, read from the placed leaf) and goes leg by leg through written coordinates, with a via
-stack where the layer changes. The wiring is the cell "wires" (wires, vias and labels only, its 31 nets its ports,
-spice/wires.spice); the top cell holds the instances and its 20 pins. spice/rosc.spice places the wires cell (rosc
-gains rst_n and ready, which only pass through it), as do benches/rosc_bench.spice and benches/core_fixture.spice;
-each file that places it includes spice/wires.spice, so that the command benches, which take the leaves from
-signoff's netlist, find it too. The macro's schematic for LVS, build/layout/retrim_clock.spice, is every leaf's
-netlist, spice/rosc.spice, spice/retrim_clock.spice and the gate netlist in one file (`make layout`).
+GDS, each read in as built (Magic keeps a read-only cell's GDS as it was); pictured by `make layout_png`
+(doc/retrim_clock_layout.png). The script is in named parts: the placements (one `place` line a leaf: its box's
+lower-left corner and orientation), then one procedure for each group of wires (supplies, bias, resistor, vint,
+latch, clock, codes), each a few `run` lines: a wire starts at a leaf's pin (the centre of its label, read from the
+placed leaf) and goes leg by leg through written coordinates, with a via stack where the layer changes. The wiring
+is the cell "wires" (wires, vias, labels and one substrate tap, its 31 nets its ports, spice/wires.spice); the top
+cell holds the instances and its 20 pins. spice/rosc.spice places the wires cell (rst_n and ready only pass through
+it), as do benches/rosc_bench.spice and benches/core_fixture.spice. The macro's schematic for LVS,
+build/layout/retrim_clock.spice, is every leaf's netlist, spice/rosc.spice, spice/retrim_clock.spice and the gate
+netlist in one file (`make layout`).
 
-What stands in, and where: the old rosc_core (328 x 110 um) for the core being redrawn; for each ctrim, one 20 x 20
-um MIM plate from vint over vss (about 815 fF at typical, some 300 units), and for rtrim one res_high_po_0p35 of 24
-um (about 22 kOhm) from vr to vss, both drawn by the script and listed in spice/standins.spice, their code inputs
-open. Their places are kept: 55 x 50 um for each ctrim, the second mirrored about x = 290.89 under vint1 and vint2,
-and 100 x 100 um for rtrim; the code pins stop just inside the ring, and the buses come with the arrays.
+Floorplan (um from the lower-left corner): rtrim along the bottom (3, 3), its vr end west; the core 0.8 um above
+it with its axis at x = 79; a ctrim array each side of the core, 1.69 um from it, turned a quarter so that its
+switch edge faces the core and fc0 is lowest, the east one (turned clockwise) the west one's mirror image about the
+axis, both at the height where vint enters (y = 171.32, midway between the core's vint1 pin at 170.67 and vint2 at
+171.97); the start-up under the west array beside the core's bias pins; the output stage over the core at its latch
+and reset pins; the ready logic east of the east array, beside the output stage's clk; one ring of vss on metal4
+under vdd on metal5, 2 um wide, 0.2 um inside the edge, with every leaf's supply pin joined to it (vss on metal4,
+vdd on metal5). 218.4 x 209.2 um, retrim_clock.area_um2 = 45689, against the 40 000 aimed at. The leaves take
+33 793 um^2 (the core 8097, the arrays 2 x 3918, rtrim 13 756, the ready logic's die 3600, start-up 348, output
+stage 156): rtrim is 201.7 um wide, the array row 148.6 um, so the ready logic fills the rest of the width at the
+top and leaves 60 x 82 um empty under it; the gaps under the arrays (42 x 39 um each, the start-up in one) and the
+ring take the rest. Turning the ready logic a quarter would take about 10 um off the width (2000 um^2); it is left
+as the flow placed it.
 
-Floorplan, bottom to top: the pins on metal4 at the south edge, a vdd/vss ring (vss outside, 3 um sides, metal4
-west and east, metal5 south and north), a band holding the ready logic (mirrored, so that clk and rst_n face east),
-rtrim's place and the two ctrim places, metal3 tracks, the start-up (mirrored, its pins facing west) and the output
-stage, and the core. The core's bias pins are reached on metal4 verticals west of it, its latch, reset, vint and
-vr pins by metal4 drops from their tracks; vint1 and vint2 go straight down onto their arrays' top plates, mirror
-images of each other. 356 x 254 um, retrim_clock.area_um2 = 90424, more than twice the 40 000 um^2 aimed at: the old
-core alone is 328 um wide and has its bias pins at its west end and its integrator pins near its east end, so the
-start-up, the arrays and the output stage cannot sit at the core's sides.
+Pins (build/layout/retrim_clock.lef from `make lef`: 218.4 x 209.2 um, CLASS BLOCK; x of each pin's centre in um):
 
-Pins (build/layout/retrim_clock.lef from `make lef`: 356 x 254 um; every pin on metal4 at the south edge, x of its
-centre in um): ready 10.6, clk 74.5, rst_n 76.3, tc0 to tc4 100 to 112 (3 um apart), vss 190 (1.2 um wide), vdd
-195 (1.2 um wide), fc0 to fc9 238 to 265 (3 um apart); the signal pins are 0.3 um wide.
+| edge | layer | pins |
+|---|---|---|
+| south | metal4 | vss 20.0 (1.2 um wide; the ring's metal4 is vss) |
+| south | metal5 | vdd 26.0 (1.6 um wide; the ring's metal5 is vdd) |
+| south | metal3 | tc4 70.18, fc0 to fc8 72.0 to 82.4 (1.3 um apart), fc9 83.6, tc3 133.37, tc2 162.02, tc1 182.42, tc0 202.82 |
+| north | metal3 | clk 150.0, rst_n 157.45, ready 216.35 |
 
-**The wires cell's wiring by net**, fF, each the sum of every capacitance on the net, from `signoff extract` on
-a copy of signoff/macro.toml that lists the wires cell too (build/extracted/wires.spice; 407 fF in all):
+The signal pins are 0.3 um wide and pass under the ring on metal3.
 
-| net | vss | vdd | clk | hold | vr | rst2 | rst1 | vbpc | inj | vbp | q | vint1 | vint2 | qb | rst_n | ready | each code |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fF | 190.1 | 165.8 | 24.2 | 18.6 | 16.2 | 14.8 | 14.0 | 10.2 | 8.9 | 7.3 | 7.2 | 5.6 | 5.6 | 5.6 | 5.3 | 4.1 | 1.5 |
+**The wires cell's wiring by net** (by group, as the script draws them):
 
-The largest couplings between signals: rst1 to rst2 4.7 fF, clk to hold 4.3 fF, vbpc to inj 4.7 fF and to vbp
-4.5 fF (static bias nets side by side on the 0.8 um pitch west of the core), vr to rst1 2.7 fF. vint1 and vint2
-carry 5.6 fF each, alike. The whole flat macro extracts to 1753 fF of wiring (retrim_clock.wiring_fF), its leaves'
-own wiring included.
+- supplies: the core's vss down to its track under the core and west to the ring, its vdd up; the start-up's rails
+  west; rtrim's vss west from its rail, its vdd down from its switch row's rail; each array's vss and vdd up from
+  its corner nearest the core; the output stage's vdd up, its vss along its bottom rail and up over the cell on
+  metal4; the ready logic's metal5 straps east (vss down to metal4 before the ring);
+- bias: the start-up's vbp, vbpc and inj down beside it on metal2, east on metal3 tracks under the core (over
+  rtrim's heads, 0.8 um apart) and up into the core's bottom pins, inj into both inj and xg;
+- resistor: the core's vr down to its track, west, and down on metal4 over rtrim onto its vr track 35 um east of
+  its pin;
+- vint1 and vint2: each array's vint pin across the 1.69 um gap on metal3 to the core's pin, mirror images with a
+  0.65 um jog each (3.1 um of wire a side);
+- latch: q, qb and rst1 straight up from the core's top pins and east on metal3 into the output stage's west pins,
+  rst2 round its west end under it; hold from the start-up up the west gap and east on metal4, down onto its pin;
+- clock: clk from the output stage over the east array's top on metal3 (1.38 um above its plates), down the gap
+  beside it on metal2, into the ready logic, and up to its pin; rst_n up from the ready logic on metal4, ready from
+  its east side up under the ring on metal3;
+- codes: each fc bit on metal5 from the west array's pin over the core to the east array's, and from there down on
+  metal4 over the core and rtrim (where neither has metal4) to its pin; each tc bit from rtrim's pin straight down.
+  Over the arrays' MIM units no bus runs at all.
 
-**Row.** `signoff run signoff/macro.toml` passes DRC (KLayout's deck and Magic's full rules on the flat macro, the
-ready logic's cells included), LVS (451 devices, 20 ports), extraction and LEF, and its row, macro_duty
-(benches/macro_clock.sp: the macro through benches/clock_bench.spice at mid codes, clk into 50 fF, 3 us from a 10 ns
-supply ramp, duty and f over the 15th to 35th rising edge):
+Its capacitance, fF, each the sum of every capacitance on the net, from make's extraction of the cell alone
+(build/layout/wires.pex.spice; 434 fF in all, to vss through its tap):
+
+| net | vss | vdd | each fc | hold | vbpc | vr | inj | clk | ready | vbp | rst1 | q | rst_n | rst2 | qb | each tc | vint1 | vint2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 310.7 | 192.6 | 22.7 to 31.0 | 16.2 | 10.4 | 9.8 | 9.2 | 9.1 | 5.4 | 4.9 | 4.9 | 3.3 | 2.6 | 2.4 | 0.8 | 0.6 | 0.46 | 0.38 |
+
+vdd to vss is 191 fF (the ring). The largest couplings between signals are between neighbouring fc bits, 9.3 to
+12.6 fF (their metal4 drops 1.3 um apart for up to 190 um; static codes), then inj to vbpc 3.7 fF and to vr 3.1 fF,
+vbp to vbpc 2.7 fF (the bias tracks under the core), and q to rst1 1.7 fF. vint1 and vint2 carry 0.46 and 0.38 fF
+(hold's metal4 crosses vint1's metal3 in the west gap). The whole flat macro extracts to 2500 fF of wiring
+(retrim_clock.wiring_fF), its leaves' own wiring included.
+
+**The wires cell as a leaf of the models configurations.** Signoff refuses LVS of a cell that holds no device ("the
+schematic holds no device"), so it cannot extract the wires cell for them (a copy of the cell in a configuration of
+its own: `signoff run build/scratch/wires.toml --only lvs,pex`). Instead make extracts it itself
+(build/layout/wires.pex.spice: Magic, capacitance only, like rtrim.pex), and signoff/retrim_clock.cells.toml lists
+it with `netlist = "build/layout/wires.pex.spice"` (included as it is); the command benches (trim, model, trimfit,
+model_ends, mismatch_table) list it in their cells. A ptap west of the start-up, on its vss wire, ties the cell's
+substrate to vss, so that its extraction refers the capacitance to the substrate to vss rather than to a
+floating untied_substrate node. The flat macro's LVS (signoff/macro.toml) checks the wires' connections; the
+pending row wires-lvs says so. tests/test_decks.py takes a cell that a script finishes as drawn (the macro's script
+finishes the wires cell) and a cell listed with a netlist of its own (netlist or extracted) as taken extracted, so
+a configuration whose benches place the wires cell without listing it fails.
+
+With the wires in, `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0 --out build/t-osc` gives
+32.267 MHz and 50.492 % at mid codes, against 32.370 MHz and 50.445 % without them (the same run before the wires
+cell was listed, --out build/t-osc-nowires): the wiring takes 0.32 % off f and adds 0.05 points of duty.
+
+**Rows.** `signoff run signoff/macro.toml` ends SIGNOFF PASS: DRC (KLayout's deck and Magic's full rules on the
+flat macro, the ready logic's cells included), LVS of the flat macro (every leaf drawn, no stand-in), extraction,
+LEF, and its row, macro_duty (benches/macro_clock.sp: the macro through benches/clock_bench.spice at mid codes, clk
+into 50 fF, 3 us from a 10 ns supply ramp, duty and f over the 15th to 35th rising edge):
 
 | corner | duty % | f MHz |
 |---|---|---|
-| typical | 50.77 | 23.80 |
-| slow | 50.79 | 18.92 |
-| fast | 50.81 | 30.63 |
+| typical | 50.44 | 33.18 |
+| slow | 50.46 | 23.10 |
+| fast | 50.54 | 47.72 |
 
-f is not the macro's f at mid codes: the stand-ins hold the R and C of the core bench (benches/core.sp: 22 kOhm
-and about 300 units, which ran 25.26 MHz at typical on the core's first drawing, above), not the arrays'. The duty
-is the figure that the row judges. `make antenna` now
-checks the macro too: no violations (Magic's antennacheck on the extracted macro, 100 gates); the code buses, which
-R5-5 is about, are not drawn yet, so this check does not see them.
+The flat macro runs 33.18 MHz at typical against the assembled leaves' 32.27 MHz (the osc run above). Nearly all of
+it is rtrim's contact heads: the models configurations simulate rtrim as its extraction with each generic_po
+piece's heads in the model's r (rtrim.pex), and the flat macro's extraction carries none. The same osc run with
+rtrim as signoff's own extraction without heads (a copy of the configuration under build/scratch, `signoff sim
+build/scratch/noheads.toml osc --corner typical --samples 0`) gives 33.21 MHz and 50.47 %, within 0.1 % of the flat
+macro's 33.18 MHz and 50.44 %: what the wires couple into the cells under them moves f by less than that (the two
+benches also measure over different windows). The flat f is therefore not the macro's f; the duty is the figure
+that the row judges.
 
-**The first tracks under the core coupled the switching nets.** With vr, rst1 and rst2 on a 0.8 um pitch for about
-100 um and clk under hold, rst1 to rst2 was 10.3 fF, vr to rst1 7.6 fF and clk to hold 10.1 fF, and the duty
-51.34 / 51.19 / 51.05 % (typical / slow / fast, f 23.69 / 18.80 / 30.49 MHz). Fix: vr, rst1 and rst2 2.4 um apart
-and hold 2 um above clk, which gives the figures above.
+`make antenna` checks the macro with the code buses drawn: no violations (Magic's antennacheck on the extracted
+macro; the arrays carry a diode on each fc and tc input). The pending row macro-antenna stays, as signoff skips
+antennas.
+
+**hold broke the antenna rule.** With hold east on metal3 over the core's top into the output stage, Magic counted
+15 violations on it: that metal3 reached the output stage's gates but was joined to the start-up's drain only
+through the metal4 riser, so at the metal3 step 41 um of it stood on gates alone. Fix: hold runs east on metal4 and
+drops to metal3 on the output stage's pin.
+
+**clk ran too near the east array's plates.** A metal3 riser in the 1.2 um gap between the east array and the
+ready logic failed capm.2b (KLayout, 11) and capm.11 (Magic, 52): a MIM's bottom plate keeps 1.34 um from any other
+metal3, and the arrays' plates reach their box. Fix: clk comes down the gap on metal2, its metal3 track over the
+array's top 1.38 um above the plates, and the ready logic 0.3 um further east, so that its pins' metal3 keeps
+1.5 um.
+
+**The ready logic's pins reach past its metal** (0.46 um, to the die's edge), and the LEF check found rst_n and
+ready off their net's metal3 where no wire covered them. Fix: each wire into the block covers its pin from the
+die's edge.
+
+**A via's pad left a notch.** hold's metal3 pad beside the output stage's 0.34 um track left a 0.19 um gap 0.01 um
+deep (m3.2, met3.2). Fix: hold drops onto the pin itself.
 
 **The ready logic's port buffers failed the macro's DRC.** The flow buffered rst_n and ready with
 clkdlybuf4s15_1, whose kit layout fails Magic's licon.8a (4 errors); with buf_2 as the buffer instead
@@ -625,23 +691,11 @@ failures, setup slack 6.13 ns at slow, hold slack 0.044 ns at fast (0.056 ns bef
 violation. The cleanliness of the routed block is the flow's placement's: a change of the logic or the flow must
 pass the macro's DRC again.
 
-**Magic wrote the stand-in resistor without its implant** (LVS: one res_high_po short, one res_generic_po more).
-A cell that the script generates loses its RPM layer (86/20) in the GDS when read-only cells share the hierarchy.
-Fix: the script writes each cell that it draws to GDS and reads it back read-only, like the leaves.
+**Via stacks through metal3 left islands below its least area** (m3.6). Fix: a 0.5 x 0.5 um metal3 pad in every
+stack through it.
 
-**The ready logic's pins reach past its metal.** Its pin shapes (70/16) run 0.46 um beyond the drawn metal3 at the
-block's edge, so a wire that ended at the pin's centre left ready open (LVS) and a 0.11 um gap (met3.2). Fix:
-the wires into the block run 0.6 um past the pin's centre. Magic's box of the block also starts at its lowest
-metal, 5.2 um above its die, which its place allows for.
-
-**Via stacks through metal3 left islands below its least area** (m3.6, 6 places). Fix: a 0.5 x 0.5 um metal3 pad
-in every stack through it, and on the wires' landings on the stand-ins' pins, so that the wires cell alone is clean
-too.
-
-Still open for the wires cell as a leaf of the models configurations: signoff refuses its LVS ("the schematic holds
-no device"), and its extraction alone puts its capacitance to the substrate (289 fF, mostly under the ring) on a
-node of its own, untied_substrate, where the flat macro ties the substrate to vss through the leaves' taps; simulated
-as extracted, that node would float. The assembled leaves' f beside the flat macro's waits on this.
+The first assembly (356 x 254 um, 90 424 um^2) held stand-ins for the trim arrays and the netlist-placed core; its
+figures are in the history of this file.
 
 ## Trim arrays and procedure
 
@@ -1021,6 +1075,9 @@ What remains is the front end's low gain at the trip and the detector nodes' wir
 schematics). With both in place the oscillator runs at 28.71 MHz at mid codes at typical, below the row; the
 procedure's constants want refitting on them; rtrim's extraction carries Magic's fixed heads with no tc, where its
 schematic carries the kit's (Drawn arrays).
+
+**The macro is 45 689 um^2 against 40 000**, and its flat extraction carries no contact heads on rtrim's
+generic_po pieces, so the flat macro runs 2.8 % fast of the assembled leaves at typical (The macro assembled).
 
 ## Model
 
