@@ -348,9 +348,23 @@ def shifted_models(text, models):
     return "\n".join(out) + "\n"
 
 
+def outside(text):
+    """the lines of a netlist outside its subcircuits (an .include of a cell listed with a netlist of its own)"""
+    found, inside = [], False
+    for line in joined(text).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif words and not inside:
+            found.append(line)
+    return found
+
+
 def perturbed(netlist, units):
     """the netlist with a shift (param mmK, zero by default) at each unit: a MOSFET's delvto (through the MODEL_mm
-    copy of its subcircuit), or a resistance in series with a resistor"""
+    copy of its subcircuit), or a resistance in series with a resistor; its lines outside subcircuits kept"""
     cells = subckts(netlist)
     extra = {name: [] for name in cells}
     edits = {}
@@ -365,7 +379,7 @@ def perturbed(netlist, units):
                 edits[(line.cell, line.index)] = (line.nets, nets, "")
         if unit.kind != "vt":
             extra[unit.lines[0].cell].append(f"rmm{number_} mmr{number_} {unit.lines[0].nets[1]} {{1e-3 + {param}}}")
-    out = []
+    out = outside(netlist)
     for name, (ports, lines) in cells.items():
         out.append(f".subckt {name} {' '.join(ports)}")
         for index, text in enumerate(lines):

@@ -153,6 +153,15 @@ def test_perturbed_shifts_delvto_and_puts_a_resistance_in_series():
     assert "rmm1 mmr1 vdd {1e-3 + mm1}" in text
 
 
+def test_perturbed_keeps_an_included_netlist():
+    netlist = ('* cells\n.include "/b/wires.pex.spice"\n.subckt rosc_core vdd vss\nX0 vss vdd vss vss '
+               'sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends rosc_core\n')
+    text = mismatch.perturbed(netlist, [])
+    assert text.splitlines()[:2] == ["* cells", '.include "/b/wires.pex.spice"']
+    assert mismatch.outside(text) == ["* cells", '.include "/b/wires.pex.spice"']
+    assert "X0 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1" in text
+
+
 MODELS = """.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
 .param  l = 1 w = 1
 + swx_vth = {sw_vth0+sw_mm*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
