@@ -68,17 +68,39 @@ CONFIGS = sorted(set((ROOT / "signoff").glob("*.toml")) - set((ROOT / "signoff")
 
 
 def drawn_cells(root):
-    """{drawn cell: the subcircuits its schematic instantiates, itself included}"""
+    """{drawn cell: the subcircuits its schematic instantiates, itself included}; a script draws its own cell and
+    every cell it finishes (the macro's script draws the wires cell too)"""
     cells = {}
     for script in sorted((root / "layout").glob("*.tcl")):
         if script.stem == "kit":
             continue
-        parts = {script.stem}
-        own = root / "spice" / f"{script.stem}.spice"
-        if own.exists():
-            parts |= {name for _, name in instances(own.read_text())}
-        cells[script.stem] = parts
+        for cell in {script.stem} | set(re.findall(r"^\s*kit::finish\s+(\w+)", script.read_text(), re.M)):
+            parts = {cell}
+            own = root / "spice" / f"{cell}.spice"
+            if own.exists():
+                parts |= {name for _, name in instances(own.read_text())}
+            cells[cell] = parts
     return cells
+
+
+def assemblies(root, cells):
+    """{drawn cell that places other drawn cells (the macro): every subcircuit under it, through the project's SPICE
+    files}; a configuration lists such a cell flat, or lists its leaves"""
+    tree = {}
+    for path in sorted((root / "spice").glob("*.spice")):
+        for inside, name in instances(path.read_text()):
+            tree.setdefault(inside, set()).add(name)
+    found = {}
+    for cell in cells:
+        under, todo = set(), [cell]
+        while todo:
+            for name in tree.get(todo.pop(), ()):
+                if name not in under:
+                    under.add(name)
+                    todo.append(name)
+        if under & (set(cells) - {cell}):
+            found[cell] = under
+    return found
 
 
 def instances(text):
@@ -117,7 +139,8 @@ def deck_instances(deck, root):
 
 
 def configuration(path, root):
-    """(cells listed with a layout, decks by bench name, command benches' cell lists), includes followed"""
+    """(cells listed with a layout or their own extracted netlist, decks by bench name, command benches' cell lists),
+    includes followed; a cell listed with a netlist of its own (netlist or extracted) is taken as that netlist"""
     data = tomllib.loads(path.read_text())
     drawn, decks, commands = set(), {}, {}
     included = data.get("include", [])
@@ -128,7 +151,7 @@ def configuration(path, root):
         commands |= more[2]
     library_layout = data.get("library", {}).get("layout")
     for cell in data.get("cell", []):
-        if cell.get("layout", library_layout):
+        if cell.get("layout", library_layout) or cell.get("netlist") or cell.get("extracted"):
             drawn.add(cell["name"])
     for cell in data.get("library", {}).get("cells", []):
         if library_layout:
@@ -144,12 +167,16 @@ def configuration(path, root):
 def schematic_takers(path, root):
     """(bench, reason) for each bench of a configuration that would simulate a drawn cell as its schematic"""
     cells = drawn_cells(root)
-    part_of = {part: cell for cell, parts in cells.items() for part in parts}
+    macros = assemblies(root, cells)
+    leaves = {cell: parts for cell, parts in cells.items() if cell not in macros}
+    part_of = {part: cell for cell, parts in leaves.items() for part in parts}
     listed, decks, commands = configuration(path, root)
+    # a macro listed with its layout is simulated flat, with everything under it
+    covered = {name for macro, under in macros.items() if macro in listed for name in under | {macro}}
     misses = []
     for bench, deck in decks.items():
         for inside, name in deck_instances(deck, root):
-            if inside in cells or name not in part_of:
+            if inside in leaves or inside in covered or name not in part_of:
                 continue
             cell = part_of[name]
             if name != cell:
@@ -157,7 +184,7 @@ def schematic_takers(path, root):
             elif cell not in listed:
                 misses.append((bench, f"takes {cell}, which the configuration does not list with its layout"))
     for bench, used in commands.items():
-        for cell in sorted(used & set(cells) - listed):
+        for cell in sorted(used & set(leaves) - listed):
             misses.append((bench, f"lists {cell} without its layout"))
     return sorted(set(misses))
 
@@ -197,6 +224,37 @@ def test_a_drawn_cell_needs_its_layout_listed(tmp_path):
     assert schematic_takers(tmp_path / "with.toml", tmp_path) == []
     assert schematic_takers(tmp_path / "without.toml", tmp_path) == [
         ("whole", "takes core, which the configuration does not list with its layout")]
+
+
+def test_a_macro_is_taken_flat_or_by_its_leaves(tmp_path):
+    bench = '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+    write(tmp_path, PROJECT | {"layout/top.tcl": "",
+                               "flat.toml": '[[cell]]\nname = "top"\nlayout = "top.gds"\n' + bench,
+                               "leaves.toml": '[[cell]]\nname = "core"\nlayout = "core.gds"\n' + bench,
+                               "neither.toml": bench})
+    assert schematic_takers(tmp_path / "flat.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "leaves.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "neither.toml", tmp_path) == [
+        ("whole", "takes core, which the configuration does not list with its layout")]
+
+
+def test_a_cell_finished_by_another_script_is_drawn_and_taken_by_its_netlist(tmp_path):
+    bench = '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+    leaves = '[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+    write(tmp_path, PROJECT | {
+        "layout/top.tcl": "load wiring\nkit::finish wiring\nload top\n  kit::finish top\n",
+        "spice/top.spice": ".subckt top a b\nxc a b core\nxs a b startup\nxw a b wiring\n.ends top\n",
+        "none.toml": leaves + bench,
+        "netlist.toml": leaves + '[[cell]]\nname = "wiring"\nnetlist = "build/wiring.pex.spice"\n' + bench,
+        "extracted.toml": leaves + '[[cell]]\nname = "wiring"\nextracted = "build/wiring.pex.spice"\n' + bench,
+        "schematic.toml": leaves + '[[cell]]\nname = "wiring"\nschematic = "spice/wiring.spice"\n' + bench})
+    assert set(drawn_cells(tmp_path)) == {"core", "top", "wiring"}
+    assert schematic_takers(tmp_path / "none.toml", tmp_path) == [
+        ("whole", "takes wiring, which the configuration does not list with its layout")]
+    assert schematic_takers(tmp_path / "schematic.toml", tmp_path) == [
+        ("whole", "takes wiring, which the configuration does not list with its layout")]
+    assert schematic_takers(tmp_path / "netlist.toml", tmp_path) == []
+    assert schematic_takers(tmp_path / "extracted.toml", tmp_path) == []
 
 
 def test_command_benches_and_includes(tmp_path):
