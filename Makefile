@@ -142,7 +142,7 @@ test:
 # the configurations run at once: retrim_clock on JOBS cores, the smaller ones on two each, so that the trim
 # crossings use the cores that retrim_clock's last long runs leave idle; each prints its log when all are done
 JOBS ?= $(shell nproc)
-check: netlist layout lef test
+check: netlist layout lef antenna test
 	@mkdir -p $(BUILD)/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=2; [ $$name = retrim_clock ] && cores=$(JOBS); \
