@@ -182,7 +182,7 @@ model-records: netlist layout
 
 # 200 mismatch samples of the osc bench at typical, outside CI (about 200 osc runs)
 mismatch200: netlist layout
-	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2 --out $(BUILD)/mismatch200
+	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j $(JOBS) --out $(BUILD)/mismatch200
 
 # the mismatch contribution table by device group at typical, mid codes, outside CI (139 runs of 1 us on three cores)
 mismatch_table: netlist layout

@@ -269,6 +269,10 @@ foreach net $tracks {
     kit::wire m3 1.5 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
 }
 kit::pin vr metal3 0.3 $track(vr) 0
+# the chain's inner nets, which the model's resistor runs probe, labelled on their tracks
+foreach net [lsort $tracks] {
+    if {$net ne "vr"} {kit::pin $net metal3 [lindex [lsort -real [dict get $pins $net]] 0] $track($net)}
+}
 
 # vss rail (m3) between the switches and the row, tied to a ring of tap around the switches; vdd rail (met1)
 kit::wire m3 0.5 0 $yvss $xend $yvss

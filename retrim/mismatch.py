@@ -35,7 +35,8 @@ FC, TC = 512, 16
 
 FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__pfet_01v8_lvt")
-# group by cell and device name; the first match wins
+# group by cell and device name, or model where the leaf is extracted and its names are the extraction's; the first
+# match wins
 GROUPS = [
     ("integ", r"MP1$", "integrator sources MP1 (I_B copies)"),
     ("integ", r"MP2$", "integrator cascodes MP2"),
@@ -50,7 +51,7 @@ GROUPS = [
     ("cmc", r"RL\d$|MDR\d$|MLR\d$", "clamps RL and their replicas"),
     ("cmc", r"MD\d$|ML\d$", "detectors MD and loads ML"),
     ("cmc", r".", "first inverters and latch"),
-    ("rtrim", r"Rh|Rg", "resistor segments (rtrim)"),
+    ("rtrim", r"Rh|Rg|res_", "resistor segments (rtrim)"),
     ("rtrim", r".", "rtrim switches and inverters"),
     ("ctrim", r".", "ctrim switches"),
     ("startup", r".", "start-up"),
@@ -264,10 +265,10 @@ def core_units(extracted_lines, schematic):
     return list(units.values()), spare
 
 
-def group_of(cell, name):
+def group_of(cell, name, model=""):
     device = name.split(".")[-1]
     for where, pattern, title in GROUPS:
-        if where == cell and re.search(pattern, device):
+        if where == cell and (re.search(pattern, device) or re.search(pattern, model)):
             return title
     raise MismatchError(f"no group for {cell} {name}")
 
@@ -281,13 +282,14 @@ def units_of(netlist, schematic, coefficients):
     for cell in ("startup", "rtrim", "ctrim", "outbuf"):
         for index, text in enumerate(cells[cell][1]):
             line = parse(cell, index, text)
-            if line is None or line.model.endswith("cap_mim_m3_1"):
+            # MIM units are taken with the integrators (ctrim_units); the kit draws no mismatch for its diodes
+            if line is None or line.model.endswith("cap_mim_m3_1") or "__diode_" in line.model:
                 continue
             l = number(line.params.get("l", "0"))
             w = number(line.params["w"]) if line.model in FETS else width(line)
             units.append(Unit(cell, f"{cell}.{line.name}", line.model, w, l, [line]))
     for unit in units:
-        unit.group = group_of(unit.cell, unit.name)
+        unit.group = group_of(unit.cell, unit.name, unit.model)
         if unit.model in FETS:
             # n fingers of w/n each draw apart; their mean shift has the sigma of the whole device
             fingers = [number(line.params["w"]) for line in unit.lines] if unit.cell in ("bias", "integ", "cmc") \
@@ -320,6 +322,9 @@ def ctrim_units(netlist):
             continue
         nets = set(line.nets[:2])
         node = [int(found.group(1)) for net in nets if (found := re.fullmatch(r"b(\d+)", net))]
+        if nets == {"vss"}:
+            # the drawn array's dummy ring, both plates on vss
+            continue
         if nets == {"vint", "vss"}:
             direct += 1
         elif node and "vint" in nets:

@@ -197,3 +197,32 @@ def test_markdown_lists_each_group_and_the_sum():
     text = mismatch.markdown(summary, total, {"a": 2, "b": 1})
     assert "| a | 2 | 0.112 | 55.6 % | a.x +0.100 |" in text
     assert "| all, in quadrature | 3 | 0.150 | 100 % | |" in text
+
+
+def test_extracted_leaf_devices_group_by_model():
+    assert mismatch.group_of("rtrim", "rtrim.X12", "sky130_fd_pr__res_generic_po") == "resistor segments (rtrim)"
+    assert mismatch.group_of("rtrim", "rtrim.X13", "sky130_fd_pr__nfet_01v8") == "rtrim switches and inverters"
+    assert mismatch.group_of("rtrim", "rtrim.XRg0_0") == "resistor segments (rtrim)"
+
+
+CTRIM = """.subckt ctrim vint vss vdd fc0 fc5
+X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X2 vint b0 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X3 vss b0 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X4 vint b5 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X5 vint b5 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X6 vint vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X7 b0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends ctrim
+"""
+
+
+def test_ctrim_units_count_bits_and_leave_the_dummy_ring():
+    bits, direct = mismatch.ctrim_units(CTRIM)
+    assert bits == {0: (1, 1), 5: (2, 0)}
+    assert direct == 1
+
+
+def test_ctrim_unit_on_an_unknown_net_fails():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.ctrim_units(CTRIM.replace("X6 vint vss", "X6 vint vdd"))

@@ -936,6 +936,43 @@ above its high_po twin at typical, nearly alike in every bit.
 **The shorted dummies floated.** rtrim's dummy pieces, shorted by met1, were an island that ngspice could solve
 only by its transient fallback; they are tied to vss.
 
+### Refit on the drawn macro
+
+With every leaf drawn and the wires cell in, the models configurations simulate the whole macro as extractions
+(capacitance only; rtrim with its contact heads, the ready logic as its routed layout). Two changes came first.
+
+**The drawn arrays took 4 % of f at mid codes.** With the redrawn core and both drawn arrays in place the clock ran
+at 31.05 MHz at mid codes at typical, just outside osc_typical (`signoff sim signoff/retrim_clock.toml osc --corner
+typical --samples 0`): the drawn ctrim holds 980 fF on vint at code 512 with the core (ctrim bench, typical) against
+897 fF with its schematic, and rtrim's heads add about 1.3 % of R. Fix: the resistor trim's LSB from 670 to 645 Ohm
+(xschem/rtrim.py; every piece's length follows from it, and layout/rtrim.tcl takes the lengths from the netlist):
+32.37 MHz, and 32.27 MHz with the wires cell in; power 531 uW (`... power --corner typical`).
+
+`make trimfit` then ran on this netlist (ctrim and fit benches at the six fit corners, about 28 minutes on six
+cores with `-j 6`), and retrim/constants.py was written by retrim/fit.py. Against the fit on the core before it:
+tau27 3.39 to 2.01 ns, n0 158 to 213 LSB (the drawn array's plates and shields), alpha_ref -72 to -195 ppm/K (the
+period's TC at mid code moved negative with the shorter tau), and the bow at fc = 0 from +9.9 % to -0.07 %: the low
+codes no longer overrun the trip during tau, so the chord through fc = 256 and 512 now holds down to fc = 0. The
+fit corners' own figures are in the header of retrim/constants.py.
+
+The trim rows at the judged corners on the refitted procedure (`signoff sim signoff/retrim_clock.toml trim --corner
+typical,slow,fast --samples 0` and `signoff sim signoff/crossings.toml trim --corner
+ss_rc_low,ff_rc_high,tt_r_high_c_low,tt_r_low_c_high --samples 0`, each at 27 C and 1.8 V for the trim):
+
+| corner | f at mid codes, MHz | fc / tc | n0 die / estimate, LSB | trimmed error % | drift % | trimmed supply % |
+|---|---|---|---|---|---|---|
+| typical | 32.293 | 521 / 14 | 212.5 / 220.9 | -0.16 | 1.10 | 0.17 |
+| slow | 22.521 | 285 / 8 | 199.6 / 197.6 | +0.14 | 1.05 | 0.45 |
+| fast | 47.232 | 947 / 24 | 218.5 / 227.9 | -0.05 | 0.88 | 0.10 |
+| ss, R and C low | 45.979 | 911 / 22 | 248.1 / 231.3 | +0.56 | 0.91 | 0.17 |
+| ff, R and C high | 22.952 | 298 / 12 | 185.9 / 180.8 | -0.32 | 1.07 | 0.10 |
+| tt, R high, C low | 33.389 | 557 / 8 | 266.2 / 258.9 | +0.25 | 1.12 | 0.22 |
+| tt, R low, C high | 31.817 | 506 / 22 | 172.5 / 173.6 | +0.22 | 0.97 | 0.04 |
+
+Every row is met at all seven; the tc codes run 8 to 24 and the fc codes 285 to 947, none below 256. Six of the
+seven are within the plan's +-0.5 %; ss with R and C low is +0.56 %, where the estimate of n0 falls 17 LSB short of
+the die's (fc_share_pct +0.67 %). The figures of the CI run are in the README and the datasheet.
+
 ## Leaf schematics
 
 bias, startup, cmc, outbuf and integ are wired xschem schematics, written by hand in xschem's file format with the
