@@ -124,12 +124,14 @@ def array_deck(header, netlist, temp):
 
 
 def jitter_deck(header, netlist):
-    """the jitter bench's circuit and analyses (benches/jitter.sp) on its own leaves, in this bench's header"""
+    """the jitter bench's circuit and analyses (benches/jitter.sp) on the drawn core and its neighbours of the
+    netlist, in this bench's header"""
     body = (ROOT / "benches" / "jitter.sp").read_text().splitlines()[1:]
-    # the header gives the corner's vdd, so the deck's own default goes
+    # the header gives the corner's vdd, so the deck's own default goes; the netlist holds every cell, wires too
     kept = [line for line in body if not re.match(r"\.(lib|include|end)\b(?!c)|\.param vdd\b", line.strip(), re.I)]
-    leaves = [f".include {ROOT / 'build' / 'xschem' / leaf}.spice" for leaf in ("bias", "integ", "cmc")]
-    return "\n".join(["* model noise runs", f".include {header}", f".include {netlist}"] + leaves + kept + [".end"]) + "\n"
+    fixture = [line for line in (ROOT / "benches" / "core_fixture.spice").read_text().splitlines()
+               if not re.match(r"\.include\b", line.strip(), re.I)]
+    return "\n".join(["* model noise runs", f".include {header}", f".include {netlist}"] + fixture + kept + [".end"]) + "\n"
 
 
 def jitter(folder, header, netlist, built, temp):

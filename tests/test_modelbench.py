@@ -50,6 +50,7 @@ def test_jitter_deck_keeps_the_corner_supply():
     text = modelbench.jitter_deck("h.spice", "n.spice")
     assert ".param vdd" not in text and text.count(".lib") == 0
     assert text.rstrip().endswith(".endc\n.end") and "noise v(inoise) vmid" in text
+    assert ".subckt core_fixture" in text and text.count(".include") == 2
 
 
 @pytest.mark.parametrize("scale, sign", [(1.004, 1), (0.996, -1)])
