@@ -1103,18 +1103,26 @@ subcircuit's port order from the Makefile and checks it against the module's.
 
 ## Open
 
-**tau on the extracted core is 3.0 ns at typical, against 1.5 ns** (cmc bench). Drawing the comparator as one
-cluster, its clamps over it, and skewing its first inverters took it from 3.9 ns (doc/attempts/core-6); that moved
-the period's TC back within the resistor trim's span, and the procedure gives codes at typical and slow again.
-What remains is the front end's low gain at the trip and the detector nodes' wiring at I_B/4 (core-4 to core-6).
+Every leaf is drawn and the macro is assembled; every row of both models configurations is met on the drawn
+macro (README). What the drawing misses of its own budgets:
 
-**The drawn trim arrays are not yet in the macro's benches** (signoff/retrim_clock.toml still lists their
-schematics). With both in place the oscillator runs at 28.71 MHz at mid codes at typical, below the row; the
-procedure's constants want refitting on them; rtrim's extraction carries Magic's fixed heads with no tc, where its
-schematic carries the kit's (Drawn arrays).
+**tau is 2.44 ns at typical, against 1.5 ns** (`signoff sim signoff/retrim_clock.toml cmc --corner typical
+--samples 0`, every leaf drawn and the wires cell in). The redrawn core took it from 3.0 ns to 2.34 ns; the drawn
+output stage adds about 0.1 ns to the reset path (Start-up and output stage drawn). The comparator's nodes carry 4
+to 7 fF of wiring each now, so what remains is the front end's own low gain at the trip (doc/attempts/core-4 to
+core-6).
 
-**The macro is 45 689 um^2 against 40 000**, and its flat extraction carries no contact heads on rtrim's
-generic_po pieces, so the flat macro runs 2.8 % fast of the assembled leaves at typical (The macro assembled).
+**vint1 and vint2 carry 26.7 and 25.8 fF of the core's wiring, against 20 fF each**, though equal within 1 fF
+(Core redrawn); the wires cell adds under 0.5 fF to each.
+
+**The macro is 45 689 um^2 against 40 000** (The macro assembled): rtrim's 202 um sets its width.
+
+**Power is 531 uW at typical against the plan's 450 uW** (`signoff sim signoff/retrim_clock.toml power --corner
+typical --samples 0`), after the resistor trim's LSB went from 670 to 645 Ohm to recentre the drawn macro at 32 MHz
+(Refit on the drawn macro); the specification's limit is 600 uW.
+
+**The flat macro's extraction has no contact heads on rtrim's generic_po pieces**, so it runs 2.8 % fast of the
+assembled leaves at typical; its row judges the duty (The macro assembled).
 
 ## Model
 
