@@ -192,8 +192,7 @@ mismatch_table: netlist layout
 # the datasheet's table and curves from the last make check (build/signoff) and the model's records
 SIGNED := $(BUILD)/signoff
 datasheet:
-	$(PYTHON) -m retrim.datasheet doc/datasheet.md signoff/retrim_clock.toml:$(SIGNED)/retrim_clock \
-	  signoff/crossings.toml:$(SIGNED)/crossings signoff/rosc_core.toml:$(SIGNED)/rosc_core
+	$(PYTHON) -m retrim.datasheet doc/datasheet.md $(foreach config,$(CONFIGS),$(config):$(SIGNED)/$(basename $(notdir $(config))))
 	$(PYTHON) -m retrim.plots startup $(SIGNED)/retrim_clock/spec/startup/typical doc/startup.png
 	$(PYTHON) -m retrim.plots supply $(sort $(wildcard $(SIGNED)/retrim_clock/spec/supply/*)) doc/supply.png
 	$(PYTHON) -m retrim.plots temperature records/model/f_temp.csv doc/f_temperature.png

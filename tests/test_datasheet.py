@@ -76,3 +76,16 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(OSError):
         datasheet.table(CASE / "config.toml", tmp_path / "none")
     assert datasheet.main(["sheet.md", "no-pair"]) == 2
+
+
+def test_included_lists_and_the_source_of_an_analog_row(tmp_path):
+    case = copy(tmp_path)
+    (case / "cells.toml").write_text('[[cell]]\nname = "core"\n')
+    config = case / "config.toml"
+    text = config.read_text().replace('include = "limits.toml"', 'include = ["limits.toml", "cells.toml"]')
+    config.write_text(text)
+    lines = datasheet.table(config, case / "run")
+    assert lines[2].split(" | ")[3] == "31.98" and "| drawn macro, extracted |" in lines[2]
+    (case / "cells.toml").write_text("")
+    config.write_text('kind = "analog"\n' + text + '\n[[cell]]\nname = "core"\n')
+    assert "| extracted core |" in datasheet.table(config, case / "run")[2]
