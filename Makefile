@@ -191,8 +191,10 @@ mismatch_table: netlist layout
 
 # the datasheet's table and curves from the last make check (build/signoff) and the model's records
 SIGNED := $(BUILD)/signoff
+SHEET_CONFIGS := signoff/retrim_clock.toml signoff/crossings.toml signoff/macro.toml \
+  $(filter-out signoff/retrim_clock.toml signoff/crossings.toml signoff/macro.toml,$(CONFIGS))
 datasheet:
-	$(PYTHON) -m retrim.datasheet doc/datasheet.md $(foreach config,$(CONFIGS),$(config):$(SIGNED)/$(basename $(notdir $(config))))
+	$(PYTHON) -m retrim.datasheet doc/datasheet.md $(foreach config,$(SHEET_CONFIGS),$(config):$(SIGNED)/$(basename $(notdir $(config))))
 	$(PYTHON) -m retrim.plots startup $(SIGNED)/retrim_clock/spec/startup/typical doc/startup.png
 	$(PYTHON) -m retrim.plots supply $(sort $(wildcard $(SIGNED)/retrim_clock/spec/supply/*)) doc/supply.png
 	$(PYTHON) -m retrim.plots temperature records/model/f_temp.csv doc/f_temperature.png
