@@ -30,7 +30,7 @@ rrst rsts rstr 1k
 
 .control
 * static trip: side 1's detector output crosses vdd/2
-dc vin1 0.3 1.0 1m
+dc vin1 0.3 1.0 2m
 let half = @vsup[dc] / 2
 meas dc vtrip_v when v(xc.xcore.xcmc_d1)=half rise=1
 set trip = "$&vtrip_v"
