@@ -274,3 +274,47 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - second startup copy with rst_n released as the ramp reaches 1.62 V; err_after_ready_pct the worse of both copies; the count chosen from both
      - err_after_ready after the early release 0.077, 0.030, 0.197 % at typical, slow, fast; ready at 351, 465, 250 ns (signoff sim startup)
      - ..
+   * - R5-1 contact heads of rtrim
+     - signoff run signoff/rtrim.toml (rtrim_shift row on the extraction with the heads, retrim/heads.py); trim rows at slow and tt with R high and C low
+     - heads in the schematic's r and in the simulated extraction; residual of R(code)/R(16) from its two lines 0.002 / 0.011 / 0.008 % (typical, slow, fast), limit 0.1 %; trim at slow +0.14 %, tt with R high and C low +0.25 % (the trim runs of doc/design-notes.md, Refit on the drawn macro)
+     - ..
+   * - R5-2 wiring between blocks and schematic benches
+     - tests/test_decks.py; signoff run signoff/macro.toml
+     - the deck test failed on the jitter and ctrim benches, which now take the drawn core whole through benches/core_fixture.spice, and passes on every configuration; the wires cell is a leaf of every models configuration (make's own extraction, pending wires-lvs); the flat macro passes DRC and LVS
+     - signoff's refusal of a cell with no device (pending wires-lvs)
+   * - R5-3 binary weights of the drawn array
+     - signoff run signoff/ctrim.toml (ctrim_dnl); signoff sim ctrim (the array on the drawn core)
+     - largest DNL 0.16 / 0.21 / 0.19 LSB (typical, slow, fast) on the extracted array alone; each bit on its own plate; on the drawn core the largest step is 0.53 % at typical and 0.60 % at tt with R and C high, near code 0
+     - the step row at three corners, and osc at fc 255/256 and 511/512 (next piece of work)
+   * - R5-4 bow below fc 256
+     - trim rows at slow and ff with R and C high
+     - on the refitted procedure the bow at fc = 0 is -0.07 % (low codes no longer overrun the trip); slow trims at fc 285, ff with R and C high at 298
+     - the bow fitted at high R*C codes, or a refusal below 256, with a model-made die near fc 200 (next piece of work)
+   * - R5-5 antennas on the code buses
+     - make antenna (every drawn cell and the macro); LVS of ctrim and rtrim with the diodes
+     - 0 violations on the macro with the code buses drawn on metal4 and metal5; pending macro-antenna (tool: signoff does not check antennas)
+     - ..
+   * - R5-6 core drawn by a placer
+     - signoff run signoff/rosc_core.toml; doc/design-notes.md, Core redrawn
+     - hand-written script; 8097 um^2 (35 993 before), 622 fF of wiring (921), vint1/vint2 26.7/25.8 fF (50.8/40.1), n, d and t*b nodes 4.5 to 7.4 fF; tau 2.44 ns on the drawn macro (3.0 before)
+     - vint at 20 fF and tau at 1.5 ns (pending vint-wiring, tau)
+   * - R5-7 tc code range
+     - trim rows at the three corners and four trim crossings
+     - tc codes 8 to 24 on the drawn macro after the refit (within 4..27)
+     - recorded as the next piece of work's check
+   * - R5-8 trimmed error bias
+     - trim rows at the three corners and four trim crossings
+     - -0.16 / +0.14 / -0.05 % (typical, slow, fast); +0.56, -0.32, +0.25, +0.22 % at the trim crossings: six of seven within +-0.5 %
+     - ss with R and C low +0.56 % (n0 estimate 17 LSB short); the cause of each residue (next piece of work)
+   * - R5-9 labels and names
+     - read; .ci/run on a clean clone
+     - doc/ with this file; jitter labelled by what it runs; ready_time's text names mid codes; .ci/run checks FLOW_HOME and runs make demo, then make check
+     - ..
+   * - R5-10 drift bound by curvature
+     - drift rows
+     - 0.88 to 1.12 % at the seven judged corners on the drawn macro
+     - nothing built for it (next piece of work)
+   * - R5-11 model off mid codes
+     - model row at mid codes
+     - 0.06 % at typical on the drawn macro (signoff sim model)
+     - the model's drift at the procedure's codes against the trim bench's (next piece of work)
