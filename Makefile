@@ -184,7 +184,7 @@ model-records: netlist layout
 mismatch200: netlist layout
 	signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j $(JOBS) --out $(BUILD)/mismatch200
 
-# the mismatch contribution table by device group at typical, mid codes, outside CI (340 runs of 1 us on five cores)
+# the mismatch contribution table by device group at typical, mid codes, outside CI (171 runs of 1 us on five cores)
 mismatch_table: netlist layout
 	signoff sim records/mismatch.toml mismatch_table --corner typical --samples 0 --out $(BUILD)/mismatch-table
 	cat $(BUILD)/mismatch-table/spec/mismatch_table/typical/table.md

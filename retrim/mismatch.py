@@ -280,6 +280,7 @@ def units_of(netlist, schematic, coefficients):
                  if (line := parse("rosc_core", index, text)) is not None]
     units, spare = core_units(extracted, schematic)
     for cell in ("startup", "rtrim", "ctrim", "outbuf"):
+        fingers = {}
         for index, text in enumerate(cells[cell][1]):
             line = parse(cell, index, text)
             # MIM units are taken with the integrators (ctrim_units); the kit draws no mismatch for its diodes
@@ -287,7 +288,17 @@ def units_of(netlist, schematic, coefficients):
                 continue
             l = number(line.params.get("l", "0"))
             w = number(line.params["w"]) if line.model in FETS else width(line)
-            units.append(Unit(cell, f"{cell}.{line.name}", line.model, w, l, [line]))
+            # a drawn device's fingers share its terminals: one unit, shifted together by the whole device's sigma
+            key = (line.model, line.nets[1], frozenset((line.nets[0], line.nets[2])), round(l, 3)) \
+                if line.model in FETS else None
+            if key in fingers:
+                fingers[key].w += w
+                fingers[key].lines.append(line)
+                continue
+            unit = Unit(cell, f"{cell}.{line.name}", line.model, w, l, [line])
+            units.append(unit)
+            if key is not None:
+                fingers[key] = unit
     for unit in units:
         unit.group = group_of(unit.cell, unit.name, unit.model)
         if unit.model in FETS:

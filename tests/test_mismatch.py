@@ -226,3 +226,39 @@ def test_ctrim_units_count_bits_and_leave_the_dummy_ring():
 def test_ctrim_unit_on_an_unknown_net_fails():
     with pytest.raises(mismatch.MismatchError):
         mismatch.ctrim_units(CTRIM.replace("X6 vint vss", "X6 vint vdd"))
+
+
+LEAVES = """.subckt rosc_core vdd vss
+X0 vdd vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
+X1 vdd vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
+.ends
+.subckt rtrim vr vss vdd tc0
+X0 n1 tc0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X1 vss tc0 n1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X2 vr n1 sky130_fd_pr__res_generic_po w=4 l=50
+X3 vr n1 sky130_fd_pr__res_generic_po w=4 l=50
+X4 vss tc0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+.ends
+.subckt startup vdd vss
+.ends
+.subckt ctrim vint vss
+.ends
+.subckt outbuf vdd vss
+.ends
+"""
+CORE = """.subckt bias vdd vss
+XMN1 vdd vss vss vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=2
+.ends
+.subckt rosc_core vdd vss
+xbias vdd vss bias
+.ends
+"""
+
+
+def test_a_drawn_devices_fingers_are_one_unit_its_resistors_are_not():
+    units, _ = mismatch.units_of(LEAVES, CORE, mismatch.kit())
+    rtrim = [unit for unit in units if unit.cell == "rtrim"]
+    switches = [unit for unit in rtrim if unit.model.endswith("nfet_01v8")]
+    assert len(switches) == 1 and switches[0].w == pytest.approx(12.0) and len(switches[0].lines) == 2
+    assert sum(unit.model.endswith("generic_po") for unit in rtrim) == 2
+    assert not any("diode" in unit.model for unit in units)
