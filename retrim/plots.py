@@ -123,7 +123,7 @@ def supply(folders, out):
     axis.set_xlabel("vdd, V")
     axis.set_ylabel("f from its 1.8 V value, %")
     axis.legend(fontsize=7)
-    figure.suptitle("extracted core: f over supply at 27 C, mid codes (supply bench)", fontsize=9)
+    figure.suptitle("drawn macro: f over supply at 27 C, mid codes (supply bench)", fontsize=9)
     save(figure, out)
 
 
