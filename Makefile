@@ -158,9 +158,11 @@ check: netlist layout lef antenna test
 $(BENCHES): netlist layout
 	signoff sim signoff/retrim_clock.toml $@ --corner $(CORNER) --samples 0
 
+# the README's first command: f, duty and power at typical, and clk from supply-on (a few minutes; the startup
+# bench, with ready, takes about 20 minutes a corner and runs in make check)
 demo: netlist layout
-	signoff sim signoff/retrim_clock.toml osc power startup --corner typical --samples 0
-	$(PYTHON) -m retrim.plots startup $(BUILD)/signoff/retrim_clock.sim.osc+power+startup/spec/startup/typical $(BUILD)/demo/startup.png
+	signoff sim signoff/retrim_clock.toml osc power --corner typical --samples 0
+	$(PYTHON) -m retrim.plots clock $(BUILD)/signoff/retrim_clock.sim.osc+power/spec/osc/typical $(BUILD)/demo/clock.png
 
 tcsweep: netlist layout
 	$(PYTHON) -m retrim.tcsweep

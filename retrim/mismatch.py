@@ -1,10 +1,11 @@
 """The mismatch contribution table: the frequency's sensitivity to each device's mismatch, times the kit's sigma.
 
 Run by signoff as a command bench (records/mismatch.toml, `make mismatch_table`): it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (the extracted rosc_core and the schematic leaves) and works in $SIGNOFF_DIR. For each device it
-adds one perturbation to a copy of the netlist: one sigma of VT added to a MOSFET's delvto, where the kit draws it, one
-sigma of R (in ohms) in series with a resistor, one sigma of the integrator's MIM charge on vint. One ngspice process
-steps them in turn with alterparam (benches/mismatch.spice is the fixed part) and the table is
+$SIGNOFF_NETLIST (the drawn macro: every leaf extracted, the wires cell and the READY logic) and works in
+$SIGNOFF_DIR. For each device it adds one perturbation to a copy of the netlist: one sigma of VT added to a
+MOSFET's delvto, where the kit draws it, one sigma of R (in ohms) in series with a resistor, one sigma of the
+integrator's MIM charge on vint. One ngspice process steps them in turn with alterparam (benches/mismatch.spice is
+the fixed part) and the table is
 
     contribution (%) = 100 * |f(perturbed) / f(nominal) - 1|,   group = sqrt(sum of its devices' squares)
 

@@ -1,6 +1,7 @@
 """Datasheet plots from bench run folders and the model's records.
 
     python3 -m retrim.plots startup RUN_FOLDER OUT.png
+    python3 -m retrim.plots clock RUN_FOLDER OUT.png                     the osc bench's run (make demo)
     python3 -m retrim.plots supply RUN_FOLDER [RUN_FOLDER ...] OUT.png     one folder a corner
     python3 -m retrim.plots temperature records/model/f_temp.csv OUT.png
     python3 -m retrim.plots transfer records/model/fc_transfer.csv OUT.png
@@ -46,6 +47,30 @@ def startup(folder, out):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90)
     print(f"wrote {out}")
+
+
+def clock(folder, out):
+    """clk from supply-on, as the osc bench runs it, and each cycle's frequency against the bench's own mean"""
+    data = measure.read_columns(Path(folder) / "osc.txt", ["clk"])
+    time = data["time"] * 1e6
+    level = post.half(data["clk"])
+    begins, periods = measure.cycles(data["time"], data["clk"], level)
+    mean = measure.frequency(data["time"], data["clk"], level, *post.MEAN_WINDOW)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.plot(time, data["clk"], linewidth=0.5, color="tab:blue", label="clk")
+    top.set_ylabel("V")
+    top.legend(loc="lower right")
+    bottom.plot(begins * 1e6, 100 * (1 / periods / mean - 1), ".", color="tab:blue")
+    bottom.axhspan(-2, 2, color="tab:green", alpha=0.15, label="+-2 % of the mean")
+    bottom.set_ylim(-10, 10)
+    bottom.set_ylabel("cycle f error, %")
+    bottom.set_xlabel("time, us")
+    bottom.legend(loc="lower right")
+    window = "-".join(f"{edge * 1e6:g}" for edge in post.MEAN_WINDOW)
+    figure.suptitle(f"clk after a 10 ns supply ramp, mid codes; mean {mean / 1e6:.3f} MHz over {window} us",
+                    fontsize=10)
+    save(figure, out)
+    return mean
 
 
 CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
@@ -136,7 +161,7 @@ def save(figure, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = {"startup": 3, "temperature": 3, "transfer": 3}
+    kinds = {"startup": 3, "clock": 3, "temperature": 3, "transfer": 3}
     if not argv or (argv[0] in kinds and len(argv) != kinds[argv[0]]) or (argv[0] == "supply" and len(argv) < 3) \
             or argv[0] not in set(kinds) | {"supply"}:
         print(__doc__.strip().split("\n\n")[1], file=sys.stderr)

@@ -29,3 +29,16 @@ def test_printed_figures(tmp_path):
 def test_unknown_plot_is_refused():
     assert plots.main(["bogus", "a", "b"]) == 2
     assert plots.main(["supply", "out.png"]) == 2
+
+
+def test_clock_plot_of_a_known_clock(tmp_path, capsys):
+    # 32 MHz, full swing, one sample each 0.1 ns over 2 us: the plot's mean is 32 MHz, not 16 or 64
+    time = [k * 0.1e-9 for k in range(20001)]
+    clk = [1.8 if (t * 32e6) % 1 < 0.5 else 0.0 for t in time]
+    (tmp_path / "osc.txt").write_text("".join(f"{t:.6e} {v:.3f}\n" for t, v in zip(time, clk)))
+    out = tmp_path / "clock.png"
+    assert plots.clock(tmp_path, out) == pytest.approx(32e6, rel=1e-3)
+    assert out.stat().st_size > 0
+    assert plots.main(["clock", str(tmp_path / "none"), str(out)]) == 1
+    (tmp_path / "osc.txt").write_text("garbled\n")
+    assert plots.main(["clock", str(tmp_path), str(out)]) == 1
