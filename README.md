@@ -37,94 +37,70 @@ as the kit's cell transistor netlists.
 
 ## Results
 
-rosc_core (bias, comparator, both integrators) is drawn (layout/rosc_core.tcl) and every row below simulates its
-extraction (capacitance only); the trim arrays, start-up and output stage are schematics with junction areas and
-estimated wire loads. Every leaf has since been drawn (layout/CELL.tcl, each with its own configuration; doc/design-notes.md,
-Layout and Drawn arrays); the table below predates that. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, on a clean
-clone) at the corner named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and
-fast (ff, 1.98 V, 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
+Every block is drawn, each by a short Magic script of its own (layout/CELL.tcl), and the macro is assembled from
+them (layout/retrim_clock.tcl). Every row below simulates the drawn macro: each leaf as its extraction
+(capacitance only; rtrim with the contact heads of its generic_po pieces, which no extraction carries), the wiring
+between the leaves as the extraction of the wires cell, and the READY logic as the extraction of its routed
+layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, {RUN}) at the corner
+named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V,
+125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
-| row | limit | typical | slow | fast | status |
-|---|---|---|---|---|---|
-| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 31.94 | | | met |
-| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.59 | 50.58 | 50.80 | met |
-| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.30 | +0.68 | -0.67 | met |
-| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 1.12 | 1.04 | 1.16 | met |
-| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.21 | 0.17 | 0.26 | met |
-| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.12 | 0.03 | 0.15 | met |
-| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.76 | | | met |
-| power into 50 fF (power.p_uw) | at most 600 uW | 507 | | | met |
-| model against transistors (model.err_pct) | at most 1 % | 0.053 | 0.011 | 0.027 | met |
-| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 14.4 | 15.4 | 14.2 | met |
-| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 114 | 164 | 111 | met |
-| bias_injector_off (bias.inject_pct) | at most 1 % | 0.00009 | 0.000002 | 0.103 | met |
-| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 75.3 | 64.2 | 83.8 | met |
-| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.21 | 0.40 | 0.05 | met |
-| ready_bench: failed checks of the READY bench (ready_tb.failures) | 0 | 0 | | | met |
-| flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 5.24 | | | met |
-| flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.056 | | | met |
-| flow_route: routing DRC and antenna (flow.violations) | 0 | 0 | | | met |
-| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1230 | 1327 | 1178 | met |
-| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.095 | 0.032 | 0.184 | met |
-
-The READY logic is simulated in every whole-circuit bench as the flow's gate netlist of the kit's cells
-(doc/design-notes.md, READY logic). doc/datasheet.md holds the same figures with the crossing corners, made from
-the same run by `make datasheet`.
-
-The trim rows take the procedure's codes from the die's two mid-code frequencies (retrim/trim.py, constants from
-`make trimfit` at six other corners) and run them over -40 to 125 C and 1.62 to 1.98 V. The comparator, latch and
-reset delay (tau) is 3.0 ns at typical on the extracted core, against 1.5 ns in the plan; it is listed in
-signoff/pending with the three attempts that brought it down from 8.4 ns (doc/attempts/core-4 to core-6).
+{TABLE}
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
-and C apart: trimmed error +0.76, -0.26, +0.29 and +0.29 %, drift 1.06 to 1.23 %, trimmed supply 0.11 to 0.36 %, all
-met; bias_start at ff, 125 C, 1.62 V is 155 ns (met). `signoff run signoff/rosc_core.toml` passes DRC, LVS and
-its core row, SIGNOFF PASS. doc/crossings.md records the block benches at the crossing corners (`make crossings`)
-on the core before doc/attempts/core-6; it was not rerun since.
+and C apart: {CROSSINGS}. Each drawn leaf has a configuration of its own (DRC in KLayout's deck and Magic's, LVS,
+extraction, LEF and one row on the leaf alone), and so has the flat macro (signoff/macro.toml: DRC and LVS of the
+whole, the READY logic's cells included, and clk's duty on its extraction at three corners); {ANALOG}. The rows
+still open, with their reasons, are listed in signoff/pending, which `make check` prints; doc/datasheet.md holds
+every configuration's rows from the same run (`make datasheet`).
 
-The rows still open, with their reasons, are listed in signoff/pending, which `make check` prints.
+![retrim_clock layout](doc/retrim_clock_layout.png)
+
+The macro as `make layout` assembles it and `make layout_png` pictures it: 218.4 x 209.2 um, 45 689 um^2
+(retrim_clock.area_um2 of signoff/macro.toml). rtrim runs along the bottom; the core sits on it with a ctrim array
+on each side, mirrored, so that vint1 and vint2 are short and alike; the start-up cell is at the core's bias pins,
+the output stage over its latch, and the READY block at the top right. A vss/vdd ring on metal4 and metal5 joins
+every leaf's supplies. The code buses run on metal4 and metal5, and every code input meets a kit diode inside its
+array (Magic's antenna check, `make antenna`: no violation). Pins, from the LEF (`make lef`):
+
+| pins | edge | layer |
+|---|---|---|
+| vss, vdd | south | metal4, metal5 |
+| tc0..tc4, fc0..fc9 | south | metal3 |
+| clk, rst_n, ready | north | metal3 |
 
 ![start-up](doc/startup.png)
 
-Start-up at typical after a 10 ns supply ramp on the extracted core, with rst_n released at its latest allowed time
-(the startup bench of the same run, drawn by `make datasheet`; `make demo` makes the same plot in build/demo). Every cycle is within 2 %
-of the 3.5 to 4 us mean, and ready rises at 1.23 us.
-
-![rosc_core layout](doc/rosc_core_layout.png)
-
-rosc_core as drawn by `make layout` and pictured by `make layout_png`: 8097 um^2 and 622 fF of extracted wiring
-(signoff run signoff/rosc_core.toml). From the bottom: the MOS capacitors, the charging group (integrator 1's source,
-the copy into R and integrator 2's source crossed between two rows, so that each has its centroid on the axis),
-the VGS row MN3 MN1 MN4 MN4 MN1 MN3, the comparator, and each integrator's MIM array at its own edge.
+Start-up at typical after a 10 ns supply ramp on the drawn macro, with rst_n released at its latest allowed time
+(the startup bench of the same run, drawn by `make datasheet`).
+{STARTUP}
 
 ## Use
 
-    make demo     # typical corner: frequency, power and start-up, and build/demo/startup.png
+    make demo     # typical corner: frequency, duty and power, and clk from supply-on in build/demo/clock.png
     make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
     make datasheet  # doc/datasheet.md's table and curves from the last make check
 
-`make layout` draws rosc_core, startup, outbuf, ctrim and rtrim (build/layout/CELL.gds, from layout/CELL.tcl) and
-assembles the macro, retrim_clock, with the wiring between its leaves as the cell wires (layout/retrim_clock.tcl),
-whose own extraction (build/layout/wires.pex.spice) the models configurations simulate with the extracted leaves;
-`make layout_png` pictures them (doc/CELL_layout.png); `signoff run signoff/CELL.toml` checks each drawing, and
-`signoff run signoff/macro.toml` the flat macro (doc/design-notes.md, Layout). `make lef` writes each drawn cell's
-LEF abstract (build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro included.
-`make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup, supply, power,
-bias, bias_loop, trim, model, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL and gates) and
-flow (the ready logic through the stock ORFS flow, which `make flow_results` and `make netlist` rerun when rtl/ or
-flow/ changed). `make model-records` runs the period model at each corner at 1.8 V and writes its long records
-to records/model (about 11 minutes on three cores). `make tcsweep` runs the TC sweep of doc/design-notes.md, and
-`make trimfit` refits the trim procedure's constants (about 20 minutes on two cores; it stops on the extracted core,
-see signoff/pending). `make crossings` runs the block benches once at the crossing corners and writes
-doc/crossings.md (about 15 minutes on 8 cores), `make mismatch200` runs 200 mismatch samples of the osc bench, and `make mismatch_table` the mismatch contribution
-table by device group (doc/design-notes.md, Mismatch).
-The whole `make check` took 70 minutes on 8 cores of this machine (.ci/run on a clean clone: crossings 798 s,
-retrim_clock 3284 s, rosc_core 38 s), over the 30 minutes that CI aims at, because every whole-circuit deck carries
-the READY logic's kit transistors (signoff/pending, ready-sim-time). `make check` now starts the three
-configurations at once (retrim_clock on `JOBS` cores, default nproc), and the decks use the KLU solver and save
-lists; the estimate from measured runs is about 50 minutes, not yet shown by a whole run (doc/design-notes.md, Run
-time). `make datasheet` then writes the datasheet's table and curves from that run (build/signoff) and the model's
-records. CI runs `.ci/run`, which installs the Python packages and runs `make check`.
+`make layout` draws rosc_core, startup, outbuf, ctrim and rtrim (build/layout/CELL.gds, from layout/CELL.tcl),
+writes rtrim's extraction with its contact heads (retrim/heads.py), takes the READY logic's routed GDS with its pins
+drawn (layout/ready_pins.py), and assembles the macro, retrim_clock, with the wiring between its leaves as the cell
+wires, whose own extraction (build/layout/wires.pex.spice) the models configurations simulate with the extracted
+leaves; `make layout_png` pictures them (doc/CELL_layout.png); `signoff run signoff/CELL.toml` checks each
+drawing, and `signoff run signoff/macro.toml` the flat macro (doc/design-notes.md, Layout). `make lef` writes each
+drawn cell's LEF abstract (build/layout/CELL.lef) and `make antenna` runs Magic's antenna check on each, the macro
+included. `make BENCH` runs one bench at one corner (`make osc CORNER=slow`); the benches are osc, startup,
+supply, power, bias, bias_loop, trim, model, jitter, ctrim, integ, cmc, ready_tb (the ready logic in Icarus, RTL
+and gates) and flow (the ready logic through the stock ORFS flow, which `make flow_results` and `make netlist`
+rerun when rtl/ or flow/ changed).
+
+Outside CI: `make trimfit` refits the trim procedure's constants on the circuit as it stands (retrim/constants.py;
+about 28 minutes with six jobs, 60 on two); `make model-records` runs the period model at each corner at 1.8 V and
+writes its records to records/model; `make crossings` runs the block benches once at the crossing corners and
+writes doc/crossings.md; `make mismatch200` runs 200 mismatch samples of the osc bench and `make mismatch_table`
+the mismatch contribution table by device group (doc/design-notes.md, Mismatch); `make tcsweep` runs the TC sweep
+of doc/design-notes.md. {CHECKTIME} `make datasheet` then writes the datasheet's table and curves from that run
+(build/signoff) and the model's records. CI runs `.ci/run`, which installs the Python packages, checks PDK_ROOT and
+FLOW_HOME, and runs `make demo` and then `make check`.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, OpenROAD with ORFS ($FLOW_HOME), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of

@@ -1222,57 +1222,64 @@ and sigma/mean 0.790 % (0.72 to 0.88 % at 95 % confidence, from the chi-square o
 ranges from 50.01 to 51.73 %.
 
 **Contribution table.** `make mismatch_table` (`signoff sim records/mismatch.toml mismatch_table --corner typical
---samples 0 --out build/mismatch-table`, 139 runs of 1 us on three cores, about 14 minutes with other runs going)
-runs retrim/mismatch.py on the netlist that signoff hands to a command bench: the extracted rosc_core and the
-schematic leaves. For each device it steps one perturbation on a copy of that netlist (benches/mismatch.spice is the
-fixed part: the macro at fc 512, tc 16, from a 10 ns supply ramp) and takes f over 0.5 to 1.0 us against the
-unperturbed run (31.977 MHz):
+--samples 0 --out build/mismatch-table`; 171 runs of 1 us on five cores, 53 minutes beside the model records' three)
+runs retrim/mismatch.py on the netlist that signoff hands to a command bench: the drawn macro, every leaf as its
+extraction (rtrim with its contact heads), the wires cell and the READY logic. For each device it steps one
+perturbation on a copy of that netlist (benches/mismatch.spice is the fixed part: the macro at fc 512, tc 16, from a
+10 ns supply ramp) and takes f over 0.5 to 1.0 us against the unperturbed run (32.297 MHz):
 
 - a MOSFET: one sigma of VT added to delvto, the term where the kit draws its mismatch, through a copy of the kit's
   subcircuit (MODEL_mm, with an instance parameter dvt); sigma is the kit's sw_mm_vth0 of the model over sqrt(w l)
-  (for nfet_01v8 times its geometry factor, as models_fet.spice draws it), and the extraction's fingers of one
-  device move together, with the sigma of their width-weighted mean;
+  (for nfet_01v8 times its geometry factor, as models_fet.spice draws it). An extracted device's fingers share its
+  terminals and shift together as one unit, by the whole device's sigma;
 - a poly resistor: one sigma of R in ohms in series (res_high_po: its head and body drawn apart; res_generic_po:
-  0.12 over sqrt(w l));
+  0.12 over sqrt(w l), each drawn piece of rtrim on its own);
 - the MIM units: one sigma of the charge on vint added as a capacitor (a 1 x 1 um unit is 2.645 fF with 0.41 %
-  sigma, area term only; 24 base and 256 bit-9 units count once, the off bits' series pairs by their share: 284
-  units a side).
+  sigma, area term only; the base and the on bits count once, the off bits' series pairs by their share).
 
 A device of ctrim, which rosc.spice places twice, moves both copies alike, and its shift is divided by sqrt(2). The
-table adds the groups in quadrature (tests/test_mismatch.py checks the sums, sigmas and netlist edits):
+kit's diodes on the code inputs draw no mismatch, and 12 dummy transistors of the extractions (every terminal on one
+net) are left out. The table adds the groups in quadrature (tests/test_mismatch.py checks the sums, sigmas and
+netlist edits):
 
 | group | devices | sigma/mean of f, % | share of variance | largest device, % |
 |---|---|---|---|---|
-| clamps RL and their replicas MDR, MLR | 6 | 0.455 | 28.7 % | cmc.XMDR1 -0.324 |
-| detectors MD and loads ML | 4 | 0.358 | 17.8 % | cmc.XMD1 +0.262 |
-| copy into R, Mp1m | 1 | 0.304 | 12.9 % | bias.XMp1m -0.304 |
-| copy into R, cascode Mp1c | 1 | 0.264 | 9.7 % | bias.XMp1c -0.264 |
-| first inverters and latch | 28 | 0.261 | 9.5 % | cmc.XMI1n -0.184 |
-| VGS unit MN1 (bias) | 1 | 0.249 | 8.6 % | bias.XMN1 +0.249 |
-| VGS units MN3, MN4 | 2 | 0.190 | 5.0 % | cmc.XMN3 -0.140 |
-| integrator sources MP1 (I_B copies) | 2 | 0.145 | 2.9 % | int1.XMP1 +0.105 |
-| bias mirror: copy into x, vbp and vbpc diodes, loop devices | 10 | 0.127 | 2.3 % | bias.XMbc +0.089 |
-| resistor segments (rtrim) | 10 | 0.094 | 1.2 % | rtrim.XRg4 -0.090 |
-| integrator cascodes MP2 | 2 | 0.080 | 0.9 % | int2.XMP2 +0.058 |
-| comparator references b*I_B (MR, MRC) | 4 | 0.059 | 0.5 % | cmc.XMR2 -0.041 |
-| output stage and reset logic | 22 | 0.016 | 0.0 % | outbuf.XMAn -0.011 |
-| integrator MIM (base and ctrim units) | 2 | 0.008 | 0.0 % | vint2 MIM -0.006 |
-| integrator reset switches, start-up, rtrim switches and inverters, ctrim switches | 44 | 0.001 or less | 0.0 % | |
-| all, in quadrature | 139 | 0.848 | 100 % | |
+| clamps RL and their replicas | 6 | 0.429 | 27.1 % | cmc.XMDR2 -0.332 |
+| copy into R, Mp1m | 1 | 0.317 | 14.8 % | bias.XMp1m -0.317 |
+| detectors MD and loads ML | 4 | 0.309 | 14.1 % | cmc.XMD2 +0.223 |
+| copy into R, cascode Mp1c | 1 | 0.301 | 13.4 % | bias.XMp1c -0.301 |
+| VGS unit MN1 (bias) | 1 | 0.284 | 11.9 % | bias.XMN1 +0.284 |
+| VGS units MN3, MN4 | 2 | 0.228 | 7.6 % | cmc.XMN3 -0.162 |
+| resistor segments (rtrim) | 42 | 0.173 | 4.4 % | rtrim.X116 -0.047 |
+| integrator sources MP1 (I_B copies) | 2 | 0.133 | 2.6 % | int2.XMP1 +0.116 |
+| output stage and reset logic | 22 | 0.083 | 1.0 % | outbuf.X16 +0.052 |
+| comparator references b*I_B (MR, MRC) | 4 | 0.078 | 0.9 % | cmc.XMR1 -0.059 |
+| first inverters and latch | 28 | 0.077 | 0.9 % | cmc.XMI1n -0.048 |
+| bias mirror: copy into x, vbp and vbpc diodes, loop devices | 10 | 0.075 | 0.8 % | bias.XMp3 -0.044 |
+| integrator cascodes MP2 | 2 | 0.047 | 0.3 % | int2.XMP2 +0.046 |
+| start-up | 12 | 0.035 | 0.2 % | startup.X6 -0.027 |
+| integrator reset switches | 2 | 0.020 | 0.1 % | int1.XMN1 -0.020 |
+| integrator MIM (base and ctrim units) | 2 | 0.020 | 0.1 % | vint1 MIM -0.019 |
+| rtrim switches and inverters | 20 | 0.015 | 0.0 % | rtrim.X51 +0.013 |
+| ctrim switches | 10 | 0.005 | 0.0 % | ctrim.X155 -0.004 |
+| all, in quadrature | 171 | 0.824 | 100 % | |
 
-The sum, 0.85 %, lies inside the 200 samples' 95 % interval (0.72 to 0.88 %), 7 % above their 0.79 %. It assumes
-that f moves linearly with each device's mismatch, that the devices draw apart (no gradients), one sigma per device
-from the kit's coefficients, and mid codes at typical only. Four dummy transistors of the extraction (every
-terminal on one net) are left out, and the compensation MOS Mcx0 to Mcx5 share one line (all terminals alike).
-Linearity was checked with the first bench below only: at minus one sigma of gate voltage (`--only` the six largest
-devices, `--scale -1`, from a scratch configuration) the shifts were Mp1m 0.460, Mp1c 0.297, MN1 0.233, int1 MP1
-0.154, MDR1 0.337 and MD2 0.246 %, against 0.435, 0.296, 0.263, 0.186, 0.337 and 0.263 % at plus one sigma.
+The sum, 0.82 %, is of the drawn macro at 32.3 MHz. On the core of doc/attempts/core-6 with schematic leaves (139
+runs, 31.977 MHz) it was 0.85 %: the comparator's clamps, replicas and detectors 0.455 and 0.358 %, the first
+inverters and latch 0.261 %, the copy into R 0.304 and 0.264 %, MN1 0.249 %, the resistor segments 0.094 %. Between
+the two runs the first inverters and latch fell from 0.26 to 0.08 % (the comparator redrawn as one cluster) and the
+resistor rose from 0.09 to 0.17 % (42 drawn generic_po pieces, each with its heads' own draw, against ten schematic
+segments); neither change was traced further. The table assumes that f moves linearly with each device's mismatch, that
+the devices draw apart (no gradients), one sigma per device from the kit's coefficients, and mid codes at typical
+only. Linearity was checked on the first bench below only: at minus one sigma of gate voltage (`--only` the six
+largest devices, `--scale -1`, from a scratch configuration) the shifts were Mp1m 0.460, Mp1c 0.297, MN1 0.233, int1
+MP1 0.154, MDR1 0.337 and MD2 0.246 %, against 0.435, 0.296, 0.263, 0.186, 0.337 and 0.263 % at plus one sigma.
 
 What the table says of the design: the comparator's front end (the clamps' replicas MDR against the detectors MD,
-lvt devices of 2/0.15 and 4/0.15, and the first inverters and latch) makes 56 % of the variance; the copy into R
-23 % (Mp1m, and its cascode Mp1c, probably through Mp1m's VSD, which sits about 0.07 V above VDSAT); the VGS units
-14 %; the integrator sources and cascodes 4 %; the rest of the bias mirror 2 %; the resistor segments 1 %; MIM
-units, switches and logic almost nothing. Larger MD and MDR are the first lever; the circuit was not changed here.
+lvt devices of 2/0.15 and 4/0.15) makes 41 % of the variance; the copy into R 28 % (Mp1m, and its cascode Mp1c,
+probably through Mp1m's VSD, which sits about 0.07 V above VDSAT); the VGS units 20 %; the resistor pieces 4 %; the
+integrator sources and cascodes 3 %; the rest, the latch, logic, switches, start-up and MIM units, 4 %. Larger MD
+and MDR, and a longer Mp1m, are the levers; the circuit was not changed here.
 
 **A DC source in series with the gate overstated the lvt devices.** The table's first bench shifted each MOSFET by a
 source of one sigma in series with its gate, and summed to 0.95 %, above the 200 samples' interval (same command,
