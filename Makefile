@@ -69,15 +69,20 @@ $(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
 $(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
 $(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
 
+# Magic's flat capacitance extraction of build/layout/CELL.gds into build/layout/CELL.pex/CELL.spice
+define extract_c
+rm -rf $(BUILD)/layout/$(1).pex
+@mkdir -p $(BUILD)/layout/$(1).pex
+printf 'gds read ../$(1).gds\nload $(1)\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o $(1).spice\nquit -noprompt\n' \
+  >$(BUILD)/layout/$(1).pex/extract.tcl
+cd $(BUILD)/layout/$(1).pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
+@grep -q '^\.subckt $(1) ' $(BUILD)/layout/$(1).pex/$(1).spice || { echo "magic extracted no $(1) (see $(BUILD)/layout/$(1).pex/extract.log)"; exit 1; }
+endef
+
 # rtrim as simulated: Magic's capacitance extraction, each res_generic_po piece with its contact heads in the model's
 # r as the schematic has them (the kit's model has no heads, and no capacitance extraction carries them)
 $(BUILD)/layout/rtrim.pex.spice: $(BUILD)/layout/rtrim.gds $(BUILD)/xschem/rtrim.spice retrim/heads.py
-	rm -rf $(BUILD)/layout/rtrim.pex
-	@mkdir -p $(BUILD)/layout/rtrim.pex
-	printf 'gds read ../rtrim.gds\nload rtrim\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o rtrim.spice\nquit -noprompt\n' \
-	  >$(BUILD)/layout/rtrim.pex/extract.tcl
-	cd $(BUILD)/layout/rtrim.pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
-	@grep -q '^\.subckt rtrim ' $(BUILD)/layout/rtrim.pex/rtrim.spice || { echo "magic extracted no rtrim (see $(BUILD)/layout/rtrim.pex/extract.log)"; exit 1; }
+	$(call extract_c,rtrim)
 	$(PYTHON) -m retrim.heads $(BUILD)/xschem/rtrim.spice $(BUILD)/layout/rtrim.pex/rtrim.spice $@
 
 $(BUILD)/layout/rosc_core.spice: $(CORE_LEAVES) spice/rosc_core.spice
@@ -99,12 +104,7 @@ $(BUILD)/layout/retrim_clock.spice: $(MACRO_LEAVES) spice/rosc.spice spice/retri
 # the wires cell as the models configurations simulate it: Magic's capacitance extraction of its own GDS, which the
 # macro's script writes (build/layout/wires.gds); its substrate tap refers the capacitance to the substrate to vss
 $(BUILD)/layout/wires.pex.spice: $(BUILD)/layout/retrim_clock.gds
-	rm -rf $(BUILD)/layout/wires.pex
-	@mkdir -p $(BUILD)/layout/wires.pex
-	printf 'gds read ../wires.gds\nload wires\nextract all\next2spice hierarchy off\next2spice format ngspice\next2spice cthresh 0\next2spice subcircuit top on\next2spice -o wires.spice\nquit -noprompt\n' \
-	  >$(BUILD)/layout/wires.pex/extract.tcl
-	cd $(BUILD)/layout/wires.pex && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl </dev/null >extract.log 2>&1
-	@grep -q '^\.subckt wires ' $(BUILD)/layout/wires.pex/wires.spice || { echo "magic extracted no wires (see $(BUILD)/layout/wires.pex/extract.log)"; exit 1; }
+	$(call extract_c,wires)
 	cp $(BUILD)/layout/wires.pex/wires.spice $@
 
 # LEF abstracts of the drawn cells (Magic's lef write on each cell's GDS), and Magic's antenna check on each:

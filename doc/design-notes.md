@@ -636,6 +636,12 @@ pending row wires-lvs says so. tests/test_decks.py takes a cell that a script fi
 finishes the wires cell) and a cell listed with a netlist of its own (netlist or extracted) as taken extracted, so
 a configuration whose benches place the wires cell without listing it fails.
 
+**The first clean-clone run stopped at make demo** ("SIGNOFF ERROR: schematic of wires: there is no file
+build/xschem/wires.spice", exit 2, after 86 s). With a netlist key, signoff still looks for the cell's schematic,
+and the library's pattern named a file that no target writes; the same command failed alike in the working tree. The wires cell now names its schematic, spice/wires.spice (its ports and no
+device), beside its netlist; the same `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0`
+then gave 32.294 MHz and 50.45 %.
+
 With the wires in, `signoff sim signoff/retrim_clock.toml osc --corner typical --samples 0 --out build/t-osc` gives
 32.267 MHz and 50.492 % at mid codes, against 32.370 MHz and 50.445 % without them (the same run before the wires
 cell was listed, --out build/t-osc-nowires): the wiring takes 0.32 % off f and adds 0.05 points of duty.
