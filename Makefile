@@ -64,8 +64,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/kit.tcl
 $(BUILD)/layout/rosc_core.gds: spice/rosc_core.spice $(CORE_LEAVES)
 
 # the leaves drawn from their own schematics, which LVS takes from build/xschem
-$(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice
-$(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice
+$(BUILD)/layout/startup.gds: $(BUILD)/xschem/startup.spice layout/devices.tcl
+$(BUILD)/layout/outbuf.gds: $(BUILD)/xschem/outbuf.spice layout/devices.tcl
 $(BUILD)/layout/ctrim.gds: $(BUILD)/xschem/ctrim.spice
 $(BUILD)/layout/rtrim.gds: $(BUILD)/xschem/rtrim.spice
 

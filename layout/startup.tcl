@@ -9,13 +9,7 @@ cd startup
 foreach f [glob -nocomplain *.mag] {file delete $f}
 load startup -silent
 source [file join [file dirname [info script]] kit.tcl]
-
-# devices by name: each one's drain column, gate strip and source column (kit::mos), and their centres and ends
-proc dev {name args} {set ::T($name) [kit::mos $name {*}$args]}
-proc cx {n t} {lindex [kit::centre [dict get $::T($n) $t]] 0}
-proc cy {n t} {lindex [kit::centre [dict get $::T($n) $t]] 1}
-proc top {n t} {lindex [dict get $::T($n) $t] 3}
-proc bot {n t} {lindex [dict get $::T($n) $t] 1}
+source [file join [file dirname [info script]] devices.tcl]
 # a gate strip carried east on metal1 to a via1 at xc + 0.62, clear of the source column
 proc gvia {n} {
     set x [expr {[cx $n g] + 0.62}]
