@@ -4,8 +4,9 @@ Run by signoff as a command bench at each corner: it reads $SIGNOFF_HEADER (mode
 cells) and works in $SIGNOFF_DIR. The block runs instantiate the cells from benches/rosc_bench.spice, wired as in
 spice/rosc.spice but not through it; only the whole-macro run goes through spice/rosc.spice (benches/clock_bench.spice).
 It writes the model's parameters to model.json and prints err_pct, the model's period against the transistors'.
-With --ends (make model-records) it also runs the whole macro at fc = 0, 64, 128, 256, 384 and 1023 at 27 C and
-writes ends.json.
+With --ends (make model-records) it also gives the model's period jitter (jitter_ps, from the jitter bench's noise
+runs on the model's own ramp) and runs the whole macro at fc = 0, 64, 128, 256, 384 and 1023 at 27 C, writing
+ends.json. The model row needs neither, and the jitter row has the jitter bench of its own.
 """
 
 import json
@@ -267,8 +268,8 @@ def main(argv=None):
         (folder / "model.json").write_text(json.dumps(built.as_dict(), indent=1) + "\n")
         whole = trimbench.simulate(folder, "whole", [("whole", temp, vdd, model.FC_MID, model.TC_MID)])
         table = figures(built, temp, whole["whole"]) | blocks
-        table["jitter_ps"] = jitter(folder, header, netlist, built, temp)
         if "--ends" in argv:
+            table["jitter_ps"] = jitter(folder, header, netlist, built, temp)
             found = ends(folder, header, netlist, built, vdd)
             (folder / "ends.json").write_text(json.dumps({str(fc): value for fc, value in found.items()}, indent=1) + "\n")
             for fc, value in found.items():
