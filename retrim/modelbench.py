@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -177,8 +178,10 @@ def build(folder, header, netlist, vdd, corner):
     plan = {"ramps": [(temp, model.FC_MID) for temp in TEMPS] + [(27.0, model.FC_MAX)], "trips": TEMPS}
     for temp in TEMPS:
         (folder / f"trip_{tag(temp)}").mkdir(exist_ok=True)
-    text, temps = block_deck(header, netlist, plan)
-    run(folder, "blocks", text, temps)
+    # each ramp and each temperature's trips as an ngspice process of its own, all at once (one thread each)
+    parts = [(f"blocks_{tag(temp)}_{fc}", {"ramps": [(temp, fc)], "trips": ()}) for temp, fc in plan["ramps"]]
+    parts += [(f"blocks_trip_{tag(temp)}", {"ramps": (), "trips": (temp,)}) for temp in plan["trips"]]
+    trimbench.at_once(lambda name, part: run(folder, name, *block_deck(header, netlist, part)), parts)
 
     trips = {temp: [post.static_trip(folder / f"trip_{tag(temp)}", side) for side in (1, 2)] for temp in TEMPS}
     names = ["vdd", "vint1", "vint2", "rst1", "rst2", "i_r"]
@@ -264,9 +267,13 @@ def main(argv=None):
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         if temp not in TEMPS:
             raise ModelError(f"the block runs cover {TEMPS} C, not the corner's {temp:g} C")
-        built, blocks = build(folder, header, netlist, vdd, corner)
+        # the whole macro at mid codes runs beside the block runs
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            whole_run = pool.submit(trimbench.simulate, folder, "whole", [("whole", temp, vdd, model.FC_MID,
+                                                                            model.TC_MID)], header, netlist)
+            built, blocks = build(folder, header, netlist, vdd, corner)
+            whole = whole_run.result()
         (folder / "model.json").write_text(json.dumps(built.as_dict(), indent=1) + "\n")
-        whole = trimbench.simulate(folder, "whole", [("whole", temp, vdd, model.FC_MID, model.TC_MID)])
         table = figures(built, temp, whole["whole"]) | blocks
         if "--ends" in argv:
             table["jitter_ps"] = jitter(folder, header, netlist, built, temp)

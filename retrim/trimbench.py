@@ -1,13 +1,15 @@
 """The trim bench: mid codes at 27 C and 125 C, the procedure's codes, then those codes over temperature and supply.
 
 Run by signoff as a command bench at each corner's process: it reads $SIGNOFF_HEADER (models, vdd) and
-$SIGNOFF_NETLIST (the leaf cells) and works in $SIGNOFF_DIR. The procedure sees the two frequencies only.
+$SIGNOFF_NETLIST (the leaf cells) and works in $SIGNOFF_DIR. The procedure sees the two frequencies only. Each run
+is an ngspice process of its own, one thread each, and the runs of a step go at once.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure, trim
@@ -53,6 +55,22 @@ def simulate(folder, name, runs, header=None, netlist=None):
     return found
 
 
+def at_once(job, calls):
+    """job(*call) for every call, each in a thread of its own (each waits on its own ngspice process); the first
+    failure is raised once all have ended"""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        waiting = [pool.submit(job, *call) for call in calls]
+    return [done.result() for done in waiting]
+
+
+def simulate_apart(folder, name, runs):
+    """simulate, each run an ngspice process of its own (NAME_RUN.sp), all at once; one thread each"""
+    found = {}
+    for part in at_once(lambda run: simulate(folder, f"{name}_{run[0]}", [run]), [(run,) for run in runs]):
+        found |= part
+    return found
+
+
 def shares(mid, found, design):
     """The die's own n0 (from fc = 256 and 512 at 27 C, with the design's delay), the procedure's estimate of it,
     and the share of the trimmed error that the difference makes at the chosen fc, in %"""
@@ -79,12 +97,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        mid = simulate(folder, "mid", [("mid27", 27.0, vdd, 512, 16), ("mid125", 125.0, vdd, 512, 16),
-                                       ("lo27", 27.0, vdd, trim.FC_LOW, 16)])
+        mid = simulate_apart(folder, "mid", [("mid27", 27.0, vdd, 512, 16), ("mid125", 125.0, vdd, 512, 16),
+                                             ("lo27", 27.0, vdd, trim.FC_LOW, 16)])
         found = trim.codes(mid["mid27"], mid["mid125"])
         runs = [(f"t{temp:+g}".replace("+", "p").replace("-", "m"), temp, vdd, found.fc, found.tc) for temp in DRIFT_TEMPS]
         runs += [(f"v{volts:g}".replace(".", "p"), 27.0, volts, found.fc, found.tc) for volts in SUPPLIES]
-        trimmed = simulate(folder, "trimmed", runs)
+        trimmed = simulate_apart(folder, "trimmed", runs)
     except (MeasureError, trim.TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1

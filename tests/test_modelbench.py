@@ -87,3 +87,4 @@ def test_corner_outside_the_block_temperatures_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     assert modelbench.main() == 1
+

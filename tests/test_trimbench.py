@@ -1,6 +1,9 @@
+import time
+
 import pytest
 
 from retrim import trim, trimbench
+from retrim.measure import MeasureError
 
 CODES = trim.Codes(fc=500, tc=12, worst_drift_pct=0.0, predicted_hz=32e6)
 MID = {"mid27": 31.0e6, "mid125": 30.5e6}
@@ -55,3 +58,20 @@ def test_fc_share_has_the_sign_of_the_n0_error():
 def test_shares_need_the_low_code_run():
     with pytest.raises(KeyError):
         trimbench.shares(MID, CODES, trim.fitted())
+
+
+def test_at_once_keeps_the_order_and_raises_after_all_ended():
+    ended = []
+
+    def job(name, wait):
+        time.sleep(wait)
+        ended.append(name)
+        if name == "bad":
+            raise MeasureError("bad run")
+        return name
+
+    assert trimbench.at_once(job, [("a", 0.05), ("b", 0.0)]) == ["a", "b"]
+    ended.clear()
+    with pytest.raises(MeasureError):
+        trimbench.at_once(job, [("bad", 0.0), ("slow", 0.1)])
+    assert sorted(ended) == ["bad", "slow"]
