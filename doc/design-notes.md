@@ -1010,6 +1010,15 @@ of build/xschem/startup.spice, `XMinj inj en_n vdd vdd` to `XMinj inj hold vdd v
 (limit 500) with i_b at 0.24 nA: the reference never starts. tests/faults/vgs_length.patch still applies to
 layout/rosc_core.tcl (`patch -p1 --dry-run`).
 
+**The planted fault dead_injector stopped failing once the start-up cell was drawn.** In the clean-clone run its
+bias figures were those of the unpatched macro to every digit ("no item of spec:bias_start went from pass to
+fail"): the models configurations simulate startup as its extraction, and the patch changed only the schematic.
+The patch now makes the same change in both: xschem/startup.sch and layout/startup.tcl, whose stub from Minj's gate
+goes down to the hold track instead of up to en_n, so that LVS still passes (`signoff run signoff/startup.toml
+--only lvs` on a patched copy: PASS) and the drawn macro runs the fault; its build is `make netlist layout`. On that
+copy, `signoff sim signoff/retrim_clock.toml bias --corner slow,typical --samples 0` gives t_start 5372.5 and
+5952.5 ns (limit 500) and the injector 58 and 762 % of I_B: bias_start and bias_injector_off both fail.
+
 **outbuf's reason for rst2 named the wrong input.** The text that the script wrote beside MR2n1 read "rst2 =
 not(not q and not hold and rst1)": one text served both sides. rst2's own input is qbn, so the drawing reads "not
 qb"; the netlist was right.
@@ -1369,3 +1378,23 @@ good to about a third.
 from the clone to its end on 8 cores of this machine: `make check` ran retrim_clock in 2611 s on 8 cores, crossings
 in 1654 s and rosc_core in 97 s on two cores each, all at once (70 minutes and 3284, 798 and 38 s one after another
 before). Still over the 30 minutes that CI aims at (listed: ready-sim-time).
+
+**On the drawn macro.** With every leaf drawn and extracted, eight configurations and `make demo` first, .ci/run took
+about 100 minutes on 8 cores of this machine (clone at 11:55, check from 12:00; `make demo` about 3 minutes;
+crossings 3283 s, macro 1028 s, ctrim 348 s, rosc_core 209 s, outbuf 117 s, rtrim 12 s, startup 10 s, all at once;
+retrim_clock ended last, and niced runs of `make crossings` and `make mismatch200` took the idle cycles). Where it
+went, from the run folders' times: the startup bench at fast 41 minutes under that load (its time-out was 45; now 60),
+the trim bench 28 minutes a corner and the model bench 21 minutes a corner, each one ngspice process running its
+copies in turn, and the model bench again at each corner for the fault fc_bus_swap, two at a time, after everything
+else. Three changes, each with figures the same to every printed digit at typical (`signoff sim
+signoff/retrim_clock.toml model trim --corner typical --samples 0`: err_pct 0.0615, f_err_pct -0.156259, drift_pct
+1.1044, vdd_dev_pct 0.173053, as in the clean-clone run):
+- the model bench's block runs (four ramps, the trips at each of three temperatures) and its whole-macro run are an
+  ngspice process each, all at once; the trim bench's three mid-code runs, then its six runs at the procedure's
+  codes, likewise (one thread each). The two benches together took 4 min 44 s at typical, against 28 and 21
+  minutes a corner in the loaded run.
+- the model bench gives the model's jitter only for the records (`make model-records`); the jitter row has its own
+  bench, and the model row never read it (about 7 minutes a run).
+- `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench (about 20
+  minutes at typical), which make check runs at every corner.
+
