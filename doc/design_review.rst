@@ -172,11 +172,11 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - the 5 % spare at the top of the range (2.1 % today)
    * - DR3 R corner against C corner
      - tests/test_trim.py, tests/test_fit.py; the trim bench passes the procedure two frequencies only; constants fitted at corners other than the judged ones (make trimfit)
-     - extracted core of doc/attempts/core-6 with the procedure of trim-4: f error -0.30, +0.68, -0.67 % at typical, slow, fast (signoff run); model-made dies (tests/test_trim.py, seven dies from records/model with R and C moved apart): four meet, three are listed misses (tests/cases/trim_model_misses.txt)
+     - drawn macro, procedure refitted on it (make trimfit): f error -0.16, +0.14, -0.05 % at typical, slow, fast (.ci/run on a clean clone); model-made dies (tests/test_trim.py, seven dies from records/model with R and C moved apart): five meet, two are listed misses (slow_rc_low -1.41 %, fast_rc_high -1.79 %; tests/cases/trim_model_misses.txt)
      - ..
    * - DR4 start-up over ramps
      - signoff sim bias (four supply cases); fault dead_injector
-     - t_start 146, 168 and 159 ns (typical, slow, fast), injector 0.073 % at worst (fast); the planted fault dead_injector fails bias_start (signoff run, faults)
+     - drawn macro: t_start 110, 156 and 93 ns (typical, slow, fast), injector 0.094 % at worst (fast); the planted fault dead_injector, on the start-up's schematic and layout script alike, fails bias_start (.ci/run on a clean clone, faults)
      - none at typical
    * - DR5 both integrators charging
      - signoff sim startup (second copy from vint1 = vint2 = 0.9 V, q = qb = 0); signoff sim cmc (both_q, final_q)
@@ -188,7 +188,7 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - none
    * - DR7 gate charge and tau in the model
      - signoff sim integ (c_eff_ff); signoff sim cmc (tau_ns)
-     - c_eff 933 fF, 0.6 % from the AC value (939 fF); tau 2.3 ns with an ideal 50 uA bias; model row on the extracted core: C_eff from the ramp to the trip in the running macro, tau measured, err_pct 0.052, 0.051, 0.117 % (signoff sim model, each corner)
+     - c_eff 933 fF, 0.6 % from the AC value (939 fF); tau 2.3 ns with an ideal 50 uA bias (first cut); model row on the drawn macro: C_eff from the ramp to the trip in the running macro, tau measured, err_pct 0.061, 0.0004, 0.089 % at typical, slow, fast (.ci/run on a clean clone)
      - ..
    * - DR8 supply share of switches and delays
      - signoff sim supply
@@ -196,11 +196,11 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - trimmed-code supply row at every corner (trim bench, vdd_dev_pct)
    * - DR9 mismatch
      - mismatch row, 30 samples in signoff run; make mismatch200; make mismatch_table
-     - extracted core at typical: 0.76 % over 30 samples (signoff run, after doc/attempts/core-6); on the core before it 0.98 % over 30 and 0.790 % over 200 (mean 31.964, 31.369 to 32.869 MHz; ``signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200``); resistor segments 0.094 % and MIM units 0.008 % of f in the contribution table (0.85 % in all) (doc/design-notes.md, Mismatch)
+     - drawn macro at typical: 0.74 % over 30 samples (.ci/run on a clean clone); contribution table on the drawn macro 0.82 % in all, resistor pieces 0.17 % and MIM units 0.02 % of f (make mismatch_table); 200 samples not rerun on the drawn macro (0.790 % on the core before doc/attempts/core-6) (doc/design-notes.md, Mismatch)
      - ..
    * - DR10 comparator delay and trip
      - signoff sim cmc
-     - first cut: trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns; extracted core: tau 3.0 ns at typical (doc/attempts/core-6), over the 1.5 ns budget
+     - first cut: trip 7.0 uA against a 5.6 uA reference (ideal 50 uA bias), tau 2.3 ns; drawn macro: tau 2.43 ns at typical, 2.80 slow, 2.18 fast (model bench, records/model), 1.73 to 3.58 ns at the nine crossing corners (cmc bench in a make crossings run cut short), over the 1.5 ns budget
      - a faster comparator (listed: tau)
    * - DR11 READY before the clock settles
      - ready_time and ready_error rows (startup bench, rst_n released late and early); ready_tb (exact edge from a runt first edge, settled check)
@@ -212,11 +212,11 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - the 30-minute aim (listed: ready-sim-time)
    * - R2-1 tau unknown to the procedure
      - trim rows at the crossing corners (signoff sim signoff/crossings.toml trim)
-     - extracted core (core-6, trim-4): +0.76, -0.26, +0.29, +0.29 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high
-     - tau's spread over the process still moves n0 by up to 14 LSBs (ss with R and C low)
+     - drawn macro, refitted procedure: +0.56, -0.33, +0.25, +0.22 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high (.ci/run on a clean clone)
+     - tau's spread over the process still moves n0 by up to 17 LSBs (ss with R and C low: n0 248 against an estimate of 231)
    * - R2-2 trimmed supply sensitivity
      - supply_trimmed row (trim bench)
-     - extracted core: 0.21, 0.40, 0.05 % (typical, slow, fast); 0.11 to 0.36 % at the trim crossings
+     - drawn macro: 0.17, 0.45, 0.10 % (typical, slow, fast); 0.04 to 0.22 % at the trim crossings (.ci/run on a clean clone)
      - ..
    * - R2-3 READY deadline
      - ready_time, ready_error; rst_n released in the startup bench at the README's latest time (1.0 us after the ramp reaches 1.62 V)
@@ -224,8 +224,8 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - ..
    * - R3-1 tc span holds every die
      - trim rows at typical, slow, fast (signoff/retrim_clock.toml) and the trim crossings (signoff/crossings.toml)
-     - extracted core of core-6: codes 1 to 14 at the seven judged corners, drift 1.04 to 1.23 %, every row met (the core before it refused typical and slow, least drift at tc = -2 and -4; doc/attempts/trim-3)
-     - two codes of spare at the bottom (slow at tc 1, tt with R high and C low at tc 1)
+     - drawn macro, refitted procedure: tc codes 8 to 24 at the seven judged corners, drift 0.88 to 1.12 %, every row met (.ci/run on a clean clone)
+     - ..
    * - R3-2 non-MIM charge at vint
      - signoff sim ctrim; trim bench's fc_share_pct; signoff sim integ
      - second cut's schematic: n0 224 to 289 LSBs over the corners (224 to 328 before), fc share at most 0.64 %; extracted core: 107 fF of 888 fF not MIM at code 512
@@ -236,15 +236,15 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - residue about 0.17 % at slow from the poly CD
    * - R3-4 tau and its spread
      - signoff sim cmc (tau_ns) at each corner
-     - schematic 2.35 ns; extracted core 3.0 ns at typical (3.9 ns before core-6, 8.38 ns before core-4); the model bench's tau 2.6 to 3.5 ns over typical, slow and fast (records/model)
+     - schematic 2.35 ns; drawn macro 2.43 ns at typical, 2.18 to 2.80 ns over typical, slow and fast (model bench, records/model); 3.0 ns on the placer-drawn core, 3.9 ns before core-6, 8.38 ns before core-4
      - tau within 1.5 ns and +-0.1 ns of spread (listed: tau)
    * - R3-5 reference at ff, 125 C, 1.62 V
      - signoff sim signoff/crossings.toml bias --corner ff_hot_low_supply; row bias_start of signoff/crossings.toml
-     - bias_start 5450 ns before; 151 ns on the extracted core (signoff run, .ci/run on a clean clone)
+     - bias_start 5450 ns before; 149 ns on the drawn macro (.ci/run on a clean clone)
      - ..
    * - R3-6 mismatch
      - mismatch row, 30 samples on the extracted core; make mismatch200; make mismatch_table
-     - 0.76 % sigma/mean over 30 samples after doc/attempts/core-6 (0.98 % before it, 1.84 % on the first extraction); on the core before core-6 0.790 % over 200, and the contribution table sums to 0.85 %: clamp replicas and detectors 47 %, copy into R 23 %, VGS units 14 %, the charging sources against the copy into R 4 % of the variance (doc/design-notes.md, Mismatch)
+     - 0.74 % sigma/mean over 30 samples on the drawn macro (.ci/run on a clean clone; 0.76 % on the placer-drawn core, 1.84 % on the first extraction); the contribution table of the drawn macro sums to 0.82 %: clamps, replicas and detectors 41 %, copy into R 28 %, VGS units 20 %, resistor pieces 4 % of the variance (make mismatch_table; doc/design-notes.md, Mismatch); 200 samples not rerun on the drawn macro
      - larger MD and MDR if the margin is wanted
    * - R3-7 leaves as label grids
      - bias, startup, cmc, outbuf and integ redrawn with wires; each netlist compared, sorted, with the one before (doc/design-notes.md, Leaf schematics); signoff run signoff/rosc_core.toml
@@ -252,15 +252,15 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - ..
    * - R3-8 power
      - signoff sim power on the extracted core
-     - 507 uW at typical after doc/attempts/core-6 (545 uW before it; 574 uW on the first cut's schematic), over the 450 uW budget
+     - 540 uW at typical on the drawn macro (.ci/run on a clean clone; 507 uW on the placer-drawn core with schematic leaves, 574 uW on the first cut's schematic), over the 450 uW budget
      - a table by branch from runs
    * - R4-1 tc span with two resistors
      - rtrim with the whole of R swapped (span about 380 ppm/K); trim rows
-     - extracted core of core-6: tc span +53 to -252 ppm/K at typical (records/model/tc_span.csv), codes 1 to 14 at the judged corners
+     - drawn macro: tc codes 8 to 24 at the judged corners (.ci/run on a clean clone); tc span in records/model/tc_span.csv (make model-records)
      - ..
    * - R4-2 n0's spread
      - the procedure's n0 estimate from the two frequencies (make trimfit)
-     - extracted core, procedure of trim-4: each fit corner within 6 LSBs of its estimate; at the judged corners the die's own n0 and the estimate differ by 0 to 14 LSBs (trim bench's n0_die_lsb, n0_est_lsb) and every trimmed error is within 0.76 %
+     - drawn macro, refitted procedure: at the judged corners the die's own n0 and the estimate differ by 1 to 17 LSBs (trim bench's n0_die_lsb, n0_est_lsb) and every trimmed error is within 0.56 % (.ci/run on a clean clone)
      - ..
    * - R4-3 drawn core and its benches
      - rosc_core's ports inj and xg joined in spice/rosc.spice; bias, bias_loop, cmc and integ benches on benches/rosc_bench.spice; every row of signoff/retrim_clock.toml on the extraction
@@ -276,7 +276,7 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - ..
    * - R5-1 contact heads of rtrim
      - signoff run signoff/rtrim.toml (rtrim_shift row on the extraction with the heads, retrim/heads.py); trim rows at slow and tt with R high and C low
-     - heads in the schematic's r and in the simulated extraction; residual of R(code)/R(16) from its two lines 0.002 / 0.011 / 0.008 % (typical, slow, fast), limit 0.1 %; trim at slow +0.14 %, tt with R high and C low +0.25 % (the trim runs of doc/design-notes.md, Refit on the drawn macro)
+     - heads in the schematic's r and in the simulated extraction; residual of R(code)/R(16) from its two lines at most 0.010 % over the three corners (limit 0.1 %); trim at slow +0.14 %, tt with R high and C low +0.25 % (.ci/run on a clean clone)
      - ..
    * - R5-2 wiring between blocks and schematic benches
      - tests/test_decks.py; signoff run signoff/macro.toml
@@ -284,7 +284,7 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - signoff's refusal of a cell with no device (pending wires-lvs)
    * - R5-3 binary weights of the drawn array
      - signoff run signoff/ctrim.toml (ctrim_dnl); signoff sim ctrim (the array on the drawn core)
-     - largest DNL 0.16 / 0.21 / 0.19 LSB (typical, slow, fast) on the extracted array alone; each bit on its own plate; on the drawn core the largest step is 0.53 % at typical and 0.60 % at tt with R and C high, near code 0
+     - largest step error 0.16 / 0.21 / 0.19 LSB (typical, slow, fast) on the extracted array alone (signoff run signoff/ctrim.toml); each bit on its own plate; on the drawn core the largest step is 0.53 % at typical and 0.60 % at tt with R and C high, near code 0; at the crossing corners 0.46 to 0.61 %, and one step below zero, -0.45 %, at ff, 125 C, 1.62 V (ctrim bench, doc/design-notes.md, Crossings on the drawn macro)
      - the step row at three corners, and osc at fc 255/256 and 511/512 (next piece of work)
    * - R5-4 bow below fc 256
      - trim rows at slow and ff with R and C high
@@ -304,17 +304,17 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - recorded as the next piece of work's check
    * - R5-8 trimmed error bias
      - trim rows at the three corners and four trim crossings
-     - -0.16 / +0.14 / -0.05 % (typical, slow, fast); +0.56, -0.32, +0.25, +0.22 % at the trim crossings: six of seven within +-0.5 %
+     - -0.16 / +0.14 / -0.05 % (typical, slow, fast); +0.56, -0.33, +0.25, +0.22 % at the trim crossings: six of seven within +-0.5 % (.ci/run on a clean clone)
      - ss with R and C low +0.56 % (n0 estimate 17 LSB short); the cause of each residue (next piece of work)
    * - R5-9 labels and names
      - read; .ci/run on a clean clone
-     - doc/ with this file; jitter labelled by what it runs; ready_time's text names mid codes; .ci/run checks FLOW_HOME and runs make demo, then make check
+     - doc/ with this file; jitter labelled by what it runs; ready_time's text names mid codes; .ci/run checks FLOW_HOME and runs make demo (osc and power at typical, a few minutes), then make check
      - ..
    * - R5-10 drift bound by curvature
      - drift rows
-     - 0.88 to 1.12 % at the seven judged corners on the drawn macro
+     - 0.88 to 1.12 % at the seven judged corners on the drawn macro (.ci/run on a clean clone)
      - nothing built for it (next piece of work)
    * - R5-11 model off mid codes
      - model row at mid codes
-     - 0.06 % at typical on the drawn macro (signoff sim model)
+     - 0.061, 0.0004, 0.089 % at typical, slow, fast on the drawn macro (.ci/run on a clean clone)
      - the model's drift at the procedure's codes against the trim bench's (next piece of work)

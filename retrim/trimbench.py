@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench at each corner's process: it reads $SIGNOFF_HEADER (models, vdd) and
 $SIGNOFF_NETLIST (the leaf cells) and works in $SIGNOFF_DIR. The procedure sees the two frequencies only. Each run
-is an ngspice process of its own, one thread each, and the runs of a step go at once.
+is an ngspice process of its own, one thread each, and the runs of a step go three at a time.
 """
 
 import os
@@ -55,16 +55,21 @@ def simulate(folder, name, runs, header=None, netlist=None):
     return found
 
 
-def at_once(job, calls):
-    """job(*call) for every call, each in a thread of its own (each waits on its own ngspice process); the first
-    failure is raised once all have ended"""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+# ngspice processes of one bench at once: a whole-macro run holds about 0.46 GB, and a CI run has five trim benches
+# (three corners and two crossings) beside three startup and three supply decks of 1.4 GB each, in 23 GB
+AT_ONCE = 3
+
+
+def at_once(job, calls, most=AT_ONCE):
+    """job(*call) for every call, at most `most` at a time, each in a thread of its own (each waits on its own ngspice
+    process); the first failure is raised once all have ended"""
+    with ThreadPoolExecutor(max_workers=min(most, len(calls))) as pool:
         waiting = [pool.submit(job, *call) for call in calls]
     return [done.result() for done in waiting]
 
 
 def simulate_apart(folder, name, runs):
-    """simulate, each run an ngspice process of its own (NAME_RUN.sp), all at once; one thread each"""
+    """simulate, each run an ngspice process of its own (NAME_RUN.sp), AT_ONCE at a time; one thread each"""
     found = {}
     for part in at_once(lambda run: simulate(folder, f"{name}_{run[0]}", [run]), [(run,) for run in runs]):
         found |= part

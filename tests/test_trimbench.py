@@ -75,3 +75,17 @@ def test_at_once_keeps_the_order_and_raises_after_all_ended():
     with pytest.raises(MeasureError):
         trimbench.at_once(job, [("bad", 0.0), ("slow", 0.1)])
     assert sorted(ended) == ["bad", "slow"]
+
+
+def test_at_once_holds_to_its_most():
+    running, peak = [], []
+
+    def job(name):
+        running.append(name)
+        peak.append(len(running))
+        time.sleep(0.05)
+        running.remove(name)
+        return name
+
+    assert trimbench.at_once(job, [(name,) for name in "abcdef"], most=2) == list("abcdef")
+    assert max(peak) == 2

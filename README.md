@@ -48,9 +48,12 @@ named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and
 {TABLE}
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
-and C apart: {CROSSINGS}. Each drawn leaf has a configuration of its own (DRC in KLayout's deck and Magic's, LVS,
+and C apart: trimmed error +0.56, -0.33, +0.25 and +0.22 % (codes fc 911/tc 22, 298/12, 557/8 and 506/22), drift 0.91 to
+1.12 %, trimmed supply 0.04 to 0.22 %, all met; bias_start at ff, 125 C, 1.62 V is 149 ns (met). Each drawn leaf has a configuration of its own (DRC in KLayout's deck and Magic's, LVS,
 extraction, LEF and one row on the leaf alone), and so has the flat macro (signoff/macro.toml: DRC and LVS of the
-whole, the READY logic's cells included, and clk's duty on its extraction at three corners); {ANALOG}. The rows
+whole, the READY logic's cells included, and clk's duty on its extraction at three corners); in the same run each gave SIGNOFF PASS: the macro's duty 50.44 to 50.54 % at the three corners, ctrim's largest
+step error 0.21 LSB, rtrim's R shift within 0.010 % of its two lines, the start-up's injector at most 0.088 % of I_B
+once the sense copy conducts, the output stage's reset overlap 0 ns, and rosc_core's duty 50.34 to 50.67 %. The rows
 still open, with their reasons, are listed in signoff/pending, which `make check` prints; doc/datasheet.md holds
 every configuration's rows from the same run (`make datasheet`).
 

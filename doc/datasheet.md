@@ -152,18 +152,20 @@ where the trim rows are judged). It chooses fc for 32 MHz at 27 C first, then th
 drift over -40 to 125 C at that fc. It refuses a missing, non-finite or implausible input, and a code that would
 saturate, with a message and exit status 1, and never returns a code it cannot stand behind.
 
-For the typical die of the last sign-off run (tt, the trim bench at 27 C and 125 C, 1.8 V), the bench measured
-31.9347 MHz and 31.3363 MHz at mid codes:
+For the typical die of the last sign-off run (the drawn macro at tt, the trim bench at 27 C and 125 C, 1.8 V; `.ci/run`
+on a clean clone), the bench measured 32.2930 MHz and 31.9686 MHz at mid codes:
 
-    $ python3 -m retrim.trim --f27 31.9347e6 --f125 31.3363e6
-    fc_code = 513
-    tc_code = 6
-    predicted_mhz = 32.00604
-    predicted_drift_pct = 0.6310
+    $ python3 -m retrim.trim --f27 32.293e6 --f125 31.9686e6
+    fc_code = 521
+    tc_code = 14
+    predicted_mhz = 32.00867
+    predicted_drift_pct = 0.7900
 
-With those codes the macro ran at 31.905 MHz at 27 C (-0.30 %) and drifted 1.12 % over -40 to 125 C; the
+With those codes the macro ran at 31.950 MHz at 27 C (-0.16 %) and drifted 1.10 % over -40 to 125 C; the
 procedure's own drift figure is lower, since its model of the temperature slope is fitted at other corners. At the
-slow and fast dies it gives fc 271, tc 1 and fc 960, tc 14, and the macro trims to +0.68 % and -0.67 %.
+slow and fast dies it gives fc 285, tc 8 and fc 947, tc 24, and the macro trims to +0.14 % and -0.05 %; at the four
+trim crossings fc 911, 298, 557 and 506 (tc 22, 12, 8 and 22), +0.56, -0.33, +0.25 and +0.22 %. No judged die is
+trimmed below fc 256.
 
 ## Estimates and what was not run
 
@@ -179,4 +181,9 @@ slow and fast dies it gives fc 271, tc 1 and fc 960, tc 14, and the macro trims 
 - The model is compared with the transistors at mid codes at each corner (model row), and at six frequency codes
   at 27 C by `make model-records`. Its rho and tau are measured at tc 16 and fc 512 and taken for every code.
 - Run outside CI on the drawn macro and recorded: the procedure's fit (`make trimfit`), the model's records
-  (`make model-records`), {OUTSIDE}
+  (`make model-records`), and the mismatch contribution table (`make mismatch_table`, 0.82 % sigma/mean in
+  all; doc/design-notes.md, Mismatch). Not rerun whole on the drawn macro: 200 mismatch samples (`make mismatch200`;
+  0.79 % on the core before doc/attempts/core-6) and the block benches at the crossing corners (`make crossings`;
+  doc/crossings.md holds the older record, and doc/design-notes.md, Crossings on the drawn macro, what a run cut
+  short gave). No row judges the drawn array's step yet.
+

@@ -979,6 +979,31 @@ Every row is met at all seven; the tc codes run 8 to 24 and the fc codes 285 to 
 seven are within the plan's +-0.5 %; ss with R and C low is +0.56 %, where the estimate of n0 falls 17 LSB short of
 the die's (fc_share_pct +0.67 %). The figures of the CI run are in the README and the datasheet.
 
+### Crossings on the drawn macro
+
+`make crossings` (`python3 -m retrim.crossings`, its first group `signoff sim records/crossings.toml osc startup
+supply bias bias_loop cmc integ ctrim --corner <the nine crossings> --samples 0`) ran at nice 19 beside the
+clean-clone CI run and did not finish: its nine startup and nine supply runs hit their time-outs or the kernel's
+out-of-memory kills (they, the CI run's own and a mismatch200 run together asked for more than the machine's 23 GB;
+the CI run lost three runs to the same kills and was run again alone), and it was stopped before its code-end and
+trim groups, so doc/crossings.md was not rewritten. What the first group printed, on the drawn macro at mid codes:
+
+| bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, R and C low | ff, R and C high | tt, R high, C low | tt, R low, C high | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| osc f, MHz | 22.21 | 47.23 | 46.74 | 45.98 | 22.95 | 33.39 | 31.82 | 32.66 | 31.97 |
+| osc duty, % | 50.55 | 50.81 | 50.53 | 50.74 | 50.24 | 50.47 | 50.50 | 50.49 | 50.46 |
+| bias t_start, ns | 139.2 | 149.4 | 92.2 | 103.7 | 117.7 | 117.9 | 92.1 | 114.2 | 107.4 |
+| bias_loop pm, deg | 77.7 | 84.9 | 70.2 | 78.6 | 69.5 | 72.1 | 75.8 | 75.0 | 72.5 |
+| cmc tau, ns | 3.58 | 2.26 | 1.73 | 2.23 | 2.64 | 2.63 | 2.24 | 2.49 | 2.38 |
+| integ c_eff, fF | 1184.5 | 754.6 | 765.6 | 760.0 | 1193.2 | 766.5 | 1184.0 | 955.0 | 955.5 |
+| ctrim largest step, % | 0.614 | 0.492 | 0.477 | 0.475 | 0.610 | 0.457 | 0.597 | 0.545 | time-out |
+| ctrim least step, % | +0.044 | **-0.449** | +0.068 | +0.033 | +0.075 | +0.059 | +0.075 | +0.072 | time-out |
+
+Every bias figure meets its row (injector at most 0.048 % of I_B). The ctrim bench (the drawn array on the drawn
+core) finds a step below zero, -0.45 %, at ff, 125 C and 1.62 V, and steps of 0.60 to 0.61 % where C is high; no row
+judges the step yet (R5-3, the next piece of work's step row at three corners). The slowest comparator is at ss,
+125 C, 1.62 V (3.58 ns).
+
 ## Leaf schematics
 
 bias, startup, cmc, outbuf and integ are wired xschem schematics, written by hand in xschem's file format with the
@@ -1121,8 +1146,9 @@ subcircuit's port order from the Makefile and checks it against the module's.
 Every leaf is drawn and the macro is assembled; every row of both models configurations is met on the drawn
 macro (README). What the drawing misses of its own budgets:
 
-**tau is 2.44 ns at typical, against 1.5 ns** (`signoff sim signoff/retrim_clock.toml cmc --corner typical
---samples 0`, every leaf drawn and the wires cell in). The redrawn core took it from 3.0 ns to 2.34 ns; the drawn
+**tau is 2.43 to 2.44 ns at typical, against 1.5 ns** (`signoff sim signoff/retrim_clock.toml cmc --corner
+typical --samples 0`, every leaf drawn and the wires cell in, 2.44 ns; the model bench of the clean-clone run, 2.43
+ns). The redrawn core took it from 3.0 ns to 2.34 ns; the drawn
 output stage adds about 0.1 ns to the reset path (Start-up and output stage drawn). The comparator's nodes carry 4
 to 7 fF of wiring each now, so what remains is the front end's own low gain at the trip (doc/attempts/core-4 to
 core-6).
@@ -1132,9 +1158,15 @@ core-6).
 
 **The macro is 45 689 um^2 against 40 000** (The macro assembled): rtrim's 202 um sets its width.
 
-**Power is 531 uW at typical against the plan's 450 uW** (`signoff sim signoff/retrim_clock.toml power --corner
-typical --samples 0`), after the resistor trim's LSB went from 670 to 645 Ohm to recentre the drawn macro at 32 MHz
+**Power is 540 uW at typical against the plan's 450 uW** (the power row of the clean-clone run; 531 uW in an
+earlier `signoff sim signoff/retrim_clock.toml power --corner typical --samples 0` during the refit), after the resistor trim's LSB went from 670 to 645 Ohm to recentre the drawn macro at 32 MHz
 (Refit on the drawn macro); the specification's limit is 600 uW.
+
+**Not rerun whole on the drawn macro:** `make mismatch200` and `make crossings` (Mismatch; Crossings on the drawn
+macro), each stopped beside the clean-clone CI run; both stand in signoff/pending.
+
+**The drawn array's step** is not judged by any row yet: on the drawn core the ctrim bench finds one step below zero
+(-0.45 % at ff, 125 C, 1.62 V) and steps up to 0.61 % where C is high (Crossings on the drawn macro).
 
 **The flat macro's extraction has no contact heads on rtrim's generic_po pieces**, so it runs 2.8 % fast of the
 assembled leaves at typical; its row judges the duty (The macro assembled).
@@ -1229,7 +1261,9 @@ own, and a garbled line is refused.
 
 ## Mismatch
 
-**200 samples.** `make mismatch200` (`signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2
+**200 samples** (not rerun on the drawn macro: a run beside the clean-clone CI run was stopped after 24 of its 200
+samples, to keep the machine to that run; the figures below are of the core before doc/attempts/core-6, and the
+drawn macro's own are the mismatch row's 0.74 % over 30 samples and the contribution table below). `make mismatch200` (`signoff sim signoff/retrim_clock.toml osc --corner typical --samples 200 -j 2
 --out build/mismatch200`; extracted core, schematic startup, rtrim, ctrim and outbuf; tt, 1.8 V, 27 C, mid codes;
 seeds 1 to 200; about 55 minutes on two cores): f at mid codes has mean 31.964 MHz, least 31.369 and greatest 32.869 MHz,
 and sigma/mean 0.790 % (0.72 to 0.88 % at 95 % confidence, from the chi-square of 199 degrees of freedom). Its first
@@ -1380,19 +1414,24 @@ in 1654 s and rosc_core in 97 s on two cores each, all at once (70 minutes and 3
 before). Still over the 30 minutes that CI aims at (listed: ready-sim-time).
 
 **On the drawn macro.** With every leaf drawn and extracted, eight configurations and `make demo` first, .ci/run took
-about 100 minutes on 8 cores of this machine (clone at 11:55, check from 12:00; `make demo` about 3 minutes;
-crossings 3283 s, macro 1028 s, ctrim 348 s, rosc_core 209 s, outbuf 117 s, rtrim 12 s, startup 10 s, all at once;
-retrim_clock ended last, and niced runs of `make crossings` and `make mismatch200` took the idle cycles). Where it
+109 minutes on 8 cores of this machine and failed (`make demo` about 3 minutes; then, all at once, retrim_clock 6238
+s, crossings 3283 s, macro 1028 s, ctrim 348 s, rosc_core 209 s, outbuf 117 s, rtrim 12 s, startup 10 s). It ran
+beside niced runs of `make crossings` and `make mismatch200`, and the kernel's out-of-memory killer took three of
+its ngspice runs (supply at fast, startup at typical and slow, 1.4 GB each): those rows gave no value. Its fault
+dead_injector was no longer caught (see Leaf schematics). No run goes beside CI's since. Where it
 went, from the run folders' times: the startup bench at fast 41 minutes under that load (its time-out was 45; now 60),
 the trim bench 28 minutes a corner and the model bench 21 minutes a corner, each one ngspice process running its
 copies in turn, and the model bench again at each corner for the fault fc_bus_swap, two at a time, after everything
 else. Three changes, each with figures the same to every printed digit at typical (`signoff sim
 signoff/retrim_clock.toml model trim --corner typical --samples 0`: err_pct 0.0615, f_err_pct -0.156259, drift_pct
 1.1044, vdd_dev_pct 0.173053, as in the clean-clone run):
-- the model bench's block runs (four ramps, the trips at each of three temperatures) and its whole-macro run are an
-  ngspice process each, all at once; the trim bench's three mid-code runs, then its six runs at the procedure's
-  codes, likewise (one thread each). The two benches together took 4 min 44 s at typical, against 28 and 21
-  minutes a corner in the loaded run.
+- the model bench's block runs (four ramps, the trips at each of three temperatures) are an ngspice process each,
+  three at a time, beside its whole-macro run; the trim bench's three mid-code runs, then its six runs at the
+  procedure's codes, likewise three at a time (one thread each). All at once, the two benches together took 4 min
+  44 s at typical, against 28 and 21 minutes a corner in the loaded run; but in the next clean-clone run five trim
+  benches (three corners, two crossings) held 15 whole-macro runs of 0.46 GB each beside the startup and supply
+  decks (1.37 GB each), 15.5 GB in all before their six-run step, and that run was stopped before it could reach
+  the machine's 23 GB; three at a time bounds a bench's share.
 - the model bench gives the model's jitter only for the records (`make model-records`); the jitter row has its own
   bench, and the model row never read it (about 7 minutes a run).
 - `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench (about 20
