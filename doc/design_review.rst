@@ -208,8 +208,8 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - ..
    * - DR12 CI time
      - .ci/run prints each configuration's run time
-     - .ci/run on a clean clone, 8 cores of this machine, with the READY logic's gate netlist in every whole-circuit deck: 45 min in all, the three configurations at once (retrim_clock 2611 s, crossings 1654 s, rosc_core 97 s); 70 min one after another before the run-time changes, 12 min before the logic was added
-     - the 30-minute aim (listed: ready-sim-time)
+     - with every leaf drawn and eight configurations: 109 min on a clean clone, 8 cores of this machine, with other simulations beside it (retrim_clock 6238 s, crossings 3283 s), failed (three runs lost to out-of-memory kills, the fault dead_injector no longer caught); trim and model benches since split into separate runs three at a time, make demo shortened, the fault repaired: no clean-clone run of these has finished yet. Before the leaves were drawn: 45 min
+     - the 75-minute bound on the drawn macro, and a green run (listed: ready-sim-time)
    * - R2-1 tau unknown to the procedure
      - trim rows at the crossing corners (signoff sim signoff/crossings.toml trim)
      - drawn macro, refitted procedure: +0.56, -0.33, +0.25, +0.22 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high (.ci/run on a clean clone)

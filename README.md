@@ -41,11 +41,37 @@ Every block is drawn, each by a short Magic script of its own (layout/CELL.tcl),
 them (layout/retrim_clock.tcl). Every row below simulates the drawn macro: each leaf as its extraction
 (capacitance only; rtrim with the contact heads of its generic_po pieces, which no extraction carries), the wiring
 between the leaves as the extraction of the wires cell, and the READY logic as the extraction of its routed
-layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, {RUN}) at the corner
+layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, .ci/run on a clean clone with every leaf drawn, 8 cores of this machine, 109 minutes, with other simulations beside it) at the corner
 named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V,
 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
-{TABLE}
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| osc_typical: f at mid codes (osc.f_mhz) | 31.04 to 32.96 MHz | 32.29 |  |  | met |
+| osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.45 | 50.41 | 50.48 | met |
+| trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.16 | 0.14 | -0.053 | met |
+| drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 1.10 | 1.05 | 0.88 | met |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.18 * | 0.15 * | lost | not measured |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | lost | lost | 0.12 * | not measured |
+| mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.74 |  |  | met |
+| power into 50 fF (power.p_uw) | at most 600 uW | 540 |  |  | met |
+| model against transistors (model.err_pct) | at most 1 % | 0.061 | 0.00036 | 0.089 | met |
+| jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.5 | 14.2 | 13.4 | met (stretch) |
+| bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 156 | 93.3 | met |
+| bias_injector_off (bias.inject_pct) | at most 1 % | 8.4e-05 | 1.7e-06 | 0.094 | met |
+| bias_loop_pm (bias_loop.pm_deg) | at least 45 deg | 73.7 | 64.5 | 82.1 | met |
+| supply_trimmed (project row; trim.vdd_dev_pct) | at most 1 % | 0.17 | 0.45 | 0.098 | met |
+| ready_bench: failed checks of the READY bench (ready_tb.failures) | 0 | 0 |  |  | met |
+| flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 6.13 |  |  | met |
+| flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.044 |  |  | met |
+| flow_route: routing DRC and antenna (flow.violations) | 0 | 0 |  |  | met |
+| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | lost | lost | 1171 * | not measured |
+| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | lost | lost | 0.14 * | not measured |
+
+"lost": the kernel's out-of-memory killer ended that corner's run (supply at fast, startup at typical and slow),
+because other simulations ran beside this CI run; signoff then tabulates no figure for the row, and a figure marked *
+is the one that the bench printed at that corner. On the circuit before the leaves were drawn, every one of these
+rows was met at all three corners.
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
 and C apart: trimmed error +0.56, -0.33, +0.25 and +0.22 % (codes fc 911/tc 22, 298/12, 557/8 and 506/22), drift 0.91 to
@@ -76,7 +102,10 @@ array (Magic's antenna check, `make antenna`: no violation). Pins, from the LEF 
 
 Start-up at typical after a 10 ns supply ramp on the drawn macro, with rst_n released at its latest allowed time
 (the startup bench of the same run, drawn by `make datasheet`).
-{STARTUP}
+At fast the clock runs from its first edge 78 ns after vdd reaches 95 %, every cycle from 1.5 us on is within
+0.12 % of the 3.5 to 4 us mean (46.95 MHz), and ready rises at 1171 ns with rst_n released at 1009 ns (the same run's
+startup bench; its typical and slow runs were lost as above, and doc/startup.png is the typical run of the circuit
+before the leaves were drawn).
 
 ## Use
 
@@ -101,7 +130,10 @@ about 28 minutes with six jobs, 60 on two); `make model-records` runs the period
 writes its records to records/model; `make crossings` runs the block benches once at the crossing corners and
 writes doc/crossings.md; `make mismatch200` runs 200 mismatch samples of the osc bench and `make mismatch_table`
 the mismatch contribution table by device group (doc/design-notes.md, Mismatch); `make tcsweep` runs the TC sweep
-of doc/design-notes.md. {CHECKTIME} `make datasheet` then writes the datasheet's table and curves from that run
+of doc/design-notes.md. The whole .ci/run on a clean clone took 109 minutes on 8 cores of this machine with other simulations beside
+it, over the 75 minutes aimed at (doc/design-notes.md, Run time; signoff/pending, ready-sim-time); the trim and model
+benches have since been split into separate ngspice runs, three at a time, and no clean-clone run of that change
+has finished yet. `make datasheet` then writes the datasheet's table and curves from that run
 (build/signoff) and the model's records. CI runs `.ci/run`, which installs the Python packages, checks PDK_ROOT and
 FLOW_HOME, and runs `make demo` and then `make check`.
 
