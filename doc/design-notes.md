@@ -1431,7 +1431,10 @@ signoff/retrim_clock.toml model trim --corner typical --samples 0`: err_pct 0.06
   44 s at typical, against 28 and 21 minutes a corner in the loaded run; but in the next clean-clone run five trim
   benches (three corners, two crossings) held 15 whole-macro runs of 0.46 GB each beside the startup and supply
   decks (1.37 GB each), 15.5 GB in all before their six-run step, and that run was stopped before it could reach
-  the machine's 23 GB; three at a time bounds a bench's share.
+  the machine's 23 GB; three at a time bounds a bench's share. In the clean-clone run after it (nothing beside it,
+  memory at most 16.0 GB by a 20 s sampling of `free`), crossings took 2520 s (3283 s before) and macro 1838 s, but
+  the startup decks at typical and slow were still running after 48 minutes, under a 60-minute time-out: the three
+  4 us copies of the startup deck are now the longest part of CI.
 - the model bench gives the model's jitter only for the records (`make model-records`); the jitter row has its own
   bench, and the model row never read it (about 7 minutes a run).
 - `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench (about 20
