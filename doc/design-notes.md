@@ -1434,7 +1434,10 @@ signoff/retrim_clock.toml model trim --corner typical --samples 0`: err_pct 0.06
   the machine's 23 GB; three at a time bounds a bench's share. In the clean-clone run after it (nothing beside it,
   memory at most 16.0 GB by a 20 s sampling of `free`), crossings took 2520 s (3283 s before) and macro 1838 s, but
   the startup decks at typical and slow were still running after 48 minutes, under a 60-minute time-out: the three
-  4 us copies of the startup deck are now the longest part of CI.
+  4 us copies of the startup deck are now the longest part of CI. They ended at 49 to 50 minutes (typical: err_pct
+  0.127, ready at 1240.6 ns; slow: 0.076, 1358.6 ns), but the supply decks at all three corners reached their
+  30-minute time-out and gave no value; their time-out is 60 minutes now, as the startup deck's, not yet shown by a
+  clean-clone run.
 - the model bench gives the model's jitter only for the records (`make model-records`); the jitter row has its own
   bench, and the model row never read it (about 7 minutes a run).
 - `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench (about 20
