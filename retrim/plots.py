@@ -33,20 +33,22 @@ def startup(folder, out):
     top.plot(time, data["ready"], label="ready", color="tab:red")
     top.set_ylabel("V")
     top.legend(loc="lower right")
-    bottom.plot(begins * 1e6, 100 * (1 / periods / mean - 1), ".", color="tab:blue")
-    bottom.axhspan(-2, 2, color="tab:green", alpha=0.15, label="+-2 % of the 3.5-4 us mean")
     bottom.axvline(1.5, color="tab:red", linewidth=0.8)
     bottom.axvline(measure.last_rise(data["time"], data["ready"], level) * 1e6, color="tab:red", linestyle=":",
                    linewidth=0.8, label="ready (late release)")
-    bottom.set_ylim(-10, 10)
-    bottom.set_ylabel("cycle f error, %")
-    bottom.set_xlabel("time, us")
-    bottom.legend(loc="lower right")
+    cycle_errors(bottom, begins, periods, mean, "+-2 % of the 3.5-4 us mean")
     figure.suptitle(f"start-up after a 10 ns supply ramp; mean {mean / 1e6:.3f} MHz over 3.5-4 us", fontsize=10)
-    figure.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
-    print(f"wrote {out}")
+    save(figure, out)
+
+
+def cycle_errors(axis, begins, periods, mean, band):
+    """each cycle's frequency error against mean, in %, over the +-2 % band"""
+    axis.plot(begins * 1e6, 100 * (1 / periods / mean - 1), ".", color="tab:blue")
+    axis.axhspan(-2, 2, color="tab:green", alpha=0.15, label=band)
+    axis.set_ylim(-10, 10)
+    axis.set_ylabel("cycle f error, %")
+    axis.set_xlabel("time, us")
+    axis.legend(loc="lower right")
 
 
 def clock(folder, out):
@@ -60,12 +62,7 @@ def clock(folder, out):
     top.plot(time, data["clk"], linewidth=0.5, color="tab:blue", label="clk")
     top.set_ylabel("V")
     top.legend(loc="lower right")
-    bottom.plot(begins * 1e6, 100 * (1 / periods / mean - 1), ".", color="tab:blue")
-    bottom.axhspan(-2, 2, color="tab:green", alpha=0.15, label="+-2 % of the mean")
-    bottom.set_ylim(-10, 10)
-    bottom.set_ylabel("cycle f error, %")
-    bottom.set_xlabel("time, us")
-    bottom.legend(loc="lower right")
+    cycle_errors(bottom, begins, periods, mean, "+-2 % of the mean")
     window = "-".join(f"{edge * 1e6:g}" for edge in post.MEAN_WINDOW)
     figure.suptitle(f"clk after a 10 ns supply ramp, mid codes; mean {mean / 1e6:.3f} MHz over {window} us",
                     fontsize=10)
