@@ -100,8 +100,7 @@ array (Magic's antenna check, `make antenna`: no violation). Pins, from the LEF 
 
 ![start-up](doc/startup.png)
 
-Start-up at typical after a 10 ns supply ramp on the drawn macro, with rst_n released at its latest allowed time
-(the startup bench of the same run, drawn by `make datasheet`).
+Start-up at typical after a 10 ns supply ramp on the drawn macro, with rst_n released at its latest allowed time.
 The plot is the typical run of the next clean-clone run's startup bench (`python3 -m retrim.plots startup` on its
 run folder): the clock runs from its first edge 115 ns after vdd reaches 95 %, every cycle from 1.5 us on is within
 0.13 % of the 3.5 to 4 us mean (32.29 MHz), and ready rises at 1240.6 ns with rst_n released at 1009.5 ns; at slow
