@@ -159,7 +159,7 @@ $(BENCHES): netlist layout
 	signoff sim signoff/retrim_clock.toml $@ --corner $(CORNER) --samples 0
 
 # the README's first command: f, duty and power at typical, and clk from supply-on (a few minutes; the startup
-# bench, with ready, takes about 20 minutes a corner and runs in make check)
+# bench, with ready, takes about 4 minutes a corner on three cores and runs in make check)
 demo: netlist layout
 	signoff sim signoff/retrim_clock.toml osc power --corner typical --samples 0
 	$(PYTHON) -m retrim.plots clock $(BUILD)/signoff/retrim_clock.sim.osc+power/spec/osc/typical $(BUILD)/demo/clock.png

@@ -21,7 +21,8 @@ from . import measure, post  # noqa: E402
 
 
 def startup(folder, out):
-    data = measure.read_columns(Path(folder) / "startup.txt", post.STARTUP_COLUMNS)
+    """the startup bench's copy with rst_n released late (retrim.copies)"""
+    data = measure.read_columns(Path(folder) / "startup_late.txt", post.STARTUP_COPIES["late"])
     time, vdd = data["time"] * 1e6, data["vdd"]
     level = 0.5 * float(vdd[-1])
     begins, periods = measure.cycles(data["time"], data["clk"], level)
@@ -123,20 +124,11 @@ def transfer(record, out):
     save(figure, out)
 
 
-def printed(log):
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name.strip()] = float(value)
-    return found
-
-
 def supply(folders, out):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for folder in folders:
         corner = Path(folder).name.split("_temp")[0]
-        figures = printed(Path(folder) / "post.log")
+        figures = post.supply(Path(folder))
         volts = [1.62, 1.8, 1.98]
         values = [figures[f"f_{name}_mhz"] for name in ("low", "mid", "high")]
         axis.plot(volts, [100 * (value / values[1] - 1) for value in values], "o-",

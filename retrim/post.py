@@ -34,47 +34,60 @@ def power(folder):
     return {"p_uw": 1e6 * measure.supply_power(data["time"], data["vdd"], data["idd"], data["clk"], level, *MEAN_WINDOW)}
 
 
+# the supply bench's copies (retrim.copies): one on each supply, each in its own file
+SUPPLIES = (("low", 1.62), ("mid", 1.8), ("high", 1.98))
+
+
 def supply(folder):
-    data = measure.read_columns(folder / "supply.txt", ["low", "mid", "high"])
     found = {}
-    for name, volts in (("low", 1.62), ("mid", 1.8), ("high", 1.98)):
-        found[f"f_{name}_mhz"] = measure.frequency(data["time"], data[name], volts / 2, *MEAN_WINDOW) / 1e6
+    for name, volts in SUPPLIES:
+        data = measure.read_columns(folder / f"supply_{name}.txt", ["clk"])
+        found[f"f_{name}_mhz"] = measure.frequency(data["time"], data["clk"], volts / 2, *MEAN_WINDOW) / 1e6
     deviations = [found[f"f_{name}_mhz"] / found["f_mid_mhz"] - 1.0 for name in ("low", "high")]
     found["dev_pct"] = 100.0 * max(map(abs, deviations))
     return found
 
 
-STARTUP_COLUMNS = ["clk", "vdd", "ready", "rst_n", "clk_early", "ready_early", "rst_n_early", "clk_ic"]
+# the startup bench's copies (retrim.copies), each in its own file with its own time points, and their columns;
+# vdd is the supply before the bench's 0.5 ohm
+STARTUP_COPIES = {"late": ["clk", "vdd", "ready", "rst_n"], "early": ["clk", "vdd", "ready", "rst_n"],
+                  "charged": ["clk"]}
+STARTUP_STOP = 4.0e-6
 
 
 def startup(folder):
-    """Start-up of three copies: rst_n released late (clk, ready) and early (clk_early, ready_early) after a 10 ns
-    ramp, and a start from charged integrators (clk_ic). Supply-on, from which t_ready_ns counts, is the start of
-    the ramp (time 0), the earliest instant that could be called so."""
-    data = measure.read_columns(folder / "startup.txt", STARTUP_COLUMNS)
-    time, final = data["time"], float(data["vdd"][-1])
+    """Start-up of three copies: rst_n released late and early after a 10 ns ramp, and a start from charged
+    integrators. Supply-on, from which t_ready_ns counts, is the start of the ramp (time 0), the earliest instant
+    that could be called so."""
+    copies = {name: measure.read_columns(folder / f"startup_{name}.txt", columns)
+              for name, columns in STARTUP_COPIES.items()}
+    late = copies["late"]
+    final = float(late["vdd"][-1])
     level = final / 2
-    ramped = measure.crossings(time, data["vdd"], 0.95 * final, "rise")
+    ramped = measure.crossings(late["time"], late["vdd"], 0.95 * final, "rise")
     if len(ramped) == 0:
         raise MeasureError("the supply never reaches 95 % of its final value")
     found = {}
-    for name in ("", "_early", "_ic"):
-        error, mean = measure.startup_error(time, data[f"clk{name}"], level, 1.5e-6, 3.5e-6, 4.0e-6)
-        found[f"err{name}_pct"] = error
-        found[f"f{name}_mhz"] = mean / 1e6
+    for name, data in copies.items():
+        error, mean = measure.startup_error(data["time"], data["clk"], level, 1.5e-6, 3.5e-6, STARTUP_STOP)
+        found[f"err_{name}_pct"] = error
+        found[f"f_{name}_mhz"] = mean / 1e6
     # clk rises with the supply while q is held, so the first clock edge is the first one after the ramp
-    found["t_first_ns"] = 1e9 * (measure.first_edge(time, data["clk"], level, after=ramped[0]) - ramped[0])
-    # the locked figure is the worst of the three starts
-    found["err_pct"] = max(found["err_pct"], found.pop("err_early_pct"), found.pop("err_ic_pct"))
-    for name in ("", "_early"):
-        release = measure.last_rise(time, data[f"rst_n{name}"], level)
-        ready = measure.last_rise(time, data[f"ready{name}"], level)
+    found["t_first_ns"] = 1e9 * (measure.first_edge(late["time"], late["clk"], level, after=ramped[0]) - ramped[0])
+    # the locked figure is the worst of the three starts; f_mhz is the late copy's mean
+    found["err_pct"] = max(found.pop(f"err_{name}_pct") for name in copies)
+    found["f_mhz"] = found.pop("f_late_mhz")
+    for name in ("late", "early"):
+        data = copies[name]
+        release = measure.last_rise(data["time"], data["rst_n"], level)
+        ready = measure.last_rise(data["time"], data["ready"], level)
         if ready <= release:
-            raise MeasureError(f"ready{name} rises at {ready:g} s, before rst_n{name} is released at {release:g} s")
-        after, _ = measure.startup_error(time, data[f"clk{name}"], level, ready, 3.5e-6, 4.0e-6)
-        found[f"t_release{name}_ns"] = 1e9 * release
-        found[f"t_ready{name}_ns"] = 1e9 * ready
-        found[f"err_after_ready{name or '_late'}_pct"] = after
+            raise MeasureError(f"ready ({name} release) rises at {ready:g} s, before rst_n is released at {release:g} s")
+        after, _ = measure.startup_error(data["time"], data["clk"], level, ready, 3.5e-6, STARTUP_STOP)
+        suffix = "" if name == "late" else f"_{name}"
+        found[f"t_release{suffix}_ns"] = 1e9 * release
+        found[f"t_ready{suffix}_ns"] = 1e9 * ready
+        found[f"err_after_ready_{name}_pct"] = after
     found["err_after_ready_pct"] = max(found["err_after_ready_late_pct"], found["err_after_ready_early_pct"])
     return found
 

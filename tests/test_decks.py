@@ -4,11 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from retrim import post, trimbench
+from retrim import copies, post, trimbench
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-WHOLE = {"osc.sp": post.MEAN_WINDOW, "power.sp": post.MEAN_WINDOW, "supply.sp": post.MEAN_WINDOW,
-         "startup.sp": (3.5e-6, 4.0e-6)}
+WHOLE = {"osc.sp": post.MEAN_WINDOW, "power.sp": post.MEAN_WINDOW}
 UNITS = {"n": 1e-9, "u": 1e-6}
 
 
@@ -50,6 +49,28 @@ def test_trim_deck_saves_clk_and_runs_to_its_window():
     assert saved == {"v(clk)"} and vectors == {"v(clk)"}
     assert stops == [pytest.approx(trimbench.WINDOW[1])] * 2
     assert ".options klu" in text.split("\n")
+
+
+@pytest.mark.parametrize("bench, window, files", [
+    ("supply", post.MEAN_WINDOW, {f"supply_{name}" for name, _ in post.SUPPLIES}),
+    ("startup", (3.5e-6, 4.0e-6), {f"startup_{name}" for name in post.STARTUP_COPIES})])
+def test_copy_decks_save_what_they_write_and_run_to_their_window(bench, window, files):
+    decks, stop = copies.BENCHES[bench]
+    assert set(decks) == files
+    for name, (body, vectors) in decks.items():
+        text = copies.deck("h.spice", "n.spice", name, body, vectors, stop)
+        stops, saved, written = parts(text)
+        assert written and written == saved == set(vectors), name
+        assert stops == [pytest.approx(window[1])]
+        assert re.search(rf"^wrdata {name}\.txt ", text, re.M)
+        assert ".options klu" in text.split("\n")
+        # one copy of the macro a deck
+        assert len(re.findall(r"^x\S+ .* clock_bench(_reset)? ", text, re.M)) == 1, name
+
+
+def test_startup_copies_write_the_columns_post_reads():
+    for name, columns in post.STARTUP_COPIES.items():
+        assert len(copies.STARTUP[f"startup_{name}"][1]) == len(columns)
 
 
 def test_garbled_deck_fails():

@@ -17,15 +17,6 @@ def test_record_without_rows_fails(tmp_path):
         plots.read_record(record)
 
 
-def test_printed_figures(tmp_path):
-    log = tmp_path / "post.log"
-    log.write_text("f_low_mhz = 31.9\nnoise\nf_high_mhz = 32.25\n")
-    assert plots.printed(log) == {"f_low_mhz": 31.9, "f_high_mhz": 32.25}
-    log.write_text("f_low_mhz = fast\n")
-    with pytest.raises(ValueError):
-        plots.printed(log)
-
-
 def test_unknown_plot_is_refused():
     assert plots.main(["bogus", "a", "b"]) == 2
     assert plots.main(["supply", "out.png"]) == 2
@@ -42,3 +33,13 @@ def test_clock_plot_of_a_known_clock(tmp_path, capsys):
     assert plots.main(["clock", str(tmp_path / "none"), str(out)]) == 1
     (tmp_path / "osc.txt").write_text("garbled\n")
     assert plots.main(["clock", str(tmp_path), str(out)]) == 1
+
+
+def test_startup_plot_reads_the_late_copy(tmp_path):
+    from tests.test_post import startup_case
+    startup_case(tmp_path)
+    out = tmp_path / "startup.png"
+    assert plots.main(["startup", str(tmp_path), str(out)]) == 0
+    assert out.stat().st_size > 0
+    (tmp_path / "startup_late.txt").unlink()
+    assert plots.main(["startup", str(tmp_path), str(out)]) == 1

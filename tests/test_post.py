@@ -34,8 +34,11 @@ def test_osc(tmp_path):
 
 @pytest.mark.parametrize("low, high, expected", [(31.8e6, 32.1e6, 0.625), (32.3e6, 31.9e6, 0.9375)])
 def test_supply_takes_the_larger_deviation_either_side(tmp_path, low, high, expected):
-    grid, waves = on_grid(2.5e-6, clock(low, 2.5e-6, high=1.62), clock(32e6, 2.5e-6), clock(high, 2.5e-6, high=1.98))
-    write(tmp_path / "supply.txt", grid, *waves)
+    # each copy on time points of its own, as its own ngspice run writes them
+    for name, wave in (("low", clock(low, 2.5e-6, high=1.62)), ("mid", clock(32e6, 2.5e-6)),
+                       ("high", clock(high, 2.5e-6, high=1.98))):
+        grid, (column,) = on_grid(2.5e-6, wave)
+        write(tmp_path / f"supply_{name}.txt", grid, column)
     found = post.supply(tmp_path)
     assert found["dev_pct"] == pytest.approx(expected, abs=0.01)
     assert found["f_mid_mhz"] == pytest.approx(32.0, rel=1e-4)
@@ -56,10 +59,12 @@ def step(at, stop=4e-6, high=1.8):
 
 def startup_case(path, late=None, early=None, charged=None, ready=(1.3e-6, 0.4e-6), release=(1.009e-6, 9e-9)):
     steady = clock(32e6, 4e-6, start=0.5e-6)
-    waves = [late or steady, SUPPLY, step(ready[0]), step(release[0]), early or steady, step(ready[1]),
-             step(release[1]), charged or steady]
-    grid, columns = on_grid(4e-6, *waves)
-    write(path / "startup.txt", grid, *columns)
+    copies = {"late": [late or steady, SUPPLY, step(ready[0]), step(release[0])],
+              "early": [early or steady, SUPPLY, step(ready[1]), step(release[1])], "charged": [charged or steady]}
+    # each copy on time points of its own, as its own ngspice run writes them
+    for name, waves in copies.items():
+        grid, columns = on_grid(4e-6, *waves)
+        write(path / f"startup_{name}.txt", grid, *columns)
     return post.startup(path)
 
 
@@ -117,11 +122,23 @@ def test_startup_ready_before_the_release_fails(tmp_path):
         startup_case(tmp_path, ready=(0.9e-6, 0.4e-6))
 
 
-def test_startup_with_a_missing_column_fails(tmp_path):
+def test_startup_with_a_missing_column_or_copy_fails(tmp_path):
+    startup_case(tmp_path)
     grid, (wave, vdd) = on_grid(4e-6, clock(32e6, 4e-6), SUPPLY)
-    write(tmp_path / "startup.txt", grid, wave, vdd, wave)
+    write(tmp_path / "startup_early.txt", grid, wave, vdd, wave)
     with pytest.raises(MeasureError):
         post.startup(tmp_path)
+    (tmp_path / "startup_early.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_supply_with_a_missing_copy_fails(tmp_path):
+    grid, (wave,) = on_grid(2.5e-6, clock(32e6, 2.5e-6))
+    for name in ("low", "high"):
+        write(tmp_path / f"supply_{name}.txt", grid, wave)
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path)
 
 
 def test_startup_first_edge_skips_the_supply_ramp(tmp_path):

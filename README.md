@@ -173,7 +173,7 @@ the core changes. doc/design-notes.md ("Trim arrays and procedure") has the fit 
 | benches/ | ngspice decks, one a bench |
 | rtl/ | ready.sv, the ready logic |
 | flow/ | the ready logic's ORFS configuration, constraints, run script and timing report |
-| retrim/ | trim procedure, its fit and fitted constants, trim bench, period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
+| retrim/ | trim procedure, its fit and fitted constants, trim bench, the supply and startup benches (a deck a copy), period model and its bench and records, waveform measurements and bench post-processing, plots, the crossing-corner record, the ready logic's bench runners (readytb, flowbench) and gate-netlist converter (gates) |
 | signoff/ | the configurations (retrim_clock with its locked limits and its cells, crossings, rosc_core, startup, outbuf, ctrim, rtrim, macro) and pending |
 | records/ | the configurations of the crossing-corner record (make crossings) and of the model's records (make model-records), outside CI; records/model holds the model's parameters and tables at each corner |
 | doc/ | datasheet, design notes, the design review with its status table (design_review.rst), attempts, the crossing-corner record |

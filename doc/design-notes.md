@@ -1440,6 +1440,18 @@ signoff/retrim_clock.toml model trim --corner typical --samples 0`: err_pct 0.06
   clean-clone run.
 - the model bench gives the model's jitter only for the records (`make model-records`); the jitter row has its own
   bench, and the model row never read it (about 7 minutes a run).
-- `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench (about 20
-  minutes at typical), which make check runs at every corner.
+- `make demo` runs osc and power (a few minutes) and plots clk from supply-on, not the startup bench, which make
+  check runs at every corner.
+
+**Copies apart.** The supply decks' time-out had a cause beyond the load: copies in one deck share one time axis,
+so each copy steps at every other copy's edges, and three copies of the macro cost far more than three runs of one.
+At typical with nothing else on the machine, the three-copy startup deck took 24 min 13 s on one core, and the
+three-copy supply deck had run 13 minutes of CPU, unfinished, when it was stopped; one copy's 2 us osc run takes
+2 min 40 s. The supply and startup benches are now command benches (retrim/copies.py): each copy is a deck and an
+ngspice process of its own, the three at once, with the same sources, codes, probes, step cap and windows, and
+retrim/post.py reads each copy's file on its own time points. `signoff sim signoff/retrim_clock.toml supply
+--corner typical --samples 0`: 2 min 14 s (CPU 6 min 17 s), f 32.245 / 32.294 / 32.310 MHz at 1.62 / 1.8 / 1.98 V,
+dev_pct 0.149; `... startup ...`: 4 min 5 s (CPU 11 min 47 s), err_pct 0.117 (0.127 in one deck, ci run of
+c27e291), ready at 1239.9 ns (1240.6), first edge 114.8 ns (114.9), charged start 32.221 MHz (32.226). The
+figures move by the time points alone, as between the solvers above (doc/attempts/speed-5).
 
