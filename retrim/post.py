@@ -72,8 +72,15 @@ def startup(folder):
         error, mean = measure.startup_error(data["time"], data["clk"], level, 1.5e-6, 3.5e-6, STARTUP_STOP)
         found[f"err_{name}_pct"] = error
         found[f"f_{name}_mhz"] = mean / 1e6
-    # clk rises with the supply while q is held, so the first clock edge is the first one after the ramp
-    found["t_first_ns"] = 1e9 * (measure.first_edge(late["time"], late["clk"], level, after=ramped[0]) - ramped[0])
+    # clk rises with the supply while q is held, and may do so just after the ramp's 95 % point (0.3 ns after it at
+    # slow); a rise within twice that time of supply-on tracks the supply, as no clock edge comes before the bias has
+    # started (90 ns or more), so the first clock edge is then the first rise after clk falls
+    rises = measure.crossings(late["time"], late["clk"], level, "rise")
+    falls = measure.crossings(late["time"], late["clk"], level, "fall")
+    after = ramped[0]
+    if len(rises) and rises[0] < 2 * ramped[0]:
+        after = falls[0] if len(falls) else late["time"][-1]
+    found["t_first_ns"] = 1e9 * (measure.first_edge(late["time"], late["clk"], level, after=after) - ramped[0])
     # the locked figure is the worst of the three starts; f_mhz is the late copy's mean
     found["err_pct"] = max(found.pop(f"err_{name}_pct") for name in copies)
     found["f_mhz"] = found.pop("f_late_mhz")

@@ -149,6 +149,14 @@ def test_startup_first_edge_skips_the_supply_ramp(tmp_path):
     assert startup_case(tmp_path, late=held)["t_first_ns"] == pytest.approx(500 - 9.5, abs=0.1)
 
 
+def test_startup_first_edge_skips_a_held_rise_just_after_the_ramp(tmp_path):
+    # as at slow: clk snaps high at 9.8 ns, after the ramp's 95 % point (9.5 ns), falls at 170 ns, rises at 191.8 ns
+    rises = np.array([9.8e-9] + list(191.8e-9 + np.arange(0, 3.7e-6, 31.25e-9)))
+    falls = np.array([170e-9] + list(191.8e-9 + 15e-9 + np.arange(0, 3.7e-6, 31.25e-9)))
+    held = clock_from_edges(rises, falls, 4e-6)
+    assert startup_case(tmp_path, late=held)["t_first_ns"] == pytest.approx(191.8 - 9.5, abs=0.1)
+
+
 def bias_case(path, ramp_end, settle_at):
     time = np.linspace(0, ramp_end + 2e-6, 4001)
     vdd = np.clip(time / ramp_end, 0, 1) * 1.8

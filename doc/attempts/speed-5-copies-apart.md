@@ -20,6 +20,6 @@ Change: retrim/copies.py runs both as command benches; each copy's deck has the 
 cap, stop and klu as before, and retrim/post.py reads each copy's file on its own time points. Figures at typical,
 one deck against apart: startup err_pct 0.127 / 0.117 %, ready 1240.6 / 1239.9 ns, first edge 114.9 / 114.8 ns,
 charged start 32.226 / 32.221 MHz (one deck: the clean-clone run of c27e291); supply dev_pct 0.149 % apart (no
-one-deck figure of the drawn macro at typical finished). Time-outs: 30 minutes each.
+one-deck figure of the drawn macro at typical finished). Time-outs: 60 minutes each (in the first clean-clone make check with the change, startup took 29 minutes at typical and slow, supply 16 to 17, under the load of 30 other ngspice runs).
 
 Not yet shown: a whole .ci/run on a clean clone with the change.
