@@ -82,8 +82,7 @@ def main(argv=None):
     except (KeyError, MeasureError) as error:
         print(f"{argv[0]} bench: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    post.report(found)
     return 0
 
 

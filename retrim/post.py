@@ -258,9 +258,14 @@ def main(argv=None):
     except MeasureError as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
+    report(found)
+    return 0
+
+
+def report(found):
+    """figures as signoff reads them, a "name = number" line each"""
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
