@@ -204,15 +204,15 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - a faster comparator (listed: tau)
    * - DR11 READY before the clock settles
      - ready_time and ready_error rows (startup bench, rst_n released late and early); ready_tb (exact edge from a runt first edge, settled check)
-     - t_ready 1257.7, 1352.8, 1167.8 ns and err_after_ready 0.077, 0.030, 0.197 % at typical, slow, fast (signoff sim startup); ready_tb 0 failures on RTL and gates (signoff sim ready_tb)
+     - t_ready 1239.9, 1358.5, 1170.8 ns and err_after_ready 0.118, 0.047, 0.121 % at typical, slow, fast on the drawn macro (.ci/run on a clean clone); ready_tb 0 failures on RTL and gates
      - ..
    * - DR12 CI time
      - .ci/run prints each configuration's run time
-     - with every leaf drawn and eight configurations: 109 min on a clean clone, 8 cores of this machine, with other simulations beside it (retrim_clock 6238 s, crossings 3283 s), failed (three runs lost to out-of-memory kills, the fault dead_injector no longer caught); trim and model benches since split into separate runs three at a time, make demo shortened, the fault repaired: no clean-clone run of these has finished yet. Before the leaves were drawn: 45 min
-     - the 75-minute bound on the drawn macro, and a green run (listed: ready-sim-time)
+     - with every leaf drawn and eight configurations: 69 min on a clean clone, 8 cores of this machine, nothing beside it, every configuration SIGNOFF PASS (retrim_clock 3908 s, crossings 2802 s, macro 2214 s); the supply and startup benches run each copy as an ngspice process of its own (startup 4 min at typical against 24 min in one deck), the trim and model benches three runs at a time, time-outs of 60 minutes on the whole-macro runs that make check's load stretches. Before the leaves were drawn: 45 min
+     - ..
    * - R2-1 tau unknown to the procedure
      - trim rows at the crossing corners (signoff sim signoff/crossings.toml trim)
-     - drawn macro, refitted procedure: +0.56, -0.33, +0.25, +0.22 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high (.ci/run on a clean clone)
+     - drawn macro, refitted procedure: +0.56, -0.32, +0.25, +0.22 % at ss R and C low, ff R and C high, tt R high C low, tt R low C high (.ci/run on a clean clone)
      - tau's spread over the process still moves n0 by up to 17 LSBs (ss with R and C low: n0 248 against an estimate of 231)
    * - R2-2 trimmed supply sensitivity
      - supply_trimmed row (trim bench)
@@ -304,7 +304,7 @@ rows are from the schematic of the first cut unless they say otherwise; the R3 a
      - recorded as the next piece of work's check
    * - R5-8 trimmed error bias
      - trim rows at the three corners and four trim crossings
-     - -0.16 / +0.14 / -0.05 % (typical, slow, fast); +0.56, -0.33, +0.25, +0.22 % at the trim crossings: six of seven within +-0.5 % (.ci/run on a clean clone)
+     - -0.16 / +0.14 / -0.05 % (typical, slow, fast); +0.56, -0.32, +0.25, +0.22 % at the trim crossings: six of seven within +-0.5 % (.ci/run on a clean clone)
      - ss with R and C low +0.56 % (n0 estimate 17 LSB short); the cause of each residue (next piece of work)
    * - R5-9 labels and names
      - read; .ci/run on a clean clone

@@ -41,7 +41,7 @@ Every block is drawn, each by a short Magic script of its own (layout/CELL.tcl),
 them (layout/retrim_clock.tcl). Every row below simulates the drawn macro: each leaf as its extraction
 (capacitance only; rtrim with the contact heads of its generic_po pieces, which no extraction carries), the wiring
 between the leaves as the extraction of the wires cell, and the READY logic as the extraction of its routed
-layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, .ci/run on a clean clone with every leaf drawn, 8 cores of this machine, 109 minutes, with other simulations beside it) at the corner
+layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, .ci/run on a clean clone with every leaf drawn, 8 cores of this machine, 69 minutes, nothing beside it) at the corner
 named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V,
 125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
 
@@ -51,11 +51,11 @@ named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and
 | osc_duty: duty of clk into 50 fF (osc.duty_pct) | 45 to 55 % | 50.45 | 50.41 | 50.48 | met |
 | trim: trimmed f error at 27 C (trim.f_err_pct) | -1 to 1 % | -0.16 | 0.14 | -0.053 | met |
 | drift: -40 to 125 C with the procedure's codes (trim.drift_pct) | at most 1.5 % | 1.10 | 1.05 | 0.88 | met |
-| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.18 * | 0.15 * | lost | not measured |
-| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | lost | lost | 0.12 * | not measured |
+| supply: 1.62 to 1.98 V at 27 C, mid codes (supply.dev_pct) | at most 1 % | 0.15 | 0.16 | 0.18 | met |
+| startup: cycle error after 1.5 us (startup.err_pct) | at most 2 % | 0.12 | 0.047 | 0.11 | met |
 | mismatch: sigma/mean, 30 samples (osc.f_mhz) | at most 1.5 % | 0.74 |  |  | met |
 | power into 50 fF (power.p_uw) | at most 600 uW | 540 |  |  | met |
-| model against transistors (model.err_pct) | at most 1 % | 0.061 | 0.00036 | 0.089 | met |
+| model against transistors (model.err_pct) | at most 1 % | 0.061 | 0.00029 | 0.089 | met |
 | jitter, stretch, estimate from .noise (jitter.period_ps) | at most 100 ps | 13.5 | 14.2 | 13.4 | met (stretch) |
 | bias_start: reference settled (bias.t_start_ns) | at most 500 ns | 110 | 156 | 93.3 | met |
 | bias_injector_off (bias.inject_pct) | at most 1 % | 8.4e-05 | 1.7e-06 | 0.094 | met |
@@ -65,16 +65,11 @@ named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and
 | flow_setup: setup slack at slow (flow.setup_slack_ns) | at least 0 ns | 6.13 |  |  | met |
 | flow_hold: hold slack at fast (flow.hold_slack_ns) | at least 0 ns | 0.044 |  |  | met |
 | flow_route: routing DRC and antenna (flow.violations) | 0 | 0 |  |  | met |
-| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | lost | lost | 1171 * | not measured |
-| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | lost | lost | 0.14 * | not measured |
-
-"lost": the kernel's out-of-memory killer ended that corner's run (supply at fast, startup at typical and slow),
-because other simulations ran beside this CI run; signoff then tabulates no figure for the row, and a figure marked *
-is the one that the bench printed at that corner. On the circuit before the leaves were drawn, every one of these
-rows was met at all three corners.
+| ready_time: supply-on to ready, late rst_n (startup.t_ready_ns) | at most 1500 ns | 1240 | 1359 | 1171 | met |
+| ready_error: cycle error after ready (startup.err_after_ready_pct) | at most 2 % | 0.12 | 0.047 | 0.12 | met |
 
 `signoff run signoff/crossings.toml` holds the trim rows at ss with R and C low, ff with R and C high and tt with R
-and C apart: trimmed error +0.56, -0.33, +0.25 and +0.22 % (codes fc 911/tc 22, 298/12, 557/8 and 506/22), drift 0.91 to
+and C apart: trimmed error +0.56, -0.32, +0.25 and +0.22 % (codes fc 911/tc 22, 298/12, 557/8 and 506/22), drift 0.91 to
 1.12 %, trimmed supply 0.04 to 0.22 %, all met; bias_start at ff, 125 C, 1.62 V is 149 ns (met). Each drawn leaf has a configuration of its own (DRC in KLayout's deck and Magic's, LVS,
 extraction, LEF and one row on the leaf alone), and so has the flat macro (signoff/macro.toml: DRC and LVS of the
 whole, the READY logic's cells included, and clk's duty on its extraction at three corners); in the same run each gave SIGNOFF PASS: the macro's duty 50.44 to 50.54 % at the three corners, ctrim's largest
@@ -101,10 +96,10 @@ array (Magic's antenna check, `make antenna`: no violation). Pins, from the LEF 
 ![start-up](doc/startup.png)
 
 Start-up at typical after a 10 ns supply ramp on the drawn macro, with rst_n released at its latest allowed time.
-The plot is the typical run of the next clean-clone run's startup bench (`python3 -m retrim.plots startup` on its
+The plot is the typical run of the startup bench in the run of the table (`python3 -m retrim.plots startup` on its
 run folder): the clock runs from its first edge 115 ns after vdd reaches 95 %, every cycle from 1.5 us on is within
-0.13 % of the 3.5 to 4 us mean (32.29 MHz), and ready rises at 1240.6 ns with rst_n released at 1009.5 ns; at slow
-in that run, 0.076 % and 1358.6 ns. At fast, in the run of the table, 0.12 % and 1171 ns.
+0.12 % of the 3.5 to 4 us mean (32.30 MHz), and ready rises at 1239.9 ns with rst_n released at 1009.5 ns; at slow,
+0.047 % and 1358.5 ns, at fast 0.11 % and 1170.8 ns.
 
 ## Use
 
@@ -129,10 +124,9 @@ about 28 minutes with six jobs, 60 on two); `make model-records` runs the period
 writes its records to records/model; `make crossings` runs the block benches once at the crossing corners and
 writes doc/crossings.md; `make mismatch200` runs 200 mismatch samples of the osc bench and `make mismatch_table`
 the mismatch contribution table by device group (doc/design-notes.md, Mismatch); `make tcsweep` runs the TC sweep
-of doc/design-notes.md. The whole .ci/run on a clean clone took 109 minutes on 8 cores of this machine with other simulations beside
-it, over the 75 minutes aimed at (doc/design-notes.md, Run time; signoff/pending, ready-sim-time); the trim and model
-benches have since been split into separate ngspice runs, three at a time, and no clean-clone run of that change
-has finished yet. `make datasheet` then writes the datasheet's table and curves from that run
+of doc/design-notes.md. The whole .ci/run on a clean clone took 69 minutes on 8 cores of this machine, nothing beside it (make demo,
+then make check with the eight configurations at once: retrim_clock 3908 s, crossings 2802 s, macro 2214 s,
+ctrim 570 s, rosc_core 302 s, outbuf 104 s, rtrim 9 s, startup 7 s; doc/design-notes.md, Run time). `make datasheet` then writes the datasheet's table and curves from that run
 (build/signoff) and the model's records. CI runs `.ci/run`, which installs the Python packages, checks PDK_ROOT and
 FLOW_HOME, and runs `make demo` and then `make check`.
 

@@ -549,6 +549,20 @@ the current is then 34 pA.
 **ngspice stopped at 51.25 ns** ("timestep too small") with q's period at 31.25 ns, on the schematic too: two
 breakpoints of the pulse source fall within round-off. The period is 31.2 ns.
 
+**The startup bench's first edge read 0.3 ns at slow** (0.16 ns at ss_rc_low in doc/crossings.md): clk is held
+high while q is held at power-up, and at slow the output stage snaps high at 9.8 ns, just after the ramp's 95 %
+point (9.5 ns), so the first rise after that point was the supply's, not the clock's. A rise within twice the 95 %
+time of supply-on is now taken as the supply's (no clock edge comes before the bias has started, 90 ns or more), and
+the first edge is then the first rise after clk falls: 182.3 ns at slow, 114.8 and 78.3 ns at typical and fast as
+before (`python3 -m retrim.post startup` on the clean-clone run's folders; tests/test_post.py has the case).
+
+**The charged start settles 0.08 to 0.25 % below the ramped starts.** In the startup bench the copy that starts
+with the supply up and vint1 = vint2 = 0.9 V (q = qb = 0) runs at 32.221 MHz over 3.5 to 4 us at typical, against
+32.296 MHz for the copies after a ramp (slow 22.258 / 22.313, fast 46.921 / 46.960; clean-clone run with the copies
+apart; 32.226 against 32.295 in one deck, so not a matter of the run). Every cycle of it from 1.5 us on is within
+its own mean's 2 % (the startup row), but the two means differ; not yet found: whether it is still settling at 4 us
+(a slow node of the bias loop, started from the operating point that the .ic forces) or holds another state.
+
 ### The macro assembled
 
 ![retrim_clock layout](retrim_clock_layout.png)
@@ -1168,6 +1182,9 @@ macro), each stopped beside the clean-clone CI run; both stand in signoff/pendin
 **The drawn array's step** is not judged by any row yet: on the drawn core the ctrim bench finds one step below zero
 (-0.45 % at ff, 125 C, 1.62 V) and steps up to 0.61 % where C is high (Crossings on the drawn macro).
 
+**The charged start's mean is 0.08 to 0.25 % below the ramped starts' at 4 us**, cause not yet found (Start-up
+and output stage drawn).
+
 **The flat macro's extraction has no contact heads on rtrim's generic_po pieces**, so it runs 2.8 % fast of the
 assembled leaves at typical; its row judges the duty (The macro assembled).
 
@@ -1411,7 +1428,7 @@ good to about a third.
 **Measured.** `.ci/run` on a clean clone with an empty HOME, after doc/attempts/core-6 and trim-4, took 45 minutes
 from the clone to its end on 8 cores of this machine: `make check` ran retrim_clock in 2611 s on 8 cores, crossings
 in 1654 s and rosc_core in 97 s on two cores each, all at once (70 minutes and 3284, 798 and 38 s one after another
-before). Still over the 30 minutes that CI aims at (listed: ready-sim-time).
+before). Still over the 30 minutes that CI then aimed at (then listed: ready-sim-time, since removed; see Green below).
 
 **On the drawn macro.** With every leaf drawn and extracted, eight configurations and `make demo` first, .ci/run took
 109 minutes on 8 cores of this machine and failed (`make demo` about 3 minutes; then, all at once, retrim_clock 6238
@@ -1454,4 +1471,27 @@ retrim/post.py reads each copy's file on its own time points. `signoff sim signo
 dev_pct 0.149; `... startup ...`: 4 min 5 s (CPU 11 min 47 s), err_pct 0.117 (0.127 in one deck, ci run of
 c27e291), ready at 1239.9 ns (1240.6), first edge 114.8 ns (114.9), charged start 32.221 MHz (32.226). The
 figures move by the time points alone, as between the solvers above (doc/attempts/speed-5).
+
+**The first clean-clone run with the copies apart** (.ci/run, empty HOME, nothing beside it) took 78 minutes
+(4668 s) and failed on one row: retrim_clock passed in 4089 s with every row met at every corner (faults included),
+crossings in 2958 s, the leaves' configurations in 8 to 581 s, but macro_duty at typical and slow reached the flat
+macro's 20-minute time-out. Those two runs started 4 minutes in, at the peak of the load (load average 35, about 30
+ngspice runs on the 8 cores at about 22 % of a core each, memory at most 16.2 GB); the fast run, started later, took
+17 minutes, and the same run alone takes 2 min 44 s (`signoff sim signoff/macro.toml macro_clock --corner typical`,
+duty 50.436 %). Runs under that load took 4 to 11 times their time alone: startup 29 minutes at typical and slow
+(time-out 30), supply 16 to 17, trim 30 a corner. The time-outs of macro_clock, startup and supply are 60 minutes
+now; the rows and the runs are unchanged.
+
+**Green.** The next .ci/run on a clean clone (commit 5fe50da, nothing beside it) took 69 minutes (4144 s) and
+every configuration ended SIGNOFF PASS: retrim_clock 3908 s, crossings 2802 s, macro 2214 s (macro_clock 22 and 23
+minutes at slow and typical), ctrim 570 s, rosc_core 302 s, outbuf 104 s, rtrim 9 s, startup 7 s; memory at most
+16.2 GB, load average at most 33. That is within the 75 minutes aimed at, by 6 minutes; the last 8 minutes of
+retrim_clock are its faults, run after every row with at most four ngspice runs at once.
+
+**Figures repeat to about 1e-4 between clean-clone runs of the same source.** The two runs above, with the same
+benches and codes, gave the trim crossing at ff with R and C high -0.324 and -0.318 %, supply at fast 0.178 and
+0.184 %, startup at fast 0.114 and 0.115 %; at typical trim, drift and supply_trimmed agree to every printed digit.
+Magic lists the same capacitors of an extraction in another order from run to run (rtrim, the wires cell: the same
+lines once sorted), so ngspice orders its matrix otherwise and the runs part at round-off, as between the solvers
+in the changes above.
 

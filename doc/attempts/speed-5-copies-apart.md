@@ -22,4 +22,6 @@ one deck against apart: startup err_pct 0.127 / 0.117 %, ready 1240.6 / 1239.9 n
 charged start 32.226 / 32.221 MHz (one deck: the clean-clone run of c27e291); supply dev_pct 0.149 % apart (no
 one-deck figure of the drawn macro at typical finished). Time-outs: 60 minutes each (in the first clean-clone make check with the change, startup took 29 minutes at typical and slow, supply 16 to 17, under the load of 30 other ngspice runs).
 
-Not yet shown: a whole .ci/run on a clean clone with the change.
+Result: the first clean-clone .ci/run with the change took 78 minutes and lost macro_duty at typical and slow to the
+flat macro's 20-minute time-out (22 to 23 minutes under the load; 2 min 44 s alone); with that time-out at 60
+minutes, the next took 69 minutes and every configuration ended SIGNOFF PASS (doc/design-notes.md, Run time).
