@@ -560,8 +560,10 @@ before (`python3 -m retrim.post startup` on the clean-clone run's folders; tests
 with the supply up and vint1 = vint2 = 0.9 V (q = qb = 0) runs at 32.221 MHz over 3.5 to 4 us at typical, against
 32.296 MHz for the copies after a ramp (slow 22.258 / 22.313, fast 46.921 / 46.960; clean-clone run with the copies
 apart; 32.226 against 32.295 in one deck, so not a matter of the run). Every cycle of it from 1.5 us on is within
-its own mean's 2 % (the startup row), but the two means differ; not yet found: whether it is still settling at 4 us
-(a slow node of the bias loop, started from the operating point that the .ic forces) or holds another state.
+its own mean's 2 % (the startup row), but the two means differ. The same copy run to 8 us at typical (its deck
+from the clean-clone run of 1bcffc0 with the stop at 8 us, ngspice alone) holds 32.218 to 32.229 MHz in each 0.5 us
+window from 1.5 to 8 us: it is not settling toward the ramped starts' value within the run, so the operating point
+that the .ic forces leaves some state that only a slow path (leakage) moves. Which node holds it is not yet found.
 
 ### The macro assembled
 
@@ -1182,7 +1184,7 @@ macro), each stopped beside the clean-clone CI run; both stand in signoff/pendin
 **The drawn array's step** is not judged by any row yet: on the drawn core the ctrim bench finds one step below zero
 (-0.45 % at ff, 125 C, 1.62 V) and steps up to 0.61 % where C is high (Crossings on the drawn macro).
 
-**The charged start's mean is 0.08 to 0.25 % below the ramped starts' at 4 us**, cause not yet found (Start-up
+**The charged start's mean is 0.08 to 0.25 % below the ramped starts', and stays so to 8 us**, cause not yet found (Start-up
 and output stage drawn).
 
 **The flat macro's extraction has no contact heads on rtrim's generic_po pieces**, so it runs 2.8 % fast of the
