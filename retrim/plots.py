@@ -129,8 +129,8 @@ def supply(folders, out):
     for folder in folders:
         corner = Path(folder).name.split("_temp")[0]
         figures = post.supply(Path(folder))
-        volts = [1.62, 1.8, 1.98]
-        values = [figures[f"f_{name}_mhz"] for name in ("low", "mid", "high")]
+        volts = [level for _, level in post.SUPPLIES]
+        values = [figures[f"f_{name}_mhz"] for name, _ in post.SUPPLIES]
         axis.plot(volts, [100 * (value / values[1] - 1) for value in values], "o-",
                   color=CORNER_COLOURS.get(corner, "tab:gray"), label=f"{corner} ({values[1]:.2f} MHz at 1.8 V)")
     axis.axhspan(-1, 1, color="tab:gray", alpha=0.12)

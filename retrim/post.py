@@ -77,10 +77,10 @@ def startup(folder):
     # started (90 ns or more), so the first clock edge is then the first rise after clk falls
     rises = measure.crossings(late["time"], late["clk"], level, "rise")
     falls = measure.crossings(late["time"], late["clk"], level, "fall")
-    after = ramped[0]
+    search_from = ramped[0]
     if len(rises) and rises[0] < 2 * ramped[0]:
-        after = falls[0] if len(falls) else late["time"][-1]
-    found["t_first_ns"] = 1e9 * (measure.first_edge(late["time"], late["clk"], level, after=after) - ramped[0])
+        search_from = falls[0] if len(falls) else late["time"][-1]
+    found["t_first_ns"] = 1e9 * (measure.first_edge(late["time"], late["clk"], level, after=search_from) - ramped[0])
     # the locked figure is the worst of the three starts; f_mhz is the late copy's mean
     found["err_pct"] = max(found.pop(f"err_{name}_pct") for name in copies)
     found["f_mhz"] = found.pop("f_late_mhz")
