@@ -89,7 +89,8 @@ def startup(folder):
         release = measure.last_rise(data["time"], data["rst_n"], level)
         ready = measure.last_rise(data["time"], data["ready"], level)
         if ready <= release:
-            raise MeasureError(f"ready ({name} release) rises at {ready:g} s, before rst_n is released at {release:g} s")
+            raise MeasureError(f"ready ({name} release) rises at {ready:g} s, "
+                               f"before rst_n is released at {release:g} s")
         after, _ = measure.startup_error(data["time"], data["clk"], level, ready, 3.5e-6, STARTUP_STOP)
         suffix = "" if name == "late" else f"_{name}"
         found[f"t_release{suffix}_ns"] = 1e9 * release
