@@ -147,6 +147,11 @@ Findings
      - major
      - rho and tau taken where the codes move them, or the curve drawn from transistor runs.
      - owed by the next piece of work: the model's drift at the procedure's codes against the trim bench's at three corners, within 0.2 %
+   * - Doc-1
+     - Text put the READY logic's fastest clock near 60 MHz; fc 0 runs 109.0 MHz at fast.
+     - minor
+     - Text corrected; the 10 ns constraint's setup slack at slow covers that period.
+     - flow bench; records/model/fc_transistors.csv
 
 Status
 ------

@@ -1,6 +1,7 @@
 current_design ready_logic
 
-# 10 ns: over 1.6 times the fastest clock the trim range can make (about 60 MHz)
+# 10 ns. The lowest codes run faster than 100 MHz with fast transistors and passives (109.0 MHz at
+# fc 0 in records/model/fc_transistors.csv); the setup slack at slow covers that period.
 create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.3 [get_clocks clk]

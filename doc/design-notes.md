@@ -1087,10 +1087,9 @@ ready; the trim procedure's codes cannot be used at typical and slow on the extr
 
 **Flow.** flow/run.sh runs the kit's stock ORFS flow (platform sky130hd) on rtl/ready.sv in build/flow, with the
 slow and fast Liberty corners (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V, the fastest cells the kit has, for hold), a
-5 % derate in flow/ready.sdc, a 10 ns clock, NUM_CORES 2 and OR_SEED 1. The fastest clock seen is 44.64 MHz (fast,
-mid codes, startup bench); at fast and fc = 0 the clock runs at 40.51 MHz with 77 % duty (`signoff sim
-signoff/retrim_clock.toml osc --corner fast --samples 0 --at fcode=0`, the low codes' fault in Open), and the
-array's design range reaches about 60 MHz, so 100 MHz leaves more than 1.6 times. The logic uses rising edges only. rst_n is a false path: it only reaches the synchroniser's reset pins. The flow's final netlist
+5 % derate in flow/ready.sdc, a 10 ns clock, NUM_CORES 2 and OR_SEED 1. The lowest codes run faster than
+100 MHz with fast transistors and passives (109.0 MHz at fc 0 in records/model/fc_transistors.csv); the setup slack
+at slow (below) covers that period. The logic uses rising edges only. rst_n is a false path: it only reaches the synchroniser's reset pins. The flow's final netlist
 (6_final.v) is the one the benches simulate: retrim/gates.py turns it into build/ready/ready_logic.spice with the
 kit's transistor netlists of the cells it uses, junction areas added (the kit's cell netlists have none; 0.29 um of
 diffusion either side, as the kit's xschem symbols give). The flow already writes 6_final.v without its tap and fill
