@@ -1496,3 +1496,13 @@ Magic lists the same capacitors of an extraction in another order from run to ru
 lines once sorted), so ngspice orders its matrix otherwise and the runs part at round-off, as between the solvers
 in the changes above.
 
+**A slower machine.** .ci/run on a clean clone of dd67ea6 (empty HOME, nothing beside it, 8 cores of another
+machine) took 165 minutes and failed on time-outs alone: two of the mismatch row's 30 osc samples at typical (20
+minutes; they started at the peak of the load) and the crossings' bias run at ff, 125 C, 1.62 V (20 minutes, in its
+restart transient). The jitter stretch rows ran out as well. Every other row was met at every corner, the faults
+failed as planted, and the other six configurations passed; the trim runs took 57 to 59 minutes of their 60 and the
+ctrim array at slow 9.8 of its 10. On that machine `signoff sim signoff/macro.toml macro_clock --corner typical`
+alone took 10 min 26 s against 2 min 44 s above, with the same duty (50.436 %): its cores run ngspice about 3.8
+times slower. Every configuration in signoff/ now sets patience = 3, which triples each time-out; the rows, benches
+and runs are unchanged.
+
