@@ -12,7 +12,8 @@ bhigh hi 0 v = v(clk) > {vdd/2} ? 1 : 0
 * klu solver: same time points, faster
 .options klu
 .save v(clk) v(hi)
-.tran 0.1n 3u 0 0.1n
+* rise 35 comes at 1.62 us at slow
+.tran 0.1n 2u 0 0.1n
 .control
 run
 meas tran tr1 when v(clk)=0.9 rise=15

@@ -13,7 +13,7 @@ xb vs clk clock_bench fc={fcode} tc=16
 .options klu
 * only the nodes written
 .save v(clk)
-.tran 0.1n 2u 0 0.1n
+.tran 0.1n 0.8u 0 0.1n
 .control
 run
 wrdata osc.txt v(clk)

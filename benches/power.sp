@@ -11,7 +11,7 @@ xb vs clk clock_bench fc=512 tc=16
 .options klu
 * only the nodes written
 .save v(clk) v(vs) i(vsup)
-.tran 0.1n 2u 0 0.1n
+.tran 0.1n 0.8u 0 0.1n
 .control
 run
 * the current that vsup delivers; a bare -i() would be read as a difference with the vector before it

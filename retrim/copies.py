@@ -19,7 +19,7 @@ from .trimbench import at_once
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# supply: one copy on each supply, mid codes, 27 C (the row's at), f over 0.5 to 2 us (post.MEAN_WINDOW)
+# supply: one copy on each supply, mid codes, 27 C (the row's at), f over 0.4 to 0.8 us (post.MEAN_WINDOW)
 SUPPLY = {f"supply_{name}": ([f"vsup vs 0 pwl(0 0 10n {volts:g})", "xb vs clk clock_bench fc=512 tc=16"], ["v(clk)"])
           for name, volts in post.SUPPLIES}
 

@@ -28,7 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPS = (-40.0, 27.0, 125.0)
 RESISTOR_TEMPS = (-40.0, -5.0, 27.0, 75.0, 125.0)
 CHECK_CODES = (8, 16, 24)
-RAMP_STOP, WINDOW = 1.2e-6, (0.6e-6, 1.2e-6)
+# the ramps settle by 0.4 us: over 0.6 to 1.2 us the model's f differs by 30 ppm or less (doc/design-notes.md, Run time)
+RAMP_STOP, WINDOW = 0.8e-6, (0.4e-6, 0.8e-6)
 ARRAY_VOLTS = 0.35
 TRIP_SWEEP = (0.4, 0.9, 0.004)
 NODES = ["vr"] + [f"n{bit}" for bit in range(1, model.BITS)] + [f"{foot}{bit}" for foot in "hg"

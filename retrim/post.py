@@ -13,8 +13,9 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 
-# 48 periods at 32 MHz, settled to 10 ppm by 0.5 us
-MEAN_WINDOW = (0.5e-6, 2.0e-6)
+# 12.8 periods at 32 MHz; from 0.4 us on, f over the window is within 2e-4 of f over 1 to 2 us (doc/design-notes.md,
+# Run time)
+MEAN_WINDOW = (0.4e-6, 0.8e-6)
 
 
 def half(supply):

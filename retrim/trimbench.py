@@ -16,7 +16,8 @@ from . import measure, trim
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-STOP, WINDOW = 2.0e-6, (1.0e-6, 2.0e-6)
+# the osc bench's window (post.MEAN_WINDOW), for the procedure's inputs and its checks alike
+STOP, WINDOW = 0.8e-6, (0.4e-6, 0.8e-6)
 DRIFT_TEMPS = (-40.0, 27.0, 75.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 

@@ -38,9 +38,14 @@ def test_whole_circuit_deck_saves_what_it_writes_and_runs_to_its_window(name):
     assert re.search(r"^\.options\s+klu\b", text, re.M)
 
 
-def test_window_keeps_48_periods_after_settling():
+def test_window_keeps_12_periods_after_settling():
     start, stop = post.MEAN_WINDOW
-    assert start >= 0.5e-6 and (stop - start) * 32e6 >= 48
+    assert start >= 0.4e-6 and (stop - start) * 32e6 >= 12
+
+
+def test_trim_bench_measures_over_the_osc_window():
+    # the procedure's inputs and its checks are the osc bench's measure, so their figures compare
+    assert trimbench.WINDOW == post.MEAN_WINDOW and trimbench.STOP == post.MEAN_WINDOW[1]
 
 
 def test_trim_deck_saves_clk_and_runs_to_its_window():

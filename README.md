@@ -128,7 +128,7 @@ of doc/design-notes.md. The whole .ci/run on a clean clone took 69 minutes on 8 
 then make check with the eight configurations at once: retrim_clock 3908 s, crossings 2802 s, macro 2214 s,
 ctrim 570 s, rosc_core 302 s, outbuf 104 s, rtrim 9 s, startup 7 s; doc/design-notes.md, Run time). `make datasheet` then writes the datasheet's table and curves from that run
 (build/signoff) and the model's records. CI runs `.ci/run`, which installs the Python packages, checks PDK_ROOT and
-FLOW_HOME, and runs `make demo` and then `make check`.
+FLOW_HOME, builds what both commands need, and runs `make demo` beside `make check`.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, OpenROAD with ORFS ($FLOW_HOME), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of

@@ -1201,7 +1201,7 @@ temperature, through benches/clock_bench.spice as in the trim bench, and err_pct
 | parameter | block run | taken as |
 |---|---|---|
 | R(tc, T) | rtrim alone fed with the macro's own I_B (from the ramp runs, on a parabola in T), at -40, -5, 27, 75 and 125 C, tc = 0 (every segment high_po) and 31 (every one generic_po), every node of the chain printed | each segment's and each switch's R27, tc1 and tc2 by least squares; R(tc, T) is the sum of the selected ones. It is checked against V(vr) / I at tc = 8, 16 and 24 (r_fit_pct) |
-| C_eff / a, each side | the running macro's blocks at fc = 512 at -40, 27 and 125 C (1.2 us, ramps released from 0.6 us on) | I_B over the ramp times the time from release to the static trip, over the trip voltage |
+| C_eff / a, each side | the running macro's blocks at fc = 512 at -40, 27 and 125 C (0.8 us, ramps released from 0.4 us on) | I_B over the ramp times the time from release to the static trip, over the trip voltage |
 | a, each side | the same at fc = 1023, 27 C, and the array alone (ac at vint = 0.35 V, every code, 27 C) | the array's C(1023) - C(512) over the change of C_eff / a |
 | rho, each side | static trip: each side swept with vint forced through 1 ohm and the other side at 0 V, at -40, 27 and 125 C | V_trip over I_B at the trip times R(16, T) |
 | tau, sigma, each side | the ramp runs | trip to the other side's release; sigma from tau at fc = 1023 against 512, tau ~ S^-sigma with S = V_trip / t_ramp |
@@ -1404,7 +1404,7 @@ busy, if its runs took as long as these. crossings adds about 2700 (four trim ru
   In the osc deck and the trim bench's mid-code runs the time points and clk are the same to 5 nV; elsewhere the
   solvers part at round-off and f moves by up to 0.01 % (supply dev_pct 0.18619 to 0.19454, startup err_pct
   0.063412 to 0.063393, the trim bench's fc = 0 run 71 ppm), which is how far these decks agree with themselves. 13 to 27 % of run time, and 1.0 to 1.5 GB of memory a three-copy run.
-- osc, power and supply run 2.0 us and measure over 0.5 to 2.0 us, the same 48 periods as over 1.0 to 2.5 us: at
+- osc, power and supply ran 2.0 us and measured over 0.5 to 2.0 us (0.8 us since; Shorter runs, below), the same 48 periods as over 1.0 to 2.5 us: at
   typical, slow and fast the clock is settled to 9 ppm by 0.5 us. osc 31.974654 to 31.974656 MHz, duty 50.862778 to
   50.862781 %, power 545.2819 to 545.2825 uW, supply dev_pct 0.18619 to 0.18813 (0.19454 with klu alone).
 - `make check` starts the three configurations at once (retrim_clock on nproc cores, crossings and rosc_core on
@@ -1505,4 +1505,32 @@ ctrim array at slow 9.8 of its 10. On that machine `signoff sim signoff/macro.to
 alone took 10 min 26 s against 2 min 44 s above, with the same duty (50.436 %): its cores run ngspice about 3.8
 times slower. Every configuration in signoff/ now sets patience = 3, which triples each time-out; the rows, benches
 and runs are unchanged.
+
+**Shorter runs.** With patience = 3, the .ci/run of 93bb87c did not end within CI's 120 minutes on that machine:
+macro took 4265 s, and crossings and retrim_clock were still running. From the run folders' times of the clean-clone
+run above (each run's share of the 8 cores while it ran), its rows came to about 60 000 core-seconds before
+retrim_clock's faults: osc 13 800 (most of it the 30 mismatch samples), crossings' trim 12 100, trim 9 000, startup
+7 600, model 5 700, supply 4 000, jitter 2 500, macro_clock 2 100, the rest 3 700. A whole-macro run's time follows
+its length, as the 0.1 ns cap sets its time points. Changes:
+- osc, power and supply run 0.8 us and measure over 0.4 to 0.8 us (12.8 periods at 32 MHz). The trim bench runs
+  0.8 us and measures over the same window, for the procedure's inputs and its checks alike, and so does the model
+  bench's whole-macro run; the model bench's block ramps run 0.8 us and are measured from 0.4 us.
+- macro_clock stops at 2 us instead of 3: its last measured edge (rise 35) comes at 1.62 us at slow.
+- .ci/run builds what both of the README's commands need, then runs make demo beside make check.
+
+Checked on that clean-clone run's own records, f over the new window against the old one of the same record: over
+the 105 records of osc (three corners and 30 samples), supply and the seven trim benches, f moves by at most 197 ppm
+(rms 63 ppm), with both signs and no trend with corner or code: the scatter of single periods on the 0.1 ns steps,
+not settling (over 0.5 to 1.0 us at most 124 ppm, rms 43; over 0.3 to 0.7 us 352 ppm). The trim procedure picks the
+same codes at all seven trim corners; the mismatch sigma/mean over the 30 samples is 0.7346 % against 0.7354 %;
+power 540.143 against 540.163 uW. The model, rebuilt from that run's block files with its ramps measured over 0.4 to
+0.8 us, gives f within 30 ppm of the 0.6 to 1.2 us ramps at each corner. Then run with the change (`signoff sim
+signoff/retrim_clock.toml BENCH --corner typical --samples 0`, five benches at once, against the clean-clone run):
+osc 32.2968 MHz (32.2935), duty 50.451 % (50.462), power 540.14 uW (540.16), supply dev_pct 0.1585 (0.1488), trim
+f_err_pct -0.154 (-0.156) with the same codes (fc 521, tc 14), drift_pct 1.102, vdd_dev_pct 0.174, model err_pct
+0.050 (0.061); `signoff sim signoff/macro.toml macro_clock --corner slow` gave the same edges to the printed digit
+(0.75238 and 1.6183 us) and duty 50.456 %. A 1 us osc run at typical took 203 s alone on that machine. Not taken:
+trtol = 1 with a 0.5 ns cap (148 s against 203 s, f 0.127 % higher, doc/attempts/speed-2), and itl2 = 500 in the
+model bench's trip sweeps, whose dc points converge by gmin stepping at nearly every point (244 to 252 of 252): it
+was slower.
 
