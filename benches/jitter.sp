@@ -29,8 +29,14 @@ vrst rsts 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 rrst rsts rstr 1k
 
 .control
-* static trip: side 1's detector output crosses vdd/2
-dc vin1 0.3 1.0 2m
+* static trip: side 1's detector output crosses vdd/2. Nearly every dc point of this circuit converges only by gmin
+* stepping (seconds a point), so a 10 mV sweep finds the trip and a 1 mV sweep over 20 mV around it places it
+dc vin1 0.3 1.0 10m
+let half = @vsup[dc] / 2
+meas dc vcoarse when v(xc.xcore.xcmc_d1)=half rise=1
+let vfrom = vcoarse - 0.01
+let vto = vcoarse + 0.01
+dc vin1 $&vfrom $&vto 1m
 let half = @vsup[dc] / 2
 meas dc vtrip_v when v(xc.xcore.xcmc_d1)=half rise=1
 set trip = "$&vtrip_v"
@@ -40,10 +46,11 @@ let i_charge_ua = i(vmid) * 1e6
 echo "i_charge_ua = $&i_charge_ua"
 set ich = "$&i_charge_ua"
 noise v(inoise) vmid dec 20 1k 10g
-setplot noise1
+* the plots are numbered in the order made (dc1, dc2, op2, then noise2 and its integral noise3)
+setplot noise2
 wrdata jitter_source.txt onoise_spectrum
 noise v(xc.xcore.xcmc_d1) vin1 dec 20 1k 10g
-setplot noise3
+setplot noise4
 wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
 tran 20p 40n 0 20p
 let trip = 0 * v(vramp) + $trip

@@ -179,10 +179,11 @@ def build(folder, header, netlist, vdd, corner):
     plan = {"ramps": [(temp, model.FC_MID) for temp in TEMPS] + [(27.0, model.FC_MAX)], "trips": TEMPS}
     for temp in TEMPS:
         (folder / f"trip_{tag(temp)}").mkdir(exist_ok=True)
-    # each ramp and each temperature's trips as an ngspice process of its own, three at a time (one thread each)
+    # each ramp and each temperature's trips as an ngspice process of its own, all seven at once (one thread and about
+    # 0.39 GB each): the model bench is among the last rows of a run and its fault's, when most cores are idle
     parts = [(f"blocks_{tag(temp)}_{fc}", {"ramps": [(temp, fc)], "trips": ()}) for temp, fc in plan["ramps"]]
     parts += [(f"blocks_trip_{tag(temp)}", {"ramps": (), "trips": (temp,)}) for temp in plan["trips"]]
-    trimbench.at_once(lambda name, part: run(folder, name, *block_deck(header, netlist, part)), parts)
+    trimbench.at_once(lambda name, part: run(folder, name, *block_deck(header, netlist, part)), parts, most=len(parts))
 
     trips = {temp: [post.static_trip(folder / f"trip_{tag(temp)}", side) for side in (1, 2)] for temp in TEMPS}
     names = ["vdd", "vint1", "vint2", "rst1", "rst2", "i_r"]
