@@ -41,9 +41,12 @@ Every block is drawn, each by a short Magic script of its own (layout/CELL.tcl),
 them (layout/retrim_clock.tcl). Every row below simulates the drawn macro: each leaf as its extraction
 (capacitance only; rtrim with the contact heads of its generic_po pieces, which no extraction carries), the wiring
 between the leaves as the extraction of the wires cell, and the READY logic as the extraction of its routed
-layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, .ci/run on a clean clone with every leaf drawn, 8 cores of this machine, 69 minutes, nothing beside it) at the corner
+layout. Each figure comes from `signoff run signoff/retrim_clock.toml` (as in `make check`, .ci/run on a clean clone of 5fe50da with every leaf drawn, 8 cores, 69 minutes, nothing beside it) at the corner
 named; the corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V,
-125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives.
+125 C, R and C low). The trim rows run at 27 C and 1.8 V with each corner's process and passives. These are the figures
+of that run, whose whole-macro benches measured f over 0.5 to 2 us (the trim bench over 1 to 2 us); they now measure
+over 0.4 to 0.8 us, which on that run's own records moves f by at most 2e-4, and in the next clean-clone run the
+procedure chose fc 948 at fast instead of 947, trim -0.135 % (doc/design-notes.md, Run time).
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|

@@ -1534,3 +1534,32 @@ trtol = 1 with a 0.5 ns cap (148 s against 203 s, f 0.127 % higher, doc/attempts
 model bench's trip sweeps, whose dc points converge by gmin stepping at nearly every point (244 to 252 of 252): it
 was slower.
 
+**The last rows.** The clean-clone .ci/run of those changes (d704880) started make check after about 5 minutes; the
+configurations other than retrim_clock ended SIGNOFF PASS (crossings 4657 s, macro 3325 s, ctrim 1363 s, rosc_core
+957 s, outbuf 227 s, rtrim 28 s, startup 19 s), and retrim_clock's rows, read from its run folders, were met where they
+gave a figure: trim -0.154 / +0.144 / -0.135 % (typical, slow, fast), drift 1.10 / 1.06 / 0.91 %, supply 0.159 /
+0.164 / 0.188 %, startup 0.117 / 0.047 / 0.117 %, ready 1239.9 / 1358.5 / 1170.8 ns, model 0.050 / 0.0073 / 0.101 %.
+At fast the procedure chose fc 948 instead of 947 (mid125 74 ppm lower than in the run before), hence -0.135 against
+-0.053 %. Its last rows were the jitter bench's, 15:27 to 15:57 at fast: the dc sweep of the static trip, 351 points
+of 2 mV, each converging by gmin stepping in about 5 s. Its faults started 98 minutes after the run's start, and the
+bias runs of dead_injector were still going 15 minutes later, when the run was stopped: it would not have ended within
+120 minutes. Changes:
+- the jitter bench finds the trip with a 10 mV sweep over 0.3 to 1.0 V and places it with a 1 mV sweep over 20 mV
+  around that crossing (92 points). `signoff sim signoff/retrim_clock.toml jitter --corner typical,slow,fast
+  --samples 0`: 12 minutes a corner, with the model bench at three corners beside it; the trip at fast 0.5926350 V against 0.5926303 V from the
+  2 mV sweep of that run; period_ps 13.477 / 14.22 / 13.417, as in the README to its digits.
+- the model bench runs its seven block runs at once (about 0.39 GB each), as it is among the last rows and in the
+  fault fc_bus_swap, when most cores are idle.
+- the bias bench is a command bench (retrim/biasbench.py): each of the four ramps of benches/bias.sp, which stays the
+  one deck of the circuit and its cases, runs as a deck and an ngspice process of its own, the four at once, on the
+  cells that the deck bench took. In that run the deck took 15 to 20 minutes a corner at the end of the rows, and the
+  fault dead_injector runs it again at every corner. `signoff sim signoff/retrim_clock.toml bias --corner typical
+  --samples 0`, beside a clean-clone make check: 7 min 55 s, its longest case (the restart) 466 s; t_start_ns 108.29
+  (109.93 from the deck in that run), inject_pct 8.3524e-05 (the same), ib_ua 47.784 (the same); `signoff sim
+  signoff/crossings.toml bias --corner ff_hot_low_supply`: t_start_ns 149.53 (149.36), inject_pct 0.047944 (the
+  same); at slow and fast (`--corner slow,fast`) t_start_ns 154.91 and 96.71 (155.74 and 93.30), inject_pct and
+  ib_ua the same. The start times move by up to 3.4 ns with the time points, as each case now steps on its own.
+
+Not taken: the model bench's trip sweeps from 0.48 V instead of 0.4 V (fewer points on the same grid): at fast, side
+2's latch input then fell twice over the sweep, as the dc solution at the first point took the latch's other state.
+
