@@ -127,11 +127,13 @@ about 28 minutes with six jobs, 60 on two); `make model-records` runs the period
 writes its records to records/model; `make crossings` runs the block benches once at the crossing corners and
 writes doc/crossings.md; `make mismatch200` runs 200 mismatch samples of the osc bench and `make mismatch_table`
 the mismatch contribution table by device group (doc/design-notes.md, Mismatch); `make tcsweep` runs the TC sweep
-of doc/design-notes.md. The whole .ci/run on a clean clone took 69 minutes on 8 cores of this machine, nothing beside it (make demo,
+of doc/design-notes.md. The whole .ci/run on a clean clone of 5fe50da took 69 minutes on 8 cores, nothing beside it (make demo,
 then make check with the eight configurations at once: retrim_clock 3908 s, crossings 2802 s, macro 2214 s,
 ctrim 570 s, rosc_core 302 s, outbuf 104 s, rtrim 9 s, startup 7 s; doc/design-notes.md, Run time). `make datasheet` then writes the datasheet's table and curves from that run
-(build/signoff) and the model's records. CI runs `.ci/run`, which installs the Python packages, checks PDK_ROOT and
-FLOW_HOME, builds what both commands need, and runs `make demo` beside `make check`.
+(build/signoff) and the model's records. On a machine whose cores run ngspice more than three times slower, the whole-macro
+benches now run 0.8 us and the jitter, bias and model benches split or shorten their longest runs, so that .ci/run ends
+within CI's 120 minutes there (doc/design-notes.md, Run time). CI runs `.ci/run`, which installs the Python packages,
+checks PDK_ROOT and FLOW_HOME, builds what both commands need, and runs `make demo` beside `make check`.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, OpenROAD with ORFS ($FLOW_HOME), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
 $PDK_ROOT, and **signoff**, the project's sign-off command, which must be on PATH. Only a last line of

@@ -49,7 +49,7 @@ the leaves as the wires cell's extraction and the READY logic as the extraction 
 CELL" means that leaf alone, drawn and extracted, in its own configuration. "no figure" means the bench printed none
 at that corner. The status column is signoff's own; it reads "on the schematic" for every row of a configuration of
 kind models, though every drawn leaf in those configurations is simulated as its extraction. The run behind the
-table is `.ci/run` on a clean clone with every leaf drawn, 8 cores of this machine, nothing beside it, 69 minutes in
+table is `.ci/run` on a clean clone of 5fe50da with every leaf drawn, 8 cores, nothing beside it, 69 minutes in
 all (retrim_clock 3908 s, crossings 2802 s, macro 2214 s, ctrim 570 s, rosc_core 302 s, outbuf 104 s, rtrim 9 s,
 startup 7 s, all at once); every configuration ended SIGNOFF PASS. The supply and start-up curves below are from
 the same run.
