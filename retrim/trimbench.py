@@ -12,12 +12,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, trim
+from . import measure, post, trim
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-# the osc bench's window (post.MEAN_WINDOW), for the procedure's inputs and its checks alike
-STOP, WINDOW = 0.8e-6, (0.4e-6, 0.8e-6)
+# the osc bench's window, for the procedure's inputs and its checks alike
+STOP, WINDOW = post.MEAN_WINDOW[1], post.MEAN_WINDOW
 DRIFT_TEMPS = (-40.0, 27.0, 75.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 
